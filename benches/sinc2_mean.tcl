@@ -1,0 +1,115 @@
+# Sinc2-weighted bitstream mean of the whole-modulator bench mod_dc.
+#
+# Usage: tclsh benches/sinc2_mean.tcl [FILE]
+#   FILE (default $SIGNOFF_DIR/mod_dc.txt) is what the deck wrote with `wrdata` under
+#   `set wr_singlescale`: one line per time point, four numbers: time v(clk) v(bs) v(rst_n).
+# Prints `mean = X`: sum(w_i b_i) / sum(w_i) over clocks 33 to 160 after rst_n rises, with
+# w_i = 64.5 - |i - 63.5| (i = 0..127 over those clocks) and b = +1 or -1 as bs reads at each
+# rising clock edge (the comparator's edge; the flip-flop moves bs at the falling edge).
+# Exits 1, printing the reason on stderr, on a missing or garbled file, a clock without swing,
+# rst_n not low at the start or never released, fewer than 160 clocks after the release, or bs
+# near mid-supply at a sampling edge.
+
+namespace eval sinc2 {
+    variable first 33
+    variable last 160
+}
+
+# Rows {t clk bs rst} of the file; any line that is not four numbers is an error.
+proc sinc2::read_rows {path} {
+    if {![file exists $path]} { error "no such file: $path" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set rows {}
+    set n 0
+    foreach line [split $text "\n"] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} { error "line $n of $path has [llength $words] fields, not 4: $line" }
+        foreach w $words {
+            if {![string is double -strict $w]} { error "line $n of $path is not numeric: $line" }
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} { error "$path holds no waveform" }
+    return $rows
+}
+
+# Time at which column col crosses level between rows k-1 and k (linear).
+proc sinc2::cross {prev row col level} {
+    set t0 [lindex $prev 0]; set t1 [lindex $row 0]
+    set v0 [lindex $prev $col]; set v1 [lindex $row $col]
+    if {$v1 == $v0} { return $t1 }
+    return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
+# Value of column col at time t (linear between rows k-1 and k).
+proc sinc2::value_at {prev row col t} {
+    set t0 [lindex $prev 0]; set t1 [lindex $row 0]
+    set v0 [lindex $prev $col]; set v1 [lindex $row $col]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# The list of bits (+1/-1) read at each rising clock edge after rst_n rises.
+proc sinc2::bits {rows} {
+    set lo Inf; set hi -Inf
+    foreach r $rows {
+        set c [lindex $r 1]
+        if {$c < $lo} { set lo $c }
+        if {$c > $hi} { set hi $c }
+    }
+    if {$hi - $lo < 0.5} { error "the clock has no swing ([format %.3f [expr {$hi - $lo}]] V)" }
+    set mid [expr {($hi + $lo) / 2.0}]
+    set band [expr {0.1 * ($hi - $lo)}]
+    if {[lindex $rows 0 3] > $mid} { error "rst_n is not low at the start of the run" }
+    set released 0
+    set bits {}
+    set prev [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {!$released && [lindex $prev 3] <= $mid && [lindex $row 3] > $mid} {
+            set released 1
+        } elseif {$released && [lindex $prev 1] <= $mid && [lindex $row 1] > $mid} {
+            set t [cross $prev $row 1 $mid]
+            set b [value_at $prev $row 2 $t]
+            if {abs($b - $mid) < $band} { error "bs is [format %.3f $b] V, near mid-supply, at the clock edge at $t s" }
+            lappend bits [expr {$b > $mid ? 1 : -1}]
+        }
+        set prev $row
+    }
+    if {!$released} { error "rst_n is never released" }
+    return $bits
+}
+
+# Weighted mean of clocks first..last (1-based, counted from the release).
+proc sinc2::mean {bits} {
+    variable first
+    variable last
+    if {[llength $bits] < $last} { error "only [llength $bits] clocks after the release; $last are needed" }
+    set sw 0.0
+    set swb 0.0
+    for {set i 0} {$i <= $last - $first} {incr i} {
+        set w [expr {64.5 - abs($i - 63.5)}]
+        set sw [expr {$sw + $w}]
+        set swb [expr {$swb + $w * [lindex $bits [expr {$first - 1 + $i}]]}]
+    }
+    return [expr {$swb / $sw}]
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[llength $argv] > 1} { puts stderr "usage: tclsh benches/sinc2_mean.tcl \[FILE\]"; exit 1 }
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) mod_dc.txt]
+    } else {
+        puts stderr "sinc2_mean: no FILE and no SIGNOFF_DIR"; exit 1
+    }
+    if {[catch {sinc2::mean [sinc2::bits [sinc2::read_rows $path]]} m]} {
+        puts stderr "sinc2_mean: $m"
+        exit 1
+    }
+    puts [format "mean = %.5f" $m]
+}
