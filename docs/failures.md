@@ -39,3 +39,26 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
 - **Symptom:** a pfet_01v8 W=2 L=4 receiver diode over 0.3 V of degeneration left a bias pin at
   0.16 V at tt and below 0 V at ss_1v62_m40 (Vsg 1.34 to 1.42 V at 2 uA). **Fix:** receivers are
   pfet_01v8_lvt (W=8, Vsg 0.75 V at tt); the bias sinks work down to about 0.4 V.
+
+## gm_unit (schematic, hand runs at tt with the outputs held at 0.9 V)
+
+- **Symptom:** a plain degenerated pair came to about -53 dBc HD3 at 0.2121 V peak within the
+  22 uA budget (hand estimate, HD3 = n UT V^2 / (6 A^3)). **Fix:** a constant-current follower
+  input (servo-loop voltage follower onto the degeneration resistor; "A CMOS Transconductor
+  with Enhanced Linearity and Tunability in 0.18 um Technology", Figure 2).
+- **Symptom:** an nMOS shunt in the follower lost saturation at ff. **Fix:** a pMOS shunt.
+- **Symptom:** pfet_01v8 devices at Vsg 1.0 to 1.3 V left no headroom; the ib pin fell to
+  0.29 V at ss. **Fix:** pfet_01v8_lvt throughout, the ib diode W=8 L=2 (0.48 V at ss).
+- **Symptom:** -38 dBc HD3. **Cause:** the shunt's copy ran at Vsd 0.13 V against the shunt's
+  1.2 V. **Fix:** a cascode on the shunt, gated at vb.
+- **Symptom:** follower gain 0.83 and about -58 dBc from the input device's body effect.
+  **Fix:** the lvt input devices' bodies tied to their sources (deep n-well in the layout).
+- **Symptom:** -49 dBc HD3: the shunt current dipped to 0.2 uA at the crest (Rdeg 57 kohm,
+  4.5 uA). **Fix:** Rdeg 70 kohm and the shunt degeneration cut to 0.1 V: -70 dBc.
+- **Symptom:** Rout 3 Mohm. **Cause:** the dump device's source conductance at the divider
+  node. **Fix:** an output cascode: 41 Mohm; larger or longer cascodes raised Rout (75 to 124
+  Mohm) but cost HD3 (-63 and -56 dBc). Open: Rout is under 50 Mohm.
+- **Symptom:** the output DC current moved threefold over the tuning range, more than a CMFB
+  absorbs. **Fix:** the main output sink is set by a 1/9 replica of the divider; cmc trims.
+- **Symptom:** harmonics at -70 dBc read wrong. **Cause:** ngspice's default reltol 1e-3.
+  **Fix:** reltol 1e-5 where harmonics are measured.
