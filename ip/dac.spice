@@ -1,13 +1,13 @@
 * Cascoded push-pull 1-bit current DAC, steered by d/db.
 * Ports: vdd vss pg pc ng nc d db o1p o1n o2p o2n
-* Idac1 = 6 units (6.0 uA) into integrator 1's nodes o1p/o1n; Idac2 = 0.6 unit (0.6 uA)
+* Idac1 = 6 units (6.0 uA) into integrator 1's nodes o1p/o1n; Idac2 = 0.807 unit (0.807 uA)
 * into integrator 2's nodes o2p/o2n. d = 1 (db = 0): sinks Idac from o1p and o2p, sources
 * Idac into o1n and o2n; d = 0: the reverse. d/db swing rail to rail (kit inverters).
 * THE UNIT (as dacref biases it): pfet_01v8 W=2 L=4 (gate pg, source vdd) under a
 * pfet_01v8 W=2 L=1 cascode (gate pc) sources 1.0 uA; nfet_01v8 W=1 L=4 (gate ng) under an
 * nfet_01v8 W=1 L=1 cascode (gate nc) sinks 1.0 uA. Idac1 repeats the unit six times as
 * separate devices (each its own mismatch draw, as drawn); Idac2 scales the unit's widths
-* (w2p, w2n below, same L) to 0.6 unit.
+* (w2p, w2n below, same L) to 0.807 unit.
 * Steering: each output sees one pMOS and one nMOS switch on the same gate signal, so the
 * overlap charge of a d edge is complementary; the switches are small (charge injection
 * ~ W*L); an on switch drops 0.06 to 0.08 V at 6 uA (tt).
@@ -22,10 +22,11 @@
 *   the cascode 0.19 V.
 
 .subckt dac vdd vss pg pc ng nc d db o1p o1n o2p o2n
-* Idac2's device widths: the unit's widths scaled for 0.6 unit. Width does not scale the
-* current linearly at these widths (edge effects): pMOS W=1.2 gave 0.72 unit, W=1.0
-* 0.66 unit; nMOS W=0.6 0.59 unit (quantizer bench, tt), so each side has its own width.
-.param w2p=0.91 w2n=0.61
+* Idac2's device widths: the unit's widths scaled for 0.807 unit (model/runs/loop_seed.txt).
+* Width does not scale the current linearly at these widths (edge effects): pMOS W=1.2 gave
+* 0.72 unit, W=1.0 0.66 unit; nMOS W=0.6 0.59 unit; W=1.45 / 0.81 give 6 idac2/idac1 =
+* 0.809 unit (quantizer bench, tt), so each side has its own width.
+.param w2p=1.45 w2n=0.81
 
 * ---- Idac1: six units, sourcing side (pfet W=2 L=4 under a W=2 L=1 cascode, as the unit)
 xps0 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,85 @@
+* dacref: DAC current reference. With erramp_p and a bridge copy (level ip/dacloop.spice) it
+* servos Iref = vd / Rt into the copy and exports the four gate voltages of THE UNIT.
+*   ea  (in)  erramp_p's output; drives the translators mns/mnp (gate, degenerated)
+*   a   (out) drain of the reference pMOS (12 units under their cascode) into the bridge copy
+*   pg pc ng nc (out) RC-filtered gates: a pfet_01v8 W=2 L=4 (pg, source vdd) under a W=2 L=1
+*       cascode (pc) sources Iu = Iref/12 = 1.0 uA at tt; an nfet_01v8 W=1 L=4 (ng) under a
+*       W=1 L=1 cascode (nc) sinks Iu.
+* Ratios: vd = 0.2 V (refladder), Rt_copy = Rt (one bridge cell), Iref = vd/Rt = 12 uA,
+*   M = 12 units: Iu = vd/(12 Rt); DAC full scale = 6 Iu / Gm1 = 6 vd v1/(12 vt) = 0.3 V
+*   differential with Gm1 = (vt/v1)/Rt: ratios only.
+* Loop: ea up -> mns sinks more from the diode mpd -> pgi falls -> mpr sources more -> the
+*   copy's v(m1)-v(m2) rises; erramp_p takes inp1 = vdp, inn1 = m1: negative feedback.
+*   Dominant pole: ccomp on ea (the erramp's load). The export filters sit outside the loop.
+* Unit Vds: pci = vdd - 0.25 V - Vsg(cascode at 1 uA) (diode mpc under 250 kOhm), so every pMOS
+*   unit (DAC and reference alike) runs at Vsd = 0.25 V whatever vdd; nci = 0.25 V +
+*   Vgs(cascode) likewise for the nMOS units: Idac/Iref does not move with the supply (DR-7).
+* Current at tt: 12 (Iref) + 1 (mpd) + 1 (pc) + 1 (ng) + 1 (nc) = 16 uA.
+* Headroom (ss_1v62_m40): pMOS unit 0.25 V + cascode Vsd(>= 0.1 V) + a (0.76 V at vd 0.2 V,
+*   (R1+R2)/2 = 63 kohm x 12 uA) = 1.11 V <= 1.62 V; pgi ~ vdd - 1.0 V leaves mns ~0.6 V.
+.subckt dacref vdd vss ea a pg pc ng nc
+
+* ---- servo translators: nfet_01v8_lvt W=8 L=2 under 140 kOhm of res_high_po: 1 uA at ea ~
+* 0.55 V, inside erramp_p's output range (W=2 L=4 with 200 kOhm put ea at 0.83 V, where the
+* erramp had lost its gain); the resistor sets the translator gain (~5 uS) and its tracking
+xmns pgi ea sns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+* diode: one unit (W=2 L=4), 1 uA; its Vsd differs from the units', the loop absorbs it
+xmpd pgi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* ---- reference: 12 units (m=12 of THE UNIT's W=2 L=4 device) under 12 cascodes (W=2 L=1):
+* Iref = 12 uA into the bridge copy. m=12, not nf=12: the kit's nf=12 W=24 device sourced
+* 11 % less per finger than the W=2 unit (measured at tt)
+xmpr ar pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=12 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc a pci ar vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* ---- pc: 1 uA (translator copy mnp) through the cascode's device (W=2 L=1, diode) under
+* 250 kOhm from vdd: pci = vdd - 0.25 V - Vsg(cascode, 1 uA)
+xmnp pci ea snp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrpc vdd spc vss sky130_fd_pr__res_high_po w=0.35 l=265
+xmpc pci pci spc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* ---- ng: a pMOS unit + cascode sources Iu into an nMOS unit + cascode whose gate is taken
+* from the cascode's drain (ngi): the nMOS unit sinks exactly what the pMOS unit sources
+xmgp gp1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc ngi pci gp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc ngi nci gn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn gn1 ngi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ---- nc: a pMOS unit + cascode sources Iu into the nMOS cascode's device (W=1 L=1, diode)
+* over 250 kOhm to vss: nci = 0.25 V + Vgs(cascode, 1 uA)
+xmcp cp1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmcpc nci pci cp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmcn nci nci snc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrnc snc vss vss sky130_fd_pr__res_high_po w=0.35 l=265
+
+* ---- loop compensation: 10 pF MIM on ea (w=l=70.7 um), the erramp's dominant pole
+xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* ---- export filters (outside the loop): 500 kOhm res_high_po + 4 pF MIM, tau = 2 us:
+* settles to 0.1 % within 14 us of power-up; pMOS gates filtered against vdd, nMOS against vss
+xrfpg pgi pg vss sky130_fd_pr__res_high_po w=0.35 l=530
+xcfpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xrfpc pci pc vss sky130_fd_pr__res_high_po w=0.35 l=530
+xcfpc pc vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xrfng ngi ng vss sky130_fd_pr__res_high_po w=0.35 l=530
+xcfng ng vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xrfnc nci nc vss sky130_fd_pr__res_high_po w=0.35 l=530
+xcfnc nc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+
+* estimated wire loads
+cw_pgi pgi vss 10f
+* estimated wire load
+cw_a a vss 10f
+* estimated wire load
+cw_ea ea vss 5f
+* estimated wire load: the exported gates run to the DAC
+cw_pg pg vss 30f
+* estimated wire load
+cw_pc pc vss 30f
+* estimated wire load
+cw_ng ng vss 30f
+* estimated wire load
+cw_nc nc vss 30f
+.ends dacref
