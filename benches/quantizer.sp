@@ -5,9 +5,9 @@ Quantizer: comparator, kit flip-flop on the falling clock, two kit inverters, da
 * flip-flop sky130_fd_sc_hd__dfrtn_1 retimes q at clk falling; two sky130_fd_sc_hd__inv_2
 * make db = not Q and d = Q, driving the dac. The dac's outputs feed 0 V ammeters into
 * MIM loads (12 pF at o1p/o1n, 5 pF at o2p/o2n) held at 0.9 V by 10 kOhm res_high_po.
-* Until ip/dacref.spice exists, pg/pc/ng/nc come from diode-connected unit devices fed
-* 1.0 uA by bench currents through resistors (pc, nc: the cascode diode over 400 kOhm
-* leaves the unit device 0.4 V of Vds).
+* pg/pc/ng/nc come from diode-connected unit devices fed 1.0 uA by bench currents through
+* resistors (pc, nc: the cascode diode over 400 kOhm leaves the unit device 0.4 V of Vds), so
+* this bench holds the quantizer apart from dacref; dacref_loop and mod_dc run the DAC with it.
 * Figures: comp_res_ns (clk rise to the latch's differential output at vdd/2, 1 mV settled
 * input, worst of both signs), comp_q_ns (clk rise to q at vdd/2 at the cycles where q
 * changes, worst; the input there is printed as vin_flip_mv, the smallest), kick_diff_mv and

@@ -1,0 +1,87 @@
+cmfb_loop: common-mode feedback loops of integrator 1 and integrator 2, broken for ac only
+* Row cmfb_pm (both modes: fclk_mhz 1.28 -> mode = 1, 5.12 -> mode = 0). Each integrator is
+* built here from its parts (as ip/integrator1.spice and ip/integrator2.spice hold them) so
+* that its cmc node can be broken: the cmfb's output cmc1o (cmc2o) reaches the gm_units'
+* trim gates cmc1i (cmc2i) through a 1 GH inductor (the loop is closed at DC), and the test
+* signal enters cmc1i through 1 F from a 0 V source. Loop gain L = -v(cmcNo)/v(cmcNi),
+* positive at low frequency for negative feedback. The gm_unit inputs sit at vcm; a 1 GH
+* inductor across each output pair holds the differential DC (no effect on the CM).
+* Loads: integrator 1's outputs carry the resonator's outputs and integrator 2's inputs;
+* integrator 2's outputs the comparator's inputs (clock held low), its C2 node the
+* resonator's inputs. vtune: the tuning loop (ip/tuning.spice) from the reference ladder.
+* benches/pm.tcl (the post script) prints pm_deg for cmfb1_lg.txt, then cmfb2_lg.txt.
+.include ../ip/tuning.spice
+
+* Conditions (signoff sets them; this default serves a hand run)
+.param fclk_mhz=5.12
+.param mode_v={fclk_mhz < 2 ? vdd : 0}
+
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100n
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+.subckt rcv in vdd
+xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrr vdd sp 0 sky130_fd_pr__res_high_po w=0.35 l=150
+.ends rcv
+xr10 ib10 vdd rcv
+xr11 ib11 vdd rcv
+
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
+xtune vdd 0 v1p v1n vtp vtn vcm vtune ib5 ib6 ib7 ib8 tuning
+
+vmode mode_s 0 {mode_v}
+rmode mode_s mode 1k
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+
+* inputs of integrator 1 at vcm through 1 kOhm per side
+rinp vcm inp 1k
+rinn vcm inn 1k
+
+* ---- integrator 1 (two gm_unit, cmfb, capbank_c1), loop broken at cmc ----
+xgm1a vdd 0 inp inn o1p o1n vtune cmc1i ib0 gm_unit
+xgm1b vdd 0 inp inn o1p o1n vtune cmc1i ib1 gm_unit
+xcmfb1 vdd 0 o1p o1n vcm cmc1o ib2 cmfb
+xc1 vdd 0 o1p o1n mode rst_n capbank_c1
+lb1 cmc1o cmc1i 1G
+vin1 inj1 0 dc 0 ac 1
+cin1 inj1 cmc1i 1
+ld1 o1p o1n 1G
+
+* ---- integrator 2 (gm_unit, cmfb, capbank_c2), loop broken at cmc ----
+xgm2 vdd 0 o1p o1n o2p o2n vtune cmc2i ib3 gm_unit
+xcmfb2 vdd 0 o2p o2n vcm cmc2o ib4 cmfb
+xc2 vdd 0 o2p o2n c2p c2n mode rst_n capbank_c2
+lb2 cmc2o cmc2i 1G
+vin2 inj2 0 dc 0 ac 1
+cin2 inj2 cmc2i 1
+ld2 o2p o2n 1G
+
+* ---- next-stage loads ----
+xres vdd 0 c2p c2n o1n o1p ib9 resonator
+* (the modulator level swaps the resonator's outputs for the negative sign)
+rclk 0 clk 1k
+xcmp vdd 0 o2p o2n clk q qb comparator
+cq q 0 5f
+cqb qb 0 5f
+
+.nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.control
+set num_threads=1
+op
+print v(o1p) v(o1n) v(o2p) v(o2n) v(cmc1o) v(cmc2o) v(vtune)
+let cm1_off_mv = ((v(o1p)+v(o1n))/2 - v(vcm))*1000
+let cm2_off_mv = ((v(o2p)+v(o2n))/2 - v(vcm))*1000
+print cm1_off_mv cm2_off_mv
+ac dec 20 10 1e9
+let lg = -v(cmc1o)/v(cmc1i)
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb1_lg.txt lg
+let lg = -v(cmc2o)/v(cmc2i)
+wrdata cmfb2_lg.txt lg
+.endc
+.end

@@ -1,0 +1,78 @@
+gm_hd3: HD3 of the first Gm (integrator 1's two gm_units with its cmfb and capbank_c1)
+* Row hd3 (every corner). Integrator 1 (ip/integrator1.spice: two gm_unit, cmfb,
+* capbank_c1) takes a -3 dBFS tone: 0.2121 V peak differential, 12 kHz, through 1 kOhm per
+* side around 0.75*vref = 0.9 V. A 0 V source between outp and outn (vsh) carries the
+* differential output current; the cmfb sets the output common mode (DR-9). The outputs are
+* loaded by capbank_c1 (inside the level) and by integrator 2 (its gm_unit's inputs; its
+* own outputs are held together by a second 0 V source, so its cmfb sets its CM too).
+* vtune: the tuning loop closed (ip/tuning.spice: replica, cmfb, bridge, erramp_n), fed by
+* the reference ladder (refladder) from vref; it locks Gm1 = 20 uS at every corner.
+* The run: one tone period to settle, two measured; hd3.txt holds time, i(vsh) and the
+* output CM; benches/hd3.tcl (the post script) prints hd3_dbc and cm_off_mv.
+.include ../ip/integrator1.spice
+.include ../ip/integrator2.spice
+.include ../ip/tuning.spice
+
+* Conditions (signoff sets them; this default serves a hand run)
+.param fclk_mhz=5.12
+.param mode_v={fclk_mhz < 2 ? vdd : 0}
+.param ftone=12k vpk=0.2121
+
+* Supply through 1 Ohm with decoupling
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100n
+
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+* unused bias outputs: each into a receiver like a block's (diode pMOS, 150 kOhm)
+.subckt rcv in vdd
+xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrr vdd sp 0 sky130_fd_pr__res_high_po w=0.35 l=150
+.ends rcv
+xr9 ib9 vdd rcv
+xr10 ib10 vdd rcv
+xr11 ib11 vdd rcv
+
+* Reference 1.2 V from the bench through 100 Ohm; the ladder makes vcm, v1, vt
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
+
+* Tuning loop: vtune for every gm_unit (ib5 .. ib8)
+xtune vdd 0 v1p v1n vtp vtn vcm vtune ib5 ib6 ib7 ib8 tuning
+
+* Mode and reset (reset released: rst_n high), through 1 kOhm
+vmode mode_s 0 {mode_v}
+rmode mode_s mode 1k
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+
+* Tone: 0.2121 V peak differential (0.10605 V a side), 1 kOhm per side
+vinp inp_s 0 sin({0.75*vref} {vpk/2} {ftone})
+vinn inn_s 0 sin({0.75*vref} {-vpk/2} {ftone})
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib0 ib1 ib2 integrator1
+* differential output current: outp -> outn through vsh (the cmfb holds the CM)
+vsh o1p o1n 0
+* next stage: integrator 2 with its outputs held together
+xi2 vdd 0 o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib3 ib4 integrator2
+vsh2 o2p o2n 0
+* bias ib9 .. ib11 loaded above
+
+.nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.control
+set num_threads=1
+save i(vsh) v(o1p) v(o1n)
+let tper = 1/12e3
+let tstop = 3*tper
+tran 50n $&tstop 0 100n
+linearize
+let cm = (v(o1p)+v(o1n))/2
+set wr_singlescale
+set wr_vecnames
+wrdata hd3.txt i(vsh) cm
+.endc
+.end

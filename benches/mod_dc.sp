@@ -1,0 +1,93 @@
+mod_dc: whole modulator on transistors, DC input, sinc2-weighted bitstream mean
+* Rows mod_mean (+0.4 FS, every corner, both modes), mod_mean_tt (-0.7 FS, tt, both modes),
+* mod_mean_mc (+0.4 FS, fast, mismatch samples) and idd (fast, tt).
+* The run starts from a solved operating point with rst_n low (integrators shorted, flip-flop
+* cleared; bias, tuning loop and DAC reference solved, helped by nodesets) - no transient
+* operating point. rst_n rises a quarter clock before the first rising clock edge; clock k is
+* the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post script) reads
+* clk, bs and rst_n from mod_dc.txt and prints `mean`.
+.include ../ip/integrator1.spice
+.include ../ip/integrator2.spice
+.include ../ip/tuning.spice
+.include ../ip/dacloop.spice
+.include ../ip/modulator.spice
+
+* Conditions (signoff sets them; these defaults serve a hand run)
+.param fclk_mhz=5.12 vin_fs=0.4
+.param tclk={1u/fclk_mhz}
+.param vfs=0.3
+.param mode_v={fclk_mhz < 2 ? vdd : 0}
+
+* Supply through a 1 ohm source impedance with the board's 100 nF decoupling; vsup's current is idd.
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100n
+* Reference from the bench (1.2 V), 100 ohm source impedance.
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+* Differential DC input around vcm = 3/4 vref, 1 kohm per side (a driver's output impedance).
+vinp inp_s 0 {0.75*vref + vin_fs*vfs/2}
+vinn inn_s 0 {0.75*vref - vin_fs*vfs/2}
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+* Clock: 50 % duty, 1 ns edges, first rising edge at half a period, 100 ohm driver impedance.
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clk_s clk 100
+* Mode (1 slow, 0 fast) and reset, through 1 kohm; rst_n rises at a quarter period, 2 ns edge.
+vmode mode_s 0 {mode_v}
+rmode mode_s mode 1k
+vrst rst_s 0 pwl(0 0 {tclk/4} 0 {tclk/4+2n} {vdd})
+rrst rst_s rst_n 1k
+
+xdut vdd 0 inp inn vref clk mode rst_n bs modulator
+
+* bs drives the next stage: a kit inverter (the decimator's input) and 20 fF of wire.
+xload bs 0 0 vdd vdd bs_b sky130_fd_sc_hd__inv_1
+cw_bs bs 0 20f
+
+.nodeset v(xdut.vtune)=0.9 v(xdut.vcm)=0.9 v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
+
+.options method=gear
+* time step, stop, largest step and the measured window (clocks 33 to 160) for .control
+.param tstep={tclk/200} tstop={160.3*tclk} tmax={tclk/40} tm0={32.5*tclk} tm1={159.5*tclk}
+.csparam tstep={tstep} tstop={tstop} tmax={tmax} tm0={tm0} tm1={tm1}
+
+.control
+set num_threads=1
+set wr_singlescale
+* The operating point with rst_n low, solved before the run: the tuning loop and the DAC
+* reference in lock (each error amplifier in its linear range: bridge output within 25 % of
+* its target; mismatch offsets move it by a few %, printed as lock_err_pct and dref_err_pct),
+* the integrator outputs at vcm. A point that is not solved stops the run here: mod_dc.txt is
+* not written and the post script fails.
+op
+let lock_err_pct = 100*((v(xdut.xtune.m1)-v(xdut.xtune.m2))/(v(xdut.vtp)-v(xdut.vtn)) - 1)
+let dref_err_pct = 100*((v(xdut.xdref.m1c)-v(xdut.xdref.m2c))/(v(xdut.vdp)-v(xdut.vdn)) - 1)
+let vcm_op_v = v(xdut.vcm)
+let vtune_op_v = v(xdut.vtune)
+let o1_op_mv = 1000*(v(xdut.o1p)-v(xdut.o1n))
+let o1cm_op_v = (v(xdut.o1p)+v(xdut.o1n))/2
+let o2cm_op_v = (v(xdut.o2p)+v(xdut.o2n))/2
+let idd_op_ua = -1e6*i(vsup)
+print lock_err_pct dref_err_pct vcm_op_v vtune_op_v o1_op_mv o1cm_op_v o2cm_op_v idd_op_ua
+if abs(lock_err_pct) > 25 or abs(dref_err_pct) > 25 or abs(o1cm_op_v - vcm_op_v) > 0.05 or abs(o2cm_op_v - vcm_op_v) > 0.05
+  echo "mod_dc: the operating point is not solved (loops unlocked or outputs off their common mode)"
+  quit 1
+end
+save v(clk) v(bs) v(rst_n) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+tran $&tstep $&tstop 0 $&tmax
+wrdata mod_dc.txt v(clk) v(bs) v(rst_n)
+meas tran idd_avg avg i(vsup) from=$&tm0 to=$&tm1
+let o1d = v(xdut.o1p) - v(xdut.o1n)
+let o2d = v(xdut.o2p) - v(xdut.o2n)
+meas tran o1_max max o1d from=$&tm0 to=$&tm1
+meas tran o1_min min o1d from=$&tm0 to=$&tm1
+meas tran o2_max max o2d from=$&tm0 to=$&tm1
+meas tran o2_min min o2d from=$&tm0 to=$&tm1
+let idd_ua = -idd_avg*1e6
+* peak differential swing of each integrator over the measured clocks (DR-2): max(|max|, |min|)
+let int1_peak_v = (abs(o1_max) + abs(o1_min) + abs(abs(o1_max) - abs(o1_min)))/2
+let int2_peak_v = (abs(o2_max) + abs(o2_min) + abs(abs(o2_max) - abs(o2_min)))/2
+print idd_ua int1_peak_v int2_peak_v
+.endc
+.end

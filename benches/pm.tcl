@@ -1,0 +1,116 @@
+# Phase margin of a loop from its ac loop gain.
+#
+# Usage: tclsh benches/pm.tcl FILE [FILE ...]
+#   Each FILE is what a deck wrote with `wrdata` under `set wr_singlescale` (an optional first
+#   line of column names, then one line per frequency, three numbers: frequency, real part,
+#   imaginary part of the loop gain L). A FILE not found as given is looked up in $SIGNOFF_DIR.
+#   L is the gain around the loop with the feedback's own sign: L = -v(return)/v(injected),
+#   positive at low frequency for negative feedback.
+# Prints `pm_deg = X` for each FILE, in order: 180 + the phase of L (unwrapped from the lowest
+#   frequency) where |L| first falls through 1, interpolated in log frequency.
+# Exits 1, with the reason on stderr, on a missing or garbled file, fewer than two rows,
+#   frequencies not rising, |L| <= 1 already at the lowest frequency or never reaching 1, or a
+#   lowest-frequency phase beyond +-120 degrees (positive feedback: the loop's sign is wrong).
+
+namespace eval pm {}
+
+# Rows {f re im} of a wrdata file; any line that is not three finite numbers is an error
+# (the first line may be a header of names).
+proc pm::read_rows {path} {
+    if {![file exists $path]} { error "no such file: $path" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set rows {}
+    set n 0
+    foreach line [split $text "\n"] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set numeric 1
+        foreach w $words {
+            if {![string is double -strict $w] || [string match -nocase *nan* $w] || [string match -nocase *inf* $w]} {
+                set numeric 0
+            }
+        }
+        if {!$numeric} {
+            if {$n == 1 && [llength $rows] == 0} continue
+            error "line $n of $path is not three numbers: $line"
+        }
+        if {[llength $words] != 3} { error "line $n of $path has [llength $words] fields, not 3: $line" }
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} { error "$path holds [llength $rows] data rows, fewer than 2" }
+    return $rows
+}
+
+# Phase margin in degrees from rows {f re im}; returns {pm_deg fu_hz}.
+proc pm::margin {rows} {
+    set pi [expr {acos(-1.0)}]
+    set prevf ""
+    set prevm ""
+    set prevp ""
+    set first 1
+    foreach r $rows {
+        lassign $r f re im
+        if {$f <= 0} { error "frequency $f is not positive" }
+        if {$prevf ne "" && $f <= $prevf} { error "frequencies do not rise at $f" }
+        set mag [expr {hypot($re, $im)}]
+        set ph [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$first} {
+            if {abs($ph) > 120.0} {
+                error "loop gain phase at the lowest frequency is [format %.1f $ph] degrees: positive feedback (wrong sign)"
+            }
+            if {$mag <= 1.0} { error "|L| = [format %.3g $mag] <= 1 at the lowest frequency: no unity-gain crossing" }
+            set first 0
+        } else {
+            # unwrap against the previous point
+            while {$ph - $prevp > 180.0} { set ph [expr {$ph - 360.0}] }
+            while {$ph - $prevp < -180.0} { set ph [expr {$ph + 360.0}] }
+            if {$mag <= 1.0} {
+                set x0 [expr {log10($prevf)}]
+                set x1 [expr {log10($f)}]
+                set y0 [expr {log10($prevm)}]
+                set y1 [expr {log10($mag)}]
+                set t [expr {$y1 == $y0 ? 0.0 : (0.0 - $y0) / ($y1 - $y0)}]
+                set fu [expr {pow(10.0, $x0 + $t * ($x1 - $x0))}]
+                set phu [expr {$prevp + $t * ($ph - $prevp)}]
+                return [list [expr {180.0 + $phu}] $fu]
+            }
+        }
+        set prevf $f
+        set prevm $mag
+        set prevp $ph
+    }
+    error "|L| never falls to 1: no unity-gain crossing up to $prevf Hz"
+}
+
+proc pm::resolve {path} {
+    if {[file exists $path]} { return $path }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set p [file join $::env(SIGNOFF_DIR) $path]
+        if {[file exists $p]} { return $p }
+    }
+    return $path
+}
+
+proc pm::main {argv} {
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh benches/pm.tcl FILE \[FILE ...\]"
+        return 1
+    }
+    foreach a $argv {
+        if {[catch {pm::margin [pm::read_rows [pm::resolve $a]]} res]} {
+            puts stderr "pm.tcl: $a: $res"
+            return 1
+        }
+        lassign $res pmd fu
+        puts stderr "pm.tcl: $a: unity-gain crossing at [format %.4g $fu] Hz"
+        puts "pm_deg = [format %.2f $pmd]"
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "pm.tcl"} {
+    exit [pm::main $::argv]
+}

@@ -1,0 +1,87 @@
+tune_loop: replica tuning loop, loop gain (broken for ac only), lock and replica figures
+* Row loop_pm (pm_deg, every corner). The loop of ip/tuning.spice is built here from its cells
+* (two gm_unit, cmfb, bridge, erramp_n) so that it can be broken at vtune: 1 GH carries DC from
+* erramp_n's output (vtd) to the replica's tuning input (vtr), so the loop solves closed; a 1 F
+* capacitor injects the test voltage at vtr. vtd keeps its real load: the tuning inputs of
+* integrator 1 and integrator 2 (their DC-only feedback through 1 kH, inputs at vcm through
+* 1 kohm) and erramp_n's own MIM. Loop gain L = -v(vtd)/v(vtr) goes to tune_lg.txt;
+* benches/pm.tcl (the post script) prints pm_deg from it.
+* A 0 V source in series with the bridge reads the replica's loaded output current; a second
+* replica (two gm_unit and a cmfb at the same vtune and input) drives a 0 V short between its
+* outputs: rep_gm_ratio = loaded / short-circuit Gm (DR-12). Also printed: vtune_v, the lock
+* error lock_err_pct = (v(m1)-v(m2))/vt - 1 in %, rep_gm_us (replica Gm, loaded), rep_cm_v
+* and rep_diff_v (the replica's output common mode and differential voltage).
+.include ../ip/bias.spice
+.include ../ip/refladder.spice
+.include ../ip/gm_unit.spice
+.include ../ip/cmfb.spice
+.include ../ip/bridge.spice
+.include ../ip/erramp_n.spice
+.include ../ip/capbank_c1.spice
+.include ../ip/capbank_c2.spice
+.include ../ip/integrator1.spice
+.include ../ip/integrator2.spice
+.param fclk_mhz=5.12
+.param mode_v={fclk_mhz < 2 ? vdd : 0}
+
+* supply through 1 ohm with decoupling; reference through 100 ohm
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100n
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+vmode mode_s 0 {mode_v}
+rmode mode_s mode 1k
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 1k
+
+xl vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+
+* the tuning loop, as in ip/tuning.spice, broken at vtune
+xrep1 vdd 0 v1p v1n rp rn vtr cmcr ib0 gm_unit
+xrep2 vdd 0 v1p v1n rp rn vtr cmcr ib1 gm_unit
+xrcm vdd 0 rp rn vcm cmcr ib2 cmfb
+vam rp rpa 0
+xbr rpa rn m1 m2 0 bridge
+xea vdd 0 vtp m1 vtn m2 vtd ib3 erramp_n
+lbrk vtd vtr 1g
+cinj vtr inj 1
+vinj inj 0 dc 0 ac 1
+
+* vtune's load: both integrators, DC-only feedback (1 kH), inputs at vcm through 1 kohm
+ri1p vcm i1p 1k
+ri1n vcm i1n 1k
+xint1 vdd 0 i1p i1n o1p o1n vtd mode rst_n vcm ib4 ib5 ib6 integrator1
+lf1p o1p i1n 1k
+lf1n o1n i1p 1k
+ri2p vcm i2p 1k
+ri2n vcm i2n 1k
+xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtd mode rst_n vcm ib7 ib8 integrator2
+lf2p o2p i2n 1k
+lf2n o2n i2p 1k
+
+* short-circuit replica at the same vtune
+xsc1 vdd 0 v1p v1n sp sn vtd cmcs ib9 gm_unit
+xsc2 vdd 0 v1p v1n sp sn vtd cmcs ib10 gm_unit
+xscm vdd 0 sp sn vcm cmcs ib11 cmfb
+vsc sp sn 0
+
+.control
+set num_threads=1
+save v(vtd) v(vtr) v(rp) v(rn) v(m1) v(m2) v(vtp) v(vtn) v(v1p) v(v1n) i(vam) i(vsc)
+op
+let vtune_v = v(vtd)
+let lock_err_pct = 100*((v(m1)-v(m2))/(v(vtp)-v(vtn)) - 1)
+let rep_gm_us = 1e6*i(vam)/(v(v1p)-v(v1n))
+let rep_gm_ratio = i(vam)/i(vsc)
+let rep_cm_v = (v(rp)+v(rn))/2
+let rep_diff_v = v(rp)-v(rn)
+print vtune_v lock_err_pct rep_gm_us rep_gm_ratio rep_cm_v rep_diff_v
+ac dec 20 1 1g
+let lg = -v(vtd)/v(vtr)
+set wr_singlescale
+set wr_vecnames
+wrdata tune_lg.txt lg
+.endc
+.end
