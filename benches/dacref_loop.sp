@@ -8,7 +8,7 @@ dacref_loop: DAC-reference servo, loop gain (broken for ac only) and Idac/Iref o
 * The real next block loads the exported gates: ip/dac.spice with d = 1, its outputs held at
 * vcm = 0.9 V through ammeters; the real bias cell feeds erramp_p's ib; the ladder makes vd.
 * Prints iu_ua (one unit's current, Idac1/6), iref_ua, idac_ratio_162 and idac_ratio_198
-* (Idac1/Iref, ideal 6/12, at 1.62 and 1.98 V), idac_ratio_err_pct (their difference over
+* (Idac1/Iref, ideal 6/8, at 1.62 and 1.98 V), idac_ratio_err_pct (their difference over
 * their mean, %) and vd_err_pct (copy output against vd, at the corner's supply).
 .include ../ip/bias.spice
 .include ../ip/refladder.spice

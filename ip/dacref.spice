@@ -1,12 +1,12 @@
 * dacref: DAC current reference. With erramp_p and a bridge copy (level ip/dacloop.spice) it
 * servos Iref = vd / Rt into the copy and exports the four gate voltages of THE UNIT.
 *   ea  (in)  erramp_p's output; drives the translators mns/mnp (gate, degenerated)
-*   a   (out) drain of the reference pMOS (12 units under their cascode) into the bridge copy
+*   a   (out) drain of the reference pMOS (8 units under their cascode) into the bridge copy
 *   pg pc ng nc (out) RC-filtered gates: a pfet_01v8 W=2 L=4 (pg, source vdd) under a W=2 L=1
-*       cascode (pc) sources Iu = Iref/12 = 1.0 uA at tt; an nfet_01v8 W=1 L=4 (ng) under a
+*       cascode (pc) sources Iu = Iref/8 = 1.0 uA at tt; an nfet_01v8 W=1 L=4 (ng) under a
 *       W=1 L=1 cascode (nc) sinks Iu.
-* Ratios: vd = 0.2 V (refladder), Rt_copy = Rt (one bridge cell), Iref = vd/Rt = 12 uA,
-*   M = 12 units: Iu = vd/(12 Rt); DAC full scale = 6 Iu / Gm1 = 6 vd v1/(12 vt) = 0.3 V
+* Ratios: vd = 0.2 V (refladder), Rt_copy = Rt (one bridge cell), Iref = vd/Rt = 8 uA,
+*   M = 8 units: Iu = vd/(8 Rt); DAC full scale = 6 Iu / Gm1 = 6 vd v1/(8 vt) = 0.3 V
 *   differential with Gm1 = (vt/v1)/Rt: ratios only.
 * Loop: ea up -> mns sinks more from the diode mpd -> pgi falls -> mpr sources more -> the
 *   copy's v(m1)-v(m2) rises; erramp_p takes inp1 = vdp, inn1 = m1: negative feedback.
@@ -14,9 +14,9 @@
 * Unit Vds: pci = vdd - 0.25 V - Vsg(cascode at 1 uA) (diode mpc under 250 kOhm), so every pMOS
 *   unit (DAC and reference alike) runs at Vsd = 0.25 V whatever vdd; nci = 0.25 V +
 *   Vgs(cascode) likewise for the nMOS units: Idac/Iref does not move with the supply (DR-7).
-* Current at tt: 12 (Iref) + 1 (mpd) + 1 (pc) + 1 (ng) + 1 (nc) = 16 uA.
+* Current at tt: 8 (Iref) + 1 (mpd) + 1 (pc) + 1 (ng) + 1 (nc) = 12 uA.
 * Headroom (ss_1v62_m40): pMOS unit 0.25 V + cascode Vsd(>= 0.1 V) + a (0.76 V at vd 0.2 V,
-*   (R1+R2)/2 = 63 kohm x 12 uA) = 1.11 V <= 1.62 V; pgi ~ vdd - 1.0 V leaves mns ~0.6 V.
+*   (R1+R2)/2 = 95 kohm x 8 uA) = 1.11 V <= 1.62 V; pgi ~ vdd - 1.0 V leaves mns ~0.6 V.
 .subckt dacref vdd vss ea a pg pc ng nc
 
 * ---- servo translators: nfet_01v8_lvt W=8 L=2 under 140 kOhm of res_high_po: 1 uA at ea ~
@@ -27,11 +27,11 @@ xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 * diode: one unit (W=2 L=4), 1 uA; its Vsd differs from the units', the loop absorbs it
 xmpd pgi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* ---- reference: 12 units (m=12 of THE UNIT's W=2 L=4 device) under 12 cascodes (W=2 L=1):
-* Iref = 12 uA into the bridge copy. m=12, not nf=12: the kit's nf=12 W=24 device sourced
-* 11 % less per finger than the W=2 unit (measured at tt)
-xmpr ar pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=12 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmprc a pci ar vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* ---- reference: 8 units (m=8 of THE UNIT's W=2 L=4 device) under 8 cascodes (W=2 L=1):
+* Iref = 8 uA into the bridge copy. m=8 of the kit's device, not nf: the kit's nf=12 W=24
+* device sourced 11 % less per finger than the W=2 unit (measured at tt)
+xmpr ar pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc a pci ar vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * ---- pc: 1 uA (translator copy mnp) through the cascode's device (W=2 L=1, diode) under
 * 250 kOhm from vdd: pci = vdd - 0.25 V - Vsg(cascode, 1 uA)

@@ -23,7 +23,7 @@
 * ib9 the resonator; ib10 erramp_p (dacloop). ib11 is a spare sink parked at vdd (2 uA).
 *
 * Supply current at tt, by block (sum of the blocks' own lines): five gm_unit 141 uA, three
-* cmfb 13.5 uA, erramp_n 9 uA, erramp_p 11 uA, dacref 16 uA, bias core and spare 8 uA,
+* cmfb 13.5 uA, erramp_n 9 uA, erramp_p 11 uA, dacref 12 uA, bias core and spare 8 uA,
 * refladder (from vref) 7.9 uA, resonator 2.8 uA, DAC 6.8 uA, comparator and logic dynamic.
 
 .subckt modulator vdd vss inp inn vref clk mode rst_n bs

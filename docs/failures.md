@@ -62,3 +62,57 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   absorbs. **Fix:** the main output sink is set by a 1/9 replica of the divider; cmc trims.
 - **Symptom:** harmonics at -70 dBc read wrong. **Cause:** ngspice's default reltol 1e-3.
   **Fix:** reltol 1e-5 where harmonics are measured.
+
+## Whole modulator (schematic, `signoff sim ... mod_dc --corner tt`)
+
+- **Symptom:** all five mismatch samples of mod_dc stopped after the operating point.
+  **Cause:** the deck's check that the loops are solved asked for the bridge outputs within
+  1 % of their targets, and mismatch moves them by more: tuning loop -2.3 to +2.9 %, DAC
+  reference -3.1 to +14.1 % (erramp_p's offset against vd = 0.2 V). **Fix:** the check asks
+  only that each error amplifier is in its linear range (within 25 %) and prints both errors
+  (lock_err_pct, dref_err_pct); the offsets themselves are open under DR-6 (docs/review.md).
+- **Symptom:** -0.677 FS in the slow mode at -0.7 FS (limit -0.67), against -0.703 in the fast
+  mode. **Cause:** the 128-clock sinc2 window on a bitstream of density 0.15 (a pattern of
+  period 6 to 7 clocks): the plain mean of clocks 9 to 160 of the same run is -0.697, and
+  moving the window start by 2 to 12 clocks gives -0.677 to -0.679. **Fix:** none in the
+  circuit; the row is met at tt with 0.007 FS to spare, and the margin is watched at the corners.
+
+## Design-review figures (schematic, benches capbank, gm_offset, headroom)
+
+- **Symptom:** the first Gm's untrimmed input offset is 3.03 mV 1 sigma (five fixed-seed
+  samples at tt: 1.964, -3.511, 4.021, -1.738, 1.524 mV; gm_offset with `--samples 5`) against
+  the 1 mV that DR-6 budgets. **Cause:** each side's output-branch DC current (~3.2 uA) is set
+  by small devices; 1 % of it moves the output by ~0.3 V/Rdeg-referred. Shares of the variance
+  (one device at a time, 1 mV or 1 % each, hand runs in the simulator's hs a mode): divider
+  Ma/Md 33 %, shunt M2/M3 with their 22 kOhm resistors 29 %, tail Mt with its 14.5 kOhm
+  resistor 20 %, input M1 7 %. **Fix:** open (mismatch closure): about 16x the area on those
+  devices and w=1.41 resistors estimates 0.99 mV, at a cost in capacitance and HD3; chopping
+  the first Gm is the fallback.
+- **Symptom:** at ss_1v62_m40, at the -3 dBFS crest, the gm_unit's shunt M2 and its copy M3
+  are in triode (Vds - Vdsat = -30 mV, headroom bench); +15 mV at tt. **Cause:** the bias
+  outputs give 1.42 uA at ss, so Rvb drops 0.28 V instead of 0.37 V, while the shunt's signal
+  drop at the crest (vin/Rdeg) stays 0.15 V. **Fix:** open (corners): M2/M3 W=80 L=2 and Rvb
+  l=371 -> ~420 proposed, then rerun headroom, gm_hd3 and cmfb_loop.
+- **Symptom:** hand runs at ss disagreed with `signoff sim` (vb 0.638 V against 0.695 V).
+  **Cause:** signoff runs ngspice in the hs a compatibility mode; without it the bias outputs
+  read 1.53 uA instead of 1.42 uA. **Fix:** hand runs use `set ngbehavior=hsa` in .spiceinit.
+- **Symptom:** a device query in .control returned 2e-06 for every device. **Cause:** the
+  control language read `$d[vds]` as an index into a list and `$u.$d` as a variable `u.`.
+  **Fix:** `{$u}.{$d}[vds]`, and each query's vector is unset first so a failed query cannot
+  reuse the last device's value.
+
+## Integrator unity-gain frequency over temperature (schematic, tune_temp)
+
+- **Symptom:** fu1 and fu2 drifted 4.44 % (fast) and 4.49 % (slow) over -40 to 105 C at tt
+  (limit 2 %), fu1 269.6 kHz at -40 C against 257.9 to 264.2 kHz elsewhere; 8.2 % at
+  ss_1v62_m40, 2.1 % at ff_1v98_105. **Cause:** the lock holds the replica's chord Gm at its
+  input v1 = 0.3 V (full scale), while the integrators work at the small-signal Gm. At 0.3 V
+  the signal current (4.3 uA peak) nearly empties the gm_unit's 4.5 uA shunt, and the chord
+  fell below the small-signal Gm by 5.6 % at -40 C, 0.8 % at -15 C, 0.4 % at 27 C and 2.8 % at
+  105 C (DC sweep of integrator 1 at the locked vtune, hand run at tt); the bridge's Rt itself
+  spans only 1.1 %. **Fix (attempt 1 of the row):** v1 = 0.2 V, at the -3 dBFS crest (ladder
+  taps 40 and 32), with the bridge scaled by 1.5 to keep Gm1 = (vt/v1)/Rt = 20 uS (Rt 25.1
+  kOhm: 9 + 12 units per arm) and the DAC reference cut to 8 units (Iref 8 uA, unit 1.0 uA).
+  Result at tt: 1.90 % fast, 1.85 % slow (met); tune_loop's phase margin fell from 66.6 to
+  60.6 deg with the larger bridge. Cost: the replica's offset weighs 1.5 times more against
+  v1 (DR-6).
