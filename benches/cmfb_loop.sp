@@ -1,16 +1,17 @@
-cmfb_loop: common-mode feedback loops of integrator 1 and integrator 2, broken for ac only
-* Row cmfb_pm (both modes: fclk_mhz 1.28 -> mode = 1, 5.12 -> mode = 0). Each integrator is
-* built here from its parts (as ip/integrator1.spice and ip/integrator2.spice hold them) so
-* that its cmc node can be broken: the cmfb's output cmc1o (cmc2o) reaches the gm_units'
+cmfb_loop: common-mode feedback loops of integrator 1, integrator 2 and the replica, broken for ac only
+* Row cmfb_pm (both modes: fclk_mhz 1.28 -> mode = 1, 5.12 -> mode = 0). Each integrator, and
+* the tuning loop's replica, is built here from its parts (as ip/integrator1.spice,
+* ip/integrator2.spice and ip/tuning.spice hold them) so that its cmc node can be broken: the cmfb's output cmc1o (cmc2o) reaches the gm_units'
 * trim gates cmc1i (cmc2i) through a 1 GH inductor (the loop is closed at DC), and the test
 * signal enters cmc1i through 1 F from a 0 V source. Loop gain L = -v(cmcNo)/v(cmcNi),
 * positive at low frequency for negative feedback. The gm_unit inputs sit at vcm; a 1 GH
 * inductor across each output pair holds the differential DC (no effect on the CM).
 * Loads: integrator 1's outputs carry the resonator's outputs and integrator 2's inputs;
 * integrator 2's outputs the comparator's inputs (clock held low), its C2 node the
-* resonator's inputs. vtune: the tuning loop (ip/tuning.spice) from the reference ladder.
-* benches/pm.tcl (the post script) prints pm_deg for cmfb1_lg.txt, then cmfb2_lg.txt.
-.include ../ip/tuning.spice
+* resonator's inputs. vtune: the tuning loop from the reference ladder, closed; its replica's
+* common-mode loop (two gm_unit and a cmfb, loaded by the bridge) is broken the same way
+* (cmcro -> cmcri). benches/pm.tcl (the post script) prints pm_deg for cmfb1_lg.txt,
+* cmfb2_lg.txt, then cmfb3_lg.txt (the replica's).
 
 * Conditions (signoff sets them; this default serves a hand run)
 .param fclk_mhz=5.12
@@ -30,7 +31,17 @@ xr11 ib11 vdd rcv
 vvref vref_s 0 {vref}
 rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib5 ib6 ib7 ib8 tuning
+
+* ---- tuning loop (as ip/tuning.spice), the replica's common-mode loop broken at cmc ----
+xrep1 vdd 0 v1p v1n rp rn vtune cmcri ib5 gm_unit
+xrep2 vdd 0 v1p v1n rp rn vtune cmcri ib6 gm_unit
+xrcm vdd 0 rp rn vcm cmcro ib7 cmfb
+xbr rp rn m1 m2 0 bridge
+xea vdd 0 vtp m1 vtn m2 vtune ib8 erramp_n
+cw_vtune vtune 0 30f
+lb3 cmcro cmcri 1G
+vin3 inj3 0 dc 0 ac 1
+cin3 inj3 cmcri 1
 
 vmode mode_s 0 {mode_v}
 rmode mode_s mode 1k
@@ -72,16 +83,30 @@ cqb qb 0 5f
 .control
 set num_threads=1
 op
-print v(o1p) v(o1n) v(o2p) v(o2n) v(cmc1o) v(cmc2o) v(vtune)
+print v(o1p) v(o1n) v(o2p) v(o2n) v(cmc1o) v(cmc2o) v(cmcro) v(vtune)
 let cm1_off_mv = ((v(o1p)+v(o1n))/2 - v(vcm))*1000
 let cm2_off_mv = ((v(o2p)+v(o2n))/2 - v(vcm))*1000
-print cm1_off_mv cm2_off_mv
-ac dec 20 10 1e9
-let lg = -v(cmc1o)/v(cmc1i)
+let cm3_off_mv = ((v(rp)+v(rn))/2 - v(vcm))*1000
+print cm1_off_mv cm2_off_mv cm3_off_mv
 set wr_singlescale
 set wr_vecnames
+* one injection at a time: the loops are coupled (integrator 1's output CM is integrator 2's
+* input CM; the replica's CM reaches every gm_unit through vtune), so a second live source
+* would add its response to the loop under test
+alter @vin2[acmag] = 0
+alter @vin3[acmag] = 0
+ac dec 20 10 1e9
+let lg = -v(cmc1o)/v(cmc1i)
 wrdata cmfb1_lg.txt lg
+alter @vin1[acmag] = 0
+alter @vin2[acmag] = 1
+ac dec 20 10 1e9
 let lg = -v(cmc2o)/v(cmc2i)
 wrdata cmfb2_lg.txt lg
+alter @vin2[acmag] = 0
+alter @vin3[acmag] = 1
+ac dec 20 10 1e9
+let lg = -v(cmcro)/v(cmcri)
+wrdata cmfb3_lg.txt lg
 .endc
 .end

@@ -47,7 +47,9 @@ cw_bs bs 0 20f
 
 .nodeset v(xdut.vtune)=0.9 v(xdut.vcm)=0.9 v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
 
-.options method=gear
+.options method=gear reltol=1e-4
+* reltol 1e-4: at the default 1e-3 the kit flip-flop's output flipped at a rising clock edge
+* with its D input steady (one step across the edge, slow mode), a glitch of the simulation
 * time step, stop, largest step and the measured window (clocks 33 to 160) for .control
 .param tstep={tclk/200} tstop={160.3*tclk} tmax={tclk/40} tm0={32.5*tclk} tm1={159.5*tclk}
 .csparam tstep={tstep} tstop={tstop} tmax={tmax} tm0={tm0} tm1={tm1}

@@ -7,8 +7,10 @@
 # w_i = 64.5 - |i - 63.5| (i = 0..127 over those clocks) and b = +1 or -1 as bs reads at each
 # rising clock edge (the comparator's edge; the flip-flop moves bs at the falling edge).
 # Exits 1, printing the reason on stderr, on a missing or garbled file, a clock without swing,
-# rst_n not low at the start or never released, fewer than 160 clocks after the release, or bs
-# near mid-supply at a sampling edge.
+# rst_n not low at the start or never released, fewer than 160 clocks after the release, bs
+# near mid-supply at a sampling edge, or bs moving after the release anywhere but within a
+# tenth of a clock period after a falling clock edge (the flip-flop's edge): a move elsewhere
+# is a glitch of the retiming or of the simulation, and the bits read would not be the loop's.
 
 namespace eval sinc2 {
     variable first 33
@@ -83,6 +85,47 @@ proc sinc2::bits {rows} {
     return $bits
 }
 
+# Checks that bs moves, after the release, only within 0.1 T after a falling clock edge
+# (T: the median interval between rising clock edges). Returns the number of bs moves.
+proc sinc2::edges {rows} {
+    set lo Inf; set hi -Inf
+    foreach r $rows {
+        set c [lindex $r 1]
+        if {$c < $lo} { set lo $c }
+        if {$c > $hi} { set hi $c }
+    }
+    set mid [expr {($hi + $lo) / 2.0}]
+    set rises {}
+    set prev [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[lindex $prev 1] <= $mid && [lindex $row 1] > $mid} { lappend rises [cross $prev $row 1 $mid] }
+        set prev $row
+    }
+    if {[llength $rises] < 3} { error "fewer than three rising clock edges" }
+    set d {}
+    for {set k 1} {$k < [llength $rises]} {incr k} { lappend d [expr {[lindex $rises $k] - [lindex $rises [expr {$k - 1}]]}] }
+    set d [lsort -real $d]
+    set period [lindex $d [expr {[llength $d] / 2}]]
+    set released 0
+    set fall -Inf
+    set moves 0
+    set prev [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {!$released && [lindex $prev 3] <= $mid && [lindex $row 3] > $mid} { set released 1 }
+        if {[lindex $prev 1] > $mid && [lindex $row 1] <= $mid} { set fall [cross $prev $row 1 $mid] }
+        if {$released && ([lindex $prev 2] - $mid) * ([lindex $row 2] - $mid) < 0} {
+            set t [cross $prev $row 2 $mid]
+            set dt [expr {$t - $fall}]
+            if {$dt < 0 || $dt > 0.1 * $period} {
+                error "bs moved at $t s, not within a tenth of a period after a falling clock edge"
+            }
+            incr moves
+        }
+        set prev $row
+    }
+    return $moves
+}
+
 # Weighted mean of clocks first..last (1-based, counted from the release).
 proc sinc2::mean {bits} {
     variable first
@@ -107,7 +150,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     } else {
         puts stderr "sinc2_mean: no FILE and no SIGNOFF_DIR"; exit 1
     }
-    if {[catch {sinc2::mean [sinc2::bits [sinc2::read_rows $path]]} m]} {
+    if {[catch {set rows [sinc2::read_rows $path]; sinc2::edges $rows; sinc2::mean [sinc2::bits $rows]} m]} {
         puts stderr "sinc2_mean: $m"
         exit 1
     }

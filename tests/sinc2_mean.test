@@ -10,7 +10,10 @@ set tmp [makeDirectory sinc2_tmp]
 # A waveform file like the deck's: clock period 1, rising edges at integer times, rst_n rising
 # at 0.7, bs moving 0.05 after each falling edge to the bit of the next rising edge. bits(k),
 # k = 1.., is what bs holds at rising edge k after the release. mode "swapped" makes bs high at
-# every rising edge and low at every falling edge, whatever the bits.
+# every rising edge and low at every falling edge, whatever the bits. mode "glitch" adds, to
+# the normal waveform, a pulse of bs from rising edge 100 to the falling edge after it (the
+# flip-flop moving at the wrong edge); mode "late" moves bs 0.3 of a period after each
+# falling edge instead of 0.05.
 proc wave {name bits {mode normal} {vdd 1.8}} {
     global tmp
     set path [file join $tmp $name]
@@ -28,8 +31,10 @@ proc wave {name bits {mode normal} {vdd 1.8}} {
             set b [expr {($ph >= 0.75 || $ph < 0.25) ? 1.0 : 0.0}]
         } else {
             # the bit of the next rising edge k = ceil(t - 0.55)... held from k - 0.45 to k + 0.55
-            set k [expr {int(floor($t + 0.45))}]
+            set lag [expr {$mode eq "late" ? 0.3 : 0.05}]
+            set k [expr {int(floor($t + 0.5 - $lag))}]
             set b [expr {($k >= 1 && $k <= $n && [lindex $bits [expr {$k - 1}]] > 0) ? 1.0 : 0.0}]
+            if {$mode eq "glitch" && $t >= 100.0 && $t < 100.55} { set b [expr {1.0 - $b}] }
         }
         puts $f [format "%.6e %.6e %.6e %.6e" $t [expr {$c * $vdd}] [expr {$b * $vdd}] [expr {$r * $vdd}]]
     }
@@ -92,6 +97,22 @@ test garbled {a non-numeric field fails} -body {
 test three-columns {a file with three columns fails} -body {
     run_script [file join $here cases sinc2_three_columns.txt]
 } -match glob -result {1 *not 4*}
+test glitch {bs moving at a rising clock edge fails (a glitch of the retiming)} -body {
+    run_script [wave l.txt [ones 170 -1] glitch]
+} -match glob -result {1 *not within a tenth of a period after a falling clock edge*}
+test late {bs moving 0.3 of a period after each falling edge fails} -body {
+    set bits {}
+    for {set k 0} {$k < 170} {incr k} { lappend bits [expr {$k % 2 ? 1 : -1}] }
+    run_script [wave m.txt $bits late]
+} -match glob -result {1 *not within a tenth*}
+test swapped-script {the swapped waveform (bs moving at quarter periods) fails in the script} -body {
+    run_script [wave n.txt [ones 170 1] swapped]
+} -match glob -result {1 *not within a tenth*}
+test edges-count {a normal alternating stream: every move is counted and accepted} -body {
+    set bits {}
+    for {set k 0} {$k < 170} {incr k} { lappend bits [expr {$k % 2 ? 1 : -1}] }
+    sinc2::edges [sinc2::read_rows [wave o.txt $bits]]
+} -result 169
 test script-prints {the script prints the figure line} -body {
     run_script [wave k.txt [ones 170 1]]
 } -result {0 {mean = 1.00000}}

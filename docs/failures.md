@@ -72,10 +72,15 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   only that each error amplifier is in its linear range (within 25 %) and prints both errors
   (lock_err_pct, dref_err_pct); the offsets themselves are open under DR-6 (docs/review.md).
 - **Symptom:** -0.677 FS in the slow mode at -0.7 FS (limit -0.67), against -0.703 in the fast
-  mode. **Cause:** the 128-clock sinc2 window on a bitstream of density 0.15 (a pattern of
-  period 6 to 7 clocks): the plain mean of clocks 9 to 160 of the same run is -0.697, and
-  moving the window start by 2 to 12 clocks gives -0.677 to -0.679. **Fix:** none in the
-  circuit; the row is met at tt with 0.007 FS to spare, and the margin is watched at the corners.
+  mode; in a later run (ss_1v62_m40, slow) the post script stopped on bs at mid-supply at a
+  rising clock edge. **Cause:** not the sinc2 window, as first read (the plain mean of the
+  same run was -0.6875): the kit flip-flop's output flipped at a rising clock edge with its D
+  input steady, within one time step (0.2 ns, clk at 0.35 V), and fell back at the next
+  falling edge: a false solution of the simulator at ngspice's default reltol 1e-3 after the
+  19.5 ns steps of the slow mode. Each glitch added a +1 bit. **Fix:** mod_dc runs at
+  reltol 1e-4 (-0.701 FS slow at tt; one run 140 to 167 CPU-seconds, against 82 to 90), and
+  benches/sinc2_mean.tcl fails when bs moves anywhere but within a tenth of a period after a
+  falling clock edge (tests: glitch, late, swapped).
 
 ## Design-review figures (schematic, benches capbank, gm_offset, headroom)
 
@@ -116,3 +121,13 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   Result at tt: 1.90 % fast, 1.85 % slow (met); tune_loop's phase margin fell from 66.6 to
   60.6 deg with the larger bridge. Cost: the replica's offset weighs 1.5 times more against
   v1 (DR-6).
+
+## Common-mode loops (schematic, cmfb_loop)
+
+- **Symptom:** cmfb_pm 53.05 deg at ff_1v98_105 in the fast mode (second stage); with the
+  replica's loop added, integrator 1's loop read 179.5 deg at the lowest frequency (positive
+  feedback) at every corner. **Cause:** the bench drove all its ac injections at once; the
+  loops are coupled (integrator 1's output CM is integrator 2's input CM, and the replica's CM
+  reaches every gm_unit through vtune), so each loop's return carried the others' responses.
+  **Fix:** one injection live per ac run (alter of the other sources' ac magnitude); every CM
+  loop then shows 66 deg or more at the three corners in both modes.
