@@ -2,6 +2,7 @@
 #   make sim [CORNER=tt] [MODE=slow]   whole modulator on transistors, +0.4 FS DC input: bitstream mean
 #   make corners                       make sim at every corner and in both modes
 #   make tune-temp [CORNER=tt]         integrator unity-gain frequencies over temperature, both modes
+#   make review [CORNER=tt]            the design-review benches with no row: capbank, gm_offset, headroom, quantizer
 #   make loop-seed                     the loop equations over the Gm/C spread (model/runs/loop_seed.txt)
 #   make test                          the project's own tests, then signoff run on each configuration
 SHELL   := bash
@@ -15,7 +16,7 @@ fclk_fast := 5.12
 VERILATOR ?= verilator
 BUILD   := build
 
-.PHONY: sim corners tune-temp loop-seed test unit-tests signoff check-args help
+.PHONY: sim corners tune-temp review loop-seed test unit-tests signoff check-args help
 
 help:
 	@sed -n '2,7p' Makefile
@@ -26,7 +27,7 @@ check-args:
 
 sim: check-args
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --at fclk_mhz=$(fclk_$(MODE)) --at vin_fs=0.4 \
+	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0 --at fclk_mhz=$(fclk_$(MODE)) --at vin_fs=0.4 \
 	  --out $(BUILD)/sim_$(CORNER)_$(MODE) | tee $(BUILD)/sim_$(CORNER)_$(MODE).log
 	@grep -o 'mean=[-0-9.e+]*' $(BUILD)/sim_$(CORNER)_$(MODE).log | head -1 | \
 	  sed 's/^/bitstream $(CORNER) $(MODE): /' || { echo "no mean printed" >&2; exit 1; }
@@ -36,8 +37,14 @@ corners:
 	  $(MAKE) --no-print-directory sim CORNER=$$c MODE=$$m || exit 1; done; done
 
 tune-temp: check-args
-	signoff sim $(CONFIG) tune_temp --corner $(CORNER) --at fclk_mhz=$(fclk_slow),$(fclk_fast) \
+	signoff sim $(CONFIG) tune_temp --corner $(CORNER) --samples 0 --at fclk_mhz=$(fclk_slow),$(fclk_fast) \
 	  --out $(BUILD)/tune_temp_$(CORNER)
+
+# Benches that no row of the specification uses (signoff run leaves them out): run by hand.
+review: check-args
+	@mkdir -p $(BUILD)
+	@set -e; for b in capbank gm_offset headroom quantizer; do \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 --out $(BUILD)/review_$${b}_$(CORNER); done
 
 # The loop equations (the model's seed): SQNR at -3 dBFS and peak swings over Gm/C x0.75 to
 # x1.45, the DC means of mod_dc's two inputs, and the loop without direct path or resonator.

@@ -3,7 +3,7 @@ tune_loop: replica tuning loop, loop gain (broken for ac only), lock and replica
 * (two gm_unit, cmfb, bridge, erramp_n) so that it can be broken at vtune: 1 GH carries DC from
 * erramp_n's output (vtd) to the replica's tuning input (vtr), so the loop solves closed; a 1 F
 * capacitor injects the test voltage at vtr. vtd keeps its real load: the tuning inputs of
-* integrator 1 and integrator 2 (their DC-only feedback through 1 kH, inputs at vcm through
+* integrator 1 and integrator 2 (outputs held together at DC by 1 kH, inputs at vcm through
 * 1 kohm) and erramp_n's own MIM. Loop gain L = -v(vtd)/v(vtr) goes to tune_lg.txt;
 * benches/pm.tcl (the post script) prints pm_deg from it.
 * A 0 V source in series with the bridge reads the replica's loaded output current; a second
@@ -49,17 +49,17 @@ lbrk vtd vtr 1g
 cinj vtr inj 1
 vinj inj 0 dc 0 ac 1
 
-* vtune's load: both integrators, DC-only feedback (1 kH), inputs at vcm through 1 kohm
+* vtune's load: both integrators, their outputs held together at DC by 1 kH (the cmfb sets
+* the CM), inputs at vcm through 1 kohm (1 kH from each output to the opposite input tied the
+* input CM to the output's and let the integrators sit at a second operating point near 0 V)
 ri1p vcm i1p 1k
 ri1n vcm i1n 1k
 xint1 vdd 0 i1p i1n o1p o1n vtd mode rst_n vcm ib4 ib5 ib6 integrator1
-lf1p o1p i1n 1k
-lf1n o1n i1p 1k
+lf1 o1p o1n 1k
 ri2p vcm i2p 1k
 ri2n vcm i2n 1k
 xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtd mode rst_n vcm ib7 ib8 integrator2
-lf2p o2p i2n 1k
-lf2n o2n i2p 1k
+lf2 o2p o2n 1k
 
 * short-circuit replica at the same vtune
 xsc1 vdd 0 v1p v1n sp sn vtd cmcs ib9 gm_unit

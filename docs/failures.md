@@ -131,3 +131,8 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   reaches every gm_unit through vtune), so each loop's return carried the others' responses.
   **Fix:** one injection live per ac run (alter of the other sources' ac magnitude); every CM
   loop then shows 66 deg or more at the three corners in both modes.
+- **Symptom:** tune_loop at tt read a lock error of -0.11 % and a replica output CM of 0.914 V,
+  where mod_dc's operating point read +0.013 % and 0.900 V. **Cause:** the integrators that
+  load vtune in the bench had DC feedback from each output to the opposite input, with the
+  inputs on the ladder's vcm through 1 kOhm: they sat at a second operating point and pulled
+  the vcm tap. **Fix:** 1 kH across each output pair (as tune_temp); now +0.013 % and 0.900 V.
