@@ -136,3 +136,10 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   load vtune in the bench had DC feedback from each output to the opposite input, with the
   inputs on the ladder's vcm through 1 kOhm: they sat at a second operating point and pulled
   the vcm tap. **Fix:** 1 kH across each output pair (as tune_temp); now +0.013 % and 0.900 V.
+- **Symptom (open):** after attempt 1, fu1 drifts 6.5 % at ss_1v62_m40. **Cause:** at ss the
+  replica's Gm loaded by the bridge falls from 0.996 (-40 C) to 0.944 (105 C) of its
+  short-circuit Gm (hand run at ss, the replica's outputs at vcm +- 0.19 V), while its
+  chord-to-small-signal ratio at 0.2 V stays within 0.5 %: the lock holds the loaded Gm flat
+  (1.4 %, Rt's own span) and the integrators' Gm moves 6.8 %. **Fix:** not made yet: DR-12's
+  first option (a cascode current buffer between replica and bridge, so the replica's outputs
+  sit at vcm as the integrators' do) is the candidate for the corners.

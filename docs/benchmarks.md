@@ -1,0 +1,30 @@
+# Bench run times
+
+CPU time of each bench at the typical corner, measured with `/usr/bin/time` around
+`signoff sim signoff/modulator.toml BENCH --corner tt --samples 0`, one bench at a time on an
+otherwise idle machine (user seconds of signoff and its ngspice runs, one ngspice thread a
+run, schematic netlists, 2026-12-23). A bench with several conditions at tt runs each of
+them; the per-run figure divides by their count. A benchmark, not a timed test: nothing in CI
+is gated on these times.
+
+| bench | runs at tt | CPU s, all runs | CPU s a run | what one run is |
+|---|---|---|---|---|
+| mod_dc, fast mode, +0.4 FS | 1 | 145.9 | 145.9 | whole modulator: operating point, 160 clocks at 5.12 MHz, reltol 1e-4 |
+| mod_dc, slow mode, +0.4 FS | 1 | 144.6 | 144.6 | the same at 1.28 MHz |
+| quantizer | 1 | 30.7 | 30.7 | comparator, flip-flop, inverters and DAC, 32 clocks |
+| tune_temp | 2 (both modes) | 30.2 | 15.1 | seven temperatures, operating point and ac each |
+| cmfb_loop | 2 (both modes) | 8.6 | 4.3 | operating point, three ac runs (one loop each) |
+| gm_hd3 | 1 | 8.3 | 8.3 | integrator 1 with the tuning loop, three periods of 12 kHz |
+| headroom | 1 | 5.0 | 5.0 | two operating points, device queries |
+| tune_loop | 1 | 3.4 | 3.4 | operating point and loop gain (ac) |
+| gm_offset | 1 | 3.3 | 3.3 | two operating points |
+| bias_startup | 2 (ramps of 1 and 100 us) | 2.9 | 1.4 | supply ramp transient |
+| dacref_loop | 1 | 1.8 | 1.8 | operating points at three supplies and loop gain (ac) |
+| capbank | 1 | 1.6 | 1.6 | ac sweeps of both banks |
+
+One mod_dc run takes 146 CPU-seconds at tt, within the 3 CPU-minutes that the plan allows
+(DR-11); at the default reltol 1e-3 it took 88 to 90 s but let the flip-flop glitch (docs/
+failures.md). The whole `signoff run signoff/modulator.toml` (every corner, mode and condition,
+with the five mismatch samples of mod_dc and tune_temp; quantizer, capbank, gm_offset and
+headroom are left out by signoff as no row uses them) took 2298 CPU-seconds and 329 s of wall
+time on this machine.
