@@ -23,6 +23,8 @@
 # modes) is missing; when a bank's 2 Ron or Cb comes out <= 0 (modes swapped, no bank
 # switched); or on a cell with no points.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval capbank {
     variable nbank 3
     variable tclk 781.25e-9
@@ -35,38 +37,14 @@ namespace eval capbank {
 
 # Returns a dict keyed by "cm f cell mode" (cm to 1 mV, f to 1 Hz) of {re im}.
 proc capbank::read_table {path} {
-    if {![file exists $path]} { error "capbank: no such file: $path" }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
     set d [dict create]
-    set n 0
-    set rows 0
-    foreach line [split $text "\n"] {
-        incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set f [regexp -all -inline {\S+} $line]
-        set numeric 1
-        foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x]
-                || [string match -nocase *inf* $x]} { set numeric 0 }
-        }
-        if {!$numeric} {
-            if {$rows == 0 && $n == 1} continue
-            error "capbank: line $n of $path is not numeric: $line"
-        }
-        if {[llength $f] != 6} {
-            error "capbank: line $n of $path has [llength $f] fields, not 6: $line"
-        }
-        lassign $f cm fr cell mode re im
+    foreach row [wrdata::rows $path 6 capbank lines] n $lines {
+        lassign $row cm fr cell mode re im
         if {$cell != 1 && $cell != 2} { error "capbank: line $n of $path: cell $cell is not 1 or 2" }
         if {$mode != 0 && $mode != 1} { error "capbank: line $n of $path: mode $mode is not 0 or 1" }
         if {$fr <= 0} { error "capbank: line $n of $path: frequency $fr is not positive" }
         dict set d [capbank::key $cm $fr $cell $mode] [list $re $im]
-        incr rows
     }
-    if {$rows == 0} { error "capbank: $path holds no data" }
     return $d
 }
 

@@ -21,6 +21,8 @@
 #   output common mode is more than 50 mV off vcm (the integrator has left its operating
 #   point: a cmfb out of range or a railed node; a third of integrator 1's 0.15 V swing a side).
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval fu {
     variable temps {-40 -15 10 27 50 80 105}
     variable ncol 11
@@ -31,29 +33,7 @@ namespace eval fu {
 # that is not eleven finite numbers is an error (the first line may be a header of names).
 proc fu::read_rows {path} {
     variable ncol
-    if {![file exists $path]} { error "no such file: $path" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set rows {}
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        set numeric 1
-        foreach w $words {
-            if {![string is double -strict $w] || [string match -nocase *nan* $w] || [string match -nocase *inf* $w]} {
-                set numeric 0
-            }
-        }
-        if {!$numeric} {
-            if {$n == 1 && [llength $rows] == 0} continue
-            error "line $n of $path is not $ncol numbers: $line"
-        }
-        if {[llength $words] != $ncol} { error "line $n of $path has [llength $words] fields, not $ncol: $line" }
-        lappend rows $words
-    }
+    set rows [wrdata::rows $path $ncol ""]
     if {[llength $rows] < 2} { error "$path holds [llength $rows] data rows, fewer than 2" }
     return $rows
 }

@@ -15,42 +15,22 @@
 # whole period after the first, on a zero fundamental, or when the common mode is more than
 # 20 mV off vcm (DR-9): then hd3_dbc is not printed.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval hd3 {
     variable cm_limit_mv 20.0
 }
 
 # Returns {t i cm}: three lists of numbers.
 proc hd3::read_trace {path} {
-    if {![file exists $path]} { error "hd3: no such file: $path" }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
     set t {}; set i {}; set cm {}
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set f [regexp -all -inline {\S+} $line]
-        set numeric 1
-        foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x]
-                || [string match -nocase *inf* $x]} { set numeric 0 }
-        }
-        if {!$numeric} {
-            if {[llength $t] == 0 && $n == 1} continue
-            error "hd3: line $n of $path is not numeric: $line"
-        }
-        if {[llength $f] != 3} {
-            error "hd3: line $n of $path has [llength $f] fields, not 3: $line"
-        }
-        lassign $f a b c
+    foreach row [wrdata::rows $path 3 hd3 lines] n $lines {
+        lassign $row a b c
         if {[llength $t] > 0 && $a <= [lindex $t end]} {
             error "hd3: time does not increase at line $n of $path"
         }
         lappend t $a; lappend i $b; lappend cm $c
     }
-    if {[llength $t] == 0} { error "hd3: $path holds no data" }
     return [list $t $i $cm]
 }
 

@@ -12,34 +12,14 @@
 #   frequencies not rising, |L| <= 1 already at the lowest frequency or never reaching 1, or a
 #   lowest-frequency phase beyond +-120 degrees (positive feedback: the loop's sign is wrong).
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval pm {}
 
 # Rows {f re im} of a wrdata file; any line that is not three finite numbers is an error
 # (the first line may be a header of names).
 proc pm::read_rows {path} {
-    if {![file exists $path]} { error "no such file: $path" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set rows {}
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        set numeric 1
-        foreach w $words {
-            if {![string is double -strict $w] || [string match -nocase *nan* $w] || [string match -nocase *inf* $w]} {
-                set numeric 0
-            }
-        }
-        if {!$numeric} {
-            if {$n == 1 && [llength $rows] == 0} continue
-            error "line $n of $path is not three numbers: $line"
-        }
-        if {[llength $words] != 3} { error "line $n of $path has [llength $words] fields, not 3: $line" }
-        lappend rows $words
-    }
+    set rows [wrdata::rows $path 3 ""]
     if {[llength $rows] < 2} { error "$path holds [llength $rows] data rows, fewer than 2" }
     return $rows
 }

@@ -12,6 +12,8 @@
 # tenth of a clock period after a falling clock edge (the flip-flop's edge): a move elsewhere
 # is a glitch of the retiming or of the simulation, and the bits read would not be the loop's.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval sinc2 {
     variable first 33
     variable last 160
@@ -19,22 +21,7 @@ namespace eval sinc2 {
 
 # Rows {t clk bs rst} of the file; any line that is not four numbers is an error.
 proc sinc2::read_rows {path} {
-    if {![file exists $path]} { error "no such file: $path" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set rows {}
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} { error "line $n of $path has [llength $words] fields, not 4: $line" }
-        foreach w $words {
-            if {![string is double -strict $w]} { error "line $n of $path is not numeric: $line" }
-        }
-        lappend rows $words
-    }
+    set rows [wrdata::rows $path 4 ""]
     if {[llength $rows] < 2} { error "$path holds no waveform" }
     return $rows
 }

@@ -9,34 +9,15 @@
 # supply must sit within 2 % of its final value, and the current within its band, for the
 # last max(10 us, a quarter of the time after the 90 % point) of the run.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval start_time {}
 
 # Returns a list of three lists: times, supply, current.
 proc start_time::read_trace {path} {
-    if {![file readable $path]} {
-        error "start_time: no readable file $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
     set t {}; set v {}; set i {}
-    set n 0
-    foreach line [split $text "\n"] {
-        incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set f [regexp -all -inline {\S+} $line]
-        if {$n == 1 && ![string is double -strict [lindex $f 0]]} continue
-        if {[llength $f] != 3} {
-            error "start_time: line $n of $path has [llength $f] fields, not 3"
-        }
-        foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x]
-                || [string match -nocase *inf* $x]} {
-                error "start_time: line $n of $path is not numeric: $line"
-            }
-        }
-        lassign $f a b c
+    foreach row [wrdata::rows $path 3 start_time lines] n $lines {
+        lassign $row a b c
         if {[llength $t] > 0 && $a <= [lindex $t end]} {
             error "start_time: time does not increase at line $n of $path"
         }

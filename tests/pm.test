@@ -48,7 +48,7 @@ test pm-garbled {a line with two fields: fails} -body {
 
 test pm-nan {a nan in the data: fails} -body {
     pm_of pm_nan.txt
-} -returnCodes error -match glob -result {*not three numbers*}
+} -returnCodes error -match glob -result {*not 3 numbers*}
 
 test pm-missing {a missing file: fails} -body {
     pm_of pm_does_not_exist.txt
