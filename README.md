@@ -68,8 +68,10 @@ Two commands do all the set-up on a fresh machine of this kind:
   ERROR.
 
 Also: `make corners` (make sim at every corner in both modes), `make tune-temp` (integrator
-unity-gain frequencies over -40 to 105 C, both modes), `make loop-seed` (the loop equations
-over the Gm/C spread, recorded in model/runs/loop_seed.txt).
+unity-gain frequencies over -40 to 105 C, both modes), `make review` (the design-review
+benches that no row uses, which signoff run leaves out: capbank, gm_offset, headroom,
+quantizer), `make loop-seed` (the loop equations over the Gm/C spread, recorded in
+model/runs/loop_seed.txt).
 
 ## Tools
 

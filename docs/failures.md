@@ -94,7 +94,8 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   devices and w=1.41 resistors estimates 0.99 mV, at a cost in capacitance and HD3; chopping
   the first Gm is the fallback.
 - **Symptom:** at ss_1v62_m40, at the -3 dBFS crest, the gm_unit's shunt M2 and its copy M3
-  are in triode (Vds - Vdsat = -30 mV, headroom bench); +15 mV at tt. **Cause:** the bias
+  are in triode (Vds - Vdsat = -30 mV, headroom bench; -25.9 mV, M2, after the replica moved
+  to v1 = 0.2 V); +15 mV at tt. **Cause:** the bias
   outputs give 1.42 uA at ss, so Rvb drops 0.28 V instead of 0.37 V, while the shunt's signal
   drop at the crest (vin/Rdeg) stays 0.15 V. **Fix:** open (corners): M2/M3 W=80 L=2 and Rvb
   l=371 -> ~420 proposed, then rerun headroom, gm_hd3 and cmfb_loop.
