@@ -1,9 +1,10 @@
 mod_dc: whole modulator on transistors, DC input, sinc2-weighted bitstream mean
 * Rows mod_mean (+0.4 FS, every corner, both modes), mod_mean_tt (-0.7 FS, tt, both modes),
 * mod_mean_mc (+0.4 FS, fast, mismatch samples) and idd (fast, tt).
-* The run starts from a solved operating point with rst_n low (integrators shorted, flip-flop
-* cleared; bias, tuning loop and DAC reference solved, helped by nodesets) - no transient
-* operating point. rst_n rises a quarter clock before the first rising clock edge; clock k is
+* The run starts from an operating point solved by op with rst_n low (integrators shorted,
+* flip-flop cleared; bias, tuning loop and DAC reference solved, helped by nodesets; the logs
+* of the runs so far show gmin stepping completing, no transient operating point) and checked
+* for lock before the transient (below). rst_n rises a quarter clock before the first rising clock edge; clock k is
 * the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post script) reads
 * clk, bs and rst_n from mod_dc.txt and prints `mean`.
 .include ../ip/integrator1.spice
@@ -59,7 +60,8 @@ set num_threads=1
 set wr_singlescale
 * The operating point with rst_n low, solved before the run: the tuning loop and the DAC
 * reference in lock (each error amplifier in its linear range: bridge output within 25 % of
-* its target; mismatch offsets move it by a few %, printed as lock_err_pct and dref_err_pct),
+* its target; mismatch offsets moved it by up to 14 % in the fixed-seed samples, printed as
+* lock_err_pct and dref_err_pct),
 * the integrator outputs at vcm. A point that is not solved stops the run here: mod_dc.txt is
 * not written and the post script fails.
 op
