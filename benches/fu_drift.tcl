@@ -22,6 +22,7 @@
 #   point: a cmfb out of range or a railed node; a third of integrator 1's 0.15 V swing a side).
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] unity.tcl]
 
 namespace eval fu {
     variable temps {-40 -15 10 27 50 80 105}
@@ -41,44 +42,13 @@ proc fu::read_rows {path} {
 # Unity-gain frequency of one complex column pair (column index of the real part) of rows;
 # frequencies must rise, |h| > 1 at the first row, and the phase at fu within -90 +- 45 deg.
 proc fu::crossing {rows col} {
-    set pi [expr {acos(-1.0)}]
-    set prevf ""
-    set prevm ""
-    set prevp ""
-    foreach r $rows {
-        set f [lindex $r 0]
-        set re [lindex $r $col]
-        set im [lindex $r [expr {$col + 1}]]
-        if {$f <= 0} { error "frequency $f is not positive" }
-        if {$prevf ne "" && $f <= $prevf} { error "frequencies do not rise at $f" }
-        set mag [expr {hypot($re, $im)}]
-        set ph [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$prevf eq ""} {
-            if {$mag <= 1.0} { error "|h| = [format %.3g $mag] <= 1 at the lowest frequency $f Hz: no unity-gain crossing in the sweep" }
-        } else {
-            while {$ph - $prevp > 180.0} { set ph [expr {$ph - 360.0}] }
-            while {$ph - $prevp < -180.0} { set ph [expr {$ph + 360.0}] }
-            if {$mag <= 1.0} {
-                set x0 [expr {log10($prevf)}]
-                set x1 [expr {log10($f)}]
-                set y0 [expr {log10($prevm)}]
-                set y1 [expr {log10($mag)}]
-                set t [expr {$y1 == $y0 ? 0.0 : (0.0 - $y0) / ($y1 - $y0)}]
-                set fu [expr {pow(10.0, $x0 + $t * ($x1 - $x0))}]
-                set phu [expr {$prevp + $t * ($ph - $prevp)}]
-                # fold into (-180, 180]
-                set phu [expr {$phu - 360.0 * round($phu / 360.0)}]
-                if {abs($phu + 90.0) > 45.0} {
-                    error "phase at fu ([format %.4g $fu] Hz) is [format %.1f $phu] degrees, not an integrator's -90 (sign or wiring)"
-                }
-                return $fu
-            }
-        }
-        set prevf $f
-        set prevm $mag
-        set prevp $ph
+    lassign [unity::crossing $rows $col] fu phu
+    # fold into (-180, 180]
+    set phu [expr {$phu - 360.0 * round($phu / 360.0)}]
+    if {abs($phu + 90.0) > 45.0} {
+        error "phase at fu ([format %.4g $fu] Hz) is [format %.1f $phu] degrees, not an integrator's -90 (sign or wiring)"
     }
-    error "|h| never falls to 1: no unity-gain crossing up to $prevf Hz"
+    return $fu
 }
 
 # The thermometer column must read temp (C) on every row within 0.5 C.

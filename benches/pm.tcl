@@ -13,6 +13,7 @@
 #   lowest-frequency phase beyond +-120 degrees (positive feedback: the loop's sign is wrong).
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] unity.tcl]
 
 namespace eval pm {}
 
@@ -26,43 +27,11 @@ proc pm::read_rows {path} {
 
 # Phase margin in degrees from rows {f re im}; returns {pm_deg fu_hz}.
 proc pm::margin {rows} {
-    set pi [expr {acos(-1.0)}]
-    set prevf ""
-    set prevm ""
-    set prevp ""
-    set first 1
-    foreach r $rows {
-        lassign $r f re im
-        if {$f <= 0} { error "frequency $f is not positive" }
-        if {$prevf ne "" && $f <= $prevf} { error "frequencies do not rise at $f" }
-        set mag [expr {hypot($re, $im)}]
-        set ph [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$first} {
-            if {abs($ph) > 120.0} {
-                error "loop gain phase at the lowest frequency is [format %.1f $ph] degrees: positive feedback (wrong sign)"
-            }
-            if {$mag <= 1.0} { error "|L| = [format %.3g $mag] <= 1 at the lowest frequency: no unity-gain crossing" }
-            set first 0
-        } else {
-            # unwrap against the previous point
-            while {$ph - $prevp > 180.0} { set ph [expr {$ph - 360.0}] }
-            while {$ph - $prevp < -180.0} { set ph [expr {$ph + 360.0}] }
-            if {$mag <= 1.0} {
-                set x0 [expr {log10($prevf)}]
-                set x1 [expr {log10($f)}]
-                set y0 [expr {log10($prevm)}]
-                set y1 [expr {log10($mag)}]
-                set t [expr {$y1 == $y0 ? 0.0 : (0.0 - $y0) / ($y1 - $y0)}]
-                set fu [expr {pow(10.0, $x0 + $t * ($x1 - $x0))}]
-                set phu [expr {$prevp + $t * ($ph - $prevp)}]
-                return [list [expr {180.0 + $phu}] $fu]
-            }
-        }
-        set prevf $f
-        set prevm $mag
-        set prevp $ph
+    lassign [unity::crossing $rows 1] fu phu ph0
+    if {abs($ph0) > 120.0} {
+        error "loop gain phase at the lowest frequency is [format %.1f $ph0] degrees: positive feedback (wrong sign)"
     }
-    error "|L| never falls to 1: no unity-gain crossing up to $prevf Hz"
+    return [list [expr {180.0 + $phu}] $fu]
 }
 
 proc pm::resolve {path} {

@@ -42,8 +42,8 @@ proc sinc2::value_at {prev row col t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# The list of bits (+1/-1) read at each rising clock edge after rst_n rises.
-proc sinc2::bits {rows} {
+# Lowest and highest clock voltage {lo hi}; a clock that swings less than 0.5 V is an error.
+proc sinc2::swing {rows} {
     set lo Inf; set hi -Inf
     foreach r $rows {
         set c [lindex $r 1]
@@ -51,6 +51,12 @@ proc sinc2::bits {rows} {
         if {$c > $hi} { set hi $c }
     }
     if {$hi - $lo < 0.5} { error "the clock has no swing ([format %.3f [expr {$hi - $lo}]] V)" }
+    return [list $lo $hi]
+}
+
+# The list of bits (+1/-1) read at each rising clock edge after rst_n rises.
+proc sinc2::bits {rows} {
+    lassign [sinc2::swing $rows] lo hi
     set mid [expr {($hi + $lo) / 2.0}]
     set band [expr {0.1 * ($hi - $lo)}]
     if {[lindex $rows 0 3] > $mid} { error "rst_n is not low at the start of the run" }
@@ -75,12 +81,7 @@ proc sinc2::bits {rows} {
 # Checks that bs moves, after the release, only within 0.1 T after a falling clock edge
 # (T: the median interval between rising clock edges). Returns the number of bs moves.
 proc sinc2::edges {rows} {
-    set lo Inf; set hi -Inf
-    foreach r $rows {
-        set c [lindex $r 1]
-        if {$c < $lo} { set lo $c }
-        if {$c > $hi} { set hi $c }
-    }
+    lassign [sinc2::swing $rows] lo hi
     set mid [expr {($hi + $lo) / 2.0}]
     set rises {}
     set prev [lindex $rows 0]
