@@ -17,7 +17,7 @@
 *   pMOS side, ss_1v62_m40: unit drain 1.22 V, switch drop 0.08 V at 6 uA, so the cascode
 *   keeps 0.09 V at an output of 1.05 V; Rout 236 MOhm there. The unit's pfet_01v8 W=2 L=1
 *   cascode needs Vsg ~1.3 V at 1 uA cold, so pc falls to about -0.06 V at 1.62 V:
-*   dacref must give the unit less Vds (or the cascode a lower threshold) to keep pc >= 0.
+*   so dacref (ip/dacref.spice) gives every unit 0.25 V of Vds instead, keeping pc >= 0.
 *   nMOS side: unit drain 0.40 V, switch drop 0.06 V; integrator 2's 0.65 V trough leaves
 *   the cascode 0.19 V.
 
@@ -67,7 +67,7 @@ xp2s a2 pg vdd vdd sky130_fd_pr__pfet_01v8 w={w2p} l=4 ad={w2p*0.29} as={w2p*0.2
 xp2c sp2 pc a2 vdd sky130_fd_pr__pfet_01v8 w={w2p} l=1 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
 xn2s b2 ng vss vss sky130_fd_pr__nfet_01v8 w={w2n} l=4 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
 xn2c sn2 nc b2 vss sky130_fd_pr__nfet_01v8 w={w2n} l=1 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
-* Idac2 steering: minimum switches (0.6 uA drops a few mV)
+* Idac2 steering: minimum switches (0.807 uA drops a few mV)
 xsp2n o2n db sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp2p o2p d sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn2p o2p d sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

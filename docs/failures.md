@@ -144,3 +144,15 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   (1.4 %, Rt's own span) and the integrators' Gm moves 6.8 %. **Fix:** not made yet: DR-12's
   first option (a cascode current buffer between replica and bridge, so the replica's outputs
   sit at vcm as the integrators' do) is the candidate for the corners.
+
+## tune_temp (schematic, bench development)
+
+- **Symptom:** |h| about 1e-3 at every frequency at tt, and one mismatch sample's operating
+  point failed. **Cause:** 1 kH from each integrator output to the opposite input tied the
+  input common mode to the output's; op found a second operating point with every node of
+  both integrators near 0 V (pulling the inputs to vcm through 10 MOhm left it near 3 mV).
+  **Fix:** 1 kH across each output pair, inputs fed at 0.9 V through 1 kOhm, as in gm_hd3.
+- **Symptom:** `wrdata fu_$t.txt` wrote a file named `fu_`. **Cause:** the control language
+  read `$t.txt` as one variable name. **Fix:** `set fn = "fu_t{$t}.txt"`.
+- **Symptom:** a column named e was missing from the written file. **Cause:** `let e = ...`
+  went into ngspice's constants plot (e is Euler's number). **Fix:** columns cm1 and cm2.
