@@ -1,0 +1,385 @@
+# core.tcl: the drawn core of the Gm-locked modulator, from the kit's device generators.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# (env LAYOUT_OUT: output folder, default build/layout; env LAYOUT_CELLS: cells to draw, default all).
+#
+# Wiring scheme (fixed, no router): devices stand in rows; every terminal is strapped by a
+# vertical metal2 stub to a horizontal metal3 track of its net beside the row (drain, source
+# and body above the row, gate and resistor lower ends below it). A net used in more than
+# one channel, or a port, has a vertical metal4 riser left of the rows, joined to each of its
+# tracks by via3. MIM capacitors stand below the rows; their plates rise on metal4 spines to
+# metal5 lanes that run left to the risers. Units are Magic's internal grid (5 nm).
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+snap internal
+
+# ---------------------------------------------------------------- geometry helpers
+proc um {v} { return [format %.3fum [expr {$v * 0.005}]] }
+proc P {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+# via1 (0.26 sq) at centre x, y, with metal1 and metal2 0.03 beyond it above and below
+proc via1 {x y} {
+    P m1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
+    P m2 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
+    P via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+proc via2 {x y} {
+    P m2 [expr {$x-28}] [expr {$y-37}] [expr {$x+28}] [expr {$y+37}]
+    P via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
+}
+proc via3 {x y} {
+    P m3 [expr {$x-38}] [expr {$y-32}] [expr {$x+38}] [expr {$y+32}]
+    P via3 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+}
+proc via4 {x y} {
+    P m4 [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}]
+    P m5 [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}]
+    P via4 [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}]
+}
+
+# ---------------------------------------------------------------- device generation
+# Each distinct device is generated once; its .mag is read back for the terminal geometry.
+array set GEN {}
+proc readmag {file} {
+    set f [open $file]; set txt [read $f]; close $f
+    set layers [dict create]; set cur ""
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> cur]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend layers $cur [list $a $b $c $d]
+        }
+        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict set layers FIXED_BBOX [list $a $b $c $d]
+        }
+    }
+    return $layers
+}
+# merge touching rectangles into features (bounding boxes)
+proc features {rects} {
+    set feats {}
+    foreach r $rects {
+        lassign $r a b c d
+        set merged 1
+        while {$merged} {
+            set merged 0; set keep {}
+            foreach f $feats {
+                lassign $f e g h k
+                if {$a <= $h && $e <= $c && $b <= $k && $g <= $d} {
+                    set a [expr {min($a,$e)}]; set b [expr {min($b,$g)}]
+                    set c [expr {max($c,$h)}]; set d [expr {max($d,$k)}]
+                    set merged 1
+                } else { lappend keep $f }
+            }
+            set feats $keep
+        }
+        lappend feats [list $a $b $c $d]
+    }
+    return $feats
+}
+proc gen {type params} {
+    global GEN
+    set key "$type $params"
+    if {[info exists GEN($key)]} { return $GEN($key) }
+    load _gen -quiet
+    box values 0 0 0 0
+    magic::gencell sky130::$type gtmp {*}$params
+    set def [instance list celldef gtmp]
+    select cell gtmp; delete
+    writeall force $def
+    set GEN($key) [list $def [readmag $def.mag]]
+    return $GEN($key)
+}
+proc bbox_of {geo} {
+    if {[dict exists $geo FIXED_BBOX]} { return [dict get $geo FIXED_BBOX] }
+    return [dict get $geo checkpaint]
+}
+
+# Terminal sites of a device (device coordinates): list of {role x y side}.
+# role: d s (alternate stripes, s first), g, b (guard ring), or t<k>/u<k> (resistor top and
+# bottom ends, k = unit from the left). side: n (stub up) or s (stub down).
+proc mos_sites {geo} {
+    set diff {}
+    foreach l {ndiff pdiff} { if {[dict exists $geo $l]} { set diff [concat $diff [dict get $geo $l]] } }
+    lassign [lindex [features $diff] 0] dx0 dy0 dx1 dy1
+    foreach f [features $diff] { lassign $f a b c d
+        set dx0 [expr {min($dx0,$a)}]; set dy0 [expr {min($dy0,$b)}]
+        set dx1 [expr {max($dx1,$c)}]; set dy1 [expr {max($dy1,$d)}] }
+    set sd {}; set gates {}; set guard {}
+    foreach f [features [dict get $geo metal1]] {
+        lassign $f a b c d
+        if {$b < $dy1 && $d > $dy0 && $a >= $dx0 - 40 && $c <= $dx1 + 40} { lappend sd $f
+        } elseif {$d <= $dy0} { lappend gates $f
+        } elseif {$d - $b > $dy1 - $dy0} { lappend guard $f }
+    }
+    set sites {}
+    set i 0
+    foreach f [lsort -integer -index 0 $sd] {
+        lassign $f a b c d
+        lappend sites [list [expr {$i % 2 ? "d" : "s"}] [expr {($a+$c)/2}] [expr {$d-32}] n]
+        incr i
+    }
+    # gate: join all fingers' contacts at the bottom into one bar, one via1 at the middle
+    if {[llength $gates]} {
+        set gx0 1e9; set gx1 -1e9; set gy0 1e9; set gy1 -1e9
+        foreach f $gates { lassign $f a b c d
+            set gx0 [expr {min($gx0,$a)}]; set gx1 [expr {max($gx1,$c)}]
+            set gy0 [expr {min($gy0,$b)}]; set gy1 [expr {max($gy1,$d)}] }
+        set bar [list m1 $gx0 $gy0 $gx1 $gy1]
+        set strap {}
+    } else {
+        set pcs {}
+        foreach r [dict get $geo polycont] { lassign $r a b c d; if {$d <= $dy0} { lappend pcs $r } }
+        set gx0 1e9; set gx1 -1e9; set gy0 1e9; set gy1 -1e9
+        foreach f $pcs { lassign $f a b c d
+            set gx0 [expr {min($gx0,$a)}]; set gx1 [expr {max($gx1,$c)}]
+            set gy0 [expr {min($gy0,$b)}]; set gy1 [expr {max($gy1,$d)}] }
+        set bar [list m1 [expr {$gx0-12}] [expr {$gy0-12}] [expr {$gx1+12}] [expr {$gy1+12}]]
+        set strap [list [list li $gx0 $gy0 $gx1 $gy1] [list mcon $gx0 $gy0 $gx1 $gy1]]
+    }
+    set xg [expr {(int([lindex $bar 1]) + int([lindex $bar 3]))/2}]
+    lappend sites [list g $xg [expr {int([lindex $bar 2]) - 32}] s]
+    set paint [concat [list $bar] $strap]
+    lappend paint [list m1 [expr {$xg-26}] [expr {int([lindex $bar 2])-64}] [expr {$xg+26}] [lindex $bar 4]]
+    if {[llength $guard]} {
+        lassign [lindex [lsort -integer -index 0 $guard] 0] a b c d
+        lappend sites [list b [expr {($a+$c)/2}] [expr {$d-32}] n]
+        lappend paint [list m1 [expr {($a+$c)/2-26}] [expr {$d-64}] [expr {($a+$c)/2+26}] $d]
+    }
+    return [list $sites $paint]
+}
+proc res_sites {geo} {
+    set pads {}; set guard {}
+    lassign [bbox_of $geo] bx0 by0 bx1 by1
+    foreach f [features [dict get $geo metal1]] {
+        lassign $f a b c d
+        if {$d - $b > ($by1 - $by0) / 2} { lappend guard $f } else { lappend pads $f }
+    }
+    set top {}; set bot {}
+    foreach f $pads { if {[lindex $f 1] > 0} { lappend top $f } else { lappend bot $f } }
+    set sites {}; set paint {}
+    set k 0
+    foreach f [lsort -integer -index 0 $top] { lassign $f a b c d
+        set x [expr {($a+$c)/2}]
+        lappend sites [list t$k $x [expr {$d-32}] n]
+        lappend paint [list m1 [expr {$x-26}] [expr {$d-64}] [expr {$x+26}] $d]
+        incr k }
+    set k 0
+    foreach f [lsort -integer -index 0 $bot] { lassign $f a b c d
+        set x [expr {($a+$c)/2}]
+        lappend sites [list u$k $x [expr {$b+32}] s]
+        lappend paint [list m1 [expr {$x-26}] $b [expr {$x+26}] [expr {$b+64}]]
+        incr k }
+    if {[llength $guard]} {
+        lassign [lindex [lsort -integer -index 0 $guard] 0] a b c d
+        lappend sites [list b [expr {($a+$c)/2}] [expr {$d-32}] n]
+        lappend paint [list m1 [expr {($a+$c)/2-26}] [expr {$d-64}] [expr {($a+$c)/2+26}] $d]
+    }
+    return [list $sites $paint]
+}
+
+# ---------------------------------------------------------------- rows, channels, risers
+# A block: rows of devices. A device: {name type params netmap}, netmap role -> net.
+# MOS roles d g s b; resistor array roles t<k> u<k> (unit k's upper and lower end) and b.
+set LANE 170          ;# track pitch: 0.5 um metal3 + 0.35 um space
+set TRACKW 100
+set RISER 300         ;# riser pitch 1.5 um (0.6 um metal4; via4 fits between)
+set GAP 300           ;# 1.5 um between device boxes in a row
+
+proc net_of {netmap role} {
+    if {[dict exists $netmap $role]} { return [dict get $netmap $role] }
+    if {[regexp {^[tu]\d+$} $role] && [dict exists $netmap *]} { return [dict get $netmap *] }
+    error "no net for terminal $role in {$netmap}"
+}
+
+# place the rows of a block in the edit cell; returns nothing, fills ::TERMS (channel -> list
+# of {net x y}), ::CHAN (channel -> {base dir}), and the extent
+proc place_rows {rows} {
+    global GAP LANE
+    set ::TERMS [dict create]; set ::CHAN [dict create]
+    set y 0; set ci 0; set ::XMAX 0
+    foreach row $rows {
+        # generate and measure
+        set items {}; set top -1e9; set bot 1e9
+        foreach dev $row {
+            lassign $dev name type params netmap
+            lassign [gen $type $params] def geo
+            lassign [bbox_of $geo] x0 y0 x1 y1
+            set top [expr {max($top,$y1)}]; set bot [expr {min($bot,$y0)}]
+            lappend items [list $name $def $geo $netmap $x0 $x1 $type]
+        }
+        # the south channel first: its depth depends on the nets below the row
+        set south {}; set north {}
+        set x 0; set placed {}
+        foreach it $items {
+            lassign $it name def geo netmap x0 x1 type
+            set ox [expr {$x - $x0}]
+            lappend placed [list $name $def $geo $netmap $ox $type]
+            set x [expr {$ox + $x1 + $GAP}]
+        }
+        set ::XMAX [expr {max($::XMAX, $x)}]
+        # count nets per side to size the south channel
+        set sn {}; set nn {}
+        foreach p $placed {
+            lassign $p name def geo netmap ox type
+            if {[string match *fet* $type]} { lassign [mos_sites $geo] sites paint } else { lassign [res_sites $geo] sites paint }
+            foreach s $sites { lassign $s role sx sy side
+                set net [net_of $netmap $role]
+                if {$side eq "s"} { lappend sn $net } else { lappend nn $net } }
+        }
+        set ns [llength [lsort -unique $sn]]
+        set oy [expr {$y + 200 + $ns * $LANE - $bot}]
+        dict set ::CHAN s$ci [list [expr {$oy + $bot - 150}] -1]
+        dict set ::CHAN n$ci [list [expr {$oy + $top + 150}] 1]
+        foreach p $placed {
+            lassign $p name def geo netmap ox type
+            box values [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell $def child 0 0
+            identify $name
+            if {[string match *fet* $type]} { lassign [mos_sites $geo] sites paint } else { lassign [res_sites $geo] sites paint }
+            foreach pr $paint { lassign $pr l a b c d
+                P $l [expr {$ox+$a}] [expr {$oy+$b}] [expr {$ox+$c}] [expr {$oy+$d}] }
+            foreach s $sites { lassign $s role sx sy side
+                set net [net_of $netmap $role]
+                set X [expr {$ox+$sx}]; set Y [expr {$oy+$sy}]
+                via1 $X $Y
+                dict lappend ::TERMS [expr {$side eq "s" ? "s$ci" : "n$ci"}] [list $net $X $Y] }
+        }
+        set nnn [llength [lsort -unique $nn]]
+        set y [expr {$oy + $top + 200 + $nnn * $LANE}]
+        incr ci
+    }
+    set ::YMAX $y
+}
+
+# tracks and risers. ports: list of port nets (each gets a riser and a label).
+proc wire {ports} {
+    global LANE TRACKW RISER
+    # nets needing a riser: ports, and nets in more than one channel
+    set seen [dict create]
+    dict for {ch terms} $::TERMS { foreach t $terms { dict set seen [lindex $t 0] $ch 1 } }
+    set risers $ports
+    dict for {net chs} $seen { if {[dict size $chs] > 1 && [lsearch $risers $net] < 0} { lappend risers $net } }
+    set extra [expr {[info exists ::EXTRA] ? $::EXTRA : {}}]
+    foreach e $extra { if {[lsearch $risers [lindex $e 0]] < 0} { lappend risers [lindex $e 0] } }
+    set ::RX [dict create]
+    set k 0
+    foreach net $risers { dict set ::RX $net [expr {-400 - $k * $RISER}]; incr k }
+    set ::XMIN [expr {-400 - $k * $RISER}]
+    set ry [dict create]
+    dict for {ch terms} $::TERMS {
+        lassign [dict get $::CHAN $ch] base dir
+        # one interval per net
+        set iv [dict create]
+        foreach t $terms { lassign $t net x y
+            if {[dict exists $iv $net]} { lassign [dict get $iv $net] a b
+                dict set iv $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+            } else { dict set iv $net [list $x $x] } }
+        set lst {}
+        dict for {net ab} $iv { lassign $ab a b
+            if {[dict exists $::RX $net]} { set a [dict get $::RX $net] }
+            lappend lst [list $net [expr {$a - 60}] [expr {max($b + 60, $a + 120)}]] }
+        set lanes {}; set laneof [dict create]
+        foreach it [lsort -integer -index 1 $lst] { lassign $it net a b
+            set li 0; set ok 0
+            foreach end $lanes { if {$end + 80 < $a} { set ok 1; break }; incr li }
+            if {$ok} { lset lanes $li $b } else { lappend lanes $b }
+            set yt [expr {$base + $dir * ($li * $LANE + $TRACKW/2)}]
+            dict set laneof $net $yt
+            P m3 $a [expr {$yt - $TRACKW/2}] $b [expr {$yt + $TRACKW/2}]
+            if {[dict exists $::RX $net]} {
+                set rx [dict get $::RX $net]
+                via3 $rx $yt
+                dict lappend ry $net $yt
+            } }
+        foreach t $terms { lassign $t net x y
+            set yt [dict get $laneof $net]
+            P m2 [expr {$x-26}] [expr {min($y,$yt)}] [expr {$x+26}] [expr {max($y,$yt)}]
+            via2 $x $yt }
+    }
+    foreach e $extra { lassign $e net y; dict lappend ry $net $y }
+    foreach net $risers {
+        set rx [dict get $::RX $net]
+        if {![dict exists $ry $net]} { error "riser $net joins nothing" }
+        set ys [dict get $ry $net]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 80}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 80}]
+        if {[lsearch $ports $net] >= 0} { set y1 [expr {max($y1, $::YMAX + 200)}] }
+        P m4 [expr {$rx-60}] $y0 [expr {$rx+60}] $y1
+        if {[lsearch $ports $net] >= 0} {
+            box values [um [expr {$rx-60}]] [um [expr {$y1-120}]] [um [expr {$rx+60}]] [um $y1]
+            label $net n metal4
+            port make
+        }
+    }
+}
+
+# ---------------------------------------------------------------- blocks
+proc block {name rows ports} {
+    foreach row $rows { foreach dev $row { gen [lindex $dev 1] [lindex $dev 2] } }
+    load $name -quiet
+    place_rows $rows
+    wire $ports
+    # port order as in the schematic
+    set i 1
+    foreach p $ports { port $p index $i; incr i }
+    save
+    gds write $name.gds
+}
+
+# nfet/pfet helper: {name type w_total l nf {d g s b}} -> device (w per finger for the PCell)
+proc mos {name type w l nf d g s b {extra {}}} {
+    set wf [expr {double($w) / $nf}]
+    set pr [list w $wf l $l nf $nf guard 1 topc 0 botc 1 viagl 100 {*}$extra]
+    return [list $name sky130_fd_pr__$type $pr [dict create d $d g $g s $s b $b]]
+}
+
+# ---------------------------------------------------------------- bridge
+# Arms common-centroid per type. R1 (generic_po, 9 + 9 units): one row of 21 with end dummies
+# and a dummy at the centre; A at positions summing to the same centroid as B. R2 (high_po,
+# 12 + 12): ABBA x 6 between end dummies. Each arm's units are chained in position order,
+# joints alternating above and below the row.
+proc chain {pattern arm from to prefix} {
+    # returns netmap entries for the units of `arm` in `pattern` (a list of A B D)
+    set pos {}
+    set k 0
+    foreach c $pattern { if {$c eq $arm} { lappend pos $k }; incr k }
+    set n [llength $pos]
+    set m [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set p [lindex $pos $i]
+        # unit i runs from node i to node i+1; node 0 = from, node n = to
+        set lo [expr {$i == 0 ? $from : "${prefix}_$i"}]
+        set hi [expr {$i == $n-1 ? $to : "${prefix}_[expr {$i+1}]"}]
+        # even units enter at the lower end, odd ones at the upper end
+        if {$i % 2 == 0} { dict set m u$p $lo; dict set m t$p $hi } else { dict set m t$p $lo; dict set m u$p $hi }
+    }
+    return $m
+}
+proc dummies {pattern net} {
+    set m [dict create]; set k 0
+    foreach c $pattern { if {$c eq "D"} { dict set m t$k $net; dict set m u$k $net }; incr k }
+    return $m
+}
+proc bridge_rows {} {
+    # R1: positions 0 and 20 end dummies, 10 centre dummy; A sum = B sum = 90
+    # (searched for runs of at most two and equal second moments: A at 1 3 6 8 11 12 14 17 18)
+    set p1 {D A B A B B A B A B D A A B A B B A A B D}
+    set p2 {D}
+    for {set i 0} {$i < 6} {incr i} { lappend p2 A B B A }
+    lappend p2 D
+    set m1 [dict merge [chain $p1 A a m1 r1a] [chain $p1 B m2 b r1b] [dummies $p1 vss] [dict create b vss]]
+    set m2 [dict merge [chain $p2 A m1 b r2a] [chain $p2 B a m2 r2b] [dummies $p2 vss] [dict create b vss]]
+    set r1 [list xr1 sky130_fd_pr__res_generic_po [list w 1 l 152.4 nx [llength $p1] guard 1 viagl 100] $m1]
+    set r2 [list xr2 sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 42.3 nx [llength $p2] guard 1 viagl 100] $m2]
+    return [list [list $r2] [list $r1]]
+}
+
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge"}]
+foreach c $cells {
+    switch $c {
+        bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
+    }
+}
+quit -noprompt
