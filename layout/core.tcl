@@ -12,6 +12,8 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 cd $out
+# a fresh build: Magic would otherwise read last run's cells and draw over them
+foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
 snap internal
 
 # ---------------------------------------------------------------- geometry helpers
@@ -92,9 +94,15 @@ proc gen {type params} {
     set GEN($key) [list $def [readmag $def.mag]]
     return $GEN($key)
 }
+# the device box: the generator's, grown to hold its n-well (which reaches past it)
 proc bbox_of {geo} {
-    if {[dict exists $geo FIXED_BBOX]} { return [dict get $geo FIXED_BBOX] }
-    return [dict get $geo checkpaint]
+    if {[dict exists $geo FIXED_BBOX]} { set bb [dict get $geo FIXED_BBOX] } else { set bb [lindex [dict get $geo checkpaint] 0] }
+    lassign $bb a b c d
+    if {[dict exists $geo nwell]} {
+        foreach r [dict get $geo nwell] { lassign $r e f g h
+            set a [expr {min($a,$e)}]; set b [expr {min($b,$f)}]; set c [expr {max($c,$g)}]; set d [expr {max($d,$h)}] }
+    }
+    return [list $a $b $c $d]
 }
 
 # Terminal sites of a device (device coordinates): list of {role x y side}.
@@ -157,9 +165,17 @@ proc res_sites {geo} {
         lassign $f a b c d
         if {$d - $b > ($by1 - $by0) / 2} { lappend guard $f } else { lappend pads $f }
     }
+    set sites {}; set paint {}
+    if {![llength $pads]} {
+        # a snake's ends carry no metal: add mcon and metal1 on each end contact
+        foreach f [features [dict get $geo xpolycontact]] { lassign $f a b c d
+            set x [expr {($a+$c)/2}]
+            lappend paint [list mcon [expr {$x-17}] [expr {$b+20}] [expr {$x+17}] [expr {$d-20}]]
+            lappend paint [list m1 [expr {$x-26}] [expr {$b+8}] [expr {$x+26}] [expr {$d-8}]]
+            lappend pads [list [expr {$x-26}] [expr {$b+8}] [expr {$x+26}] [expr {$d-8}]] }
+    }
     set top {}; set bot {}
     foreach f $pads { if {[lindex $f 1] > 0} { lappend top $f } else { lappend bot $f } }
-    set sites {}; set paint {}
     set k 0
     foreach f [lsort -integer -index 0 $top] { lassign $f a b c d
         set x [expr {($a+$c)/2}]
@@ -315,12 +331,88 @@ proc wire {ports} {
     }
 }
 
+# MIM array below the rows: columns of units, each column {topnet botnet}; a column or row
+# of "D" is a dummy (plates shorted, left floating: LVS drops it). Within a column the top
+# plates (metal4 squares) and the bottom plates (the metal4 strips on the units' right edges)
+# are joined by metal4; each rises on a metal4 spine in the gaps beside the column (top plate
+# left, bottom plate right, so that no jog crosses a spine), past the
+# dummy row, to a metal5 lane; the lanes run left to the risers. ring = 1 adds the dummy ring.
+set CGAP 1000        ;# 5 um between unit columns (two spines), 2 um between rows
+proc caparray {type params cols nrows ring} {
+    global CGAP
+    lassign [gen $type $params] def geo
+    lassign [bbox_of $geo] x0 y0 x1 y1
+    set m4 [lsort -integer -decreasing -index 4 [lmap f [features [dict get $geo metal4]] {
+        lassign $f a b c d; list $a $b $c $d [expr {($c-$a)*($d-$b)}] }]]
+    lassign [lindex $m4 0] tx0 ty0 tx1 ty1
+    lassign [lindex $m4 1] sx0 sy0 sx1 sy1
+    set pw [expr {$x1 - $x0 + $CGAP}]; set ph [expr {$y1 - $y0 + 400}]
+    if {$ring} { set cols [concat [list D] $cols [list D]]; set nr [expr {$nrows + 2}] } else { set nr $nrows }
+    set lanes [llength [lsearch -all -not $cols D]]
+    # lanes: two a real column, 700 apart, below y = -300
+    set ytop [expr {-300 - 2 * $lanes * 700 - 400}]
+    set spines {}
+    set c 0; set li 0
+    foreach col $cols {
+        set ox [expr {$c * $pw - $x0 + $CGAP}]
+        for {set r 0} {$r < $nr} {incr r} {
+            set oy [expr {$ytop - $y1 - $r * $ph}]
+            box values [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell $def child 0 0
+            identify xc_${c}_$r
+            set dummy [expr {$col eq "D" || ($ring && ($r == 0 || $r == $nr - 1))}]
+            if {$dummy} {
+                set ym [expr {$oy + ($ty0 + $ty1) / 2}]
+                P m4 [expr {$ox + $tx1 - 40}] [expr {$ym - 100}] [expr {$ox + $sx0 + 20}] [expr {$ym + 100}]
+            } elseif {$r > ($ring ? 1 : 0)} {
+                # join to the unit above: square to square, strip to strip
+                set xm [expr {$ox + ($tx0 + $tx1) / 2}]
+                P m4 [expr {$xm - 120}] [expr {$oy + $ty1 - 20}] [expr {$xm + 120}] [expr {$oy + $ph + $ty0 + 20}]
+                P m4 [expr {$ox + $sx0}] [expr {$oy + $sy1 - 20}] [expr {$ox + $sx1}] [expr {$oy + $ph + $sy0 + 20}]
+            }
+        }
+        if {$col ne "D"} {
+            lassign $col tnet bnet
+            set r0 [expr {$ring ? 1 : 0}]
+            set oy [expr {$ytop - $y1 - $r0 * $ph}]
+            set yt [expr {-300 - (2 * $li) * 700}]
+            set yb [expr {-300 - (2 * $li + 1) * 700}]
+            # top plate: a jog left into the gap, then up
+            set gx [expr {$ox + $x0 - 180}]
+            set ym [expr {$oy + ($ty0 + $ty1) / 2}]
+            P m4 [expr {$gx - 120}] [expr {$ym - 120}] [expr {$ox + $tx0 + 40}] [expr {$ym + 120}]
+            P m4 [expr {$gx - 120}] [expr {$ym - 120}] [expr {$gx + 120}] [expr {$yt + 160}]
+            via4 $gx $yt
+            # bottom plate: the strip, a jog right into the gap, then up
+            set hx [expr {$ox + $x1 + 180}]
+            P m4 [expr {$ox + $sx0}] [expr {$ym - 120}] [expr {$hx + 120}] [expr {$ym + 120}]
+            P m4 [expr {$hx - 120}] [expr {$ym - 120}] [expr {$hx + 120}] [expr {$yb + 160}]
+            via4 $hx $yb
+            lappend spines [list $tnet $yt $gx] [list $bnet $yb $hx]
+            incr li
+        }
+        incr c
+    }
+    return $spines
+}
+proc lanes {spines} {
+    foreach sp $spines { lassign $sp net y x
+        set rx [dict get $::RX $net]
+        via4 $rx $y
+        P m5 [expr {min($rx,$x) - 160}] [expr {$y - 160}] [expr {max($rx,$x) + 160}] [expr {$y + 160}] }
+}
+
 # ---------------------------------------------------------------- blocks
-proc block {name rows ports} {
+proc block {name rows ports {caps {}}} {
     foreach row $rows { foreach dev $row { gen [lindex $dev 1] [lindex $dev 2] } }
+    foreach cp $caps { gen [lindex $cp 0] [lindex $cp 1] }
     load $name -quiet
     place_rows $rows
+    set spines {}
+    foreach cp $caps { set spines [concat $spines [caparray {*}$cp]] }
+    set ::EXTRA [lmap sp $spines { lrange $sp 0 1 }]
     wire $ports
+    lanes $spines
     # port order as in the schematic
     set i 1
     foreach p $ports { port $p index $i; incr i }
@@ -333,6 +425,42 @@ proc mos {name type w l nf d g s b {extra {}}} {
     set wf [expr {double($w) / $nf}]
     set pr [list w $wf l $l nf $nf guard 1 topc 0 botc 1 viagl 100 {*}$extra]
     return [list $name sky130_fd_pr__$type $pr [dict create d $d g $g s $s b $b]]
+}
+
+# res_high_po 0.35 um of length l between nets p and q, body vss, drawn straight: Magic
+# extracted the PCell's snakes 0.9 to 4.3 % short of their l (146.1 for 3 x 50, 124.4 for
+# 3 x 43.3, 297.1 for 7 x 42.9), beyond LVS's 1 %
+proc res {name l p q {b vss}} {
+    set pr [list w 0.35 l $l nx 1 guard 1 viagl 100]
+    return [list $name sky130_fd_pr__res_high_po_0p35 $pr [dict create t0 $p u0 $q b $b]]
+}
+
+# ---------------------------------------------------------------- erramp_n
+# Input pairs: each device split into its four fingers (W=8 L=8), both pairs in one row,
+# common-centroid (1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a: every device centred on
+# the row's middle), dummies at both ends. COUT: the plate net of the output capacitor's
+# lower plate.
+set COUT_LOW vss
+proc erramp_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xmnd $n 4 4 1 nb nb vss vss] [mos xmt1 $n 6 4 1 s1 nb vss vss] \
+                [mos xmt2 $n 4 4 1 s2 nb vss vss] [mos xmcb $n 2 2 1 vbn vbn s1 vss]]
+    array set pin {1a {xa inp1 s1} 1b {xb inn1 s1} 2a {xb inp2 s2} 2b {xa inn2 s2}}
+    set r1 [list [mos xdl $nl 8 8 1 vss vss vss vss]]
+    set k 0
+    foreach u {1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a} {
+        lassign $pin($u) d g s
+        lappend r1 [mos xm${u}_$k $nl 8 8 1 $d $g $s vss]
+        incr k
+    }
+    lappend r1 [mos xdr $nl 8 8 1 vss vss vss vss]
+    set r2 [list [mos xmca $nl 8 4 1 ya vbn xa vss] [mos xmcb2 $nl 8 4 1 out vbn xb vss]]
+    set r3 [list [mos xmbd $pl 2 4 1 ib ib sbd vdd] [mos xmbm $pl 1 4 1 vbn ib sbm vdd] \
+                [mos xmbr $pl 2 4 1 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
+                [mos xmpa $pl 8 4 1 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
+                [mos xmpb $pl 8 4 1 out ya db vdd]]
+    set r4 [list [res xrbd 150 vdd sbd] [res xrbm 300 vdd sbm] [res xrbr 150 vdd sbr] [res xrsb 130 pa ya]]
+    return [list $r0 $r1 $r2 $r3 $r4]
 }
 
 # ---------------------------------------------------------------- bridge
@@ -376,10 +504,12 @@ proc bridge_rows {} {
     return [list [list $r2] [list $r1]]
 }
 
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge"}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n"}]
 foreach c $cells {
     switch $c {
         bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
+        erramp_n { block erramp_n [erramp_rows] {vdd vss inp1 inn1 inp2 inn2 out ib} \
+            [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.87 l 28.87} [list [list out $COUT_LOW] [list out $COUT_LOW]] 3 0]] }
     }
 }
 quit -noprompt
