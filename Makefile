@@ -16,7 +16,9 @@ fclk_fast := 5.12
 VERILATOR ?= verilator
 BUILD   := build
 
-.PHONY: sim corners tune-temp review loop-seed test unit-tests signoff check-args help
+LAYOUT_PNG := bridge erramp_n capbank_c1
+
+.PHONY: layout layout-png sim corners tune-temp review loop-seed test unit-tests signoff check-args help
 
 help:
 	@sed -n '2,7p' Makefile
@@ -80,3 +82,22 @@ test:
 	@mkdir -p $(BUILD)
 	$(MAKE) --no-print-directory unit-tests
 	$(MAKE) --no-print-directory signoff
+
+# The drawn blocks: Magic draws them from layout/core.tcl into build/layout, then signoff checks
+# DRC, LVS and extraction (layout/blocks.toml; signoff/core.toml once the core is assembled).
+# Each step's CPU seconds go to build/layout/times.txt.
+layout:
+	@mkdir -p $(BUILD)/layout
+	@set -e; t() { /usr/bin/time -f "%U %S" -o $(BUILD)/layout/.t "$$@"; \
+	  awk -v n="$$1 $$2 $$3" '{printf "%-40s %.1f s CPU\n", n, $$1+$$2}' $(BUILD)/layout/.t >> $(BUILD)/layout/times.txt; }; \
+	  : > $(BUILD)/layout/times.txt; \
+	  t magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; \
+	  grep -q "^Error" $(BUILD)/layout/magic.log && { grep "^Error" $(BUILD)/layout/magic.log; exit 1; }; \
+	  t signoff run layout/blocks.toml --only drc,lvs,pex; \
+	  if [ -f signoff/core.toml ]; then t signoff run signoff/core.toml --only drc,lvs,pex; fi; \
+	  cat $(BUILD)/layout/times.txt
+
+# Small PNGs of the drawn blocks (layout/*.png) from the GDS that make layout wrote.
+layout-png:
+	@for c in $(LAYOUT_PNG); do $(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$$c.gds layout/$$c.png 600; done

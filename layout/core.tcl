@@ -463,6 +463,37 @@ proc erramp_rows {} {
     return [list $r0 $r1 $r2 $r3 $r4]
 }
 
+# a short-channel device of several fingers: its generator alternates gate contacts between
+# the two ends, so draw it as nf one-finger devices side by side (LVS merges them)
+proc mosf {name type w l nf d g s b} {
+    set devs {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend devs [mos ${name}_$i $type [expr {double($w) / $nf}] $l 1 $d $g $s $b]
+    }
+    return $devs
+}
+
+# ---------------------------------------------------------------- capbank_c1
+# Switches and inverters in two rows; the 32 MIM units in eight columns of four (two columns
+# a bank: base p/n, then a1/b1, a2/b2, a3/b3) inside a ring of dummy units.
+proc capbank_rows {} {
+    set n nfet_01v8; set p pfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xinm_n $n 0.5 0.15 1 mode_b mode vss vss] [mos xinr_n $n 0.5 0.15 1 rst rst_n vss vss] \
+                [mos xrsn $nl 4 0.15 1 p rst n vss]]
+    set r1 [list [mos xinm_p $p 1 0.15 1 mode_b mode vdd vdd] [mos xinr_p $p 1 0.15 1 rst rst_n vdd vdd] \
+                [mos xrsp $pl 8 0.35 1 p rst_n n vdd]]
+    foreach k {1 2 3} {
+        lappend r0 {*}[mosf xs${k}pn $nl 40 0.15 4 p mode a$k vss] {*}[mosf xs${k}nn $nl 40 0.15 4 n mode b$k vss]
+        lappend r1 [mos xs${k}pp $pl 80 0.35 8 p mode_b a$k vdd] [mos xs${k}np $pl 80 0.35 8 n mode_b b$k vdd]
+    }
+    return [list $r0 $r1]
+}
+proc capbank_caps {} {
+    set cols {}
+    foreach pair {{p n} {a1 b1} {a2 b2} {a3 b3}} { lappend cols $pair $pair }
+    return [list [list sky130_fd_pr__cap_mim_m3_1 {w 27.46 l 27.46} $cols 4 1]]
+}
+
 # ---------------------------------------------------------------- bridge
 # Arms common-centroid per type. R1 (generic_po, 9 + 9 units): one row of 21 with end dummies
 # and a dummy at the centre; A at positions summing to the same centroid as B. R2 (high_po,
@@ -504,10 +535,11 @@ proc bridge_rows {} {
     return [list [list $r2] [list $r1]]
 }
 
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n"}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n capbank_c1"}]
 foreach c $cells {
     switch $c {
         bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
+        capbank_c1 { block capbank_c1 [capbank_rows] {vdd vss p n mode rst_n} [capbank_caps] }
         erramp_n { block erramp_n [erramp_rows] {vdd vss inp1 inn1 inp2 inn2 out ib} \
             [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.87 l 28.87} [list [list out $COUT_LOW] [list out $COUT_LOW]] 3 0]] }
     }

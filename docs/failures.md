@@ -156,3 +156,31 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   read `$t.txt` as one variable name. **Fix:** `set fn = "fu_t{$t}.txt"`.
 - **Symptom:** a column named e was missing from the written file. **Cause:** `let e = ...`
   went into ngspice's constants plot (e is Euler's number). **Fix:** columns cm1 and cm2.
+
+## Layout (Magic, layout/core.tcl; checked by signoff extract and signoff run --only drc,lvs,pex)
+- Symptom: `gencell sky130_fd_pr__nfet_01v8` stopped with "No import routine". Cause: the
+  generators live in the sky130 namespace. Fix: `magic::gencell sky130::DEVICE`.
+- Symptom: a second run drew over the first (two capacitor cells, renamed instances, out
+  shorted to vss). Cause: `load CELL` read last run's .mag from build/layout. Fix: the script
+  deletes its own .mag and .gds before drawing.
+- Symptom: LVS: ports vss and out shorted (erramp_n). Cause: the capacitor column's top-plate
+  spine stood at x < 0 among the metal4 risers. Fix: the MIM array starts right of x = 0.
+- Symptom: the same short after that fix. Cause: in the gap between two capacitor columns the
+  bottom-plate jog of one column crossed the top-plate spine of the next. Fix: top-plate spine
+  left of its column, bottom-plate spine right of it, so no jog crosses a spine.
+- Symptom: LVS: output MIM w = l = 30 in the layout, 70.7 in the schematic. Cause: the kit's
+  generator draws no MIM side above 30 um. Fix: six units of 28.87 um (10.0 pF) in the layout;
+  the schematic needs the same split (erramp_n's xcout).
+- Symptom: LVS: res_high_po L = 146.1 / 124.38 / 297.1 in the layout for 150 / 130 / 300 in the
+  schematic. Cause: Magic extracts a PCell snake shorter than the sum of its legs, by 0.9 to
+  4.3 %. Fix: straight resistors (exact l); a folded resistor needs its legs in series as
+  separate units in the schematic.
+- Symptom: DRC nwell.2a (1.27 um) between pfets of one row. Cause: the generator's n-well
+  reaches 0.27 um past its FIXED_BBOX. Fix: the device box holds its n-well.
+- Symptom: LVS: 19 nfet_01v8_lvt in the layout for 7 (capbank_c1 switches). Cause: at
+  L = 0.15 the generator alternates the gate contacts of a multi-finger device between its
+  two ends; only the lower ones were strapped. Fix: such a device is drawn as nf one-finger
+  devices side by side (LVS merges them).
+- Symptom: LVS fails with "the schematic holds ideal elements": cw_* estimated wire loads in
+  ip/bridge.spice, ip/erramp_n.spice, ip/capbank_c1.spice. Cause: a drawn block keeps its
+  estimated loads. Fix pending in the schematics (drop the cw_ lines of the drawn blocks).
