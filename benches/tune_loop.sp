@@ -14,6 +14,7 @@ tune_loop: replica tuning loop, loop gain (broken for ac only), lock and replica
 .include ../ip/bias.spice
 .include ../ip/refladder.spice
 .include ../ip/gm_unit.spice
+.include ../ip/vbgen.spice
 .include ../ip/cmfb.spice
 .include ../ip/bridge.spice
 .include ../ip/erramp_n.spice
@@ -36,11 +37,14 @@ vrst rst_s 0 {vdd}
 rrst rst_s rst_n 1k
 
 xl vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
-xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+xbias vdd 0 ib0 0 ib2 ib3 0 0 ib6 0 ib8 0 0 ib11 bias
+* ib1, ib4, ib5, ib7, ib9, ib10 parked at ground; the gm_units' shared generator on ib0 (its
+* replica divider on the replica's tuning input vtr)
+xvbg vdd 0 vcm vtr ib0 pb nb vb vz nc na vbgen
 
 * the tuning loop, as in ip/tuning.spice, broken at vtune
-xrep1 vdd 0 v1p v1n rp rn vtr cmcr ib0 gm_unit
-xrep2 vdd 0 v1p v1n rp rn vtr cmcr ib1 gm_unit
+xrep1 vdd 0 v1p v1n rp rn vtr cmcr pb nb vb vz nc na gm_unit
+xrep2 vdd 0 v1p v1n rp rn vtr cmcr pb nb vb vz nc na gm_unit
 xrcm vdd 0 rp rn vcm cmcr ib2 cmfb
 vam rp rpa 0
 xbr rpa rn m1 m2 0 bridge
@@ -54,16 +58,16 @@ vinj inj 0 dc 0 ac 1
 * input CM to the output's and let the integrators sit at a second operating point near 0 V)
 ri1p vcm i1p 1k
 ri1n vcm i1n 1k
-xint1 vdd 0 i1p i1n o1p o1n vtd mode rst_n vcm ib4 ib5 ib6 integrator1
+xint1 vdd 0 i1p i1n o1p o1n vtd mode rst_n vcm ib6 pb nb vb vz nc na integrator1
 lf1 o1p o1n 1k
 ri2p vcm i2p 1k
 ri2n vcm i2n 1k
-xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtd mode rst_n vcm ib7 ib8 integrator2
+xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtd mode rst_n vcm ib8 pb nb vb vz nc na integrator2
 lf2 o2p o2n 1k
 
 * short-circuit replica at the same vtune
-xsc1 vdd 0 v1p v1n sp sn vtd cmcs ib9 gm_unit
-xsc2 vdd 0 v1p v1n sp sn vtd cmcs ib10 gm_unit
+xsc1 vdd 0 v1p v1n sp sn vtd cmcs pb nb vb vz nc na gm_unit
+xsc2 vdd 0 v1p v1n sp sn vtd cmcs pb nb vb vz nc na gm_unit
 xscm vdd 0 sp sn vcm cmcs ib11 cmfb
 vsc sp sn 0
 

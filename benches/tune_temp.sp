@@ -46,7 +46,10 @@ cdec vdd 0 100n
 
 * Bias: ib0 .. ib2 integrator 1, ib3, ib4 integrator 2, ib5 .. ib8 the tuning loop,
 * ib9, ib10 the load copy of integrator 2, ib11 the resonator
-xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 0 ib10 ib11 bias
+* ib1, ib3, ib5, ib6, ib9 (the gm_units' former pins) parked at ground: no current
+* shared generator of the gm_units' gate nets (ib0), reference vcm
+xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
 
 * Reference 1.2 V from the bench through 100 Ohm; the ladder makes vcm, v1, vt
 vvref vref_s 0 {vref}
@@ -54,7 +57,7 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * Tuning loop, closed: vtune for every gm_unit
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib5 ib6 ib7 ib8 tuning
+xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz nc na tuning
 cw_vtune vtune 0 30f
 * estimated wire load (as in the modulator)
 
@@ -74,13 +77,13 @@ rs1n s1n i1n 1k
 cw_i1p i1p 0 20f
 * estimated wire load: input pins to integrator 1
 cw_i1n i1n 0 20f
-xi1 vdd 0 i1p i1n o1p o1n vtune mode rst_n vcm ib0 ib1 ib2 integrator1
+xi1 vdd 0 i1p i1n o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz nc na integrator1
 lf1 o1p o1n 1k
 cw_o1p o1p 0 15f
 * estimated wire load: integrator 1 to integrator 2, the resonator and the DAC
 cw_o1n o1n 0 15f
 * next stage: integrator 2's inputs (a load copy, outputs held together)
-xl2 vdd 0 o1p o1n l2p l2n lc2p lc2n vtune mode rst_n vcm ib9 ib10 integrator2
+xl2 vdd 0 o1p o1n l2p l2n lc2p lc2n vtune mode rst_n vcm ib10 pb nb vb vz nc na integrator2
 vshl l2p l2n 0
 
 * ---- integrator 2 ----
@@ -91,7 +94,7 @@ rs2n s2n i2n 1k
 cw_i2p i2p 0 15f
 * estimated wire load: integrator 1 to integrator 2
 cw_i2n i2n 0 15f
-xi2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib3 ib4 integrator2
+xi2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz nc na integrator2
 lf2 o2p o2n 1k
 cw_o2p o2p 0 10f
 * estimated wire load: integrator 2 to the comparator and the DAC

@@ -29,19 +29,22 @@
 .subckt modulator vdd vss inp inn vref clk mode rst_n bs
 
 * ---- bias, reference ladder ----
-xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 vdd bias
+xbias vdd vss ib0 vss ib2 vss ib4 vss vss ib7 ib8 ib9 ib10 vdd bias
+* ib1, ib3, ib5, ib6 (no longer used by the gm_units) parked at vss: no current
+xvbg vdd vss vcm vtune ib0 gpb gnb gvb gvz gnc gna vbgen
+* the gm_units' shared gate nets (ip/vbgen.spice), servoed to vcm
 * the twelfth sink is a spare, parked at vdd (its 0.3 V degeneration keeps it saturated)
 xl vref vss vcm v1p v1n vtp vtn vdp vdn refladder
 
 * ---- Gm lock and DAC reference ----
-xtune vdd vss v1p v1n vtp vtn vcm vtune ib5 ib6 ib7 ib8 tuning
+xtune vdd vss v1p v1n vtp vtn vcm vtune ib7 ib8 gpb gnb gvb gvz gnc gna tuning
 xdref vdd vss vdp vdn pg pc ng nc ib10 dacloop
 
 * ---- loop filter ----
-xint1 vdd vss inp inn o1p o1n vtune mode rst_n vcm ib0 ib1 ib2 integrator1
+xint1 vdd vss inp inn o1p o1n vtune mode rst_n vcm ib2 gpb gnb gvb gvz gnc gna integrator1
 xres vdd vss c2n c2p o1p o1n ib9 resonator
 * inputs swapped: current into o1p = -gr v(C2)
-xint2 vdd vss o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib3 ib4 integrator2
+xint2 vdd vss o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 gpb gnb gvb gvz gnc gna integrator2
 
 * ---- quantizer and retiming ----
 xcmp vdd vss o2p o2n clk q qb comparator

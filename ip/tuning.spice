@@ -14,9 +14,9 @@
 * resistance against the bridge's 95 kOhm costs a fraction of a % of Gm, measured by
 * tune_loop (rep_gm_ratio).
 * Bias: ib0, ib1 feed the two replica units, ib2 the cmfb, ib3 erramp_n (4 pins, 2.0 uA each).
-.subckt tuning vdd vss v1p v1n vtp vtn vcm vtune ib0 ib1 ib2 ib3
-xrep1 vdd vss v1p v1n rp rn vtune cmcr ib0 gm_unit
-xrep2 vdd vss v1p v1n rp rn vtune cmcr ib1 gm_unit
+.subckt tuning vdd vss v1p v1n vtp vtn vcm vtune ib2 ib3 pb nb vb vz nc na
+xrep1 vdd vss v1p v1n rp rn vtune cmcr pb nb vb vz nc na gm_unit
+xrep2 vdd vss v1p v1n rp rn vtune cmcr pb nb vb vz nc na gm_unit
 xrcm vdd vss rp rn vcm cmcr ib2 cmfb
 xbr rp rn m1 m2 vss bridge
 xea vdd vss vtp m1 vtn m2 vtune ib3 erramp_n

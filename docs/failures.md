@@ -156,3 +156,42 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   read `$t.txt` as one variable name. **Fix:** `set fn = "fu_t{$t}.txt"`.
 - **Symptom:** a column named e was missing from the written file. **Cause:** `let e = ...`
   went into ngspice's constants plot (e is Euler's number). **Fix:** columns cm1 and cm2.
+
+## Shared gm_unit bias, vbgen (schematic, `signoff sim`, first cut of DR-13/DR-14/DR-16)
+
+- **Symptom:** with the units' references moved into the shared generator, the outputs of
+  every gm_unit sat at 0.38 V and vtune ran to 1.59 V (headroom bench, tt). **Cause:** the
+  generator's divider replica is fed by a pb copy under 400 kOhm (0.2 V: yr sits 0.37 V under
+  vdd), which gives 0.66 uA, not 0.5 uA; eight main-sink copies then sank more than the
+  output branch carries. **Fix:** six copies (W=6 L=4, 80 kOhm).
+- **Symptom:** tune_loop pm_deg 11.2 deg at tt (90 deg before); the loop gain stays near 1.4
+  up to 316 kHz. **Cause:** with one vb for five units, the replica's vb no longer follows its
+  own yp through the divider's gate capacitance, so the replica's Gm follows vtune to higher
+  frequencies (|L| at 100 kHz 2.9 against 1.65 before). Caps on pb, nb, nc, na, vz changed
+  nothing (hand runs on the bench's deck, ideal 20 pF each). **Fix:** not in this block:
+  erramp_n's output capacitor 10 -> 20 pF gave 108.8 deg at tt (scratch copy of the tune_loop
+  run); open.
+- **Symptom:** headroom bench -122 mV at ff_1v62_105 and -121 mV at ff_1v98_105 (Mb1, the
+  followers' source), gm_hd3 -40.8 dBc (ff_1v62_105), -40.5 (ff_1v98_105), -40.2
+  (ff_1v98_105_rhigh). **Cause:** d1 = vdd - Rs2 I2 - Vsg(M2) tracks vdd, and Vsg of the
+  pfet_01v8_lvt shunt spans 0.24 V (W=40 L=2, 2 uA, ff, 105 C) to 0.75 V (8 uA, ss, -40 C).
+  Mb1 needs d1 <= vdd - 0.30 - 0.18 V; M1 needs d1 >= xp crest + 0.085 V (0.62 V at ss,
+  0.77 V at ff). A source degeneration on M2 carries the signal (0.04 V at the trough, 0.17 V
+  at the crest at 22 kOhm), so no resistor closes both ends; with Mb1 in triode Ib follows d1
+  and the follower loses its constant current. **Fix:** open. Candidates: a constant level
+  shift (about 0.25 V, V/R) between d1 and the shunts' gates; Mb1's degeneration cut to the
+  0.1 V the window allows (against the 0.3 V rule for the generator's copies).
+- **Symptom:** output cascode Mz -32 mV (ss_1v62_m40) and -50 mV (ff_1v62_105) at the crest
+  with the outputs at +-0.3 V. **Cause:** the pMOS output stack (Rs3, M3, Ma, Mz) needs
+  0.17 + 3 x (Vdsat + 0.05 V) = 0.62 to 0.68 V, and 1.62 V - 1.05 V leaves 0.57 V. **Fix:**
+  open: the signal copy and the divider belong on the nMOS side (0.75 V from vss).
+- **Symptom:** rep_gm_ratio 0.988 to 1.027 (sigma 1.1 to 1.6 %) in tune_loop with five
+  samples (4.5 % before), gm1_offset_mv sigma 3.65 mV (gm_offset, five samples). **Cause:** the
+  kit's mismatch coefficient of pfet_01v8_lvt is 10.9 mV um (nfet_01v8 3.36, nfet_01v8_lvt
+  5.46, pfet_01v8 5.86, res_high_po 2.06 % um): the shunt copy M2/M3 (W=40 L=2, 0.1 V of
+  degeneration) is about 1 % a unit, the divider Ma/Md (W=40 L=1, alpha 0.7) 1.4 %. 0.5 %
+  needs over 1000 um2 a pfet_01v8_lvt device. **Fix:** open: a topology with the copy and the
+  divider on nfet_01v8.
+- **Symptom:** gm_hd3 at ss_1v98_m40 not judged: output CM 86 mV off vcm. **Cause:** the
+  cmfb's trim sinks run out of range at 1.98 V, -40 C (main sinks 6 copies of the replica).
+  **Fix:** open.
