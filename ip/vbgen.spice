@@ -51,9 +51,10 @@ xmi1 da s sta sta sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad={8*0.29} as={8*0.2
 xmi2 pb vr sta sta sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * W=8 L=4 (32 um2): 5.5/sqrt(32) = 0.97 mV a device, 1.4 mV of offset = 0.15 % of 0.9 V
 * (every drop moves by that share, the same in all five units); body tied to the source
-xmla da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmlb pb da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* mirror load pfet_01v8 W=4 L=4 at 0.5 uA (Vsg ~0.9 V: da ~0.7 V keeps Mi1 saturated)
+xmla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmlb pb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* mirror load pfet_01v8_lvt W=4 L=4 at 0.5 uA: da = vdd - 0.7 V at ss, -40 C keeps Mi1 saturated
+* (a pfet_01v8 load, Vsg ~1.05 V there, let s settle at 1.06 V instead of 0.9 V)
 xcc pb vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Cc 5 pF from pb to vdd: dominant pole (pb follows vdd at high frequency as the copies need)
 

@@ -195,3 +195,9 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
 - **Symptom:** gm_hd3 at ss_1v98_m40 not judged: output CM 86 mV off vcm. **Cause:** the
   cmfb's trim sinks run out of range at 1.98 V, -40 C (main sinks 6 copies of the replica).
   **Fix:** open.
+- **Symptom:** at ss_1v62_m40 the generator's servo node s sat at 1.063 V instead of
+  v(vcm) = 0.9 V (Rvb 0.432 V, Rb1 0.357 V: the drops 17 % high). **Cause:** the amplifier's
+  pfet_01v8 mirror load (Vsg ~1.05 V cold) left its input device at the s side out of
+  saturation. **Fix:** pfet_01v8_lvt load: s 0.896 V; drops Rvb 0.365 / Rb1 0.300 / Rvz 0.148 V
+  at ss_1v62_m40 against 0.378 / 0.300 / 0.153 V at ff_1v62_105 (headroom bench's operating
+  point, vin 0); headroom at ss_1v62_m40 -31.8 -> -2.3 mV.
