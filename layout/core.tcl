@@ -210,13 +210,48 @@ proc net_of {netmap role} {
     error "no net for terminal $role in {$netmap}"
 }
 
+# Deep n-well rows: nfets whose body is their source (a row given as {dnw:NET dev dev ...})
+# stand each in its own isolated p-well (the device box grown by DNM) inside one deep n-well;
+# n-well strips DNS wide part the p-wells, an n-well ring (1.03 um inside the deep n-well's
+# edge, 0.4 um outside) with an n-tap ring holds it at NET, and the row keeps DNK clear above
+# and below (no other n-well within 4.5 um of a deep n-well).
+set DNM 70            ;# 0.35 um of p-well past a device box (the generator's reaches 0.27 um)
+set DNS 200           ;# 1.0 um n-well strip between two p-wells
+set DNK 900           ;# 4.5 um deep n-well to n-well
+proc dnw_wells {boxes wnet} {
+    global DNM
+    set X0 1e9; set Y0 1e9; set X1 -1e9; set Y1 -1e9
+    foreach b $boxes { lassign $b a c e f
+        set X0 [expr {min($X0,$a-$DNM)}]; set Y0 [expr {min($Y0,$c-$DNM)}]
+        set X1 [expr {max($X1,$e+$DNM)}]; set Y1 [expr {max($Y1,$f+$DNM)}] }
+    P dnwell [expr {$X0-206}] [expr {$Y0-206}] [expr {$X1+206}] [expr {$Y1+206}]
+    P nwell [expr {$X0-286}] [expr {$Y0-286}] [expr {$X1+286}] [expr {$Y1+286}]
+    foreach b $boxes { lassign $b a c e f
+        P pwell [expr {$a-$DNM}] [expr {$c-$DNM}] [expr {$e+$DNM}] [expr {$f+$DNM}] }
+    # n-tap ring on the centre line of the n-well ring (0.715 um in from its outer edge)
+    set l [expr {$X0-143}]; set r [expr {$X1+143}]; set b [expr {$Y0-143}]; set t [expr {$Y1+143}]
+    foreach {lay w e} {nsd 37 0 li 17 0 nsc 17 60} {
+        P $lay [expr {$l-$w}] [expr {$b-$w+$e}] [expr {$l+$w}] [expr {$t+$w-$e}]
+        P $lay [expr {$r-$w}] [expr {$b-$w+$e}] [expr {$r+$w}] [expr {$t+$w-$e}]
+        P $lay [expr {$l-$w+$e}] [expr {$b-$w}] [expr {$r+$w-$e}] [expr {$b+$w}]
+        P $lay [expr {$l-$w+$e}] [expr {$t-$w}] [expr {$r+$w-$e}] [expr {$t+$w}]
+    }
+    # the well net's terminal: the ring's top-left corner, left of every device
+    set x [expr {$l + 60}]
+    P mcon [expr {$x-17}] [expr {$t-17}] [expr {$x+17}] [expr {$t+17}]
+    return [list $x $t]
+}
+
 # place the rows of a block in the edit cell; returns nothing, fills ::TERMS (channel -> list
 # of {net x y}), ::CHAN (channel -> {base dir}), and the extent
 proc place_rows {rows} {
-    global GAP LANE
+    global GAP LANE DNM DNS DNK
     set ::TERMS [dict create]; set ::CHAN [dict create]
     set y 0; set ci 0; set ::XMAX 0
     foreach row $rows {
+        set wnet ""
+        if {[string match dnw:* [lindex $row 0]]} {
+            set wnet [string range [lindex $row 0] 4 end]; set row [lrange $row 1 end] }
         # generate and measure
         set items {}; set top -1e9; set bot 1e9
         foreach dev $row {
@@ -224,20 +259,22 @@ proc place_rows {rows} {
             lassign [gen $type $params] def geo
             lassign [bbox_of $geo] x0 y0 x1 y1
             set top [expr {max($top,$y1)}]; set bot [expr {min($bot,$y0)}]
-            lappend items [list $name $def $geo $netmap $x0 $x1 $type]
+            lappend items [list $name $def $geo $netmap $x0 $x1 $type $y0 $y1]
         }
-        # the south channel first: its depth depends on the nets below the row
-        set south {}; set north {}
-        set x 0; set placed {}
+        if {$wnet eq ""} { set gap $GAP; set x 0 } else {
+            set gap [expr {2 * $DNM + $DNS}]; set x [expr {$DNM + 286 + 40}]
+            set top [expr {$top + $DNM + 206 + $DNK}]; set bot [expr {$bot - $DNM - 206 - $DNK}] }
+        set placed {}
         foreach it $items {
             lassign $it name def geo netmap x0 x1 type
             set ox [expr {$x - $x0}]
-            lappend placed [list $name $def $geo $netmap $ox $type]
-            set x [expr {$ox + $x1 + $GAP}]
+            lappend placed [list $name $def $geo $netmap $ox $type [lindex $it 7] [lindex $it 8] $x0 $x1]
+            set x [expr {$ox + $x1 + $gap}]
         }
+        if {$wnet ne ""} { set x [expr {$x - $gap + $DNM + 286 + 300}] }
         set ::XMAX [expr {max($::XMAX, $x)}]
         # count nets per side to size the south channel
-        set sn {}; set nn {}
+        set sn {}; set nn [expr {$wnet eq "" ? {} : [list $wnet]}]
         foreach p $placed {
             lassign $p name def geo netmap ox type
             if {[string match *fet* $type]} { lassign [mos_sites $geo] sites paint } else { lassign [res_sites $geo] sites paint }
@@ -249,8 +286,10 @@ proc place_rows {rows} {
         set oy [expr {$y + 200 + $ns * $LANE - $bot}]
         dict set ::CHAN s$ci [list [expr {$oy + $bot - 150}] -1]
         dict set ::CHAN n$ci [list [expr {$oy + $top + 150}] 1]
+        set boxes {}
         foreach p $placed {
-            lassign $p name def geo netmap ox type
+            lassign $p name def geo netmap ox type y0 y1 x0 x1
+            lappend boxes [list [expr {$ox+$x0}] [expr {$oy+$y0}] [expr {$ox+$x1}] [expr {$oy+$y1}]]
             box values [um $ox] [um $oy] [um $ox] [um $oy]
             getcell $def child 0 0
             identify $name
@@ -263,6 +302,11 @@ proc place_rows {rows} {
                 via1 $X $Y
                 dict lappend ::TERMS [expr {$side eq "s" ? "s$ci" : "n$ci"}] [list $net $X $Y] }
         }
+        if {$wnet ne ""} {
+            lassign [dnw_wells $boxes $wnet] X Y
+            via1 $X $Y
+            dict lappend ::TERMS n$ci [list $wnet $X $Y]
+        }
         set nnn [llength [lsort -unique $nn]]
         set y [expr {$oy + $top + 200 + $nnn * $LANE}]
         incr ci
@@ -271,8 +315,10 @@ proc place_rows {rows} {
 }
 
 # tracks and risers. ports: list of port nets (each gets a riser and a label).
+set STUB m2
 proc wire {ports} {
     global LANE TRACKW RISER
+    set ::PORTPOS [dict create]
     # nets needing a riser: ports, and nets in more than one channel
     set seen [dict create]
     dict for {ch terms} $::TERMS { foreach t $terms { dict set seen [lindex $t 0] $ch 1 } }
@@ -312,8 +358,14 @@ proc wire {ports} {
             } }
         foreach t $terms { lassign $t net x y
             set yt [dict get $laneof $net]
-            P m2 [expr {$x-26}] [expr {min($y,$yt)}] [expr {$x+26}] [expr {max($y,$yt)}]
-            via2 $x $yt }
+            if {$::STUB eq "m2"} {
+                P m2 [expr {$x-26}] [expr {min($y,$yt)}] [expr {$x+26}] [expr {max($y,$yt)}]
+                via2 $x $yt
+            } else {
+                # a block's port: its metal4 riser goes on up to the track
+                P m4 [expr {$x-60}] [expr {$y-120}] [expr {$x+60}] [expr {$yt+60}]
+                via3 $x $yt
+            } }
     }
     foreach e $extra { lassign $e net y; dict lappend ry $net $y }
     foreach net $risers {
@@ -321,7 +373,8 @@ proc wire {ports} {
         if {![dict exists $ry $net]} { error "riser $net joins nothing" }
         set ys [dict get $ry $net]
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - 80}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 80}]
-        if {[lsearch $ports $net] >= 0} { set y1 [expr {max($y1, $::YMAX + 200)}] }
+        if {[lsearch $ports $net] >= 0} { set y1 [expr {max($y1, $::YMAX + 200)}]
+            dict set ::PORTPOS $net [list $rx $y1] }
         P m4 [expr {$rx-60}] $y0 [expr {$rx+60}] $y1
         if {[lsearch $ports $net] >= 0} {
             box values [um [expr {$rx-60}]] [um [expr {$y1-120}]] [um [expr {$rx+60}]] [um $y1]
@@ -404,7 +457,7 @@ proc lanes {spines} {
 
 # ---------------------------------------------------------------- blocks
 proc block {name rows ports {caps {}}} {
-    foreach row $rows { foreach dev $row { gen [lindex $dev 1] [lindex $dev 2] } }
+    foreach row $rows { foreach dev $row { if {![string match dnw:* $dev]} { gen [lindex $dev 1] [lindex $dev 2] } } }
     foreach cp $caps { gen [lindex $cp 0] [lindex $cp 1] }
     load $name -quiet
     place_rows $rows
@@ -417,7 +470,60 @@ proc block {name rows ports {caps {}}} {
     set i 1
     foreach p $ports { port $p index $i; incr i }
     save
-    gds write $name.gds
+    # for the core: each port's riser (x, top) and the cell's box
+    set ::CELLPORTS($name) [lmap p $ports { list $p {*}[dict get $::PORTPOS $p] }]
+    select top cell
+    set ::CELLBOX($name) [lmap v [box values] { expr {int(round($v))} }]
+}
+
+# ---------------------------------------------------------------- core assembly
+# The blocks stand as cells in tiers, bottom tier first; the tops of a tier's blocks (where
+# their port risers end) are aligned, with BGAP between blocks. Above each tier runs a
+# channel of metal3 tracks; each block port's metal4 riser rises on to its net's track
+# (via3); nets in more than one channel and the core's ports get metal4 risers left of the
+# tiers, as in a block. tiers: list of tiers, a tier a list of {instance cell {port net ...}}.
+set BGAP 2000         ;# 10 um between blocks of a tier
+proc core {name tiers ports} {
+    global BGAP LANE
+    load $name -quiet
+    set ::TERMS [dict create]; set ::CHAN [dict create]
+    set y 0; set ti 0; set ::XMAX 0
+    foreach tier $tiers {
+        # the tier's depth below and height above its port tops
+        set below 0; set above 0
+        foreach b $tier { lassign $b inst cell nets
+            lassign $::CELLBOX($cell) x0 y0 x1 y1
+            set pt [lindex $::CELLPORTS($cell) 0 2]
+            set below [expr {max($below, $pt - $y0)}]; set above [expr {max($above, $y1 - $pt)}] }
+        set T [expr {$y + 200 + $below}]
+        set x 0; set nets {}
+        foreach b $tier { lassign $b inst cell nmap
+            lassign $::CELLBOX($cell) x0 y0 x1 y1
+            set pt [lindex $::CELLPORTS($cell) 0 2]
+            set tx [expr {$x - $x0}]; set ty [expr {$T - $pt}]
+            box values [um $tx] [um $ty] [um $tx] [um $ty]
+            getcell $cell child 0 0
+            identify $inst
+            foreach pp $::CELLPORTS($cell) { lassign $pp p px py
+                if {![dict exists $nmap $p]} { error "$inst: port $p joins no net" }
+                set net [dict get $nmap $p]
+                lappend nets $net
+                dict lappend ::TERMS n$ti [list $net [expr {$tx + $px}] [expr {$ty + $py}]] }
+            set x [expr {$tx + $x1 + $BGAP}]
+        }
+        set ::XMAX [expr {max($::XMAX, $x)}]
+        dict set ::CHAN n$ti [list [expr {$T + $above + 150}] 1]
+        set y [expr {$T + $above + 200 + [llength [lsort -unique $nets]] * $LANE}]
+        incr ti
+    }
+    set ::YMAX $y
+    set ::EXTRA {}
+    set ::STUB m4
+    wire $ports
+    set ::STUB m2
+    set i 1
+    foreach p $ports { port $p index $i; incr i }
+    save
 }
 
 # nfet/pfet helper: {name type w_total l nf {d g s b}} -> device (w per finger for the PCell)
@@ -535,13 +641,154 @@ proc bridge_rows {} {
     return [list [list $r2] [list $r1]]
 }
 
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n capbank_c1"}]
+# ---------------------------------------------------------------- resistor arrays
+# res_high_po 0.35 units of one length l in one array. pattern: a resistor name or D (a dummy,
+# both ends on vss) for each unit; ends: name -> {from to}. A resistor's units are chained in
+# series in position order (joints alternating above and below the row), so a resistor of
+# k units is k series units of l in the schematic (named in that order).
+proc rarr {name l pattern ends} {
+    set m [dict merge [dummies $pattern vss] [dict create b vss]]
+    dict for {r ft} $ends { lassign $ft f t; set m [dict merge $m [chain $pattern $r $f $t $r]] }
+    return [list $name sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $l nx [llength $pattern] guard 1 viagl 100] $m]
+}
+# a pattern from {name count ...}, with a dummy unit at each end
+proc units {spec} {
+    set p {D}
+    foreach {r k} $spec { for {set i 0} {$i < $k} {incr i} { lappend p $r } }
+    lappend p D
+    return $p
+}
+# an array from {name count from to ...}: the pattern in the order given
+proc rgroup {name l spec} {
+    set cnt {}; set ends [dict create]
+    foreach {r k f t} $spec { lappend cnt $r $k; dict set ends $r [list $f $t] }
+    return [rarr $name $l [units $cnt] $ends]
+}
+# a dummy copy of a block: every terminal tied off (pMOS to vdd, nMOS and resistors to vss;
+# a deep n-well row keeps its well net). LVS drops such shorted devices.
+proc tieoff {rows} {
+    set out {}
+    foreach row $rows {
+        set nr {}
+        foreach dev $row {
+            if {[string match dnw:* $dev]} { lappend nr $dev; continue }
+            lassign $dev name type params netmap
+            set rail [expr {[string match *pfet* $type] ? "vdd" : "vss"}]
+            set m [dict create]
+            dict for {k v} $netmap { dict set m $k $rail }
+            lappend nr [list $name $type $params $m]
+        }
+        lappend out $nr
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- gm_unit
+# Side p left, side n right, the shared references between them; matched rows end in dummies.
+# The input followers xm1p, xm1n (body on source) in the deep n-well row. Long resistors are
+# series units of <= 50 um (same unit for the bias degenerations, which copy one another).
+proc gm_unit_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xdn0 $n 2 2 1 vss vss vss vss] \
+        [mos xmotp $n 2 1 1 dop cmc sotp vss] [mos xmop $n 8 4 2 dop na sop vss] \
+        [mos xmocp $n 4 1 1 outp ncas dop vss] [mos xmtp $n 11 2 2 xp nbias stp vss] \
+        [mos xmnr $n 2 2 1 nbias nbias snr vss] [mos xmnc $n 0.5 8 1 ncas ncas snc vss] \
+        [mos xmvs $n 2 2 1 vz nbias svs vss] [mos xmna $n 1 4 1 na na sna vss] \
+        [mos xmtn $n 11 2 2 xn nbias stn vss] [mos xmocn $n 4 1 1 outn ncas don vss] \
+        [mos xmon $n 8 4 2 don na son vss] [mos xmotn $n 2 1 1 don cmc sotn vss] \
+        [mos xdn1 $n 2 2 1 vss vss vss vss]]
+    set r1 [list dnw:vdd [mos xdl0 $nl 20 2 4 vss vss vss vss] [mos xm1p $nl 20 2 4 d1p inp xp xp] \
+        [mos xm1n $nl 20 2 4 d1n inn xn xn] [mos xdl1 $nl 20 2 4 vss vss vss vss]]
+    set r2 [list [mos xdp0 $pl 4 2 1 vdd vdd vdd vdd] [mos xmb1p $pl 4 2 1 d1p ib sb1p vdd] \
+        [mos xmbn $pl 4 2 1 nbias ib sbn vdd] [mos xmbd $pl 8 2 2 ib ib sbd vdd] \
+        [mos xmrr $pl 0.6 2 1 yr ib srr vdd] [mos xmbc $pl 4 2 1 ncas ib sbc vdd] \
+        [mos xmb1n $pl 4 2 1 d1n ib sb1n vdd] [mos xdp1 $pl 4 2 1 vdd vdd vdd vdd]]
+    set r3 [list [mos xdp2 $pl 40 2 8 vdd vdd vdd vdd] [mos xm2p $pl 40 2 8 c2p d1p s2p vdd] \
+        [mos xm3p $pl 40 2 8 yp d1p s3p vdd] [mos xm3n $pl 40 2 8 yn d1n s3n vdd] \
+        [mos xm2n $pl 40 2 8 c2n d1n s2n vdd] [mos xdp3 $pl 40 2 8 vdd vdd vdd vdd]]
+    set r4 [list [mos xmc2p $pl 40 1 4 xp vb c2p c2p] [mos xmzp $pl 40 1 4 outp vz zp zp] \
+        [mos xmap $pl 40 1 4 zp vb yp yp] [mos xmdp $pl 40 1 4 vss vtune yp yp] \
+        [mos xmvb $pl 12 1 2 vb vb svb svb] [mos xmra $pl 4.44 1 1 na vb yr yr] \
+        [mos xmrd $pl 4.44 1 1 vss vtune yr yr] \
+        [mos xmdn $pl 40 1 4 vss vtune yn yn] [mos xman $pl 40 1 4 zn vb yn yn] \
+        [mos xmzn $pl 40 1 4 outn vz zn zn] [mos xmc2n $pl 40 1 4 xn vb c2n c2n]]
+    set r5 [list [rgroup xra 50 {xrbd 3 vdd sbd xrb1p 6 vdd sb1p xrbn 6 vdd sbn xrbc 6 vdd sbc \
+                                  xrnc 5 snc vss xrrr 8 vdd srr xrb1n 6 vdd sb1n}] \
+        [rgroup xrb 46.375 {xrvb 8 vdd svb}] [rgroup xrc 49.93 {xrvz 3 vb vz}] \
+        [rgroup xrd 48.1 {xrna 10 sna vss}] [rgroup xre 49.75 {xrotp 2 sotp vss xrotn 2 sotn vss}]]
+    set r6 [list [rgroup xrf 40 {xrnr 2 snr vss xrvs 2 svs vss}] \
+        [rgroup xrg 29.65 {xrop 2 sop vss xron 2 son vss}] \
+        [rgroup xrh 34.2 {xrdp 1 xp xm xrdn 1 xm xn}] [rgroup xri 13.6 {xrtp 1 stp vss xrtn 1 stn vss}] \
+        [rgroup xrj 21.2 {xrs2p 1 vdd s2p xrs3p 1 vdd s3p xrs3n 1 vdd s3n xrs2n 1 vdd s2n}]]
+    return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6]
+}
+
+# ---------------------------------------------------------------- cmfb
+# Tails and the sensing pairs in the order A Ar Br B (each pair centred), the sensing pairs
+# (body on source) in the deep n-well row; bias and degeneration resistors in 50 um units,
+# Rz in three units; Cc five MIM units in one column.
+proc cmfb_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xdn0 $n 1 4 1 vss vss vss vss] [mos xmta $n 1 4 1 sa nbias vss vss] \
+        [mos xmtar $n 1 4 1 ra nbias vss vss] [mos xmnr $n 2 4 1 nbias nbias vss vss] \
+        [mos xmtbr $n 1 4 1 rb nbias vss vss] [mos xmtb $n 1 4 1 sb nbias vss vss] \
+        [mos xdn1 $n 1 4 1 vss vss vss vss] [mos xmn2 $n 2 2 1 dn dn vss vss] \
+        [mos xmn3 $n 2 2 1 cmc dn vss vss]]
+    set r1 [list dnw:vdd [mos xdl0 $nl 4 2 1 vss vss vss vss] [mos xmsa $nl 4 2 1 ds outp sa sa] \
+        [mos xmra $nl 4 2 1 dr vcm ra ra] [mos xmrb $nl 4 2 1 dr vcm rb rb] \
+        [mos xmsb $nl 4 2 1 ds outn sb sb] [mos xdl1 $nl 4 2 1 vss vss vss vss]]
+    set r2 [list [mos xdp0 $pl 2 2 1 vdd vdd vdd vdd] [mos xmbd $pl 8 2 2 ib ib sbd vdd] \
+        [mos xmbn $pl 2 2 1 nbias ib sbn vdd] [mos xmds $pl 2 2 1 ds ds vdd vdd] \
+        [mos xmdr $pl 2 2 1 dr dr vdd vdd] [mos xmp1 $pl 2 2 1 cmc ds vdd vdd] \
+        [mos xmp2 $pl 2 2 1 dn dr vdd vdd] [mos xdp1 $pl 2 2 1 vdd vdd vdd vdd]]
+    set r3 [list [rgroup xra 50 {xrbd 3 vdd sbd xrbn 12 vdd sbn}] \
+        [rgroup xrb 50 {xrda 16 sa ra xrdb 16 sb rb}] [rgroup xrc 36.67 {xrz 3 cmc cz}]]
+    return [list $r0 $r1 $r2 $r3]
+}
+
+# ---------------------------------------------------------------- core
+# Top tier: the four gm_units A R R A (A: integrator 1's, R: the replica's) between two
+# dummy units; bottom tier: integrator 1's cmfb and capacitor bank, the replica's cmfb, the
+# bridge and the error amplifier. Ports as the core's subcircuit.
+set CORE_PORTS {vdd vss inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib1 ib2 ib3 ib4 ib5 ib6}
+proc core_tiers {} {
+    set g {vdd vdd vss vss vtune vtune}
+    set a [concat $g {inp inp inn inn outp o1p outn o1n cmc cmc1}]
+    set r [concat $g {inp v1p inn v1n outp rp outn rn cmc cmcr}]
+    set bottom [list \
+        [list xcmfb1 cmfb {vdd vdd vss vss outp o1p outn o1n vcm vcm cmc cmc1 ib ib2}] \
+        [list xc1 capbank_c1 {vdd vdd vss vss p o1p n o1n mode mode rst_n rst_n}] \
+        [list xrcm cmfb {vdd vdd vss vss outp rp outn rn vcm vcm cmc cmcr ib ib5}] \
+        [list xbr bridge {a rp b rn m1 m1 m2 m2 vss vss}] \
+        [list xea erramp_n {vdd vdd vss vss inp1 vtp inn1 m1 inp2 vtn inn2 m2 out vtune ib ib6}]]
+    set top [list [list xgd0 gm_dummy {vdd vdd vss vss}] \
+        [list xgm1a gm_unit [concat $a {ib ib0}]] [list xrep1 gm_unit [concat $r {ib ib3}]] \
+        [list xrep2 gm_unit [concat $r {ib ib4}]] [list xgm1b gm_unit [concat $a {ib ib1}]] \
+        [list xgd1 gm_dummy {vdd vdd vss vss}]]
+    return [list $bottom $top]
+}
+
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n capbank_c1 gm_unit gm_dummy cmfb core"}]
 foreach c $cells {
     switch $c {
         bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
         capbank_c1 { block capbank_c1 [capbank_rows] {vdd vss p n mode rst_n} [capbank_caps] }
+        core { core core [core_tiers] $CORE_PORTS }
+        gm_unit { block gm_unit [gm_unit_rows] {vdd vss inp inn outp outn vtune cmc ib} }
+        gm_dummy { block gm_dummy [tieoff [gm_unit_rows]] {vdd vss} }
+        cmfb { block cmfb [cmfb_rows] {vdd vss outp outn vcm cmc ib} \
+            [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.37 l 28.37} [list [list cz vss]] 5 0]] }
         erramp_n { block erramp_n [erramp_rows] {vdd vss inp1 inn1 inp2 inn2 out ib} \
             [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.87 l 28.87} [list [list out $COUT_LOW] [list out $COUT_LOW]] 3 0]] }
     }
 }
+# Each GDS from a fresh Magic: a second `gds write` in one session drops the layers that
+# bloat-all makes in cells it wrote before (the resistor implant RPM: res_high_po then
+# extracts as res_generic_po).
+set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+foreach c $cells {
+    set f [open _gds.tcl w]; puts $f "load $c\ngds write $c.gds\nquit -noprompt"; close $f
+    exec magic -dnull -noconsole -rcfile $rc _gds.tcl > _gds.log 2>@1
+}
+file delete _gds.tcl _gds.log
 quit -noprompt
