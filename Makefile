@@ -18,7 +18,7 @@ fclk_fast := 5.12
 VERILATOR ?= verilator
 BUILD   := build
 
-LAYOUT_PNG := bridge erramp_n capbank_c1
+LAYOUT_PNG := bridge erramp_n capbank_c1 gm_unit cmfb core
 
 .PHONY: layout layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
 
@@ -124,7 +124,7 @@ test:
 	$(MAKE) --no-print-directory signoff
 
 # The drawn blocks: Magic draws them from layout/core.tcl into build/layout, then signoff checks
-# DRC, LVS and extraction (layout/blocks.toml; signoff/core.toml once the core is assembled).
+# DRC, LVS and extraction (layout/blocks.toml, which holds the core cell until signoff/core.toml does).
 # Each step's CPU seconds go to build/layout/times.txt.
 layout:
 	@mkdir -p $(BUILD)/layout

@@ -7,7 +7,10 @@
 # and body above the row, gate and resistor lower ends below it). A net used in more than
 # one channel, or a port, has a vertical metal4 riser left of the rows, joined to each of its
 # tracks by via3. MIM capacitors stand below the rows; their plates rise on metal4 spines to
-# metal5 lanes that run left to the risers. Units are Magic's internal grid (5 nm).
+# metal5 lanes that run left to the risers. nfets with body on source stand in isolated
+# p-wells of a deep n-well row. The core places the blocks as cells in tiers and wires their
+# ports by the same scheme one level up (metal4 stubs, metal3 tracks, metal4 risers).
+# Units are Magic's internal grid (5 nm).
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -247,7 +250,7 @@ proc dnw_wells {boxes wnet} {
 proc place_rows {rows} {
     global GAP LANE DNM DNS DNK
     set ::TERMS [dict create]; set ::CHAN [dict create]
-    set y 0; set ci 0; set ::XMAX 0
+    set y 0; set ci 0; set ::XMAX 0; set ::OYS {}
     foreach row $rows {
         set wnet ""
         if {[string match dnw:* [lindex $row 0]]} {
@@ -284,6 +287,9 @@ proc place_rows {rows} {
         }
         set ns [llength [lsort -unique $sn]]
         set oy [expr {$y + 200 + $ns * $LANE - $bot}]
+        # a dummy copy keeps its original's row heights (::FIXY: {row origins, top})
+        if {[llength $::FIXY]} { set oy [lindex $::FIXY 0 $ci] }
+        lappend ::OYS $oy
         dict set ::CHAN s$ci [list [expr {$oy + $bot - 150}] -1]
         dict set ::CHAN n$ci [list [expr {$oy + $top + 150}] 1]
         set boxes {}
@@ -311,8 +317,9 @@ proc place_rows {rows} {
         set y [expr {$oy + $top + 200 + $nnn * $LANE}]
         incr ci
     }
-    set ::YMAX $y
+    set ::YMAX [expr {[llength $::FIXY] ? max($y, [lindex $::FIXY 1]) : $y}]
 }
+set FIXY {}
 
 # tracks and risers. ports: list of port nets (each gets a riser and a label).
 set STUB m2
@@ -461,6 +468,7 @@ proc block {name rows ports {caps {}}} {
     foreach cp $caps { gen [lindex $cp 0] [lindex $cp 1] }
     load $name -quiet
     place_rows $rows
+    set ::ROWY($name) [list $::OYS $::YMAX]
     set spines {}
     foreach cp $caps { set spines [concat $spines [caparray {*}$cp]] }
     set ::EXTRA [lmap sp $spines { lrange $sp 0 1 }]
@@ -483,7 +491,7 @@ proc block {name rows ports {caps {}}} {
 # (via3); nets in more than one channel and the core's ports get metal4 risers left of the
 # tiers, as in a block. tiers: list of tiers, a tier a list of {instance cell {port net ...}}.
 set BGAP 2000         ;# 10 um between blocks of a tier
-proc core {name tiers ports} {
+proc core {name tiers ports {order {}}} {
     global BGAP LANE
     load $name -quiet
     set ::TERMS [dict create]; set ::CHAN [dict create]
@@ -519,7 +527,8 @@ proc core {name tiers ports} {
     set ::YMAX $y
     set ::EXTRA {}
     set ::STUB m4
-    wire $ports
+    # risers (and so the lanes of the port tracks) in the order given, else the ports'
+    wire [expr {[llength $order] ? $order : $ports}]
     set ::STUB m2
     set i 1
     foreach p $ports { port $p index $i; incr i }
@@ -531,14 +540,6 @@ proc mos {name type w l nf d g s b {extra {}}} {
     set wf [expr {double($w) / $nf}]
     set pr [list w $wf l $l nf $nf guard 1 topc 0 botc 1 viagl 100 {*}$extra]
     return [list $name sky130_fd_pr__$type $pr [dict create d $d g $g s $s b $b]]
-}
-
-# res_high_po 0.35 um of length l between nets p and q, body vss, drawn straight: Magic
-# extracted the PCell's snakes 0.9 to 4.3 % short of their l (146.1 for 3 x 50, 124.4 for
-# 3 x 43.3, 297.1 for 7 x 42.9), beyond LVS's 1 %
-proc res {name l p q {b vss}} {
-    set pr [list w 0.35 l $l nx 1 guard 1 viagl 100]
-    return [list $name sky130_fd_pr__res_high_po_0p35 $pr [dict create t0 $p u0 $q b $b]]
 }
 
 # ---------------------------------------------------------------- erramp_n
@@ -565,7 +566,9 @@ proc erramp_rows {} {
                 [mos xmbr $pl 2 4 1 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
                 [mos xmpa $pl 8 4 1 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
                 [mos xmpb $pl 8 4 1 out ya db vdd]]
-    set r4 [list [res xrbd 150 vdd sbd] [res xrbm 300 vdd sbm] [res xrbr 150 vdd sbr] [res xrsb 130 pa ya]]
+    # bias degenerations in 50 um units (one array, end dummies), xrsb in three units
+    set r4 [list [rgroup xra 50 {xrbd 3 vdd sbd xrbm 6 vdd sbm xrbr 3 vdd sbr}] \
+        [rgroup xrb 43.335 {xrsb 3 pa ya}]]
     return [list $r0 $r1 $r2 $r3 $r4]
 }
 
@@ -645,7 +648,8 @@ proc bridge_rows {} {
 # res_high_po 0.35 units of one length l in one array. pattern: a resistor name or D (a dummy,
 # both ends on vss) for each unit; ends: name -> {from to}. A resistor's units are chained in
 # series in position order (joints alternating above and below the row), so a resistor of
-# k units is k series units of l in the schematic (named in that order).
+# k units is k series units of l in the schematic (named in that order). Units stand straight:
+# Magic extracted the PCell's folded snakes 0.9 to 4.3 % short of their l.
 proc rarr {name l pattern ends} {
     set m [dict merge [dummies $pattern vss] [dict create b vss]]
     dict for {r ft} $ends { lassign $ft f t; set m [dict merge $m [chain $pattern $r $f $t $r]] }
@@ -751,6 +755,9 @@ proc cmfb_rows {} {
 # dummy units; bottom tier: integrator 1's cmfb and capacitor bank, the replica's cmfb, the
 # bridge and the error amplifier. Ports as the core's subcircuit.
 set CORE_PORTS {vdd vss inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib1 ib2 ib3 ib4 ib5 ib6}
+# riser order: vss between integrator 1's inputs and outputs (their tracks ran side by side:
+# 119 fF from inn to o1p alone, extracted)
+set CORE_ORDER {vdd inp inn vss o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib1 ib2 ib3 ib4 ib5 ib6}
 proc core_tiers {} {
     set g {vdd vdd vss vss vtune vtune}
     set a [concat $g {inp inp inn inn outp o1p outn o1n cmc cmc1}]
@@ -773,9 +780,14 @@ foreach c $cells {
     switch $c {
         bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
         capbank_c1 { block capbank_c1 [capbank_rows] {vdd vss p n mode rst_n} [capbank_caps] }
-        core { core core [core_tiers] $CORE_PORTS }
+        core { core core [core_tiers] $CORE_PORTS $CORE_ORDER }
         gm_unit { block gm_unit [gm_unit_rows] {vdd vss inp inn outp outn vtune cmc ib} }
-        gm_dummy { block gm_dummy [tieoff [gm_unit_rows]] {vdd vss} }
+        gm_dummy {
+            # the dummy unit: gm_unit's devices where gm_unit has them, all tied off
+            if {![info exists ROWY(gm_unit)]} { error "gm_dummy is drawn after gm_unit" }
+            set FIXY $ROWY(gm_unit)
+            block gm_dummy [tieoff [gm_unit_rows]] {vdd vss}
+            set FIXY {} }
         cmfb { block cmfb [cmfb_rows] {vdd vss outp outn vcm cmc ib} \
             [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.37 l 28.37} [list [list cz vss]] 5 0]] }
         erramp_n { block erramp_n [erramp_rows] {vdd vss inp1 inn1 inp2 inn2 out ib} \

@@ -1,5 +1,5 @@
 # plot.py: a PNG of a drawn cell from its GDS (KLayout's Python module).
-#   $PYTHON_EXE layout/plot.py build/layout/core.gds docs/layout_core.png [width_px] [x0 y0 x1 y1 um]
+#   $PYTHON_EXE layout/plot.py build/layout/core.gds layout/core.png [size_px: the longer side] [x0 y0 x1 y1 um]
 import sys
 import klayout.lay as lay
 
@@ -32,6 +32,10 @@ else:
     view.zoom_fit()
 cell = view.active_cellview().cell
 bb = cell.dbbox()
-height = max(200, int(width * bb.height() / max(bb.width(), 1e-3)))
-view.save_image(png, width, min(height, 4 * width))
+# width_px is the longer side
+size = width
+if bb.height() > bb.width():
+    width = max(100, int(size * bb.width() / bb.height()))
+height = max(100, int(width * bb.height() / max(bb.width(), 1e-3)))
+view.save_image(png, width, height)
 print(f"{png}: {bb.width():.1f} x {bb.height():.1f} um")

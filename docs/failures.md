@@ -182,5 +182,16 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   two ends; only the lower ones were strapped. Fix: such a device is drawn as nf one-finger
   devices side by side (LVS merges them).
 - Symptom: LVS fails with "the schematic holds ideal elements": cw_* estimated wire loads in
-  ip/bridge.spice, ip/erramp_n.spice, ip/capbank_c1.spice. Cause: a drawn block keeps its
-  estimated loads. Fix pending in the schematics (drop the cw_ lines of the drawn blocks).
+  ip/bridge.spice, ip/erramp_n.spice, ip/capbank_c1.spice, ip/gm_unit.spice, ip/cmfb.spice.
+  Cause: a drawn block keeps its estimated loads. Fix pending in the schematics (drop the cw_
+  lines of the drawn blocks; split the long resistors as the layout notes ask).
+- Symptom: erramp_n 259 um tall with a straight 300 um bias resistor, over half of it empty.
+  Cause: long resistors drawn straight. Fix: series units of <= 50 um, the bias degenerations
+  in one array (58,170 um2 from 112,060); the schematic needs the same units.
+- Symptom: LVS of the core: 110 res_generic_po in the layout, no res_high_po; core.gds held no
+  resistor implant (RPM, 86/20), the blocks' GDS did. Cause: a second `gds write` in one Magic
+  session drops the layers that bloat-all makes in cells it wrote before. Fix: each GDS is
+  written by a fresh Magic.
+- Symptom: inn's and o1p's core tracks side by side: 119 fF from integrator 1's input to one
+  output only (extracted). Cause: the core's risers, and so its port lanes, in port order.
+  Fix: risers in their own order with vss between inputs and outputs (37 fF left).
