@@ -99,11 +99,12 @@ Extraction: capacitance ("c") by default. Resistance ("rc", [[cell]] parasitics 
 on the bridge (LVS and pex pass): 942 wire resistors; wiring from each port to the two arm ends
 on it 43 to 213 ohm (a 44 / 213, b 48 / 203, m1 43 / 202, m2 47 / 213; the bridge alone), with
 no temperature coefficient. Cost: drc,lvs,pex 7.8 s CPU against 6.3 s with "c", extract 3.4 s
-against 1.7 s, netlist 1,186 lines against 197.
+against 1.7 s, netlist 1,186 lines against 197. On the whole core, "rc" pex passes in 118.5 s
+CPU against 19.2 s with "c".
 
-CPU seconds (user + system, this machine): drawing all cells and writing each GDS 4.9 s;
-signoff drc,lvs,pex on the five blocks 47.7 s; on the core drc 80.7 s, lvs 20.5 s, pex 19.2 s;
-signoff extract core 16.6 s.
+CPU seconds (user + system, this machine): drawing all cells and writing each GDS 5.3 s;
+signoff drc,lvs,pex on the five blocks 48.4 s; on the core drc 71.5 to 80.7 s, lvs 20.5 s,
+pex 19.2 s (the three in one run 99.0 s); signoff extract core 16.6 s.
 
 Not drawn: the replica's buffer, the vb/vz generator, the start-up. Not extracted: the
 isolated p-wells' junctions to the deep n-well (about 77 um2 for each of xm1p, xm1n; about
