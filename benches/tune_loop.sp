@@ -6,16 +6,20 @@ tune_loop: replica tuning loop, loop gain (broken for ac only), lock and replica
 * integrator 1 and integrator 2 (outputs held together at DC by 1 kH, inputs at vcm through
 * 1 kohm) and erramp_n's own MIM. Loop gain L = -v(vtd)/v(vtr) goes to tune_lg.txt;
 * benches/pm.tcl (the post script) prints pm_deg from it.
-* A 0 V source in series with the bridge reads the replica's loaded output current; a second
-* replica (two gm_unit and a cmfb at the same vtune and input) drives a 0 V short between its
-* outputs: rep_gm_ratio = loaded / short-circuit Gm (DR-12). Also printed: vtune_v, the lock
-* error lock_err_pct = (v(m1)-v(m2))/vt - 1 in %, rep_gm_us (replica Gm, loaded), rep_cm_v
-* and rep_diff_v (the replica's output common mode and differential voltage).
+* A 0 V source in series with the bridge (behind the replica buffer, ip/repbuf.spice) reads
+* the current that the lock holds; a second replica (two gm_unit and a cmfb at the same vtune
+* and input) drives a 0 V short between its outputs: rep_gm_ratio = bridge current / short-
+* circuit current, the buffered replica against the integrators' units (DR-12). Also printed:
+* vtune_v, the lock error lock_err_pct = (v(m1)-v(m2))/vt - 1 in %, rep_gm_us (bridge current
+* over v1), rep_cm_v and rep_diff_v (the replica's output common mode and differential
+* voltage, both held by the buffer), br_cm_v (the bridge's common mode, held by the replica's
+* cmfb).
 .include ../ip/bias.spice
 .include ../ip/refladder.spice
 .include ../ip/gm_unit.spice
 .include ../ip/cmfb.spice
 .include ../ip/bridge.spice
+.include ../ip/repbuf.spice
 .include ../ip/erramp_n.spice
 .include ../ip/capbank_c1.spice
 .include ../ip/capbank_c2.spice
@@ -41,9 +45,10 @@ xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
 * the tuning loop, as in ip/tuning.spice, broken at vtune
 xrep1 vdd 0 v1p v1n rp rn vtr cmcr ib0 gm_unit
 xrep2 vdd 0 v1p v1n rp rn vtr cmcr ib1 gm_unit
-xrcm vdd 0 rp rn vcm cmcr ib2 cmfb
-vam rp rpa 0
-xbr rpa rn m1 m2 0 bridge
+xrcm vdd 0 m1 m2 vcm cmcr ibc cmfb
+xbuf vdd 0 rp rn a b vcm ib2 ibc repbuf
+vam a aa 0
+xbr aa b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtd ib3 erramp_n
 lbrk vtd vtr 1g
 cinj vtr inj 1
@@ -77,7 +82,8 @@ let rep_gm_us = 1e6*i(vam)/(v(v1p)-v(v1n))
 let rep_gm_ratio = i(vam)/i(vsc)
 let rep_cm_v = (v(rp)+v(rn))/2
 let rep_diff_v = v(rp)-v(rn)
-print vtune_v lock_err_pct rep_gm_us rep_gm_ratio rep_cm_v rep_diff_v
+let br_cm_v = (v(m1)+v(m2))/2
+print vtune_v lock_err_pct rep_gm_us rep_gm_ratio rep_cm_v rep_diff_v br_cm_v
 ac dec 20 1 1g
 let lg = -v(vtd)/v(vtr)
 set wr_singlescale

@@ -7,17 +7,22 @@
 * v1 = 0.2 V sits at the -3 dBFS crest (0.212 V): the replica's chord Gm there follows the
 * small-signal Gm that the integrators use; at 0.3 V (full scale) the gm_unit's shunt nearly
 * starves and the chord fell 5.6 % (-40 C) and 2.8 % (105 C) below it.
-* erramp_n pairs: (vtp, m1) and (vtn, m2): each balanced at lock (the cmfb holds the bridge's
-* common mode at vcm, as the ladder holds vt's), so both pairs keep their full, linear gm.
-* No buffer between replica and bridge (DR-12, second option): the replica's outputs carry
-* the bridge's drop, Io (R1+R2)/2 = 0.38 V differential around vcm; the gm_unit's output
-* resistance against the bridge's 95 kOhm costs a fraction of a % of Gm, measured by
-* tune_loop (rep_gm_ratio).
-* Bias: ib0, ib1 feed the two replica units, ib2 the cmfb, ib3 erramp_n (4 pins, 2.0 uA each).
+* erramp_n pairs: (vtp, m1) and (vtn, m2): each balanced at lock (the bridge's common mode is
+* held at vcm, as the ladder holds vt's), so both pairs keep their full, linear gm.
+* Replica buffer (DR-12, first option): repbuf holds the replica's outputs rp, rn near vcm, as
+* the integrators' outputs sit, and passes the replica's differential current to the bridge
+* (a -> b) through folded common-gate devices; the bridge's drop, Io (R1+R2)/2 = 0.38 V
+* differential around vcm, is taken behind it. The replica's cmfb senses the bridge's midpoints
+* m1, m2 (not rp, rn, which the buffer holds): it sets the replica's common-mode current so
+* that the bridge's common mode sits at vcm. tune_loop prints rep_gm_ratio (the bridge's
+* current against the short-circuit current of a second replica) and rep_cm_v.
+* Bias: ib0, ib1 feed the two replica units, ib2 repbuf (which sinks the replica cmfb's 2 uA
+* from its own copy, pin ibo), ib3 erramp_n (4 pins, 2.0 uA each).
 .subckt tuning vdd vss v1p v1n vtp vtn vcm vtune ib0 ib1 ib2 ib3
 xrep1 vdd vss v1p v1n rp rn vtune cmcr ib0 gm_unit
 xrep2 vdd vss v1p v1n rp rn vtune cmcr ib1 gm_unit
-xrcm vdd vss rp rn vcm cmcr ib2 cmfb
-xbr rp rn m1 m2 vss bridge
+xrcm vdd vss m1 m2 vcm cmcr ibc cmfb
+xbuf vdd vss rp rn a b vcm ib2 ibc repbuf
+xbr a b m1 m2 vss bridge
 xea vdd vss vtp m1 vtn m2 vtune ib3 erramp_n
 .ends tuning

@@ -1,0 +1,116 @@
+* repbuf: cascode current buffer between the replica's outputs and the bridge (DR-12).
+* Ports: vdd vss rp rn a b vcm ib ibo
+*   rp, rn  (in)  the replica's outputs: held near vcm, as the integrators' outputs sit, so the
+*                 replica works at the integrators' operating point whatever the bridge drops
+*   a, b    (out) the bridge's ends: the replica's differential current flows from a through
+*                 the bridge to b; a sits ~0.19 V above vcm, b ~0.19 V below it
+*                 (Io (R1+R2)/4 = 3.8 vt / 2 around the bridge's common mode)
+*   vcm     (in)  the ladder's 0.9 V (gates only)
+*   ib      (in)  2.0 uA sunk by the bias cell
+*   ibo     (out) 2.0 uA sunk from the replica cmfb's receiver (the tuning level keeps its four
+*                 bias pins: this block takes the cmfb's pin and passes a copy on)
+* The current enters the bridge above vcm and leaves it below, so neither side can pass it
+* through a plain common-gate device: each side is folded.
+*   side p: the replica sources +Io into rp. The sink Msp (Is = 6 uA) pulls rp down; the
+*     nfet_01v8_lvt common gate Mcn (gate gn) takes Is - Io from a into rp; the source Mbp
+*     (Ib = 6 uA) feeds a. Into the bridge at a: Ib - Is + Io.
+*   side n: the replica sinks Io from rn. The source Mbn (6 uA) feeds rn; the pfet_01v8_lvt
+*     common gate Mcp (gate gp) passes 6 uA - Io from rn to b; the sink Msn (6 uA) pulls b.
+*     Out of the bridge at b: Is' - Ib' + Io.
+*   The fixed currents cancel in pairs (same device type, same degeneration, long L: the
+*   0.19 V difference in drain voltage moves each by < 0.05 %, estimated from Rout ~ 40 MOhm);
+*   the bridge's common mode is set by the replica's cmfb, which senses the bridge's midpoints
+*   m1, m2 (tuning level) and trims the replica's common-mode current through this buffer.
+*   Mcn, Mcp carry 2 uA at tt (1.0 uA at ss with res low: Is falls to ~5.7 uA with the bias
+*   cell's PTAT current while Io = vt/Rt rises to 4.7 uA). Input resistance at rp, rn:
+*   1/gm ~ 17 kOhm against the replica's ~20 MOhm output resistance (0.1 % of its current).
+* Gate bias: a chain from vdd, Mgt (2 uA) - diode Mdn (copy of Mcn, drain = gate = gn) - node z -
+*   diode Mdp (copy of Mcp, gate = drain = gp) - Mgb (2 uA) to vss. An nMOS follower (OTA, vcm
+*   in, z out) holds z = vcm and takes the chain's mismatch; at 2 uA in Mcn, Mcp,
+*   rp = gn - Vgs(Mcn) = z and rn = gp + Vsg(Mcp) = z. The common gates' current moves with
+*   Io over the res corners (1 to 3 uA): rp, rn move by n UT ln(I/2 uA), within +-20 mV of vcm.
+*   Mcn, Mdn, Mcp, Mdp have body tied to source (isolated wells: no body effect, so gn stays
+*   low enough for the 2 uA source Mgt at 1.62 V).
+* Current at tt: 2 (ib) + 2 (nMOS reference) + 2 (ibo, the cmfb's) + 2 (chain) + 1 (follower)
+*   + 6 (side p) + 6 (side n) = 21 uA (the cmfb's 2 uA was the bias cell's before).
+* Headroom (ss_1v62_m40, 1.62 V; ff at 1.62 V, 105 C with the bias cell's current x1.45):
+*   a = vcm + 0.19 = 1.09 V: Mbp Vsd = 1.62 - 1.09 - 0.2 (x1.45: 0.29) = 0.33 (0.24) V
+*     >= Vdsat 0.12 V + 50 mV;
+*   b = vcm - 0.19 = 0.71 V: Msn Vds = 0.71 - 0.2 (0.29) = 0.51 (0.42) V >= 0.15 + 0.05 V;
+*   Mcn Vds = a - rp = 0.19 V, Mcp Vsd = rn - b = 0.19 V >= Vdsat (weak inversion, ~0.1 V)
+*     + 50 mV (at res low too: the drop is 3.8 vt / 2 at every res corner);
+*   gn = vcm + Vgs(Mcn, 2 uA, ~0.4 V at ss -40 C) = 1.3 V: Mgt Vsd = 1.62 - 1.3 - 0.2 = 0.12 V
+*     (weak inversion, Vdsat ~0.1 V: no 50 mV there; Mgt only sets the chain's level, its
+*     error moves rp by n UT ln(I/I0), a few mV);
+*   gp = vcm - Vsg(Mcp) ~ 0.4 V: Mgb Vds 0.2 V over 0.2 V degeneration... ~0.2 V.
+.subckt repbuf vdd vss rp rn a b vcm ib ibo
+
+* ---- bias: receiver of ib (2.0 uA); 0.2 V of res_high_po under every pMOS and nMOS source
+* (0.3 V left Mbp 0.09 V at ff, 1.62 V, 105 C); L=4 for the copies' output resistance
+xrbd vdd sbd vss sky130_fd_pr__res_high_po w=0.35 l=100
+* 100 kOhm x 2 uA = 0.2 V
+xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* diode W=16 L=4 at 2 uA (W per uA = 8): Vsg ~0.7 V at ss -40 C keeps ib >= 0.7 V
+xrbr vdd sbr vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmbr nr ib sbr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* copy 1:1: 2 uA into the nMOS reference diode
+xmnr nr nr snr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrnr snr vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* nMOS reference W=4 L=4 at 2 uA over 100 kOhm (0.2 V); sinks are copies of its density
+
+* ---- ibo: 2 uA sunk from the replica cmfb's receiver (copy of the nMOS reference)
+xmno ibo nr sno vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrno sno vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ---- side p: Mbp sources Ib = 6 uA into a (W=48: 3 x the diode, 33 kOhm = 0.2 V)
+xrbp vdd sbp vss sky130_fd_pr__res_high_po w=0.35 l=33.3
+xmbp a ib sbp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=6 ad={48*0.29} as={48*0.29} pd={2*(48+0.29)} ps={2*(48+0.29)}
+* common gate: nfet_01v8_lvt W=10 L=1, weak inversion at 1 to 3 uA (low Vgs keeps gn low);
+* body at source (isolated p-well)
+xmcn a gn rp rp sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+* Msp sinks Is = 6 uA from rp (W=12: 3 x the reference, 33 kOhm)
+xmsp rp nr ssp vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+xrsp ssp vss vss sky130_fd_pr__res_high_po w=0.35 l=33.3
+
+* ---- side n: Mbn sources 6 uA into rn; Mcp passes 6 uA - Io to b; Msn sinks 6 uA from b
+xrbn vdd sbn vss sky130_fd_pr__res_high_po w=0.35 l=33.3
+xmbn rn ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=6 ad={48*0.29} as={48*0.29} pd={2*(48+0.29)} ps={2*(48+0.29)}
+* common gate: pfet_01v8_lvt W=20 L=1 (pMOS mobility: about Mcn's gm), body at source
+xmcp b gp rn rn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+xmsn b nr ssn vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+xrsn ssn vss vss sky130_fd_pr__res_high_po w=0.35 l=33.3
+
+* ---- gate chain, 2 uA: Mgt - Mdn (gn) - z - Mdp (gp) - Mgb
+xrgt vdd sgt vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmgt gn ib sgt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* Mdn, Mdp: the common gates' devices at their lock current (2 uA at tt)
+xmdn gn gn z z sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+xmdp gp gp z z sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+xmgb gp nr sgb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrgb sgb vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ---- follower: holds z at vcm. nfet_01v8_lvt pair W=4 L=2 (weak inversion at 0.5 uA a side;
+* its offset moves rp and rn together, a common-mode shift the replica tolerates), pMOS
+* mirror, 1 uA tail (half the reference: W=2 L=4 over 200 kOhm)
+xmft ft nr sft vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xrft sft vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xmf1 fd vcm ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmf2 z z ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmfd fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmfo z fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* 0.5 pF MIM on z (w=l=15.8 um): the follower's dominant pole, and a quiet z for gn, gp
+xcz z vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* estimated wire loads
+cw_a a vss 10f
+* estimated wire load
+cw_b b vss 10f
+* estimated wire load: rp, rn run from the replica's units
+cw_rp rp vss 8f
+* estimated wire load
+cw_rn rn vss 8f
+* estimated wire load
+cw_gn gn vss 3f
+* estimated wire load
+cw_gp gp vss 3f
+.ends repbuf
