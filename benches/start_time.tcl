@@ -31,14 +31,27 @@ proc start_time::read_trace {path} {
 
 # Returns {start_us ibias_ua} for the three lists.
 proc start_time::measure {t v i} {
+    set t90 [start_time::supply_t90 $t $v]
+    set ifin [lindex $i end]
+    # band: 5 % of the final current, at least 1 nA (a bias that never started reads ~0)
+    set band [expr {max(0.05 * abs($ifin), 1e-9)}]
+    set tin [start_time::settle_in $t $i $band]
+    start_time::check_hold $t $tin $t90 "the current"
+    set start [expr {$tin - $t90}]
+    if {$start < 0} { set start 0.0 }
+    return [list [expr {$start * 1e6}] [expr {$ifin * 1e6}]]
+}
+
+# Shared by the start-up measures (bias_startup here, tune_startup in tune_start.tcl).
+# The first time the supply v reaches 90 % of its final value (interpolated); fails unless the
+# supply sits within 2 % of its final value for the last 10 us at least.
+proc start_time::supply_t90 {t v} {
     set n [llength $t]
     set tend [lindex $t end]
     set vfin [lindex $v end]
-    set ifin [lindex $i end]
     if {$vfin <= 0} {
         error "start_time: the supply ends at $vfin V"
     }
-    # first time the supply reaches 90 % of its final value (interpolated)
     set t90 ""
     for {set k 0} {$k < $n} {incr k} {
         if {[lindex $v $k] >= 0.9 * $vfin} {
@@ -50,7 +63,6 @@ proc start_time::measure {t v i} {
             break
         }
     }
-    # the supply must be settled (within 2 %) for the last 10 us at least
     set vlast ""
     for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
         if {abs([lindex $v $k] - $vfin) > 0.02 * $vfin} {
@@ -62,29 +74,35 @@ proc start_time::measure {t v i} {
     if {$tend - $vlast < 10e-6} {
         error "start_time: the supply is still moving [format %.3g [expr {($tend - $vlast) * 1e6}]] us before the end"
     }
-    # band: 5 % of the final current, at least 1 nA (a bias that never started reads ~0)
-    set band [expr {max(0.05 * abs($ifin), 1e-9)}]
-    set tin ""
+    return $t90
+}
+
+# The time at which series y enters, for good, the band of +-band around its final value
+# (interpolated between the samples; the first time if it never leaves it).
+proc start_time::settle_in {t y band} {
+    set n [llength $t]
+    set yfin [lindex $y end]
     for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
-        set d [expr {abs([lindex $i $k] - $ifin)}]
+        set d [expr {abs([lindex $y $k] - $yfin)}]
         if {$d > $band} {
-            # crossing into the band between sample k and k+1
             set d0 $d
-            set d1 [expr {abs([lindex $i [expr {$k + 1}]] - $ifin)}]
+            set d1 [expr {abs([lindex $y [expr {$k + 1}]] - $yfin)}]
             set t0 [lindex $t $k]
             set t1 [lindex $t [expr {$k + 1}]]
-            set tin [expr {$t0 + ($t1 - $t0) * ($d0 - $band) / ($d0 - $d1)}]
-            break
+            return [expr {$t0 + ($t1 - $t0) * ($d0 - $band) / ($d0 - $d1)}]
         }
     }
-    if {$tin eq ""} { set tin [lindex $t 0] }
+    return [lindex $t 0]
+}
+
+# Fails unless a signal that settled at tin holds its final value for the last
+# max(10 us, a quarter of the time after the 90 % point) of the run.
+proc start_time::check_hold {t tin t90 what} {
+    set tend [lindex $t end]
     set hold [expr {max(10e-6, 0.25 * ($tend - $t90))}]
     if {$tend - $tin < $hold} {
-        error "start_time: the current holds its final value only [format %.3g [expr {($tend - $tin) * 1e6}]] us before the end (needs [format %.3g [expr {$hold * 1e6}]] us): it does not settle, or the run is too short"
+        error "start_time: $what holds its final value only [format %.3g [expr {($tend - $tin) * 1e6}]] us before the end (needs [format %.3g [expr {$hold * 1e6}]] us): it does not settle, or the run is too short"
     }
-    set start [expr {$tin - $t90}]
-    if {$start < 0} { set start 0.0 }
-    return [list [expr {$start * 1e6}] [expr {$ifin * 1e6}]]
 }
 
 # time where series y crosses level between samples k and k+1

@@ -20,6 +20,7 @@ tune_loop: replica tuning loop, loop gain (broken for ac only), lock and replica
 .include ../ip/cmfb.spice
 .include ../ip/bridge.spice
 .include ../ip/repbuf.spice
+.include ../ip/tunestart.spice
 .include ../ip/erramp_n.spice
 .include ../ip/capbank_c1.spice
 .include ../ip/capbank_c2.spice
@@ -46,10 +47,11 @@ xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
 xrep1 vdd 0 v1p v1n rp rn vtr cmcr ib0 gm_unit
 xrep2 vdd 0 v1p v1n rp rn vtr cmcr ib1 gm_unit
 xrcm vdd 0 m1 m2 vcm cmcr ibc cmfb
-xbuf vdd 0 rp rn a b vcm ib2 ibc repbuf
+xbuf vdd 0 rp rn a b vcm ib2 ibc ibs repbuf
 vam a aa 0
 xbr aa b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtd ib3 erramp_n
+xst vdd 0 m1 m2 vtp vcm vtd ibs tunestart
 lbrk vtd vtr 1g
 cinj vtr inj 1
 vinj inj 0 dc 0 ac 1

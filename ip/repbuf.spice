@@ -1,5 +1,5 @@
 * repbuf: cascode current buffer between the replica's outputs and the bridge (DR-12).
-* Ports: vdd vss rp rn a b vcm ib ibo
+* Ports: vdd vss rp rn a b vcm ib ibo ibs
 *   rp, rn  (in)  the replica's outputs: held near vcm, as the integrators' outputs sit, so the
 *                 replica works at the integrators' operating point whatever the bridge drops
 *   a, b    (out) the bridge's ends: the replica's differential current flows from a through
@@ -9,6 +9,7 @@
 *   ib      (in)  2.0 uA sunk by the bias cell
 *   ibo     (out) 2.0 uA sunk from the replica cmfb's receiver (the tuning level keeps its four
 *                 bias pins: this block takes the cmfb's pin and passes a copy on)
+*   ibs     (out) 1.0 uA sunk from the tuning start-up's receiver (ip/tunestart.spice)
 * The current enters the bridge above vcm and leaves it below, so neither side can pass it
 * through a plain common-gate device: each side is folded.
 *   side p: the replica sources +Io into rp. The sink Msp (Is = 6 uA) pulls rp down; the
@@ -31,8 +32,9 @@
 *   Io over the res corners (1 to 3 uA): rp, rn move by n UT ln(I/2 uA), within +-20 mV of vcm.
 *   Mcn, Mdn, Mcp, Mdp have body tied to source (isolated wells: no body effect, so gn stays
 *   low enough for the 2 uA source Mgt at 1.62 V).
-* Current at tt: 2 (ib) + 2 (nMOS reference) + 2 (ibo, the cmfb's) + 2 (chain) + 1 (follower)
-*   + 6 (side p) + 6 (side n) = 21 uA (the cmfb's 2 uA was the bias cell's before).
+* Current at tt: 2 (ib) + 2 (nMOS reference) + 2 (ibo, the cmfb's) + 1 (ibs, the start-up's)
+*   + 2 (chain) + 1 (follower) + 6 (side p) + 6 (side n) = 22 uA (the cmfb's 2 uA was the bias
+*   cell's before).
 * Headroom (ss_1v62_m40, 1.62 V; ff at 1.62 V, 105 C with the bias cell's current x1.45):
 *   a = vcm + 0.19 = 1.09 V: Mbp Vsd = 1.62 - 1.09 - 0.2 (x1.45: 0.29) = 0.33 (0.24) V
 *     >= Vdsat 0.12 V + 50 mV;
@@ -43,7 +45,7 @@
 *     (weak inversion, Vdsat ~0.1 V: no 50 mV there; Mgt only sets the chain's level, its
 *     error moves rp by n UT ln(I/I0), a few mV);
 *   gp = vcm - Vsg(Mcp) ~ 0.4 V: Mgb Vds 0.2 V over 0.2 V degeneration... ~0.2 V.
-.subckt repbuf vdd vss rp rn a b vcm ib ibo
+.subckt repbuf vdd vss rp rn a b vcm ib ibo ibs
 
 * ---- bias: receiver of ib (2.0 uA); 0.2 V of res_high_po under every pMOS and nMOS source
 * (0.3 V left Mbp 0.09 V at ff, 1.62 V, 105 C); L=4 for the copies' output resistance
@@ -61,6 +63,9 @@ xrnr snr vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 * ---- ibo: 2 uA sunk from the replica cmfb's receiver (copy of the nMOS reference)
 xmno ibo nr sno vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xrno sno vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* ---- ibs: 1 uA sunk from the start-up's receiver (half the reference: W=2, 200 kOhm)
+xmns ibs nr sns vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * ---- side p: Mbp sources Ib = 6 uA into a (W=48: 3 x the diode, 33 kOhm = 0.2 V)
 xrbp vdd sbp vss sky130_fd_pr__res_high_po w=0.35 l=33.3

@@ -16,13 +16,17 @@
 * m1, m2 (not rp, rn, which the buffer holds): it sets the replica's common-mode current so
 * that the bridge's common mode sits at vcm. tune_loop prints rep_gm_ratio (the bridge's
 * current against the short-circuit current of a second replica) and rep_cm_v.
+* Start-up (DR-17): tunestart pulls vtune up by 3 uA while v(m1) - v(m2) < vt/2 (the bridge out
+* of range: no Gm, or the bridge's common mode lost) and is off at lock.
 * Bias: ib0, ib1 feed the two replica units, ib2 repbuf (which sinks the replica cmfb's 2 uA
-* from its own copy, pin ibo), ib3 erramp_n (4 pins, 2.0 uA each).
+* and the start-up's 1 uA from its own copies, pins ibo, ibs), ib3 erramp_n (4 pins, 2.0 uA
+* each).
 .subckt tuning vdd vss v1p v1n vtp vtn vcm vtune ib0 ib1 ib2 ib3
 xrep1 vdd vss v1p v1n rp rn vtune cmcr ib0 gm_unit
 xrep2 vdd vss v1p v1n rp rn vtune cmcr ib1 gm_unit
 xrcm vdd vss m1 m2 vcm cmcr ibc cmfb
-xbuf vdd vss rp rn a b vcm ib2 ibc repbuf
+xbuf vdd vss rp rn a b vcm ib2 ibc ibs repbuf
 xbr a b m1 m2 vss bridge
 xea vdd vss vtp m1 vtn m2 vtune ib3 erramp_n
+xst vdd vss m1 m2 vtp vcm vtune ibs tunestart
 .ends tuning
