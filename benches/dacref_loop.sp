@@ -8,8 +8,11 @@ dacref_loop: DAC-reference servo, loop gain (broken for ac only) and Idac/Iref o
 * The real next block loads the exported gates: ip/dac.spice with d = 1, its outputs held at
 * vcm = 0.9 V through ammeters; the real bias cell feeds erramp_p's ib; the ladder makes vd.
 * Prints iu_ua (one unit's current, Idac1/6), iref_ua, idac_ratio_162 and idac_ratio_198
-* (Idac1/Iref, ideal 6/8, at 1.62 and 1.98 V), idac_ratio_err_pct (their difference over
-* their mean, %) and vd_err_pct (copy output against vd, at the corner's supply).
+* (Idac1/Iref of the DAC's pMOS half, ideal 6/8, at 1.62 and 1.98 V), idac_ratio_err_pct
+* (their difference over their mean, %), the same for the DAC's nMOS half (idacn_ratio_162,
+* idacn_ratio_198, idacn_ratio_err_pct: with d = 1 the sinks draw Idac1 from o1p), and
+* vd_err_pct (copy output against vd, at the corner's supply). erramp_p's pairs are
+* (vdp, m1c) and (vdn, m2c), the copy lifted by its 3.0 kOhm, as in ip/dacloop.spice.
 .include ../ip/bias.spice
 .include ../ip/refladder.spice
 .include ../ip/bridge.spice
@@ -41,15 +44,17 @@ rpk10 ib10 vdd 1
 rpk11 ib11 vdd 1
 
 * the servo, as in ip/dacloop.spice, broken at a
-xea vdd 0 vdp vdn m1c m2c ea ib0 erramp_p
+xea vdd 0 vdp m1c vdn m2c ea ib0 erramp_p
 xdr vdd 0 ea adrv pg pc ng nc dacref
 lbrk adrv arcv 1g
 cinj arcv inj 1
 vinj inj 0 dc 0 ac 1
 xbc arcv rb m1c m2c 0 bridge
-vrb rb 0 0
+vrb rb bcl 0
+xrlift bcl 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.1
 cld adrv ald 1
-xbl ald 0 ml1 ml2 0 bridge
+xbl ald bll ml1 ml2 0 bridge
+xrliftl bll 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.1
 
 * next block: the DAC, d = 1 through 1 kohm, outputs held at vcm
 xdac vdd 0 pg pc ng nc d db o1p o1n o2p o2n dac
@@ -77,12 +82,17 @@ wrdata dacref_lg.txt lg
 alter vsup dc = 1.62
 op
 let r162 = i(vo1n)/i(vrb)
+let n162 = -i(vo1p)/i(vrb)
 set r162v = $&r162
+set n162v = $&n162
 alter vsup dc = 1.98
 op
 let idac_ratio_162 = $r162v
 let idac_ratio_198 = i(vo1n)/i(vrb)
 let idac_ratio_err_pct = 100*abs(idac_ratio_198 - idac_ratio_162)/((idac_ratio_198 + idac_ratio_162)/2)
-print idac_ratio_162 idac_ratio_198 idac_ratio_err_pct
+let idacn_ratio_162 = $n162v
+let idacn_ratio_198 = -i(vo1p)/i(vrb)
+let idacn_ratio_err_pct = 100*abs(idacn_ratio_198 - idacn_ratio_162)/((idacn_ratio_198 + idacn_ratio_162)/2)
+print idac_ratio_162 idac_ratio_198 idac_ratio_err_pct idacn_ratio_162 idacn_ratio_198 idacn_ratio_err_pct
 .endc
 .end

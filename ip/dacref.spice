@@ -27,11 +27,27 @@ xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 * diode: one unit (W=2 L=4), 1 uA; its Vsd differs from the units', the loop absorbs it
 xmpd pgi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* ---- reference: 8 units (m=8 of THE UNIT's W=2 L=4 device) under 8 cascodes (W=2 L=1):
-* Iref = 8 uA into the bridge copy. m=8 of the kit's device, not nf: the kit's nf=12 W=24
-* device sourced 11 % less per finger than the W=2 unit (measured at tt)
-xmpr ar pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmprc a pci ar vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* ---- reference: 8 units of THE UNIT's W=2 L=4 device under 8 cascodes (W=2 L=1): Iref = 8 uA
+* into the bridge copy. Eight repeated instances (each its own mismatch draw, as the DAC's
+* units have; m=8 shared one draw and hid the reference's own spread from the mismatch runs);
+* not nf: the kit's nf=12 W=24 device sourced 11 % less per finger than the W=2 unit (measured
+* at tt). Unit drains ar1..ar8 each under its own cascode into a.
+xmpr1 ar1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc1 a pci ar1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr2 ar2 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc2 a pci ar2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr3 ar3 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc3 a pci ar3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr4 ar4 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc4 a pci ar4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr5 ar5 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc5 a pci ar5 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr6 ar6 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc6 a pci ar6 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr7 ar7 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc7 a pci ar7 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr8 ar8 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc8 a pci ar8 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * ---- pc: 1 uA (translator copy mnp) through the cascode's device (W=2 L=1, diode) under
 * 250 kOhm from vdd: pci = vdd - 0.25 V - Vsg(cascode, 1 uA)

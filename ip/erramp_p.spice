@@ -1,13 +1,29 @@
 * erramp_p: error amplifier of the DAC-reference servo, a differential-difference amplifier
 * with pMOS inputs near 0.3 to 0.5 V. out rises with (inp1 - inn1) - (inp2 - inn2).
-* Wiring in the servo: pair 1 = (vdp, vdn), pair 2 = (m1, m2) of the bridge copy. Both pairs
-* are the same device at the same common mode (0.475 V against 0.48 V) and see the same 0.2 V
-* at lock, so they carry the same currents whatever their curvature; each is degenerated
-* (rs) to keep 0.2 V inside its linear range. (Pairing (vdp, m1) and (vdn, m2) instead
-* leaves a dead zone: far from lock both pairs saturate and cancel, and the servo found a
-* false operating point at 2 x Iref; pairs of unequal body bias leaked the copy's common
-* mode into vd by 3.5 %: both measured at tt.)
-* Topology: folded cascode. Split pMOS tails (1 uA each side), input drains fold into nMOS
+* Wiring in the servo (DR-15): pair 1 = (vdp, m1c), pair 2 = (vdn, m2c): each pair compares a
+* ladder tap with the bridge copy's midpoint at its own level (the copy is lifted so that its
+* midpoints sit at vdp and vdn at lock, ip/dacloop.spice), so at lock BOTH pairs are balanced,
+* as erramp_n's are, and a pair needs little degeneration: the first circuit's pairs (vdp, vdn)
+* and (m1c, m2c) each carried 0.2 V across 380 kOhm between split tails (about 4.3 uS), which
+* turned 10 nA of tail, fold-sink or mirror error into 1.2 % of vd (DR-15: vd error 4.96 %
+* 1 sigma in dacref_loop, five samples at tt).
+* Each device has its own 20 kOhm of res_high_po between its source and its pair's common
+* tail (no tail current crosses a resistor, so tail mismatch is common to the pair and adds no
+* offset): gm ~1/(20 kOhm + 1/gm) ~ 17 uS a device; the fold sinks (W=12 L=8 over 0.1 V)
+* and the mirror (0.2 V of degeneration) keep their errors near 0.3 to 0.5 % of their
+* currents, ~10 nA: 0.6 mV, 0.3 % of vd. With 50 kOhm and undegenerated sinks (W=6 L=4 at 3 uA) dacref_loop's five
+* samples at tt gave vd errors -5.1 to +2.5 % (3.4 % 1 sigma). Each pair stays linear to about
+* +-0.1 V. Far from lock pair 1 sees
+* 0.45 (1 - x) and pair 2 0.25 (1 - x) (x = Iref over its lock value): the larger input wins
+* from x = 0.6 to 1.4; outside that both pairs saturate. With equal tails they would cancel
+* there (dead zones: at power-up, x ~ 0; and at x = 2.4, where dacref_loop's operating point
+* at 1.98 V and ss_1v62_m40 stayed with equal tails). Pair 1's tail is 10 % larger than pair
+* 2's, so a saturated servo is driven toward lock from either side (x < 0.6: out rises; x > 1.4:
+* out falls). At lock, both pairs balanced, the unequal tails add no offset but leave a
+* residue of about a tenth of the copy's common-mode error against vd's (the copy's midpoints
+* follow R2/(R2-R1): +-17 mV over -40..105 C, +27 mV at res high; dacloop), about 1.7 mV
+* (0.85 % of vd) at the temperature ends and 2.7 mV at res high, 27 C: the price of the start.
+* Topology: folded cascode. pMOS tails (2 uA a pair), input drains fold into nMOS
 * sinks fa/fb (3 uA each, ~0.25 V); nMOS cascodes (gate vbn) carry the 1 uA difference up to
 * a self-biased cascoded pfet_01v8_lvt mirror. The input drains sit at 0.25 V at every corner,
 * so the pairs' bodies can sit at their sources and the tails have the headroom. Single stage;
@@ -15,10 +31,11 @@
 * Bias: ib sinks 2.0 uA through the diode mbd (0.3 V of res_high_po); half copies feed the nMOS
 * reference nb (1 uA) and the cascode-gate diode (1 uA); nb's copy pulls the tail diode pt.
 * Current at tt: 2 (ib) + 1 (nb) + 1 (vbn) + 1 (pt) + 4 (tails) + 2 (folded branches) = 11 uA.
-* Headroom (ss_1v62_m40): gates <= 0.48 V + Vsg(lvt, 1 uA, ~0.85 V) + 0.06 V (rs at 0.2 V)
-*   = 1.39 V at the tails: Vsd 0.23 V >= Vdsat 0.1 V + 50 mV; input Vsd >= 0.7 V; sinks
-*   Vds 0.25 V >= Vdsat 0.15 V + 50 mV (not applicable to the signal: a DC servo).
-*   Output range ~0.35 V .. vdd - 0.45 V.
+* Headroom (ss_1v62_m40): gates <= 0.48 V + Vsg(lvt, 1 uA, ~0.85 V) + 0.05 V (source resistor)
+*   = 1.35 V at the tails: Vsd 0.27 V >= Vdsat 0.1 V + 50 mV; input Vsd >= 0.3 V; fold nodes
+*   at ~0.25 V (0.19 V at ss_1v62_m40, 0.36 V at ff_1v98_105 with the bias cell's PTAT current):
+*   sinks 0.1 V + Vds >= Vdsat (weak inversion, ~0.1 V) at ss; a DC servo: no signal.
+*   Output range ~0.45 V .. vdd - 0.65 V (ea at lock: 0.58 V ff_1v98_105 to 0.70 V ss_1v62_m40).
 * Ports: vdd vss inp1 inn1 inp2 inn2 out ib
 .subckt erramp_p vdd vss inp1 inn1 inp2 inn2 out ib
 
@@ -33,8 +50,12 @@ xmbn nb ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad={1*0.29} as={1*0.29} p
 xrbv vdd sbv vss sky130_fd_pr__res_high_po w=0.35 l=300
 xmbv vbn ib sbv vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * nMOS reference diode W=2 L=4 at 1 uA (sinks: W=6, 3 uA; tail-diode pull: W=2, 1 uA)
-xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmnt pt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmnd nb nb snd vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrnd snd vss vss sky130_fd_pr__res_high_po w=0.35 l=107
+* W=4 L=8 at 1 uA over 100 kOhm (0.1 V): the sinks are W=12 L=8 copies over 33 kOhm, large
+* and degenerated for their match (DR-15), as far as the 0.25 V fold nodes allow
+xmnt pt nb snt vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrnt snt vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 * tail diode: pfet_01v8_lvt W=4 L=4 at 1 uA, no degeneration (tail headroom at ss cold)
 xmpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * cascode-gate diode: the cascodes' device at their current (lvt W=4 L=2, 1 uA) on 250 kOhm:
@@ -42,39 +63,50 @@ xmpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} p
 xmvb vbn vbn svb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xrvb svb vss vss sky130_fd_pr__res_high_po w=0.35 l=265
 
-* ---- split tails, 1 uA a side, W=4 L=4 copies of pt
-xmt1a s1a pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmt1b s1b pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmt2a s2a pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmt2b s2b pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* ---- tails: pair 1 2.2 uA (two W=4.4 L=4 copies of pt into s1), pair 2 2.0 uA (two W=4 L=4
+* into s2): the 10 % start-up imbalance (see above)
+xmt1a s1 pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4 ad={4.4*0.29} as={4.4*0.29} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
+xmt1b s1 pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4 ad={4.4*0.29} as={4.4*0.29} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
+xmt2a s2 pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmt2b s2 pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* source resistors: 20 kOhm res_high_po w=1.41 l=86 each (w=1.41 for matching: 0.02 V at
+* 1 uA, a 0.3 % mismatch is 0.06 mV)
+xrs1a s1 s1a vss sky130_fd_pr__res_high_po w=1.41 l=86
+xrs1b s1 s1b vss sky130_fd_pr__res_high_po w=1.41 l=86
+xrs2a s2 s2a vss sky130_fd_pr__res_high_po w=1.41 l=86
+xrs2b s2 s2b vss sky130_fd_pr__res_high_po w=1.41 l=86
 
 * ---- input pairs: pfet_01v8_lvt W=32 L=8 (256 um2 each: offset <= 0.5 mV 1 sigma, DR-6;
-* flicker); 1 uA a device (weak inversion); each body tied to its source (own n-wells).
-* Degeneration rs = 380 kOhm (res_high_po, w=1.41 for matching) between a pair's sources:
-* 0.2 V steers ~40 % of the side current, well inside the linear range.
-* inp1's and inn2's devices fold into fa (the mirror's diode side), inn1's and inp2's into fb.
-xm1a fa inp1 s1a s1a sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xm1b fb inn1 s1b s1b sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xrs1 s1a s1b vss sky130_fd_pr__res_high_po w=1.41 l=1600
-xm2a fb inp2 s2a s2a sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xm2b fa inn2 s2b s2b sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xrs2 s2a s2b vss sky130_fd_pr__res_high_po w=1.41 l=1600
+* flicker); 1 uA a device at lock (weak inversion); bodies tied to the pair's common tail s1,
+* s2 (own n-well a pair). inp1's and inn2's devices fold into fa (the mirror's diode side),
+* inn1's and inp2's into fb.
+xm1a fa inp1 s1a s1 sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+xm1b fb inn1 s1b s1 sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+xm2a fb inp2 s2a s2 sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+xm2b fa inn2 s2b s2 sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 
-* ---- folding sinks: 3 uA each (W=6 L=4 = 3 x nb's diode): 2 uA from the pairs at balance,
+* ---- folding sinks: 3 uA each (W=12 L=8 = 3 x nb's diode): 2 uA from the pairs at balance,
 * 1 uA through the cascodes
-xmsa fa nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
-xmsb fb nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xmsa fa nb ssa vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+xrsa ssa vss vss sky130_fd_pr__res_high_po w=0.35 l=35.7
+xmsb fb nb ssb vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+xrsb2 ssb vss vss sky130_fd_pr__res_high_po w=0.35 l=35.7
+* 33 kOhm x 3 uA = 0.1 V under each sink (fold nodes at 0.25 V: 0.4 V left pair 2's devices
+* 0.14 V of Vsd at ff_1v98_105, gate 0.275 V, and the output cascode in triode: vd error 3.7 %)
 * nMOS cascodes: lvt W=4 L=2 at 1 uA, gate vbn
 xmca ya vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmcb out vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ---- self-biased cascoded pMOS mirror, 1 uA a side: mla (gate pa) - da - mpa (gate ya) -
-* pa - rsb - ya. rsb 250 kOhm x 1 uA = 0.25 V sets mla's Vsd; lvt W=4 L=8 main devices
+* pa - rsb - ya. rsb 250 kOhm x 1 uA = 0.25 V sets mla's Vsd; lvt W=4 L=8 main devices, each
+* over 200 kOhm (0.2 V) from vdd for their match (DR-15);
 * (matching, ro), W=8 L=2 cascodes.
-xmla da pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrla vdd sla vss sky130_fd_pr__res_high_po w=0.35 l=215
+xmla da pa sla vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmpa pa ya da vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xrsb pa ya vss sky130_fd_pr__res_high_po w=0.35 l=265
-xmlb db pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrlb vdd slb vss sky130_fd_pr__res_high_po w=0.35 l=215
+xmlb db pa slb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmpb out ya db vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * estimated wire loads
