@@ -70,8 +70,10 @@ xmcpc nci pci cp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd
 xmcn nci nci snc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrnc snc vss vss sky130_fd_pr__res_high_po w=0.35 l=265
 
-* ---- loop compensation: 10 pF MIM on ea (w=l=70.7 um), the erramp's dominant pole
-xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* ---- loop compensation: 5 pF MIM on ea (w=l=50 um), the erramp's dominant pole. 10 pF gave
+* 75 to 79 deg but took 38 us to lift the servo out of its dead zone at power-up (tune_startup,
+* ss_1v62_m40, 1 us ramp: settle 52 us); 5 pF: 70 to 75 deg (dacref_loop)
+xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ---- export filters (outside the loop): 500 kOhm res_high_po + 4 pF MIM, tau = 2 us:
 * settles to 0.1 % within 14 us of power-up; pMOS gates filtered against vdd, nMOS against vss
