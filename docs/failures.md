@@ -156,3 +156,56 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   read `$t.txt` as one variable name. **Fix:** `set fn = "fu_t{$t}.txt"`.
 - **Symptom:** a column named e was missing from the written file. **Cause:** `let e = ...`
   went into ngspice's constants plot (e is Euler's number). **Fix:** columns cm1 and cm2.
+
+## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
+
+- **Symptom (closed):** fu1 6.5 % at ss_1v62_m40 (the open item above), 10.2 % and 11.5 % at
+  the crossings ff_1v62_105 and ss_1v62_m40_rlow. **Cause:** the replica's outputs carried
+  the bridge's 0.38 V (DR-12). **Fix:** ip/repbuf.spice, a folded common-gate buffer that holds
+  the replica's outputs at vcm; the replica's cmfb senses the bridge's midpoints. tune_temp
+  (fast) with the first circuit's bridge: 1.27 % (ss_1v62_m40), 1.43 % (tt), 1.78 % and
+  1.67 % at those crossings.
+- **Symptom:** after the buffer, ff_1v98_105 still drifted 2.01 %, the lock error rising from
+  +0.06 % (27 C) to +0.79 % (105 C) (tune_loop at ff, hand temperature sweep). **Cause:**
+  erramp_n's own offset: 0.03 mV at 27 C, 0.85 mV at 105 C (erramp_n alone, inputs balanced,
+  output held at 1.33 V); the mirror's main devices sat at Vsd 0.22 V, and hot at ff the
+  output side sourced 24 nA (0.8 %) more than the diode side. Longer cascodes (L=8) made it
+  worse (2.6 mV): their higher Vgs squeezed the input pairs. **Fix:** mirror cascodes W=32 L=4
+  (low Vsg raises the main devices' Vsd): 0.13 mV at 105 C; lock error +0.05 % at ff.
+- **Symptom (open):** the bridge alone spans 0.99 % (res typical), 1.18 % (high), 1.04 % (low)
+  over -40..105 C at R1/R2 = 0.556 (bridge_temp), against the plan's 1.0 %. **Cause:** Rt's
+  curvature (about 0.9 % on its own) and the res corners' different nulls (R1/R2 0.55 to
+  0.58). **Fix:** none by the ratio alone (best worst-case 1.10 % at 0.552, docs/bridge.md);
+  fu drift is met with it (tune_temp).
+- **Symptom:** bridge_temp printed a span from one value, then -7.9e27. **Cause:** `let v[k] =`
+  after each op wrote into the new op's plot, `compose ... values $list` of a quoted list made
+  one value, and the control language's `a > b ? a : b` did not pick a maximum. **Fix:** each
+  temperature's value kept in a string list; max and min as (a + b +- |a - b|)/2.
+- **Symptom:** a hand run at ss_1v62_m40 with vtune held at 0 V for 60 us and released
+  settled at vtune 0.708 V in lock (against 0.768 V). **Cause:** the hand run lacked signoff's
+  hs a compatibility mode (the trap noted above); with it the same run returns to 0.768 V.
+  **Fix:** hand runs with HOME pointing at signoff's spice folder (its .spiceinit).
+- **Symptom:** erramp_p with its pairs balanced at lock and equal tails: dacref_loop at
+  ss_1v62_m40 found, after stepping the supply to 1.98 V, an operating point at 2.4 x Iref
+  (idac_ratio_198 0.993); the tune_startup runs with a 100 us ramp ended with the DAC
+  reference 1.4 to 1.5 times vd. **Cause:** far from lock both pairs saturate and cancel (a
+  dead zone on each side); a start-up clamp on ea (a follower that lifted ea while the copy's
+  top sat below an lvt threshold) drove Iref to its maximum, into the upper dead zone.
+  **Fix:** clamp removed; pair 1's tail 10 % larger than pair 2's, so a saturated servo is
+  driven toward lock from either side.
+- **Symptom:** with erramp_p's fold nodes raised to 0.4 V (for 0.2 V of sink degeneration),
+  vd error 3.7 % at ff_1v98_105. **Cause:** pair 2 (gate at vdn 0.275 V) kept 0.14 V of Vsd
+  hot at ff, and the output cascode left saturation at ea 0.586 V. **Fix:** fold nodes back at
+  0.25 V; the sinks W=12 L=8 over 0.1 V instead.
+- **Symptom:** erramp_p with 50 kOhm source resistors and undegenerated W=6 L=4 fold sinks:
+  vd error -5.1 to +2.5 % (3.4 % 1 sigma, dacref_loop, 5 samples at tt). **Cause:** the sinks'
+  mismatch (tens of nA at 3 uA) over a pair gm of 11 uS. **Fix:** 20 kOhm source resistors,
+  larger degenerated sinks and mirror: -0.94 to +1.45 % (0.90 % 1 sigma).
+- **Symptom:** tune_startup at ss_1v62_m40, 1 us ramp: settle 52.3 us (limit 50); the DAC
+  reference sat at 0 V until 38 us. **Cause:** leaving the dead zone, erramp_p's drive is only
+  its 10 % tail difference (0.2 uA) into 10 pF. **Fix:** 5 pF on ea: 32.9 us; dacref_pm 70 to
+  75 deg.
+- **Symptom (open):** at the crossing ff_1v62_105 fu2 drifts 2.35 % (fast) after the bridge's
+  re-centring (1.94 % before): fu2 rises 1.1 % from -40 to 50 C, then falls 2.3 % to 105 C.
+  **Cause:** the gm_unit's headroom at 1.62 V and 105 C (DR-13): the integrators' units lose
+  Gm hot while the replica holds its own. **Fix:** the gm_unit and bias redesign for DR-13.
