@@ -3,8 +3,8 @@
 *   rp, rn  (in)  the replica's outputs: held near vcm, as the integrators' outputs sit, so the
 *                 replica works at the integrators' operating point whatever the bridge drops
 *   a, b    (out) the bridge's ends: the replica's differential current flows from a through
-*                 the bridge to b; a sits ~0.19 V above vcm, b ~0.19 V below it
-*                 (Io (R1+R2)/4 = 3.8 vt / 2 around the bridge's common mode)
+*                 the bridge to b; a sits ~0.18 V above vcm, b ~0.18 V below it
+*                 (Io (R1+R2)/4 = 3.5 vt / 2 around the bridge's common mode)
 *   vcm     (in)  the ladder's 0.9 V (gates only)
 *   ib      (in)  2.0 uA sunk by the bias cell
 *   ibo     (out) 2.0 uA sunk from the replica cmfb's receiver (the tuning level keeps its four
@@ -19,7 +19,7 @@
 *     common gate Mcp (gate gp) passes 6 uA - Io from rn to b; the sink Msn (6 uA) pulls b.
 *     Out of the bridge at b: Is' - Ib' + Io.
 *   The fixed currents cancel in pairs (same device type, same degeneration, long L: the
-*   0.19 V difference in drain voltage moves each by < 0.05 %, estimated from Rout ~ 40 MOhm);
+*   0.18 V difference in drain voltage moves each by < 0.05 %, estimated from Rout ~ 40 MOhm);
 *   the bridge's common mode is set by the replica's cmfb, which senses the bridge's midpoints
 *   m1, m2 (tuning level) and trims the replica's common-mode current through this buffer.
 *   Mcn, Mcp carry 2 uA at tt (1.0 uA at ss with res low: Is falls to ~5.7 uA with the bias
@@ -36,15 +36,18 @@
 *   + 2 (chain) + 1 (follower) + 6 (side p) + 6 (side n) = 22 uA (the cmfb's 2 uA was the bias
 *   cell's before).
 * Headroom (ss_1v62_m40, 1.62 V; ff at 1.62 V, 105 C with the bias cell's current x1.45):
-*   a = vcm + 0.19 = 1.09 V: Mbp Vsd = 1.62 - 1.09 - 0.2 (x1.45: 0.29) = 0.33 (0.24) V
+*   a = vcm + 0.18 = 1.08 V: Mbp Vsd = 1.62 - 1.08 - 0.2 (x1.45: 0.29) = 0.34 (0.25) V
 *     >= Vdsat 0.12 V + 50 mV;
-*   b = vcm - 0.19 = 0.71 V: Msn Vds = 0.71 - 0.2 (0.29) = 0.51 (0.42) V >= 0.15 + 0.05 V;
-*   Mcn Vds = a - rp = 0.19 V, Mcp Vsd = rn - b = 0.19 V >= Vdsat (weak inversion, ~0.1 V)
-*     + 50 mV (at res low too: the drop is 3.8 vt / 2 at every res corner);
-*   gn = vcm + Vgs(Mcn, 2 uA, ~0.4 V at ss -40 C) = 1.3 V: Mgt Vsd = 1.62 - 1.3 - 0.2 = 0.12 V
-*     (weak inversion, Vdsat ~0.1 V: no 50 mV there; Mgt only sets the chain's level, its
-*     error moves rp by n UT ln(I/I0), a few mV);
-*   gp = vcm - Vsg(Mcp) ~ 0.4 V: Mgb Vds 0.2 V over 0.2 V degeneration... ~0.2 V.
+*   b = vcm - 0.18 = 0.72 V: Msn Vds = 0.72 - 0.2 (0.29) = 0.52 (0.43) V >= 0.15 + 0.05 V;
+*   Mcn Vds = a - rp, Mcp Vsd = rn - b: 0.18 V with rp = rn = vcm (the drop is 3.5 vt / 2 at
+*     every res corner); at ss_1v62_m40, with rp 20 mV high and rn 44 mV low (below), 0.16
+*     and 0.13 V against Vdsat (weak inversion, ~0.1 V) + 50 mV: 10 to 20 mV short at Mcp;
+*   gn = 1.41 V, gp = 0.23 V at ss_1v62_m40 (operating point of tune_startup, schematic): the
+*     chain's sources Mgt (Vsd 0.07 V) and Mgb (Vds 0.09 V) are below Vdsat + 50 mV there.
+*     They only set the chain's current, and the follower supplies their difference at z
+*     (up to its 1 uA tail): rp, rn sit 20 mV above and 44 mV below vcm at lock (tune_loop,
+*     ss_1v62_m40: rep_cm_v 0.888 V, rep_diff_v 0.065 V); no row depends on them. Open: less
+*     degeneration under Mgt and Mgb (not needed for matching) would restore the margin.
 .subckt repbuf vdd vss rp rn a b vcm ib ibo ibs
 
 * ---- bias: receiver of ib (2.0 uA); 0.2 V of res_high_po under every pMOS and nMOS source
