@@ -209,3 +209,15 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   re-centring (1.94 % before): fu2 rises 1.1 % from -40 to 50 C, then falls 2.3 % to 105 C.
   **Cause:** the gm_unit's headroom at 1.62 V and 105 C (DR-13): the integrators' units lose
   Gm hot while the replica holds its own. **Fix:** the gm_unit and bias redesign for DR-13.
+- **Symptom (open):** tune_loop with five samples at tt: lock_err_pct -1.96 to +4.15 %
+  (2.28 % 1 sigma); the sample at +4.15 % has the bridge's common mode 27 mV below vcm
+  (br_cm_v 0.873 V; samples -27 to +24 mV). **Cause:** the replica's cmfb (small W=4 L=2 pairs
+  over 800 kOhm) sets the bridge's common mode with its own offset, and erramp_n's pairs are
+  not equal (pair 1's tail also carries the cascode-gate diode's 1 uA), so a common-mode error
+  of both its pairs becomes an offset. **Fix:** not made: a lower-offset sense of the bridge's
+  common mode, or erramp_n pairs with equal tails of their own.
+- **Symptom (open):** dacref_loop with five samples at tt: the DAC's nMOS half sinks 0.720 to
+  0.788 of Iref (ideal 0.75; 3.9 % 1 sigma) where the pMOS half sources 0.744 to 0.757
+  (0.8 %). **Cause:** the nMOS gate ng is made from one nfet_01v8 W=1 L=4 unit sinking what one
+  pMOS unit sources (ip/dacref.spice), and the DAC's nMOS units are as small; both draws add.
+  **Fix:** not made: a larger, repeated nMOS reference (and units) for the sink half.
