@@ -43,7 +43,7 @@ rrst rst_s rst_n 1k
 xl vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
 
-* the tuning loop, as in ip/tuning.spice, broken at vtune
+* the tuning loop, as in ip/tuning.spice (replica, buffer, bridge, erramp_n, start-up), broken at vtune
 xrep1 vdd 0 v1p v1n rp rn vtr cmcr ib0 gm_unit
 xrep2 vdd 0 v1p v1n rp rn vtr cmcr ib1 gm_unit
 xrcm vdd 0 m1 m2 vcm cmcr ibc cmfb

@@ -1,8 +1,8 @@
 * tuning: the Gm lock (level: hierarchy only, no devices of its own).
 * Ports: vdd vss v1p v1n vtp vtn vcm vtune ib0 ib1 ib2 ib3
 * Replica: two gm_unit in parallel (integrator 1's copy, Gm1) driven by v1 = v(v1p) - v(v1n)
-* = 0.2 V, with its own cmfb; its output current Io = Gm1 v1 = 4 uA flows through the bridge
-* (rp -> rn). erramp_n compares the bridge's output v(m1) - v(m2) = Rt Io with vt = v(vtp) -
+* = 0.2 V, with its own cmfb; its output current Io = Gm1 v1 = 4 uA flows, through the replica
+* buffer, through the bridge (a -> b). erramp_n compares its output v(m1) - v(m2) = Rt Io with vt = v(vtp) -
 * v(vtn) = 0.1 V and drives vtune (every gm_unit's), so Gm1 = (vt/v1)/Rt = 20 uS (Rt = 25 kOhm).
 * v1 = 0.2 V sits at the -3 dBFS crest (0.212 V): the replica's chord Gm there follows the
 * small-signal Gm that the integrators use; at 0.3 V (full scale) the gm_unit's shunt nearly
