@@ -27,11 +27,27 @@ xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 * diode: one unit (W=2 L=4), 1 uA; its Vsd differs from the units', the loop absorbs it
 xmpd pgi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* ---- reference: 8 units (m=8 of THE UNIT's W=2 L=4 device) under 8 cascodes (W=2 L=1):
-* Iref = 8 uA into the bridge copy. m=8 of the kit's device, not nf: the kit's nf=12 W=24
-* device sourced 11 % less per finger than the W=2 unit (measured at tt)
-xmpr ar pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmprc a pci ar vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* ---- reference: 8 units of THE UNIT's W=2 L=4 device under 8 cascodes (W=2 L=1): Iref = 8 uA
+* into the bridge copy. Eight repeated instances (each its own mismatch draw, as the DAC's
+* units have; m=8 shared one draw and hid the reference's own spread from the mismatch runs);
+* not nf: the kit's nf=12 W=24 device sourced 11 % less per finger than the W=2 unit (measured
+* at tt). Unit drains ar1..ar8 each under its own cascode into a.
+xmpr1 ar1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc1 a pci ar1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr2 ar2 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc2 a pci ar2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr3 ar3 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc3 a pci ar3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr4 ar4 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc4 a pci ar4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr5 ar5 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc5 a pci ar5 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr6 ar6 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc6 a pci ar6 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr7 ar7 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc7 a pci ar7 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmpr8 ar8 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmprc8 a pci ar8 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * ---- pc: 1 uA (translator copy mnp) through the cascode's device (W=2 L=1, diode) under
 * 250 kOhm from vdd: pci = vdd - 0.25 V - Vsg(cascode, 1 uA)
@@ -54,8 +70,10 @@ xmcpc nci pci cp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd
 xmcn nci nci snc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrnc snc vss vss sky130_fd_pr__res_high_po w=0.35 l=265
 
-* ---- loop compensation: 10 pF MIM on ea (w=l=70.7 um), the erramp's dominant pole
-xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* ---- loop compensation: 5 pF MIM on ea (w=l=50 um), the erramp's dominant pole. 10 pF gave
+* 75 to 79 deg but took 38 us to lift the servo out of its dead zone at power-up (tune_startup,
+* ss_1v62_m40, 1 us ramp: settle 52 us); 5 pF: 70 to 75 deg (dacref_loop)
+xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ---- export filters (outside the loop): 500 kOhm res_high_po + 4 pF MIM, tau = 2 us:
 * settles to 0.1 % within 14 us of power-up; pMOS gates filtered against vdd, nMOS against vss

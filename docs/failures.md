@@ -240,3 +240,68 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   saturation. **Fix:** pfet_01v8_lvt load: s 0.896 V; drops Rvb 0.365 / Rb1 0.300 / Rvz 0.148 V
   at ss_1v62_m40 against 0.378 / 0.300 / 0.153 V at ff_1v62_105 (headroom bench's operating
   point, vin 0); headroom at ss_1v62_m40 -31.8 -> -2.3 mV.
+
+## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
+
+- **Symptom (closed):** fu1 6.5 % at ss_1v62_m40 (the open item above), 10.2 % and 11.5 % at
+  the crossings ff_1v62_105 and ss_1v62_m40_rlow. **Cause:** the replica's outputs carried
+  the bridge's 0.38 V (DR-12). **Fix:** ip/repbuf.spice, a folded common-gate buffer that holds
+  the replica's outputs at vcm; the replica's cmfb senses the bridge's midpoints. tune_temp
+  (fast) with the first circuit's bridge: 1.27 % (ss_1v62_m40), 1.43 % (tt), 1.78 % and
+  1.67 % at those crossings.
+- **Symptom:** after the buffer, ff_1v98_105 still drifted 2.01 %, the lock error rising from
+  +0.06 % (27 C) to +0.79 % (105 C) (tune_loop at ff, hand temperature sweep). **Cause:**
+  erramp_n's own offset: 0.03 mV at 27 C, 0.85 mV at 105 C (erramp_n alone, inputs balanced,
+  output held at 1.33 V); the mirror's main devices sat at Vsd 0.22 V, and hot at ff the
+  output side sourced 24 nA (0.8 %) more than the diode side. Longer cascodes (L=8) made it
+  worse (2.6 mV): their higher Vgs squeezed the input pairs. **Fix:** mirror cascodes W=32 L=4
+  (low Vsg raises the main devices' Vsd): 0.13 mV at 105 C; lock error +0.05 % at ff.
+- **Symptom (open):** the bridge alone spans 0.99 % (res typical), 1.18 % (high), 1.04 % (low)
+  over -40..105 C at R1/R2 = 0.556 (bridge_temp), against the plan's 1.0 %. **Cause:** Rt's
+  curvature (about 0.9 % on its own) and the res corners' different nulls (R1/R2 0.55 to
+  0.58). **Fix:** none by the ratio alone (best worst-case 1.10 % at 0.552, docs/bridge.md);
+  fu drift is met with it (tune_temp).
+- **Symptom:** bridge_temp printed a span from one value, then -7.9e27. **Cause:** `let v[k] =`
+  after each op wrote into the new op's plot, `compose ... values $list` of a quoted list made
+  one value, and the control language's `a > b ? a : b` did not pick a maximum. **Fix:** each
+  temperature's value kept in a string list; max and min as (a + b +- |a - b|)/2.
+- **Symptom:** a hand run at ss_1v62_m40 with vtune held at 0 V for 60 us and released
+  settled at vtune 0.708 V in lock (against 0.768 V). **Cause:** the hand run lacked signoff's
+  hs a compatibility mode (the trap noted above); with it the same run returns to 0.768 V.
+  **Fix:** hand runs with HOME pointing at signoff's spice folder (its .spiceinit).
+- **Symptom:** erramp_p with its pairs balanced at lock and equal tails: dacref_loop at
+  ss_1v62_m40 found, after stepping the supply to 1.98 V, an operating point at 2.4 x Iref
+  (idac_ratio_198 0.993); the tune_startup runs with a 100 us ramp ended with the DAC
+  reference 1.4 to 1.5 times vd. **Cause:** far from lock both pairs saturate and cancel (a
+  dead zone on each side); a start-up clamp on ea (a follower that lifted ea while the copy's
+  top sat below an lvt threshold) drove Iref to its maximum, into the upper dead zone.
+  **Fix:** clamp removed; pair 1's tail 10 % larger than pair 2's, so a saturated servo is
+  driven toward lock from either side.
+- **Symptom:** with erramp_p's fold nodes raised to 0.4 V (for 0.2 V of sink degeneration),
+  vd error 3.7 % at ff_1v98_105. **Cause:** pair 2 (gate at vdn 0.275 V) kept 0.14 V of Vsd
+  hot at ff, and the output cascode left saturation at ea 0.586 V. **Fix:** fold nodes back at
+  0.25 V; the sinks W=12 L=8 over 0.1 V instead.
+- **Symptom:** erramp_p with 50 kOhm source resistors and undegenerated W=6 L=4 fold sinks:
+  vd error -5.1 to +2.5 % (3.4 % 1 sigma, dacref_loop, 5 samples at tt). **Cause:** the sinks'
+  mismatch (tens of nA at 3 uA) over a pair gm of 11 uS. **Fix:** 20 kOhm source resistors,
+  larger degenerated sinks and mirror: -0.94 to +1.45 % (0.90 % 1 sigma).
+- **Symptom:** tune_startup at ss_1v62_m40, 1 us ramp: settle 52.3 us (limit 50); the DAC
+  reference sat at 0 V until 38 us. **Cause:** leaving the dead zone, erramp_p's drive is only
+  its 10 % tail difference (0.2 uA) into 10 pF. **Fix:** 5 pF on ea: 32.9 us; dacref_pm 70 to
+  75 deg.
+- **Symptom (open):** at the crossing ff_1v62_105 fu2 drifts 2.35 % (fast) after the bridge's
+  re-centring (1.94 % before): fu2 rises 1.1 % from -40 to 50 C, then falls 2.3 % to 105 C.
+  **Cause:** the gm_unit's headroom at 1.62 V and 105 C (DR-13): the integrators' units lose
+  Gm hot while the replica holds its own. **Fix:** the gm_unit and bias redesign for DR-13.
+- **Symptom (open):** tune_loop with five samples at tt: lock_err_pct -1.96 to +4.15 %
+  (2.28 % 1 sigma); the sample at +4.15 % has the bridge's common mode 27 mV below vcm
+  (br_cm_v 0.873 V; samples -27 to +24 mV). **Cause:** the replica's cmfb (small W=4 L=2 pairs
+  over 800 kOhm) sets the bridge's common mode with its own offset, and erramp_n's pairs are
+  not equal (pair 1's tail also carries the cascode-gate diode's 1 uA), so a common-mode error
+  of both its pairs becomes an offset. **Fix:** not made: a lower-offset sense of the bridge's
+  common mode, or erramp_n pairs with equal tails of their own.
+- **Symptom (open):** dacref_loop with five samples at tt: the DAC's nMOS half sinks 0.720 to
+  0.788 of Iref (ideal 0.75; 3.9 % 1 sigma) where the pMOS half sources 0.744 to 0.757
+  (0.8 %). **Cause:** the nMOS gate ng is made from one nfet_01v8 W=1 L=4 unit sinking what one
+  pMOS unit sources (ip/dacref.spice), and the DAC's nMOS units are as small; both draws add.
+  **Fix:** not made: a larger, repeated nMOS reference (and units) for the sink half.
