@@ -22,7 +22,7 @@ rsup vdd_s vdd 1
 cdec vdd 0 100n
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 ib9 ib10 ib11 bias
 * ib1, ib3, ib5, ib6 parked at ground; the gm_units' shared generator on ib0
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
+xvbg vdd 0 vcm vtune ib0 pb nb vb vz vf pa vbgen
 .subckt rcv in vdd
 xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrr vdd sp 0 sky130_fd_pr__res_high_po w=0.35 l=150
@@ -35,8 +35,8 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * ---- tuning loop (as ip/tuning.spice), the replica's common-mode loop broken at cmc ----
-xrep1 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz nc na gm_unit
-xrep2 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz nc na gm_unit
+xrep1 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz vf pa gm_unit
+xrep2 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz vf pa gm_unit
 xrcm vdd 0 rp rn vcm cmcro ib7 cmfb
 xbr rp rn m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtune ib8 erramp_n
@@ -55,8 +55,8 @@ rinp vcm inp 1k
 rinn vcm inn 1k
 
 * ---- integrator 1 (two gm_unit, cmfb, capbank_c1), loop broken at cmc ----
-xgm1a vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz nc na gm_unit
-xgm1b vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz nc na gm_unit
+xgm1a vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz vf pa gm_unit
+xgm1b vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz vf pa gm_unit
 xcmfb1 vdd 0 o1p o1n vcm cmc1o ib2 cmfb
 xc1 vdd 0 o1p o1n mode rst_n capbank_c1
 lb1 cmc1o cmc1i 1G
@@ -65,7 +65,7 @@ cin1 inj1 cmc1i 1
 ld1 o1p o1n 1G
 
 * ---- integrator 2 (gm_unit, cmfb, capbank_c2), loop broken at cmc ----
-xgm2 vdd 0 o1p o1n o2p o2n vtune cmc2i pb nb vb vz nc na gm_unit
+xgm2 vdd 0 o1p o1n o2p o2n vtune cmc2i pb nb vb vz vf pa gm_unit
 xcmfb2 vdd 0 o2p o2n vcm cmc2o ib4 cmfb
 xc2 vdd 0 o2p o2n c2p c2n mode rst_n capbank_c2
 lb2 cmc2o cmc2i 1G

@@ -24,7 +24,7 @@ cdec vdd 0 100n
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 ib9 ib10 ib11 bias
 * ib1, ib3, ib5, ib6 (the gm_units' former pins) parked at ground: no current
 * shared generator of the gm_units' gate nets (ib0), reference vcm
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
+xvbg vdd 0 vcm vtune ib0 pb nb vb vz vf pa vbgen
 * unused bias outputs: each into a receiver like a block's (diode pMOS, 150 kOhm)
 .subckt rcv in vdd
 xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,7 +40,7 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * Tuning loop: vtune for every gm_unit (ib5 .. ib8)
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz nc na tuning
+xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz vf pa tuning
 
 * Mode and reset (reset released: rst_n high), through 1 kOhm
 vmode mode_s 0 {mode_v}
@@ -55,9 +55,9 @@ vdn inn_s cm_s dc 0
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
-xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz nc na integrator1
+xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz vf pa integrator1
 vsh o1p o1n 0
-xi2 vdd 0 o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz nc na integrator2
+xi2 vdd 0 o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz vf pa integrator2
 vsh2 o2p o2n 0
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9

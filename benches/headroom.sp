@@ -5,9 +5,9 @@ headroom: saturation margin of integrator 1's gm_unit devices at the -3 dBFS pea
 * between outp and outn at 0 V (shorted, as gm_hd3), +0.3 V and -0.3 V (integrator 1's
 * differential swing limit at -3 dBFS); the cmfb sets the output common mode. Six operating
 * points. At each, for the signal-path devices of both gm_units (xgm1a, xgm1b; each side p
-* and n: Mb1 input-follower source, M1 input follower, Mt tail, M2 shunt, Mc2 its cascode,
-* M3 copy, Ma divider pass, Md divider dump, Mz output cascode, Moc sink cascode, Mo main
-* sink, Mot trim sink), vds and vdsat as the kit model reports them (both positive in
+* and n: Msf folding source, M1 input follower, Mf folding cascode, Mn1 d1 sink, Mp xp
+* source, M2 shunt, M3 copy, Ma divider pass, Md divider dump, the four output cascodes Mz,
+* Mo main output source, Mt trim sink), vds and vdsat as the kit model reports them (both positive in
 * saturation, pMOS too) go to headroom.txt: vin, vout, device, vds, vdsat.
 * benches/headroom.tcl (the post script) prints headroom_min_mv = min(vds - vdsat) over
 * every point and device, headroom_short_mv the same with the outputs shorted, and names the
@@ -27,7 +27,7 @@ cdec vdd 0 100n
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 ib9 ib10 ib11 bias
 * ib1, ib3, ib5, ib6 (the gm_units' former pins) parked at ground: no current
 * shared generator of the gm_units' gate nets (ib0), reference vcm
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
+xvbg vdd 0 vcm vtune ib0 pb nb vb vz vf pa vbgen
 * unused bias outputs: each into a receiver like a block's (diode pMOS, 150 kOhm)
 .subckt rcv in vdd
 xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -43,7 +43,7 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * Tuning loop: vtune for every gm_unit (ib5 .. ib8)
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz nc na tuning
+xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz vf pa tuning
 
 * Mode and reset (reset released: rst_n high), through 1 kOhm
 vmode mode_s 0 {mode_v}
@@ -58,10 +58,10 @@ vdn inn_s cm_s dc 0
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
-xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz nc na integrator1
+xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz vf pa integrator1
 * outputs: vsh holds outp - outn (set in .control); the cmfb sets the common mode
 vsh o1p o1n 0
-xi2 vdd 0 o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz nc na integrator2
+xi2 vdd 0 o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz vf pa integrator2
 vsh2 o2p o2n 0
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
@@ -78,7 +78,7 @@ foreach vi 0.2121 -0.2121
     alter vsh dc = $vo
     op
     foreach u xgm1a xgm1b
-      foreach d xmb1p.msky130_fd_pr__pfet_01v8_lvt xmb1n.msky130_fd_pr__pfet_01v8_lvt xm1p.msky130_fd_pr__nfet_01v8_lvt xm1n.msky130_fd_pr__nfet_01v8_lvt xmtp.msky130_fd_pr__nfet_01v8 xmtn.msky130_fd_pr__nfet_01v8 xm2p.msky130_fd_pr__pfet_01v8_lvt xm2n.msky130_fd_pr__pfet_01v8_lvt xmc2p.msky130_fd_pr__pfet_01v8_lvt xmc2n.msky130_fd_pr__pfet_01v8_lvt xm3p.msky130_fd_pr__pfet_01v8_lvt xm3n.msky130_fd_pr__pfet_01v8_lvt xmap.msky130_fd_pr__pfet_01v8_lvt xman.msky130_fd_pr__pfet_01v8_lvt xmdp.msky130_fd_pr__pfet_01v8_lvt xmdn.msky130_fd_pr__pfet_01v8_lvt xmzp.msky130_fd_pr__pfet_01v8_lvt xmzn.msky130_fd_pr__pfet_01v8_lvt xmocp.msky130_fd_pr__nfet_01v8 xmocn.msky130_fd_pr__nfet_01v8 xmop.msky130_fd_pr__nfet_01v8 xmon.msky130_fd_pr__nfet_01v8 xmotp.msky130_fd_pr__nfet_01v8 xmotn.msky130_fd_pr__nfet_01v8
+      foreach d xmsfp.msky130_fd_pr__pfet_01v8_lvt xmsfn.msky130_fd_pr__pfet_01v8_lvt xm1p.msky130_fd_pr__nfet_01v8_lvt xm1n.msky130_fd_pr__nfet_01v8_lvt xmfp.msky130_fd_pr__pfet_01v8_lvt xmfn.msky130_fd_pr__pfet_01v8_lvt xmn1p.msky130_fd_pr__nfet_01v8 xmn1n.msky130_fd_pr__nfet_01v8 xmpp.msky130_fd_pr__pfet_01v8_lvt xmpn.msky130_fd_pr__pfet_01v8_lvt xm2p.msky130_fd_pr__nfet_01v8 xm2n.msky130_fd_pr__nfet_01v8 xm3p.msky130_fd_pr__nfet_01v8 xm3n.msky130_fd_pr__nfet_01v8 xmap.msky130_fd_pr__nfet_01v8 xmdp.msky130_fd_pr__nfet_01v8 xman.msky130_fd_pr__nfet_01v8 xmdn.msky130_fd_pr__nfet_01v8 xmzap.msky130_fd_pr__nfet_01v8_lvt xmzdp.msky130_fd_pr__nfet_01v8_lvt xmzan.msky130_fd_pr__nfet_01v8_lvt xmzdn.msky130_fd_pr__nfet_01v8_lvt xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__pfet_01v8_lvt xmtp.msky130_fd_pr__nfet_01v8 xmtn.msky130_fd_pr__nfet_01v8
         * a failed query leaves no value (not the last device's): the line is then garbled
         unlet vds vdsat
         let vds = @m.xi1.{$u}.{$d}[vds]

@@ -229,3 +229,40 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   saturation. **Fix:** pfet_01v8_lvt load: s 0.896 V; drops Rvb 0.365 / Rb1 0.300 / Rvz 0.148 V
   at ss_1v62_m40 against 0.378 / 0.300 / 0.153 V at ff_1v62_105 (headroom bench's operating
   point, vin 0); headroom at ss_1v62_m40 -31.8 -> -2.3 mV.
+
+### Second pass: folded follower, nMOS copy and divider (schematic, `signoff sim`, fast mode)
+
+The unit was rebuilt: M1's drain folded through a pMOS cascode (fp = vdd - 0.55 V), the shunt
+M2, its copy M3, the divider and the output cascodes on nfet_01v8/nfet_01v8_lvt, the divider's
+dump device draining into the other output, a V/R pMOS main source. Figures below are
+gm_hd3 and headroom runs; where the run said "merged", erramp_n's output capacitor was 20 pF to
+vdd in a scratch copy of the run (the mend noted above).
+
+- **hd3 attempt 1 (divider dump to vdd, main output source from a divider replica at vtune,
+  net pa):** gm_hd3 at tt -76.3 dBc and ff_1v98_105 -69.6 dBc (merged); at ss_1v62_m40 the
+  three output common modes oscillated together at ~125 kHz (cm 703 mV off). **Cause:** the
+  replica's pa node (1/gm of a 300 kOhm-degenerated diode against ten W=44 L=4 gates, a pole
+  near 45 kHz) put vtune into every output common mode with a lag; cmfb_loop read the
+  replica's common-mode loop crossing at 76 kHz with its phase past -180 deg. **Fix:** the
+  dump device drains into the other output: each output's DC is Ib + Ip at any vtune, the
+  main source is a plain V/R copy, and Gm = (2 alpha - 1)/Rdeg.
+- **hd3 attempt 2 (pa from a pfet_01v8 diode):** outputs at 0.08 V at ss_1v62_m40. **Cause:**
+  the pfet_01v8 diode's Vsg at 1 uA, -40 C, ss is 1.28 V: pa 0.11 V, its sink in triode.
+  **Fix:** pfet_01v8_lvt diode, W=88 L=4 main sources (0.17 % of their current).
+- **hd3 attempt 3 (as committed):** gm_hd3 tt -78.5 dBc (-84.0 merged), ss_1v62_m40 -73.4
+  (-70.4), ff_1v98_105 -68.9 (-70.7). **headroom attempt 1:** +70.4 mV at ff_1v62_105 (worst:
+  the divider's pass device, outputs at +0.3 V; was -121 mV). **Open, blocking:** no DC
+  operating point converges at tt or ss_1v62_m40 with the tuning loop closed (gmin and source
+  stepping fail; ff_1v98_105 converges), so headroom at ss_1v62_m40, mod_dc and tune_loop do
+  not run; gm_hd3 runs only through ngspice's transient operating point. **Cause:** vtune at
+  lock is vb + 1.7 n UT, and vb = 0.33 V + Vgs(nfet_01v8) is referenced to vss: 0.96 V at
+  tt, 1.13 V at ss_1v62_m40 with yp at 0.42 V; erramp_n's output range follows vdd (its pMOS
+  mirror's top, its nMOS cascodes' bottom). With erramp_n replaced by an ideal gain of 100
+  (scratch deck) the level converges at tt and ss_1v62_m40 (vtune 1.129 V at ss); with yp
+  raised to 0.42 V the tt point converged (vtune 1.07 V) but ss did not, and the pass device
+  kept 26 mV at ff_1v62_105. **Fix:** open: erramp_n's output must cover about 0.9 to 1.15 V
+  at every corner (its lower end is the shortfall at tt), or the divider's reference moves.
+- **hd3 figures drift with the tuning loop:** the same deck read -78.5 and -84.0 dBc at tt
+  (-86.99 and -76.2 with yp at 0.42 V) with erramp_n's capacitor 10 pF to vss or 20 pF to vdd.
+  **Cause:** not settled: vtune's own ripple through the shared bias nets is the suspect.
+  **Fix:** open; measure vtune's ripple at 12 and 36 kHz.
