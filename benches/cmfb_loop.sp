@@ -1,7 +1,8 @@
 cmfb_loop: common-mode feedback loops of integrator 1, integrator 2 and the replica, broken for ac only
 * Row cmfb_pm (both modes: fclk_mhz 1.28 -> mode = 1, 5.12 -> mode = 0). Each integrator, and
-* the tuning loop's replica, is built here from its parts (as ip/integrator1.spice,
-* ip/integrator2.spice and ip/tuning.spice hold them) so that its cmc node can be broken: the cmfb's output cmc1o (cmc2o) reaches the gm_units'
+* the tuning loop's replica, is built here from its parts (as ip/core.spice and
+* ip/integrator2.spice hold them) so that its cmc node can be broken: the cmfb's output cmc1o
+* (cmc2o) reaches the gm_units'
 * trim gates cmc1i (cmc2i) through a 1 GH inductor (the loop is closed at DC), and the test
 * signal enters cmc1i through 1 F from a 0 V source. Loop gain L = -v(cmcNo)/v(cmcNi),
 * positive at low frequency for negative feedback. The gm_unit inputs sit at vcm; a 1 GH
@@ -34,12 +35,14 @@ vvref vref_s 0 {vref}
 rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
-* ---- tuning loop (as ip/tuning.spice), the replica's common-mode loop broken at cmc ----
+* ---- tuning loop (as ip/core.spice), the replica's common-mode loop broken at cmc ----
 xrep1 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz vf pa gm_unit
 xrep2 vdd 0 v1p v1n rp rn vtune cmcri pb nb vb vz vf pa gm_unit
-xrcm vdd 0 rp rn vcm cmcro ib7 cmfb
-xbr rp rn m1 m2 0 bridge
+xrcm vdd 0 m1 m2 vcm cmcro ibcr cmfb
+xbuf vdd 0 rp rn a b vcm ib7 ibcr ibs repbuf
+xbr a b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtune ib8 erramp_n
+xst vdd 0 m1 m2 vtp vcm vtune ibs tunestart
 cw_vtune vtune 0 30f
 lb3 cmcro cmcri 1G
 vin3 inj3 0 dc 0 ac 1
@@ -82,6 +85,12 @@ cq q 0 5f
 cqb qb 0 5f
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+* Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
+* the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
+* stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
+* the default 1e-12 S Newton, gmin and source stepping all failed and ngspice fell back to a
+* transient operating point.
+.options gmin=1e-10
 .control
 set num_threads=1
 op

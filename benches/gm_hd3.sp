@@ -1,17 +1,16 @@
 gm_hd3: HD3 of the first Gm (integrator 1's two gm_units with its cmfb and capbank_c1)
-* Row hd3 (every corner). Integrator 1 (ip/integrator1.spice: two gm_unit, cmfb,
+* Row hd3 (every corner). Integrator 1 (in ip/core.spice: two gm_unit, cmfb,
 * capbank_c1) takes a -3 dBFS tone: 0.2121 V peak differential, 12 kHz, through 1 kOhm per
 * side around 0.75*vref = 0.9 V. A 0 V source between outp and outn (vsh) carries the
 * differential output current; the cmfb sets the output common mode (DR-9). The outputs are
 * loaded by capbank_c1 (inside the level) and by integrator 2 (its gm_unit's inputs; its
 * own outputs are held together by a second 0 V source, so its cmfb sets its CM too).
-* vtune: the tuning loop closed (ip/tuning.spice: replica, cmfb, bridge, erramp_n), fed by
+* vtune: the tuning loop closed (in ip/core.spice: replica, buffer, bridge, erramp_n), fed by
 * the reference ladder (refladder) from vref; it locks Gm1 = 20 uS at every corner.
 * The run: one tone period to settle, two measured; hd3.txt holds time, i(vsh) and the
 * output CM; benches/hd3.tcl (the post script) prints hd3_dbc and cm_off_mv.
-.include ../ip/integrator1.spice
+.include ../ip/core.spice
 .include ../ip/integrator2.spice
-.include ../ip/tuning.spice
 
 * Conditions (signoff sets them; this default serves a hand run)
 .param fclk_mhz=5.12
@@ -26,7 +25,6 @@ cdec vdd 0 100n
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 ib9 ib10 ib11 bias
 * ib1, ib3, ib5, ib6 (the gm_units' former pins) parked at ground: no current
 * shared generator of the gm_units' gate nets (ib0), reference vcm
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz vf pa vbgen
 * unused bias outputs: each into a receiver like a block's (diode pMOS, 150 kOhm)
 .subckt rcv in vdd
 xpr in in sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -42,7 +40,6 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * Tuning loop: vtune for every gm_unit (ib5 .. ib8)
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz vf pa tuning
 
 * Mode and reset (reset released: rst_n high), through 1 kOhm
 vmode mode_s 0 {mode_v}
@@ -56,7 +53,7 @@ vinn inn_s 0 sin({0.75*vref} {-vpk/2} {ftone})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
-xi1 vdd 0 inp inn o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz vf pa integrator1
+xcore vdd 0 inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib2 ib7 ib8 pb nb vb vz vf pa core
 * differential output current: outp -> outn through vsh (the cmfb holds the CM)
 vsh o1p o1n 0
 * next stage: integrator 2 with its outputs held together
@@ -65,7 +62,12 @@ vsh2 o2p o2n 0
 * bias ib9 .. ib11 loaded above
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
-.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+* Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
+* the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
+* stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
+* the default 1e-12 S Newton, gmin and source stepping all failed and ngspice fell back to a
+* transient operating point.
+.options gmin=1e-10 reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
 save i(vsh) v(o1p) v(o1n)

@@ -7,9 +7,8 @@ mod_dc: whole modulator on transistors, DC input, sinc2-weighted bitstream mean
 * for lock before the transient (below). rst_n rises a quarter clock before the first rising clock edge; clock k is
 * the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post script) reads
 * clk, bs and rst_n from mod_dc.txt and prints `mean`.
-.include ../ip/integrator1.spice
+.include ../ip/core.spice
 .include ../ip/integrator2.spice
-.include ../ip/tuning.spice
 .include ../ip/dacloop.spice
 .include ../ip/modulator.spice
 
@@ -48,7 +47,12 @@ cw_bs bs 0 20f
 
 .nodeset v(xdut.vtune)=0.9 v(xdut.vcm)=0.9 v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
 
-.options method=gear reltol=1e-4
+* Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
+* the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
+* stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
+* the default 1e-12 S Newton, gmin and source stepping all failed and ngspice fell back to a
+* transient operating point.
+.options gmin=1e-10 method=gear reltol=1e-4
 * reltol 1e-4: at the default 1e-3 the kit flip-flop's output flipped at a rising clock edge
 * with its D input steady (one step across the edge, slow mode), a glitch of the simulation
 * time step, stop, largest step and the measured window (clocks 33 to 160) for .control
@@ -65,7 +69,7 @@ set wr_singlescale
 * the integrator outputs at vcm. A point that is not solved stops the run here: mod_dc.txt is
 * not written and the post script fails.
 op
-let lock_err_pct = 100*((v(xdut.xtune.m1)-v(xdut.xtune.m2))/(v(xdut.vtp)-v(xdut.vtn)) - 1)
+let lock_err_pct = 100*((v(xdut.xcore.m1)-v(xdut.xcore.m2))/(v(xdut.vtp)-v(xdut.vtn)) - 1)
 let dref_err_pct = 100*((v(xdut.xdref.m1c)-v(xdut.xdref.m2c))/(v(xdut.vdp)-v(xdut.vdn)) - 1)
 let vcm_op_v = v(xdut.vcm)
 let vtune_op_v = v(xdut.vtune)

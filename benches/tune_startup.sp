@@ -27,9 +27,8 @@ tune_startup: power-up of bias, ladder, tuning loop and DAC reference, no nodese
 .include ../ip/dac.spice
 .include ../ip/capbank_c1.spice
 .include ../ip/capbank_c2.spice
-.include ../ip/integrator1.spice
+.include ../ip/core.spice
 .include ../ip/integrator2.spice
-.include ../ip/tuning.spice
 .include ../ip/dacloop.spice
 .param ramp_us=1
 .param fclk_mhz=5.12
@@ -44,11 +43,9 @@ rvref vref_s vref 100
 
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 0 ib10 0 bias
 * unused sinks parked at vss (they draw nothing); the gm_units' shared generator on ib0
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
 xl vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * the Gm lock and the DAC reference, as in the modulator
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz nc na tuning
 cw_vtune vtune 0 30f
 * estimated wire load (as in the modulator)
 xdref vdd 0 vdp vdn pg pc ng nc ib10 dacloop
@@ -59,10 +56,10 @@ rmode mode_s mode 1k
 rrst vdd rst_n 1k
 ri1p vcm i1p 1k
 ri1n vcm i1n 1k
-xint1 vdd 0 i1p i1n o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz nc na integrator1
+xcore vdd 0 i1p i1n o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib2 ib7 ib8 pb nb vb vz vf pa core
 ri2p vcm i2p 1k
 ri2n vcm i2n 1k
-xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz nc na integrator2
+xint2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz vf pa integrator2
 
 * the DAC loads the exported gates: d = 1 through 1 kOhm, outputs held at 0.9 V
 xdac vdd 0 pg pc ng nc d db d1p d1n d2p d2n dac
@@ -75,12 +72,12 @@ vo2n d2n 0 0.9
 
 .control
 set num_threads=1
-save v(vdd) v(vtune) v(xdref.m1c) v(xdref.m2c) v(xtune.m1) v(xtune.m2) v(vtp) v(vtn) v(vdp) v(vdn)
+save v(vdd) v(vtune) v(xdref.m1c) v(xdref.m2c) v(xcore.m1) v(xcore.m2) v(vtp) v(vtn) v(vdp) v(vdn)
 let tstop = (ramp_us + 150) * 1e-6
 let tmax = 20e-9
 tran $&tmax $&tstop 0 $&tmax uic
 let vdref = v(xdref.m1c) - v(xdref.m2c)
-let tlock = (v(xtune.m1) - v(xtune.m2))/(v(vtp) - v(vtn))
+let tlock = (v(xcore.m1) - v(xcore.m2))/(v(vtp) - v(vtn))
 let dlock = vdref/(v(vdp) - v(vdn))
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 tune_temp: fu1 and fu2 over temperature, tuning loop closed (rows fu1_drift, fu2_drift)
-* Integrator 1 and integrator 2 (ip/integrator1.spice, ip/integrator2.spice), each on its own,
-* with vtune from the closed tuning loop (ip/tuning.spice, fed by the reference ladder).
+* Integrator 1 and integrator 2 (ip/core.spice, ip/integrator2.spice), each on its own,
+* with vtune from the closed tuning loop (in ip/core.spice, fed by the reference ladder).
 * DC-only path (DR-5): 1 kH across each integrator's outputs holds them together at DC, so
 * offset cannot rail the integrator; the cmfb alone sets the output common mode, and the
 * inputs sit at 0.9 V from the drive, as in the modulator. (1 kH from each output to the
@@ -31,9 +31,8 @@ tune_temp: fu1 and fu2 over temperature, tuning loop closed (rows fu1_drift, fu2
 * temperature, so a failed analysis leaves nothing to write (an error that voids the run)
 * rather than the previous temperature's values.
 * benches/fu_drift.tcl (the post script) prints fu1_drift_pct and fu2_drift_pct.
-.include ../ip/integrator1.spice
+.include ../ip/core.spice
 .include ../ip/integrator2.spice
-.include ../ip/tuning.spice
 
 * Conditions (signoff sets them; this default serves a hand run)
 .param fclk_mhz=5.12
@@ -49,7 +48,6 @@ cdec vdd 0 100n
 xbias vdd 0 ib0 0 ib2 0 ib4 0 0 ib7 ib8 0 ib10 ib11 bias
 * ib1, ib3, ib5, ib6, ib9 (the gm_units' former pins) parked at ground: no current
 * shared generator of the gm_units' gate nets (ib0), reference vcm
-xvbg vdd 0 vcm vtune ib0 pb nb vb vz nc na vbgen
 
 * Reference 1.2 V from the bench through 100 Ohm; the ladder makes vcm, v1, vt
 vvref vref_s 0 {vref}
@@ -57,7 +55,6 @@ rvref vref_s vref 100
 xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
 
 * Tuning loop, closed: vtune for every gm_unit
-xtune vdd 0 v1p v1n vtp vtn vcm vtune ib7 ib8 pb nb vb vz nc na tuning
 cw_vtune vtune 0 30f
 * estimated wire load (as in the modulator)
 
@@ -77,13 +74,13 @@ rs1n s1n i1n 1k
 cw_i1p i1p 0 20f
 * estimated wire load: input pins to integrator 1
 cw_i1n i1n 0 20f
-xi1 vdd 0 i1p i1n o1p o1n vtune mode rst_n vcm ib2 pb nb vb vz nc na integrator1
+xcore vdd 0 i1p i1n o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib2 ib7 ib8 pb nb vb vz vf pa core
 lf1 o1p o1n 1k
 cw_o1p o1p 0 15f
 * estimated wire load: integrator 1 to integrator 2, the resonator and the DAC
 cw_o1n o1n 0 15f
 * next stage: integrator 2's inputs (a load copy, outputs held together)
-xl2 vdd 0 o1p o1n l2p l2n lc2p lc2n vtune mode rst_n vcm ib10 pb nb vb vz nc na integrator2
+xl2 vdd 0 o1p o1n l2p l2n lc2p lc2n vtune mode rst_n vcm ib10 pb nb vb vz vf pa integrator2
 vshl l2p l2n 0
 
 * ---- integrator 2 ----
@@ -94,7 +91,7 @@ rs2n s2n i2n 1k
 cw_i2p i2p 0 15f
 * estimated wire load: integrator 1 to integrator 2
 cw_i2n i2n 0 15f
-xi2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz nc na integrator2
+xi2 vdd 0 i2p i2n o2p o2n c2p c2n vtune mode rst_n vcm ib4 pb nb vb vz vf pa integrator2
 lf2 o2p o2n 1k
 cw_o2p o2p 0 10f
 * estimated wire load: integrator 2 to the comparator and the DAC
@@ -109,6 +106,12 @@ ith 0 th dc 0 ac 1
 rth th 0 rthm r=1
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(l2p)=0.9
+* Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
+* the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
+* stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
+* the default 1e-12 S Newton, gmin and source stepping all failed and ngspice fell back to a
+* transient operating point.
+.options gmin=1e-10
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,11 +24,26 @@
 .subckt cmfb vdd vss outp outn vcm cmc ib
 
 * ---- bias from ib (2.0 uA sunk by the bias cell), as in gm_unit ----
-xrbd vdd sbd vss sky130_fd_pr__res_high_po w=0.35 l=150
+* xrbd: 150 um as 3 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbd0 vdd rbd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd1 rbd_1 rbd_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd2 rbd_2 sbd vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 150 kOhm x 2 uA = 0.30 V degeneration (DR-6)
 xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * diode W=8 L=2 at 2 uA: W per uA = 4, copies keep that density
-xrbn vdd sbn vss sky130_fd_pr__res_high_po w=0.35 l=600
+* xrbn: 600 um as 12 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbn0 vdd rbn_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn1 rbn_1 rbn_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn2 rbn_2 rbn_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn3 rbn_3 rbn_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn4 rbn_4 rbn_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn5 rbn_5 rbn_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn6 rbn_6 rbn_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn7 rbn_7 rbn_8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn8 rbn_8 rbn_9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn9 rbn_9 rbn_10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn10 rbn_10 rbn_11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn11 rbn_11 sbn vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 600 kOhm x 0.5 uA = 0.30 V: same degeneration voltage as the diode
 xmbn nbias ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * copy 0.5 uA into the nMOS tail reference
@@ -41,8 +56,40 @@ xmtar ra nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} p
 xmtb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xmtbr rb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * W=1 L=4: half of the reference, 0.25 uA each, Vdsat ~0.1 V (weak inversion)
-xrda sa ra vss sky130_fd_pr__res_high_po w=0.35 l=800
-xrdb sb rb vss sky130_fd_pr__res_high_po w=0.35 l=800
+* xrda: 800 um as 16 series units of 50 um (the layout draws straight units of at most 50 um)
+xrda0 sa rda_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda1 rda_1 rda_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda2 rda_2 rda_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda3 rda_3 rda_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda4 rda_4 rda_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda5 rda_5 rda_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda6 rda_6 rda_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda7 rda_7 rda_8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda8 rda_8 rda_9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda9 rda_9 rda_10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda10 rda_10 rda_11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda11 rda_11 rda_12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda12 rda_12 rda_13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda13 rda_13 rda_14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda14 rda_14 rda_15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrda15 rda_15 ra vss sky130_fd_pr__res_high_po w=0.35 l=50
+* xrdb: 800 um as 16 series units of 50 um (the layout draws straight units of at most 50 um)
+xrdb0 sb rdb_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb1 rdb_1 rdb_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb2 rdb_2 rdb_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb3 rdb_3 rdb_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb4 rdb_4 rdb_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb5 rdb_5 rdb_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb6 rdb_6 rdb_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb7 rdb_7 rdb_8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb8 rdb_8 rdb_9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb9 rdb_9 rdb_10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb10 rdb_10 rdb_11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb11 rdb_11 rdb_12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb12 rdb_12 rdb_13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb13 rdb_13 rdb_14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb14 rdb_14 rdb_15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdb15 rdb_15 rb vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 800 kOhm between the sources: linear to ~+-0.2 V (0.25 uA x 800 kOhm), Gm_pair ~ 0.9 uS
 xmsa ds outp sa sa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmra dr vcm ra ra sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
@@ -63,7 +110,10 @@ xmn3 cmc dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={
 * Mp2, Mn2, Mn3 copy the reference current and sink it from cmc
 
 * ---- PI compensation at cmc: zero 1/(Rz*Cc) ----
-xrz cmc cz vss sky130_fd_pr__res_high_po w=0.35 l=110
+* xrz: 110 um as 3 series units of 36.667 um (the layout draws straight units of at most 50 um)
+xrz0 cmc rz_1 vss sky130_fd_pr__res_high_po w=0.35 l=36.667
+xrz1 rz_1 rz_2 vss sky130_fd_pr__res_high_po w=0.35 l=36.667
+xrz2 rz_2 cz vss sky130_fd_pr__res_high_po w=0.35 l=36.667
 * Rz 110 kOhm: G_d*Rz ~ 0.4, loop crossing ~1.6 MHz in fast mode (output CM capacitance only)
 xcc1 cz vss sky130_fd_pr__cap_mim_m3_1 w=28.37 l=28.37
 xcc2 cz vss sky130_fd_pr__cap_mim_m3_1 w=28.37 l=28.37

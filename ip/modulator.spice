@@ -18,9 +18,10 @@
 *   clock of loop delay, compensated by Idac2 (DR-1).
 * Sign: Gm non-inverting; q = 1 when o2p > o2n; d = 1 sinks Idac from o1p and o2p.
 *
-* Bias sinks (2.0 uA each): ib0, ib1 integrator 1's units; ib2 its cmfb; ib3 integrator 2's
-* unit; ib4 its cmfb; ib5, ib6 the replica's units; ib7 the replica's cmfb; ib8 erramp_n;
-* ib9 the resonator; ib10 erramp_p (dacloop). ib11 is a spare sink parked at vdd (2 uA).
+* Bias sinks (2.0 uA each): ib0 the gm_units' shared generator (in the core); ib2 integrator
+* 1's cmfb; ib4 integrator 2's cmfb; ib7 repbuf (the replica's cmfb and the start-up through
+* it); ib8 erramp_n; ib9 the resonator; ib10 erramp_p (dacloop). ib1, ib3, ib5, ib6 are parked
+* at vss (no current); ib11 is a spare sink parked at vdd (2 uA).
 *
 * Supply current at tt, by block (sum of the blocks' own lines): five gm_unit 141 uA, three
 * cmfb 13.5 uA, erramp_n 9 uA, erramp_p 11 uA, dacref 12 uA, bias core and spare 8 uA,
@@ -31,20 +32,22 @@
 * ---- bias, reference ladder ----
 xbias vdd vss ib0 vss ib2 vss ib4 vss vss ib7 ib8 ib9 ib10 vdd bias
 * ib1, ib3, ib5, ib6 (no longer used by the gm_units) parked at vss: no current
-xvbg vdd vss vcm vtune ib0 gpb gnb gvb gvz gnc gna vbgen
-* the gm_units' shared gate nets (ip/vbgen.spice), servoed to vcm
 * the twelfth sink is a spare, parked at vdd (its 0.3 V degeneration keeps it saturated)
 xl vref vss vcm v1p v1n vtp vtn vdp vdn refladder
 
-* ---- Gm lock and DAC reference ----
-xtune vdd vss v1p v1n vtp vtn vcm vtune ib7 ib8 gpb gnb gvb gvz gnc gna tuning
+* ---- the drawn core: integrator 1, the Gm lock and the gm_units' shared generator ----
+xcore vdd vss inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib2 ib7 ib8
++ gpb gnb gvb gvz gvf gpa core
+* ib0 the shared generator, ib2 integrator 1's cmfb, ib7 repbuf (and through it the
+* replica's cmfb and the start-up), ib8 erramp_n
+
+* ---- DAC reference ----
 xdref vdd vss vdp vdn pg pc ng nc ib10 dacloop
 
 * ---- loop filter ----
-xint1 vdd vss inp inn o1p o1n vtune mode rst_n vcm ib2 gpb gnb gvb gvz gnc gna integrator1
 xres vdd vss c2n c2p o1p o1n ib9 resonator
 * inputs swapped: current into o1p = -gr v(C2)
-xint2 vdd vss o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 gpb gnb gvb gvz gnc gna integrator2
+xint2 vdd vss o1p o1n o2p o2n c2p c2n vtune mode rst_n vcm ib4 gpb gnb gvb gvz gvf gpa integrator2
 
 * ---- quantizer and retiming ----
 xcmp vdd vss o2p o2n clk q qb comparator
@@ -79,4 +82,4 @@ cw_bsi bsi vss 5f
 cw_clk clk vss 20f
 * clock to the comparator and the flip-flop
 .ends modulator
-* The levels below (integrator1, integrator2, tuning, dacloop) are included by the decks.
+* The levels below (core, integrator2, dacloop) are included by the decks.

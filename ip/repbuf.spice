@@ -7,8 +7,8 @@
 *                 (Io (R1+R2)/4 = 3.5 vt / 2 around the bridge's common mode)
 *   vcm     (in)  the ladder's 0.9 V (gates only)
 *   ib      (in)  2.0 uA sunk by the bias cell
-*   ibo     (out) 2.0 uA sunk from the replica cmfb's receiver (the tuning level keeps its four
-*                 bias pins: this block takes the cmfb's pin and passes a copy on)
+*   ibo     (out) 2.0 uA sunk from the replica cmfb's receiver (one bias pin
+*                 for both: this block takes it and passes a copy on)
 *   ibs     (out) 1.0 uA sunk from the tuning start-up's receiver (ip/tunestart.spice)
 * The current enters the bridge above vcm and leaves it below, so neither side can pass it
 * through a plain common-gate device: each side is folded.
@@ -21,7 +21,7 @@
 *   The fixed currents cancel in pairs (same device type, same degeneration, long L: the
 *   0.18 V difference in drain voltage moves each by < 0.05 %, estimated from Rout ~ 40 MOhm);
 *   the bridge's common mode is set by the replica's cmfb, which senses the bridge's midpoints
-*   m1, m2 (tuning level) and trims the replica's common-mode current through this buffer.
+*   m1, m2 (ip/core.spice) and trims the replica's common-mode current through this buffer.
 *   Mcn, Mcp carry 2 uA at tt (1.0 uA at ss with res low: Is falls to ~5.7 uA with the bias
 *   cell's PTAT current while Io = vt/Rt rises to 4.7 uA). Input resistance at rp, rn:
 *   1/gm ~ 17 kOhm against the replica's ~20 MOhm output resistance (0.1 % of its current).
@@ -52,23 +52,35 @@
 
 * ---- bias: receiver of ib (2.0 uA); 0.2 V of res_high_po under every pMOS and nMOS source
 * (0.3 V left Mbp 0.09 V at ff, 1.62 V, 105 C); L=4 for the copies' output resistance
-xrbd vdd sbd vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrbd: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbd0 vdd rbd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd1 rbd_1 sbd vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 100 kOhm x 2 uA = 0.2 V
 xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * diode W=16 L=4 at 2 uA (W per uA = 8): Vsg ~0.7 V at ss -40 C keeps ib >= 0.7 V
-xrbr vdd sbr vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrbr: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbr0 vdd rbr_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbr1 rbr_1 sbr vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmbr nr ib sbr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * copy 1:1: 2 uA into the nMOS reference diode
 xmnr nr nr snr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrnr snr vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrnr: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrnr0 snr rnr_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrnr1 rnr_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * nMOS reference W=4 L=4 at 2 uA over 100 kOhm (0.2 V); sinks are copies of its density
 
 * ---- ibo: 2 uA sunk from the replica cmfb's receiver (copy of the nMOS reference)
 xmno ibo nr sno vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrno sno vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrno: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrno0 sno rno_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrno1 rno_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * ---- ibs: 1 uA sunk from the start-up's receiver (half the reference: W=2, 200 kOhm)
 xmns ibs nr sns vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* xrns: 200 um as 4 series units of 50 um (the layout draws straight units of at most 50 um)
+xrns0 sns rns_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrns1 rns_1 rns_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrns2 rns_2 rns_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrns3 rns_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ---- side p: Mbp sources Ib = 6 uA into a (W=48: 3 x the diode, 33 kOhm = 0.2 V)
 xrbp vdd sbp vss sky130_fd_pr__res_high_po w=0.35 l=33.3
@@ -89,19 +101,27 @@ xmsn b nr ssn vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad={12*0.29} as={12*0.29
 xrsn ssn vss vss sky130_fd_pr__res_high_po w=0.35 l=33.3
 
 * ---- gate chain, 2 uA: Mgt - Mdn (gn) - z - Mdp (gp) - Mgb
-xrgt vdd sgt vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrgt: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrgt0 vdd rgt_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgt1 rgt_1 sgt vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmgt gn ib sgt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * Mdn, Mdp: the common gates' devices at their lock current (2 uA at tt)
 xmdn gn gn z z sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 xmdp gp gp z z sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
 xmgb gp nr sgb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrgb sgb vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xrgb: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
+xrgb0 sgb rgb_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgb1 rgb_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ---- follower: holds z at vcm. nfet_01v8_lvt pair W=4 L=2 (weak inversion at 0.5 uA a side;
 * its offset moves rp and rn together, a common-mode shift the replica tolerates), pMOS
 * mirror, 1 uA tail (half the reference: W=2 L=4 over 200 kOhm)
 xmft ft nr sft vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrft sft vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* xrft: 200 um as 4 series units of 50 um (the layout draws straight units of at most 50 um)
+xrft0 sft rft_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrft1 rft_1 rft_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrft2 rft_2 rft_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrft3 rft_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmf1 fd vcm ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmf2 z z ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmfd fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

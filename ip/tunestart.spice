@@ -25,10 +25,18 @@
 .subckt tunestart vdd vss m1 m2 vtp vcm vtune ib
 
 * ---- bias: receiver of ib (1.0 uA), pfet_01v8_lvt W=4 L=4 over 200 kOhm (0.2 V)
-xrbd vdd sbd vss sky130_fd_pr__res_high_po w=0.35 l=200
+* xrbd: 200 um as 4 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbd0 vdd rbd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd1 rbd_1 rbd_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd2 rbd_2 rbd_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbd3 rbd_3 sbd vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * copy 1:1 into the nMOS reference (W=2 L=4 at 1 uA)
-xrbn vdd sbn vss sky130_fd_pr__res_high_po w=0.35 l=200
+* xrbn: 200 um as 4 series units of 50 um (the layout draws straight units of at most 50 um)
+xrbn0 vdd rbn_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn1 rbn_1 rbn_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn2 rbn_2 rbn_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn3 rbn_3 sbn vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmbn nb ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
@@ -50,7 +58,9 @@ xmlb xb xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} p
 * ---- pull-up: Mpu sources 3 uA (W=12 L=4: 3 x the receiver, 67 kOhm = 0.2 V), Msw
 * (pfet_01v8 W=1 L=1, gate xb) passes it into vtune while xb is low; pfet_01v8 (not lvt) for
 * a low leakage when off
-xrpu vdd spu vss sky130_fd_pr__res_high_po w=0.35 l=66.7
+* xrpu: 66.7 um as 2 series units of 33.35 um (the layout draws straight units of at most 50 um)
+xrpu0 vdd rpu_1 vss sky130_fd_pr__res_high_po w=0.35 l=33.35
+xrpu1 rpu_1 spu vss sky130_fd_pr__res_high_po w=0.35 l=33.35
 xmpu pu ib spu vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=2 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 xmsw vtune xb pu vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
