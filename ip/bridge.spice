@@ -70,12 +70,6 @@ rcr1b2y r1bc2y r1b_2 mrcp1 m=8
 rcr1b3x r1b_2 r1bc3x mrcp1 m=8
 xr1b03 r1bc3x r1bc3y sky130_fd_pr__res_generic_po w=1 l=409.7
 rcr1b3y r1bc3y b mrcp1 m=8
-* estimated wire load: arm routes across the common-centroid array
-cw_a  a  vss 25f
-* estimated wire load
-cw_b  b  vss 25f
-* estimated wire load
-cw_m1 m1 vss 12f
-* estimated wire load
-cw_m2 m2 vss 12f
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring; the DAC reference's copy gets its loads in ip/dacloop.spice.
 .ends bridge

@@ -82,10 +82,6 @@ xc3_6 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=27.46 l=27.46
 xc3_7 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=27.46 l=27.46
 xc3_8 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=27.46 l=27.46
 
-cw_p p vss 10f
-* estimated wire load
-cw_n n vss 10f
-* estimated wire load
-cw_mode_b mode_b vss 5f
-* estimated wire load
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring.
 .ends capbank_c1

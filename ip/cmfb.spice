@@ -124,12 +124,6 @@ xcc5 cz vss sky130_fd_pr__cap_mim_m3_1 w=28.37 l=28.37
 * transmission gates on the outputs and move the crossing down to ~0.4 MHz (from ~1.6 MHz
 * fast): 4.1 pF (zero 350 kHz) left 49.6 deg there (measured in cmfb_loop, tt, 1.28 MHz)
 
-cw_cmc cmc vss 5f
-* estimated wire load
-cw_outp outp vss 3f
-* estimated wire load
-cw_outn outn vss 3f
-* estimated wire load
-cw_vcm vcm vss 3f
-* estimated wire load
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring; integrator 2 (ip/integrator2.spice) adds its own at its level.
 .ends cmfb

@@ -18,4 +18,9 @@ xbc a bc m1c m2c vss bridge
 xrlift bc vss vss sky130_fd_pr__res_high_po w=1.41 l=12.1
 cw_bc bc vss 5f
 * estimated wire load
+* estimated wire loads of the bridge copy (ip/bridge.spice carries none: the bridge is drawn in
+* the core, where extraction gives its wiring): arm routes across its array
+cw_a a vss 25f
+cw_m1c m1c vss 12f
+cw_m2c m2c vss 12f
 .ends dacloop

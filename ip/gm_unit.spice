@@ -149,25 +149,6 @@ xmtn outn cmc stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd
 xrtn1 stn rtn vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xrtn2 rtn vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
-* estimated wire loads
-cw_xp xp vss 5f
-* estimated wire load
-cw_xn xn vss 5f
-* estimated wire load
-cw_fp fp vss 3f
-* estimated wire load
-cw_fn fn vss 3f
-* estimated wire load
-cw_d1p d1p vss 4f
-* estimated wire load
-cw_d1n d1n vss 4f
-* estimated wire load
-cw_yp yp vss 4f
-* estimated wire load
-cw_yn yn vss 4f
-* estimated wire load
-cw_outp outp vss 5f
-* estimated wire load
-cw_outn outn vss 5f
-* estimated wire load
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring; integrator 2 (ip/integrator2.spice) adds its own at its level.
 .ends gm_unit

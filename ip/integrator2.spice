@@ -9,4 +9,11 @@
 xgm2 vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa gm_unit
 xcmfb2 vdd vss outp outn vcm cmc ib1 cmfb
 xc2 vdd vss outp outn c2p c2n mode rst_n capbank_c2
+* estimated wire loads of this level (its leaves carry none: gm_unit and cmfb are drawn in the
+* core, where extraction gives theirs): the unit's and the cmfb's nets to the bank, as the
+* schematics estimated them inside each leaf before the core was drawn
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+cw_cmc cmc vss 5f
+cw_vcm vcm vss 3f
 .ends integrator2

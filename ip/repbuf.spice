@@ -129,16 +129,6 @@ xmfo z fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd
 * 0.5 pF MIM on z (w=l=15.8 um): the follower's dominant pole, and a quiet z for gn, gp
 xcz z vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* estimated wire loads
-cw_a a vss 10f
-* estimated wire load
-cw_b b vss 10f
-* estimated wire load: rp, rn run from the replica's units
-cw_rp rp vss 8f
-* estimated wire load
-cw_rn rn vss 8f
-* estimated wire load
-cw_gn gn vss 3f
-* estimated wire load
-cw_gp gp vss 3f
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring.
 .ends repbuf

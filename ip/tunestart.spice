@@ -64,8 +64,6 @@ xrpu1 rpu_1 spu vss sky130_fd_pr__res_high_po w=0.35 l=33.35
 xmpu pu ib spu vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=2 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 xmsw vtune xb pu vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* estimated wire loads
-cw_xb xb vss 3f
-* estimated wire load
-cw_pu pu vss 3f
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring.
 .ends tunestart

@@ -193,19 +193,6 @@ xrpa5 rpa_4 rpa_5 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xrpa6 rpa_5 spa vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * 300 kOhm: 0.30 V, as every pb copy
 
-* estimated wire loads: the gate nets run to five gm_units across the core
-cw_pb pb vss 30f
-* estimated wire load
-cw_nb nb vss 30f
-* estimated wire load
-cw_vb vb vss 30f
-* estimated wire load
-cw_vz vz vss 30f
-* estimated wire load
-cw_vf vf vss 30f
-* estimated wire load
-cw_pa pa vss 30f
-* estimated wire load
-cw_s s vss 3f
-* estimated wire load
+* No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
+* netlist carries its wiring.
 .ends vbgen
