@@ -66,7 +66,7 @@ rpcs vdd pcs 400k
 xbpc pc pc pcs vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ing 0 ngi 1u
 rng ngi ng 10k
-xbng ng ng 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbng ng ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ign 0 nci 1u
 rnc nci nc 10k
 rncs ncs 0 400k

@@ -4,10 +4,10 @@
 * into integrator 2's nodes o2p/o2n. d = 1 (db = 0): sinks Idac from o1p and o2p, sources
 * Idac into o1n and o2n; d = 0: the reverse. d/db swing rail to rail (kit inverters).
 * THE UNIT (as dacref biases it): pfet_01v8 W=2 L=4 (gate pg, source vdd) under a
-* pfet_01v8 W=2 L=1 cascode (gate pc) sources 1.0 uA; nfet_01v8 W=1 L=4 (gate ng) under an
+* pfet_01v8 W=2 L=1 cascode (gate pc) sources 1.0 uA; nfet_01v8 W=4 L=16 (gate ng) under an
 * nfet_01v8 W=1 L=1 cascode (gate nc) sinks 1.0 uA. Idac1 repeats the unit six times as
 * separate devices (each its own mismatch draw, as drawn); Idac2 scales the unit's widths
-* (w2p, w2n below, same L) to 0.807 unit.
+* (w2p, w2n below, the unit's L) to 0.807 unit.
 * Steering: each output sees one pMOS and one nMOS switch on the same gate signal, so the
 * overlap charge of a d edge is complementary; the switches are small (charge injection
 * ~ W*L); an on switch drops 0.06 to 0.08 V at 6 uA (tt).
@@ -25,8 +25,12 @@
 * Idac2's device widths: the unit's widths scaled for 0.807 unit (model/runs/loop_seed.txt).
 * Width does not scale the current linearly at these widths (edge effects): pMOS W=1.2 gave
 * 0.72 unit, W=1.0 0.66 unit; nMOS W=0.6 0.59 unit; W=1.45 / 0.81 give 6 idac2/idac1 =
-* 0.809 unit (quantizer bench, tt), so each side has its own width.
-.param w2p=1.45 w2n=0.81
+* 0.809 unit (quantizer bench, tt), so each side has its own width. The nMOS unit is now
+* W=4 L=16 (64 um2; W=1 L=4 before, the same W/L): the nMOS half's Idac/Iref mismatch was
+* 3.9 % 1 sigma with 4 um2 units, 0.8 % with these (dacref_loop, 5 samples at tt). Its
+* Idac2 device: W=3.33 at L=16 gives 0.810 unit with the pMOS side's W=1.45 (3.23, the old
+* width times four, gave 0.796; quantizer bench, tt).
+.param w2p=1.45 w2n=3.33
 
 * ---- Idac1: six units, sourcing side (pfet W=2 L=4 under a W=2 L=1 cascode, as the unit)
 xps0 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,13 +45,13 @@ xpc2 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpc3 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc4 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc5 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- Idac1: six units, sinking side (nfet W=1 L=4 under a W=1 L=1 cascode, as the unit)
-xns0 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns1 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns2 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns3 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns4 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns5 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- Idac1: six units, sinking side (nfet W=4 L=16 under a W=1 L=1 cascode, as the unit)
+xns0 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns1 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns5 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc0 sn1 nc b1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc1 sn1 nc b1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc2 sn1 nc b1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,8 +69,8 @@ xsn1n o1n db sn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * ---- Idac2: one unit with widths w2p / w2n, same L as the unit
 xp2s a2 pg vdd vdd sky130_fd_pr__pfet_01v8 w={w2p} l=4 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
 xp2c sp2 pc a2 vdd sky130_fd_pr__pfet_01v8 w={w2p} l=1 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
-xn2s b2 ng vss vss sky130_fd_pr__nfet_01v8 w={w2n} l=4 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
-xn2c sn2 nc b2 vss sky130_fd_pr__nfet_01v8 w={w2n} l=1 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
+xn2s b2 ng vss vss sky130_fd_pr__nfet_01v8 w={w2n} l=16 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
+xn2c sn2 nc b2 vss sky130_fd_pr__nfet_01v8 w=0.81 l=1 ad={0.81*0.29} as={0.81*0.29} pd={2*(0.81+0.29)} ps={2*(0.81+0.29)}
 * Idac2 steering: minimum switches (0.807 uA drops a few mV)
 xsp2n o2n db sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp2p o2p d sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,7 +3,7 @@
 *   ea  (in)  erramp_p's output; drives the translators mns/mnp (gate, degenerated)
 *   a   (out) drain of the reference pMOS (8 units under their cascode) into the bridge copy
 *   pg pc ng nc (out) RC-filtered gates: a pfet_01v8 W=2 L=4 (pg, source vdd) under a W=2 L=1
-*       cascode (pc) sources Iu = Iref/8 = 1.0 uA at tt; an nfet_01v8 W=1 L=4 (ng) under a
+*       cascode (pc) sources Iu = Iref/8 = 1.0 uA at tt; an nfet_01v8 W=4 L=16 (ng) under a
 *       W=1 L=1 cascode (nc) sinks Iu.
 * Ratios: vd = 0.2 V (refladder), Rt_copy = Rt (one bridge cell), Iref = vd/Rt = 8 uA,
 *   M = 8 units: Iu = vd/(8 Rt); DAC full scale = 6 Iu / Gm1 = 6 vd v1/(8 vt) = 0.3 V
@@ -14,7 +14,7 @@
 * Unit Vds: pci = vdd - 0.25 V - Vsg(cascode at 1 uA) (diode mpc under 250 kOhm), so every pMOS
 *   unit (DAC and reference alike) runs at Vsd = 0.25 V whatever vdd; nci = 0.25 V +
 *   Vgs(cascode) likewise for the nMOS units: Idac/Iref does not move with the supply (DR-7).
-* Current at tt: 8 (Iref) + 1 (mpd) + 1 (pc) + 1 (ng) + 1 (nc) = 12 uA.
+* Current at tt: 8 (Iref) + 1 (mpd) + 1 (pc) + 4 (ng) + 1 (nc) = 15 uA.
 * Headroom (ss_1v62_m40): pMOS unit 0.25 V + cascode Vsd(>= 0.1 V) + a (0.76 V at vd 0.2 V,
 *   (R1+R2)/2 = 95 kohm x 8 uA) = 1.11 V <= 1.62 V; pgi ~ vdd - 1.0 V leaves mns ~0.6 V.
 .subckt dacref vdd vss ea a pg pc ng nc
@@ -56,12 +56,26 @@ xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrpc vdd spc vss sky130_fd_pr__res_high_po w=0.35 l=265
 xmpc pci pci spc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* ---- ng: a pMOS unit + cascode sources Iu into an nMOS unit + cascode whose gate is taken
-* from the cascode's drain (ngi): the nMOS unit sinks exactly what the pMOS unit sources
-xmgp gp1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmgpc ngi pci gp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xmgnc ngi nci gn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xmgn gn1 ngi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* ---- ng: four pMOS units + cascodes source 4 Iu into four nMOS units + cascodes whose gates
+* are taken from the cascodes' drain (ngi): the nMOS units sink what the pMOS units source, and
+* four of each average their mismatch (one of each gave the DAC's nMOS half 3.9 % 1 sigma of
+* Idac/Iref, dacref_loop with 5 samples at tt). nMOS unit W=4 L=16 as in ip/dac.spice.
+xmgp0 gp0 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc0 ngi pci gp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc0 ngi nci gn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn0 gn0 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp1 gp1 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc1 ngi pci gp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc1 ngi nci gn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn1 gn1 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp2 gp2 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc2 ngi pci gp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc2 ngi nci gn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn2 gn2 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp3 gp3 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc3 ngi pci gp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc3 ngi nci gn3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn3 gn3 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ---- nc: a pMOS unit + cascode sources Iu into the nMOS cascode's device (W=1 L=1, diode)
 * over 250 kOhm to vss: nci = 0.25 V + Vgs(cascode, 1 uA)
