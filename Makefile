@@ -2,7 +2,7 @@
 #   make sim [CORNER=tt] [MODE=slow]   whole modulator on transistors, +0.4 FS DC input: bitstream mean
 #   make corners                       make sim at every corner and in both modes
 #   make tune-temp [CORNER=tt]         integrator unity-gain frequencies over temperature, both modes
-#   make review [CORNER=tt]            the design-review benches with no row: capbank, gm_offset, headroom, quantizer
+#   make review [CORNER=tt]            the design-review benches with no row: capbank, gm_offset, quantizer, fs_chain, bridge_temp
 #   make loop-seed                     the loop equations over the Gm/C spread (model/runs/loop_seed.txt)
 #   make crossings                     each block's shortest bench at the four crossing corners (docs/runs/crossings.txt)
 #   make mismatch-record               30 fixed-seed mismatch samples of mod_dc and tune_temp (docs/runs/mismatch30.txt)
@@ -47,7 +47,7 @@ tune-temp: check-args
 # Benches that no row of the specification uses (signoff run leaves them out): run by hand.
 review: check-args
 	@mkdir -p $(BUILD)
-	@set -e; for b in capbank gm_offset headroom quantizer; do \
+	@set -e; for b in capbank gm_offset quantizer fs_chain bridge_temp; do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 --out $(BUILD)/review_$${b}_$(CORNER); done
 
 # The loop equations (the model's seed): SQNR at -3 dBFS and peak swings over Gm/C x0.75 to
