@@ -342,3 +342,47 @@ vdd in a scratch copy of the run (the mend noted above).
   (0.8 %). **Cause:** the nMOS gate ng is made from one nfet_01v8 W=1 L=4 unit sinking what one
   pMOS unit sources (ip/dacref.spice), and the DAC's nMOS units are as small; both draws add.
   **Fix:** not made: a larger, repeated nMOS reference (and units) for the sink half.
+
+### Closing the lock over PVT (schematic, `signoff sim` tune_loop, tune_startup, fast mode)
+
+- **Symptom:** tune_loop pm_deg 406.8 deg at tt: the loop gain's phase rose from +3 deg at
+  1 Hz to about +210 deg near its 200 kHz crossing. **Cause:** the bench cut the loop at the
+  replica's gate only; integrator 1, integrator 2 and the short-circuit replica stayed on
+  erramp_n's output vtd, and through the shared vb the loop stayed closed around the cut: each
+  unit's divider node yp follows vtune (0.7 V/V) and couples into vb through the dump devices'
+  gate capacitance, against vb's 0.37 MOhm diode (hand run on the bench's deck at tt: vb moved
+  5.3 V per V of the replica's vtune at 1 kHz, 0.002 at 0.1 Hz; the replica's dI/dvtune read
+  +32 uS at DC and -137 uS at 1 kHz). **Fix:** the bench cuts at erramp_n's output with every
+  gm_unit on the load side and reads the loop gain by double injection. Measured: pm_deg 57.5
+  at tt with the old erramp_n; with the new one (below) 58.9 (tt), 60.3 (ff_1v98_105), 61.1
+  (ff_1v62_105), 62.0 (ff_1v98_105_rhigh), one crossing each, phase falling from 0 deg.
+- **Symptom:** no DC operating point with the tuning loop closed (Newton, gmin and source
+  stepping fail; ngspice's transient operating point returns states such as vtune 0.60 V
+  with the bridge's common mode at 0.2 V). **Cause (in part):** those states are not DC
+  solutions (KCL fails at erramp_n's output; Newton from a full nodeset of them diverges): the
+  pseudo-transient stops before the loops settle. Hand runs without gmin and nodesets on a
+  deck of the lock alone (replica, repbuf, bridge, erramp_n): an ideal error amplifier
+  (tanh, also with DDA-like saturation per pair) converges at tt and ss_1v62_m40 by dynamic
+  gmin stepping; erramp_n does not, nor with its mirror, or its tails, or its cascode-gate
+  bias idealized alone; with all three idealized it converges. **Fix (attempt 1):** erramp_n's
+  pairs with equal 2 uA tails and the cascode-gate diode on its own node sc held by a follower
+  (gate inp1) over its own tail: the lock alone converges at tt (source stepping) and at
+  ss_1v62_m40 (true gmin stepping). In the full tune_loop deck, without gmin: tt (source
+  stepping), ff_1v98_105, ff_1v62_105, ff_1v98_105_rhigh (dynamic gmin) converge; ss_1v62_m40,
+  ss_1v62_m40_rlow and ss_1v98_m40 still fall back to the transient operating point. **Open:**
+  at ss_1v62_m40 the same deck converges with tunestart's output disconnected (true gmin
+  stepping), and at that lock tunestart is released (xb 1.50 V, Msw Vsg 0.12 V): its pull-up
+  path is what the homotopy cannot cross. Also seen: with vtune forced to 1.6 V at
+  ss_1v62_m40 repbuf's common gates cut off (rp 1.32 V, rn 0.38 V) and the replica's cmfb
+  saturates (cmcr 0.04 V); repbuf's fixed currents raised from 6 to 9 uA (hand run) did not
+  rescue the closed loop.
+- **Symptom:** with the follower's gate on inp2, lock_err_pct +1.22 % at ff_1v98_105.
+  **Cause:** sc sat at pair 2's source level, 75 mV under pair 1's: pair 1 kept 0.06 V of Vds.
+  **Fix:** gate on inp1 (as the old diode on pair 1's tail): +0.24 % (ff_1v98_105), +0.001 %
+  (tt), +0.16 % (ff_1v62_105), +0.22 % (ff_1v98_105_rhigh).
+- **Symptom (open):** tune_startup at ss_1v62_m40: 89.5 us (1 us ramp) and 76.9 us (100 us
+  ramp) against 50 us (with the old erramp_n: no settling in the run, and 111.3 us). tt 41.3 /
+  15.3 us, ff_1v98_105 33.8 / 10.2 us. **Cause:** vtune runs to 1.57 V while the replica's path
+  comes alive (20 us), then falls at 12 mV/us: above lock the replica's Gm saturates at 1.15 x
+  its lock value, so erramp_n sees at most 14.6 mV of error and sinks ~0.27 uA. **Fix:** open
+  (a clamp of vtune's upper excursion, or a faster start of the replica's common-mode loop).
