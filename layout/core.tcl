@@ -377,8 +377,10 @@ proc wire {ports} {
     foreach e $extra { lassign $e net y; dict lappend ry $net $y }
     foreach net $risers {
         set rx [dict get $::RX $net]
-        if {![dict exists $ry $net]} { error "riser $net joins nothing" }
-        set ys [dict get $ry $net]
+        if {[dict exists $ry $net]} { set ys [dict get $ry $net] } elseif {[lsearch $ports $net] >= 0} {
+            # a port that no device of the block uses (vbgen's vtune): a riser stub, labelled
+            set ys [list $::YMAX]
+        } else { error "riser $net joins nothing" }
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - 80}]; set y1 [expr {[tcl::mathfunc::max {*}$ys] + 80}]
         if {[lsearch $ports $net] >= 0} { set y1 [expr {max($y1, $::YMAX + 200)}]
             dict set ::PORTPOS $net [list $rx $y1] }
@@ -547,7 +549,7 @@ proc mos {name type w l nf d g s b {extra {}}} {
 # common-centroid (1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a: every device centred on
 # the row's middle), dummies at both ends. COUT: the plate net of the output capacitor's
 # lower plate.
-set COUT_LOW vss
+set COUT_LOW vdd
 proc erramp_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
     set r0 [list [mos xmnd $n 4 4 1 nb nb vss vss] [mos xmt1 $n 6 4 1 s1 nb vss vss] \
@@ -564,8 +566,8 @@ proc erramp_rows {} {
     set r2 [list [mos xmca $nl 8 4 1 ya vbn xa vss] [mos xmcb2 $nl 8 4 1 out vbn xb vss]]
     set r3 [list [mos xmbd $pl 2 4 1 ib ib sbd vdd] [mos xmbm $pl 1 4 1 vbn ib sbm vdd] \
                 [mos xmbr $pl 2 4 1 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
-                [mos xmpa $pl 8 4 1 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
-                [mos xmpb $pl 8 4 1 out ya db vdd]]
+                [mos xmpa $pl 32 4 4 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
+                [mos xmpb $pl 32 4 4 out ya db vdd]]
     # bias degenerations in 50 um units (one array, end dummies), xrsb in three units
     set r4 [list [rgroup xra 50 {xrbd 3 vdd sbd xrbm 6 vdd sbm xrbr 3 vdd sbr}] \
         [rgroup xrb 43.335 {xrsb 3 pa ya}]]
@@ -604,10 +606,12 @@ proc capbank_caps {} {
 }
 
 # ---------------------------------------------------------------- bridge
-# Arms common-centroid per type. R1 (generic_po, 9 + 9 units): one row of 21 with end dummies
-# and a dummy at the centre; A at positions summing to the same centroid as B. R2 (high_po,
-# 12 + 12): ABBA x 6 between end dummies. Each arm's units are chained in position order,
-# joints alternating above and below the row.
+# Arms common-centroid per type. R1 (generic_po w = 1, 3 + 3 units of 409.7 um): one row of 9
+# with end dummies and a dummy at the centre; A at positions 1 5 6 and B at 2 3 7 (equal sums
+# and equal second moments: 3 + 3 units have no exact 1-D common-centroid order without the
+# centre dummy). R2 (high_po w = 1.41, 12 + 12 units of 39.7 um): ABBA x 6 between end
+# dummies. Each arm's units are chained in position order, joints alternating above and
+# below the row.
 proc chain {pattern arm from to prefix} {
     # returns netmap entries for the units of `arm` in `pattern` (a list of A B D)
     set pos {}
@@ -631,16 +635,14 @@ proc dummies {pattern net} {
     return $m
 }
 proc bridge_rows {} {
-    # R1: positions 0 and 20 end dummies, 10 centre dummy; A sum = B sum = 90
-    # (searched for runs of at most two and equal second moments: A at 1 3 6 8 11 12 14 17 18)
-    set p1 {D A B A B B A B A B D A A B A B B A A B D}
+    set p1 {D A B B D A A B D}
     set p2 {D}
     for {set i 0} {$i < 6} {incr i} { lappend p2 A B B A }
     lappend p2 D
     set m1 [dict merge [chain $p1 A a m1 r1a] [chain $p1 B m2 b r1b] [dummies $p1 vss] [dict create b vss]]
     set m2 [dict merge [chain $p2 A m1 b r2a] [chain $p2 B a m2 r2b] [dummies $p2 vss] [dict create b vss]]
-    set r1 [list xr1 sky130_fd_pr__res_generic_po [list w 1 l 152.4 nx [llength $p1] guard 1 viagl 100] $m1]
-    set r2 [list xr2 sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 42.3 nx [llength $p2] guard 1 viagl 100] $m2]
+    set r1 [list xr1 sky130_fd_pr__res_generic_po [list w 1 l 409.7 nx [llength $p1] guard 1 viagl 100] $m1]
+    set r2 [list xr2 sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 39.7 nx [llength $p2] guard 1 viagl 100] $m2]
     return [list [list $r2] [list $r1]]
 }
 
@@ -650,10 +652,17 @@ proc bridge_rows {} {
 # series in position order (joints alternating above and below the row), so a resistor of
 # k units is k series units of l in the schematic (named in that order). Units stand straight:
 # Magic extracted the PCell's folded snakes 0.9 to 4.3 % short of their l.
-proc rarr {name l pattern ends} {
+proc rarr {name l pattern ends {w 0.35}} {
     set m [dict merge [dummies $pattern vss] [dict create b vss]]
     dict for {r ft} $ends { lassign $ft f t; set m [dict merge $m [chain $pattern $r $f $t $r]] }
-    return [list $name sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $l nx [llength $pattern] guard 1 viagl 100] $m]
+    return [list $name {*}[rtype $w] [list w $w l $l nx [llength $pattern] guard 1 viagl 100 wmax $w] $m]
+}
+# the kit's generator for a res_high_po width: its own fixed width, or the nearest one below
+# with its wmax raised (Magic extracts a width between the fixed ones as res_high_po w=W)
+proc rtype {w} {
+    foreach {k t} {5.73 5p73 2.85 2p85 1.41 1p41 0.69 0p69 0.35 0p35} {
+        if {$w >= $k - 1e-6} { return sky130_fd_pr__res_high_po_$t } }
+    error "res_high_po w=$w is under the kit's 0.35 um"
 }
 # a pattern from {name count ...}, with a dummy unit at each end
 proc units {spec} {
@@ -663,10 +672,10 @@ proc units {spec} {
     return $p
 }
 # an array from {name count from to ...}: the pattern in the order given
-proc rgroup {name l spec} {
+proc rgroup {name l spec {w 0.35}} {
     set cnt {}; set ends [dict create]
     foreach {r k f t} $spec { lappend cnt $r $k; dict set ends $r [list $f $t] }
-    return [rarr $name $l [units $cnt] $ends]
+    return [rarr $name $l [units $cnt] $ends $w]
 }
 # a dummy copy of a block: every terminal tied off (pMOS to vdd, nMOS and resistors to vss;
 # a deep n-well row keeps its well net). LVS drops such shorted devices.
@@ -688,43 +697,112 @@ proc tieoff {rows} {
 }
 
 # ---------------------------------------------------------------- gm_unit
-# Side p left, side n right, the shared references between them; matched rows end in dummies.
-# The input followers xm1p, xm1n (body on source) in the deep n-well row. Long resistors are
-# series units of <= 50 um (same unit for the bias degenerations, which copy one another).
+# Side p left, side n right, in every row; matched rows end in dummies. The input followers
+# xm1p, xm1n (body on source) in the deep n-well row. Resistors in arrays of one unit length
+# and width, a resistor's units chained in series (the schematic's units, in order).
 proc gm_unit_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
-    set r0 [list [mos xdn0 $n 2 2 1 vss vss vss vss] \
-        [mos xmotp $n 2 1 1 dop cmc sotp vss] [mos xmop $n 8 4 2 dop na sop vss] \
-        [mos xmocp $n 4 1 1 outp ncas dop vss] [mos xmtp $n 11 2 2 xp nbias stp vss] \
-        [mos xmnr $n 2 2 1 nbias nbias snr vss] [mos xmnc $n 0.5 8 1 ncas ncas snc vss] \
-        [mos xmvs $n 2 2 1 vz nbias svs vss] [mos xmna $n 1 4 1 na na sna vss] \
-        [mos xmtn $n 11 2 2 xn nbias stn vss] [mos xmocn $n 4 1 1 outn ncas don vss] \
-        [mos xmon $n 8 4 2 don na son vss] [mos xmotn $n 2 1 1 don cmc sotn vss] \
-        [mos xdn1 $n 2 2 1 vss vss vss vss]]
-    set r1 [list dnw:vdd [mos xdl0 $nl 20 2 4 vss vss vss vss] [mos xm1p $nl 20 2 4 d1p inp xp xp] \
-        [mos xm1n $nl 20 2 4 d1n inn xn xn] [mos xdl1 $nl 20 2 4 vss vss vss vss]]
-    set r2 [list [mos xdp0 $pl 4 2 1 vdd vdd vdd vdd] [mos xmb1p $pl 4 2 1 d1p ib sb1p vdd] \
-        [mos xmbn $pl 4 2 1 nbias ib sbn vdd] [mos xmbd $pl 8 2 2 ib ib sbd vdd] \
-        [mos xmrr $pl 0.6 2 1 yr ib srr vdd] [mos xmbc $pl 4 2 1 ncas ib sbc vdd] \
-        [mos xmb1n $pl 4 2 1 d1n ib sb1n vdd] [mos xdp1 $pl 4 2 1 vdd vdd vdd vdd]]
-    set r3 [list [mos xdp2 $pl 40 2 8 vdd vdd vdd vdd] [mos xm2p $pl 40 2 8 c2p d1p s2p vdd] \
-        [mos xm3p $pl 40 2 8 yp d1p s3p vdd] [mos xm3n $pl 40 2 8 yn d1n s3n vdd] \
-        [mos xm2n $pl 40 2 8 c2n d1n s2n vdd] [mos xdp3 $pl 40 2 8 vdd vdd vdd vdd]]
-    set r4 [list [mos xmc2p $pl 40 1 4 xp vb c2p c2p] [mos xmzp $pl 40 1 4 outp vz zp zp] \
-        [mos xmap $pl 40 1 4 zp vb yp yp] [mos xmdp $pl 40 1 4 vss vtune yp yp] \
-        [mos xmvb $pl 12 1 2 vb vb svb svb] [mos xmra $pl 4.44 1 1 na vb yr yr] \
-        [mos xmrd $pl 4.44 1 1 vss vtune yr yr] \
-        [mos xmdn $pl 40 1 4 vss vtune yn yn] [mos xman $pl 40 1 4 zn vb yn yn] \
-        [mos xmzn $pl 40 1 4 outn vz zn zn] [mos xmc2n $pl 40 1 4 xn vb c2n c2n]]
-    set r5 [list [rgroup xra 50 {xrbd 3 vdd sbd xrb1p 6 vdd sb1p xrbn 6 vdd sbn xrbc 6 vdd sbc \
-                                  xrnc 5 snc vss xrrr 8 vdd srr xrb1n 6 vdd sb1n}] \
-        [rgroup xrb 46.375 {xrvb 8 vdd svb}] [rgroup xrc 49.93 {xrvz 3 vb vz}] \
-        [rgroup xrd 48.1 {xrna 10 sna vss}] [rgroup xre 49.75 {xrotp 2 sotp vss xrotn 2 sotn vss}]]
-    set r6 [list [rgroup xrf 40 {xrnr 2 snr vss xrvs 2 svs vss}] \
-        [rgroup xrg 29.65 {xrop 2 sop vss xron 2 son vss}] \
-        [rgroup xrh 34.2 {xrdp 1 xp xm xrdn 1 xm xn}] [rgroup xri 13.6 {xrtp 1 stp vss xrtn 1 stn vss}] \
-        [rgroup xrj 21.2 {xrs2p 1 vdd s2p xrs3p 1 vdd s3p xrs3n 1 vdd s3n xrs2n 1 vdd s2n}]]
-    return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6]
+    # the shunts M2 and their copies M3 (2p 3p 3n 2n)
+    set r0 [list [mos xdn0 $n 40 2 4 vss vss vss vss] [mos xm2p $n 40 2 4 xp d1p s2p vss] \
+        [mos xm3p $n 40 2 4 yp d1p s3p vss] [mos xm3n $n 40 2 4 yn d1n s3n vss] \
+        [mos xm2n $n 40 2 4 xn d1n s2n vss] [mos xdn1 $n 40 2 4 vss vss vss vss]]
+    # the tuning pairs on yp, yn (ap dp | dn an)
+    set r1 [list [mos xdn2 $n 40 2 4 vss vss vss vss] [mos xmap $n 40 2 4 zap vtune yp vss] \
+        [mos xmdp $n 40 2 4 zdp vb yp vss] [mos xmdn $n 40 2 4 zdn vb yn vss] \
+        [mos xman $n 40 2 4 zan vtune yn vss] [mos xdn3 $n 40 2 4 vss vss vss vss]]
+    # their cascodes (zap zdp | zdn zan)
+    set r2 [list [mos xdl2 $nl 40 1 4 vss vss vss vss] [mos xmzap $nl 40 1 4 outp vz zap vss] \
+        [mos xmzdp $nl 40 1 4 outn vz zdp vss] [mos xmzdn $nl 40 1 4 outp vz zdn vss] \
+        [mos xmzan $nl 40 1 4 outn vz zan vss] [mos xdl3 $nl 40 1 4 vss vss vss vss]]
+    # the sinks of the followers' drains and the cmfb's tails
+    set r3 [list [mos xdn4 $n 4 4 1 vss vss vss vss] [mos xmtp $n 2 2 1 outp cmc stp vss] \
+        [mos xmn1p $n 4 4 1 d1p nb sn1p vss] [mos xmn1n $n 4 4 1 d1n nb sn1n vss] \
+        [mos xmtn $n 2 2 1 outn cmc stn vss] [mos xdn5 $n 4 4 1 vss vss vss vss]]
+    set r4 [list dnw:vdd [mos xdl0 $nl 40 2 4 vss vss vss vss] [mos xm1p $nl 40 2 4 fp inp xp xp] \
+        [mos xm1n $nl 40 2 4 fn inn xn xn] [mos xdl1 $nl 40 2 4 vss vss vss vss]]
+    # the followers' and inputs' sources (sf, pp) and the folds (f)
+    set r5 [list [mos xdp0 $pl 32 4 4 vdd vdd vdd vdd] [mos xmsfp $pl 32 4 4 fp pb ssfp vdd] \
+        [mos xmpp $pl 64 4 8 xp pb spp vdd] [mos xmpn $pl 64 4 8 xn pb spn vdd] \
+        [mos xmsfn $pl 32 4 4 fn pb ssfn vdd] [mos xdp1 $pl 32 4 4 vdd vdd vdd vdd]]
+    set r6 [list [mos xdp2 $pl 8 1 2 vdd vdd vdd vdd] [mos xmfp $pl 8 1 2 d1p vf fp vdd] \
+        [mos xmop $pl 88 4 8 outp pa sop vdd] [mos xmon $pl 88 4 8 outn pa son vdd] \
+        [mos xmfn $pl 8 1 2 d1n vf fn vdd] [mos xdp3 $pl 8 1 2 vdd vdd vdd vdd]]
+    set r7 [list [rgroup xra 49.3 {xrsfp 3 vdd ssfp xrn1p 2 sn1p vss xrtp 2 stp vss \
+                                    xrtn 2 stn vss xrn1n 2 sn1n vss xrsfn 3 vdd ssfn}] \
+        [rgroup xrb 23.9 {xrpp 3 vdd spp xrpn 3 vdd spn}]]
+    set r8 [list [rgroup xrc 37.1 {xrdp 2 xp xm xrdn 2 xm xn} 0.7] \
+        [rgroup xrd 38.6 {xrop 3 vdd sop xron 3 vdd son} 0.7] \
+        [rgroup xre 41.9 {xrs2p 1 s2p vss xrs3p 1 s3p vss xrs3n 1 s3n vss xrs2n 1 s2n vss} 1]]
+    return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7 $r8]
+}
+
+# ---------------------------------------------------------------- vbgen
+# The bias generator: the mirror copies p0..p3 and pa (pb's gate) in one row between dummies
+# with their degenerations in one array; the amplifier's input pair (body on source) in a
+# deep n-well row; the reference resistor r0 and the sinks' degenerations in a second array;
+# Cc a 50 um MIM.
+proc vbgen_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xmbd $pl 8 2 2 ib ib sbd vdd] [mos xmbt $pl 4 2 1 ntr ib sbt vdd] \
+        [mos xmla $pl 4 4 1 da da vdd vdd] [mos xmlb $pl 4 4 1 pb da vdd vdd] \
+        [mos xmfr $pl 8 1 2 vf vf fr vdd]]
+    set r1 [list [mos xdp0 $pl 16 4 2 vdd vdd vdd vdd] [mos xmp0 $pl 16 4 2 s pb sp0 vdd] \
+        [mos xmp1 $pl 16 4 2 nb pb sp1 vdd] [mos xmp2 $pl 16 4 2 vb pb sp2 vdd] \
+        [mos xmp3 $pl 16 4 2 vz pb sp3 vdd] [mos xmpa $pl 16 4 2 pa pa spa vdd] \
+        [mos xdp1 $pl 16 4 2 vdd vdd vdd vdd]]
+    set r2 [list [mos xmtr $n 2 4 1 ntr ntr vss vss] [mos xmta $n 2 4 1 sta ntr vss vss] \
+        [mos xmnr $n 4 4 1 nb nb snr vss] [mos xmvfs $n 4 4 1 vf nb svfs vss] \
+        [mos xmys $n 4 4 1 pa nb sys vss] [mos xmbr $n 53.3 2 4 vb vb br vss] \
+        [mos xmzr $nl 9.4 1 2 vz vz zr vss]]
+    set r3 [list dnw:vdd [mos xdl0 $nl 8 4 2 vss vss vss vss] [mos xmi1 $nl 8 4 2 da s sta sta] \
+        [mos xmi2 $nl 8 4 2 pb vr sta sta] [mos xdl1 $nl 8 4 2 vss vss vss vss]]
+    set r4 [list [rgroup xra 49.3 {xrbd 3 vdd sbd xrbt 6 vdd sbt xrd0 6 vdd sp0 xrd1 6 vdd sp1 \
+                                    xrd2 6 vdd sp2 xrd3 6 vdd sp3 xrpa 6 vdd spa}]]
+    set r5 [list [rgroup xrb 49.3 {xr0 18 s vss xrnr 2 snr vss xrvf 11 vdd fr xrvfs 2 svfs vss \
+                                    xrzr 10 zr vss xrys 2 sys vss}] \
+        [rgroup xrc 46 {xrbr 7 br vss}]]
+    return [list $r0 $r1 $r2 $r3 $r4 $r5]
+}
+
+# ---------------------------------------------------------------- repbuf
+# The replica's buffer: the current sources bp, bn (a, rn) as a pair between dummies with the
+# bias copies between them; the cascodes and the gate-drive diodes; the sinks sp, sn as a pair
+# with the mirror between them; the nMOS with body on source in a deep n-well row; Cz a MIM.
+proc repbuf_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xdp0 $pl 48 4 6 vdd vdd vdd vdd] [mos xmbp $pl 48 4 6 a ib sbp vdd] \
+        [mos xmbd $pl 16 4 2 ib ib sbd vdd] [mos xmbr $pl 16 4 2 nr ib sbr vdd] \
+        [mos xmgt $pl 16 4 2 gn ib sgt vdd] [mos xmbn $pl 48 4 6 rn ib sbn vdd] \
+        [mos xdp1 $pl 48 4 6 vdd vdd vdd vdd]]
+    set r1 [list [mos xmcp $pl 20 1 4 b gp rn rn] [mos xmdp $pl 20 1 4 gp gp z z] \
+        [mos xmfd $pl 2 2 1 fd fd vdd vdd] [mos xmfo $pl 2 2 1 z fd vdd vdd]]
+    set r2 [list [mos xdn0 $n 12 4 3 vss vss vss vss] [mos xmsp $n 12 4 3 rp nr ssp vss] \
+        [mos xmnr $n 4 4 1 nr nr snr vss] [mos xmno $n 4 4 1 ibo nr sno vss] \
+        [mos xmns $n 2 4 1 ibs nr sns vss] [mos xmgb $n 4 4 1 gp nr sgb vss] \
+        [mos xmft $n 2 4 1 ft nr sft vss] [mos xmsn $n 12 4 3 b nr ssn vss] \
+        [mos xdn1 $n 12 4 3 vss vss vss vss]]
+    set r3 [list dnw:vdd [mos xmcn $nl 10 1 2 a gn rp rp] [mos xmdn $nl 10 1 2 gn gn z z]]
+    set r5 [list [mos xdl0 $nl 4 2 1 vss vss vss vss] [mos xmf1 $nl 4 2 1 fd vcm ft vss] \
+        [mos xmf2 $nl 4 2 1 z z ft vss] [mos xdl1 $nl 4 2 1 vss vss vss vss]]
+    set r4 [list [rgroup xra 50 {xrbd 2 vdd sbd xrbr 2 vdd sbr xrgt 2 vdd sgt xrnr 2 snr vss \
+                                  xrno 2 sno vss xrns 4 sns vss xrgb 2 sgb vss xrft 4 sft vss}] \
+        [rgroup xrb 33.3 {xrbp 1 vdd sbp xrsp 1 ssp vss xrsn 1 ssn vss xrbn 1 vdd sbn}]]
+    return [list $r0 $r1 $r5 $r2 $r3 $r4]
+}
+
+# ---------------------------------------------------------------- tunestart
+proc tunestart_rows {} {
+    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
+    set r0 [list [mos xmnd $n 2 4 1 nb nb vss vss] [mos xmta $n 1 4 1 ta nb vss vss] \
+        [mos xmtb $n 1 4 1 tb nb vss vss]]
+    set r1 [list [mos xdl0 $nl 4 2 1 vss vss vss vss] [mos xma1 $nl 4 2 1 xa m1 ta vss] \
+        [mos xma2 $nl 4 2 1 xb m2 ta vss] [mos xmb1 $nl 4 2 1 xa vcm tb vss] \
+        [mos xmb2 $nl 4 2 1 xb vtp tb vss] [mos xdl1 $nl 4 2 1 vss vss vss vss]]
+    set r2 [list [mos xmbd $pl 4 4 1 ib ib sbd vdd] [mos xmbn $pl 4 4 1 nb ib sbn vdd] \
+        [mos xmla $pl 2 2 1 xa xa vdd vdd] [mos xmlb $pl 2 2 1 xb xa vdd vdd] \
+        [mos xmpu $pl 12 4 2 pu ib spu vdd] [mos xmsw pfet_01v8 1 1 1 vtune xb pu vdd]]
+    set r3 [list [rgroup xra 50 {xrbd 4 vdd sbd xrbn 4 vdd sbn}] [rgroup xrb 33.35 {xrpu 2 vdd spu}]]
+    return [list $r0 $r1 $r2 $r3]
 }
 
 # ---------------------------------------------------------------- cmfb
@@ -751,37 +829,41 @@ proc cmfb_rows {} {
 }
 
 # ---------------------------------------------------------------- core
-# Top tier: the four gm_units A R R A (A: integrator 1's, R: the replica's) between two
-# dummy units; bottom tier: integrator 1's cmfb and capacitor bank, the replica's cmfb, the
-# bridge and the error amplifier. Ports as the core's subcircuit.
-set CORE_PORTS {vdd vss inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib1 ib2 ib3 ib4 ib5 ib6}
+# Top tier: the four gm_units A R R A (xgm1a xrep1 xrep2 xgm1b; A: integrator 1's, R: the
+# replica's) between two dummy units; bottom tier: integrator 1's cmfb and capacitor bank, the
+# shared generator, the replica's cmfb, its buffer, the bridge, the error amplifier and the
+# start-up. Ports as the core's subcircuit.
+set CORE_PORTS {vdd vss inp inn o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ibg ibc ibr ibe pb nb vb vz vf pa}
 # riser order: vss between integrator 1's inputs and outputs (their tracks ran side by side:
 # 119 fF from inn to o1p alone, extracted)
-set CORE_ORDER {vdd inp inn vss o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ib0 ib1 ib2 ib3 ib4 ib5 ib6}
+set CORE_ORDER {vdd inp inn vss o1p o1n vcm v1p v1n vtp vtn vtune mode rst_n ibg ibc ibr ibe pb nb vb vz vf pa}
 proc core_tiers {} {
-    set g {vdd vdd vss vss vtune vtune}
+    set g {vdd vdd vss vss vtune vtune pb pb nb nb vb vb vz vz vf vf pa pa}
     set a [concat $g {inp inp inn inn outp o1p outn o1n cmc cmc1}]
     set r [concat $g {inp v1p inn v1n outp rp outn rn cmc cmcr}]
     set bottom [list \
-        [list xcmfb1 cmfb {vdd vdd vss vss outp o1p outn o1n vcm vcm cmc cmc1 ib ib2}] \
+        [list xcmfb1 cmfb {vdd vdd vss vss outp o1p outn o1n vcm vcm cmc cmc1 ib ibc}] \
         [list xc1 capbank_c1 {vdd vdd vss vss p o1p n o1n mode mode rst_n rst_n}] \
-        [list xrcm cmfb {vdd vdd vss vss outp rp outn rn vcm vcm cmc cmcr ib ib5}] \
-        [list xbr bridge {a rp b rn m1 m1 m2 m2 vss vss}] \
-        [list xea erramp_n {vdd vdd vss vss inp1 vtp inn1 m1 inp2 vtn inn2 m2 out vtune ib ib6}]]
+        [list xvbg vbgen {vdd vdd vss vss vr vcm vtune vtune ib ibg pb pb nb nb vb vb vz vz vf vf pa pa}] \
+        [list xrcm cmfb {vdd vdd vss vss outp m1 outn m2 vcm vcm cmc cmcr ib ibcr}] \
+        [list xbuf repbuf {vdd vdd vss vss rp rp rn rn a a b b vcm vcm ib ibr ibo ibcr ibs ibs}] \
+        [list xbr bridge {a a b b m1 m1 m2 m2 vss vss}] \
+        [list xea erramp_n {vdd vdd vss vss inp1 vtp inn1 m1 inp2 vtn inn2 m2 out vtune ib ibe}] \
+        [list xst tunestart {vdd vdd vss vss m1 m1 m2 m2 vtp vtp vcm vcm vtune vtune ib ibs}]]
     set top [list [list xgd0 gm_dummy {vdd vdd vss vss}] \
-        [list xgm1a gm_unit [concat $a {ib ib0}]] [list xrep1 gm_unit [concat $r {ib ib3}]] \
-        [list xrep2 gm_unit [concat $r {ib ib4}]] [list xgm1b gm_unit [concat $a {ib ib1}]] \
+        [list xgm1a gm_unit $a] [list xrep1 gm_unit $r] [list xrep2 gm_unit $r] [list xgm1b gm_unit $a] \
         [list xgd1 gm_dummy {vdd vdd vss vss}]]
     return [list $bottom $top]
 }
 
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n capbank_c1 gm_unit gm_dummy cmfb core"}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "bridge erramp_n capbank_c1 gm_unit gm_dummy cmfb vbgen repbuf tunestart core"}]
+set MIM sky130_fd_pr__cap_mim_m3_1
 foreach c $cells {
     switch $c {
         bridge { block bridge [bridge_rows] {a b m1 m2 vss} }
         capbank_c1 { block capbank_c1 [capbank_rows] {vdd vss p n mode rst_n} [capbank_caps] }
         core { core core [core_tiers] $CORE_PORTS $CORE_ORDER }
-        gm_unit { block gm_unit [gm_unit_rows] {vdd vss inp inn outp outn vtune cmc ib} }
+        gm_unit { block gm_unit [gm_unit_rows] {vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa} }
         gm_dummy {
             # the dummy unit: gm_unit's devices where gm_unit has them, all tied off
             if {![info exists ROWY(gm_unit)]} { error "gm_dummy is drawn after gm_unit" }
@@ -789,9 +871,16 @@ foreach c $cells {
             block gm_dummy [tieoff [gm_unit_rows]] {vdd vss}
             set FIXY {} }
         cmfb { block cmfb [cmfb_rows] {vdd vss outp outn vcm cmc ib} \
-            [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.37 l 28.37} [list [list cz vss]] 5 0]] }
+            [list [list $MIM {w 28.37 l 28.37} [list [list cz vss]] 5 0]] }
         erramp_n { block erramp_n [erramp_rows] {vdd vss inp1 inn1 inp2 inn2 out ib} \
-            [list [list sky130_fd_pr__cap_mim_m3_1 {w 28.87 l 28.87} [list [list out $COUT_LOW] [list out $COUT_LOW]] 3 0]] }
+            [list [list $MIM {w 28.87 l 28.87} [list [list out $COUT_LOW] [list out $COUT_LOW]] 3 0]] }
+        vbgen {
+            # vtune: a port that no device of vbgen uses (a labelled riser stub)
+            block vbgen [vbgen_rows] {vdd vss vr vtune ib pb nb vb vz vf pa} \
+            [list [list $MIM {w 50 l 50 wmax 50 lmax 50} [list [list pb vdd]] 1 0]] }
+        repbuf { block repbuf [repbuf_rows] {vdd vss rp rn a b vcm ib ibo ibs} \
+            [list [list $MIM {w 15.8 l 15.8} [list [list z vss]] 1 0]] }
+        tunestart { block tunestart [tunestart_rows] {vdd vss m1 m2 vtp vcm vtune ib} }
     }
 }
 # Each GDS from a fresh Magic: a second `gds write` in one session drops the layers that
