@@ -18,9 +18,9 @@ fclk_fast := 5.12
 VERILATOR ?= verilator
 BUILD   := build
 
-LAYOUT_PNG := bridge erramp_n capbank_c1 gm_unit cmfb core
+LAYOUT_PNG := core
 
-.PHONY: layout layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
+.PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
 
 help:
 	@sed -n '2,9p' Makefile
@@ -123,21 +123,28 @@ test:
 	$(MAKE) --no-print-directory unit-tests
 	$(MAKE) --no-print-directory signoff
 
-# The drawn blocks: Magic draws them from layout/core.tcl into build/layout, then signoff checks
-# DRC, LVS and extraction (layout/blocks.toml, which holds the core cell until signoff/core.toml does).
+# The drawn core: Magic draws its blocks and the core cell from layout/core.tcl into
+# build/layout (layout-draw), then signoff checks DRC, LVS and extraction of each drawn leaf
+# (layout/blocks.toml) and of the core against ip/core.spice (signoff/core.toml).
 # Each step's CPU seconds go to build/layout/times.txt.
+LAYOUT_TIME = /usr/bin/time -f "%U %S" -o $(BUILD)/layout/.t
+layout-draw:
+	@mkdir -p $(BUILD)/layout
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@! grep "^Error" $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/core.gds || { echo "no build/layout/core.gds" >&2; exit 1; }
+
 layout:
 	@mkdir -p $(BUILD)/layout
-	@set -e; t() { /usr/bin/time -f "%U %S" -o $(BUILD)/layout/.t "$$@"; \
-	  awk -v n="$$1 $$2 $$3" '{printf "%-40s %.1f s CPU\n", n, $$1+$$2}' $(BUILD)/layout/.t >> $(BUILD)/layout/times.txt; }; \
+	@set -e; t() { $(LAYOUT_TIME) "$$@"; \
+	  awk -v n="$$*" '{printf "%-60s %.1f s CPU\n", n, $$1+$$2}' $(BUILD)/layout/.t >> $(BUILD)/layout/times.txt; }; \
 	  : > $(BUILD)/layout/times.txt; \
-	  t magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
-	    > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; \
-	  grep -q "^Error" $(BUILD)/layout/magic.log && { grep "^Error" $(BUILD)/layout/magic.log; exit 1; }; \
-	  t signoff run layout/blocks.toml --only drc,lvs,pex; \
-	  if [ -f signoff/core.toml ]; then t signoff run signoff/core.toml --only drc,lvs,pex; fi; \
-	  cat $(BUILD)/layout/times.txt
+	  t $(MAKE) --no-print-directory layout-draw; \
+	  rc=0; t signoff run layout/blocks.toml --only drc,lvs,pex || rc=1; \
+	  t signoff run signoff/core.toml --only drc,lvs,pex || rc=1; \
+	  cat $(BUILD)/layout/times.txt; exit $$rc
 
-# Small PNGs of the drawn blocks (layout/*.png) from the GDS that make layout wrote.
+# A small PNG of the drawn core (layout/core.png) from the GDS that make layout-draw wrote.
 layout-png:
 	@for c in $(LAYOUT_PNG); do $(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$$c.gds layout/$$c.png 600; done
