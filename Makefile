@@ -137,8 +137,9 @@ layout-draw:
 
 layout:
 	@mkdir -p $(BUILD)/layout
-	@set -e; t() { $(LAYOUT_TIME) "$$@"; \
-	  awk -v n="$$*" '{printf "%-60s %.1f s CPU\n", n, $$1+$$2}' $(BUILD)/layout/.t >> $(BUILD)/layout/times.txt; }; \
+	@set -e; t() { s=0; $(LAYOUT_TIME) "$$@" || s=$$?; \
+	  awk -v n="$$*" 'END {printf "%-60s %.1f s CPU\n", n, $$1+$$2}' $(BUILD)/layout/.t >> $(BUILD)/layout/times.txt; \
+	  return $$s; }; \
 	  : > $(BUILD)/layout/times.txt; \
 	  t $(MAKE) --no-print-directory layout-draw; \
 	  rc=0; t signoff run layout/blocks.toml --only drc,lvs,pex || rc=1; \

@@ -394,7 +394,7 @@ proc wire {ports} {
 }
 
 # MIM array below the rows: columns of units, each column {topnet botnet}; a column or row
-# of "D" is a dummy (plates shorted, left floating: LVS drops it). Within a column the top
+# of "D" is a dummy (plates shorted; LVS drops it); the ring's dummies are tied to vss. Within a column the top
 # plates (metal4 squares) and the bottom plates (the metal4 strips on the units' right edges)
 # are joined by metal4; each rises on a metal4 spine in the gaps beside the column (top plate
 # left, bottom plate right, so that no jog crosses a spine), past the
@@ -413,7 +413,7 @@ proc caparray {type params cols nrows ring} {
     set lanes [llength [lsearch -all -not $cols D]]
     # lanes: two a real column, 700 apart, below y = -300
     set ytop [expr {-300 - 2 * $lanes * 700 - 400}]
-    set spines {}
+    set spines {}; set dum {}
     set c 0; set li 0
     foreach col $cols {
         set ox [expr {$c * $pw - $x0 + $CGAP}]
@@ -432,6 +432,12 @@ proc caparray {type params cols nrows ring} {
                 P m4 [expr {$xm - 120}] [expr {$oy + $ty1 - 20}] [expr {$xm + 120}] [expr {$oy + $ph + $ty0 + 20}]
                 P m4 [expr {$ox + $sx0}] [expr {$oy + $sy1 - 20}] [expr {$ox + $sx1}] [expr {$oy + $ph + $sy0 + 20}]
             }
+        }
+        if {$ring} {
+            # the dummies' centres, for the vss ring on metal5
+            for {set r 0} {$r < $nr} {incr r} {
+                if {$col eq "D" || $r == $nr - 1} {
+                    lappend dum [list $c $r [expr {$ox + ($tx0 + $tx1) / 2}] [expr {$ytop - $y1 - $r * $ph + ($ty0 + $ty1) / 2}]] } }
         }
         if {$col ne "D"} {
             lassign $col tnet bnet
@@ -454,6 +460,20 @@ proc caparray {type params cols nrows ring} {
             incr li
         }
         incr c
+    }
+    if {$ring} {
+        # the dummies on vss (floating, they left nodes with no DC path and the extracted
+        # core's operating point failed): a via4 on the top plate of each dummy of the side
+        # columns and the bottom row, metal5 through them (a U), and a lane from its top left
+        # to the vss riser. The top row's dummies are on their column's bottom-plate net
+        # already (its spine touches their plate strips).
+        set xs [lsort -integer -unique [lmap d $dum { lindex $d 2 }]]
+        set ys [lsort -integer -unique [lmap d $dum { lindex $d 3 }]]
+        set xl [lindex $xs 0]; set xr [lindex $xs end]; set yt [lindex $ys end]; set yb [lindex $ys 0]
+        foreach d $dum { via4 [lindex $d 2] [lindex $d 3] }
+        P m5 [expr {$xl - 160}] [expr {$yb - 160}] [expr {$xr + 160}] [expr {$yb + 160}]
+        foreach x [list $xl $xr] { P m5 [expr {$x - 160}] [expr {$yb - 160}] [expr {$x + 160}] [expr {$yt + 160}] }
+        lappend spines [list vss $yt $xl]
     }
     return $spines
 }
