@@ -183,8 +183,8 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
   devices side by side (LVS merges them).
 - Symptom: LVS fails with "the schematic holds ideal elements": cw_* estimated wire loads in
   ip/bridge.spice, ip/erramp_n.spice, ip/capbank_c1.spice, ip/gm_unit.spice, ip/cmfb.spice.
-  Cause: a drawn block keeps its estimated loads. Fix pending in the schematics (drop the cw_
-  lines of the drawn blocks; split the long resistors as the layout notes ask).
+  Cause: a drawn block keeps its estimated loads. Fix: the drawn leaves lost their cw_ lines
+  and their long resistors are series units (ip/core.spice's leaves).
 - Symptom: erramp_n 259 um tall with a straight 300 um bias resistor, over half of it empty.
   Cause: long resistors drawn straight. Fix: series units of <= 50 um, the bias degenerations
   in one array (58,170 um2 from 112,060); the schematic needs the same units.
@@ -195,6 +195,26 @@ Each failure met while designing, as seen in a run: symptom, cause, fix. Newest 
 - Symptom: inn's and o1p's core tracks side by side: 119 fF from integrator 1's input to one
   output only (extracted). Cause: the core's risers, and so its port lanes, in port order.
   Fix: risers in their own order with vss between inputs and outputs (37 fF left).
+
+- Symptom: LVS of the bridge and of the core against ip/: "the schematic holds ideal elements,
+  which can't be drawn: xbr/rcr1a1x ..." (12 elements). Cause: the bridge models R1's poly
+  contacts as R elements with the kit's contact model (`rcr... a r1ac1x mrcp1 m=8`); no layout
+  device stands for a contact (the licons are wiring to LVS), so signoff takes them as ideal.
+  With those 12 elements removed (their nets joined) in a scratch copy, the core matches.
+  Fix pending in the schematic (the contacts left to extraction).
+- Symptom: vbgen LVS: "the port vtune has no label on a drawn shape of the top cell". Cause: no
+  device of vbgen uses vtune, so no riser was drawn for it. Fix: a labelled riser stub for a
+  port that no device uses.
+- Symptom: tune_temp on the extracted core: operating point by neither gmin nor source stepping
+  ("singular matrix: check node xcore.net_254_175_200_91_m3"), vtune 1.735 V and integrator 1's
+  output common mode 211.5 mV below vcm at -40 C (tt, fast mode). Cause: capbank_c1's dummy MIM
+  units had their plates shorted and nothing else: nodes with capacitors only. Fix: the side
+  columns' and the bottom row's dummies tied to vss on metal5 (vtune 1.006 V, common mode
+  +1.5 mV at -40 C after, same run).
+- Symptom: LVS of capbank_c1: ports vss and n shorted, after the first tie of the dummy ring.
+  Cause: the top row's dummies were already on their column's bottom-plate net (the bottom-plate
+  spine touches their plate strips, which reach 1.44 um past the generator's box). Fix: the top
+  row left on its column's net; only the side columns and the bottom row on vss.
 
 ## Shared gm_unit bias, vbgen (schematic, `signoff sim`, first cut of DR-13/DR-14/DR-16)
 

@@ -25,8 +25,8 @@ an n-well ring (1.03 um inside the deep n-well's edge, 0.4 um outside) with an n
 the deep n-well at vdd, and the row keeps 4.5 um clear above and below (deep n-well to any
 other n-well). The device's guard ring (its p-well's tap) is strapped to its source.
 
-Resistor arrays: res_high_po 0.35 units of one length in one PCell array, a dummy unit (both
-ends on vss) at each end; a resistor's units are chained in series in position order, joints
+Resistor arrays: res_high_po units of one length and width in one PCell array, a dummy unit
+(both ends on vss) at each end; a resistor's units are chained in series in position order, joints
 alternating above and below the row.
 
 Core: the blocks stand as cells in two tiers, tops aligned (where each block's port risers
