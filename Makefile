@@ -114,6 +114,8 @@ unit-tests:
 # and PASS pass; FAIL and ERROR fail. The pending list is printed first.
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
+	@echo "== make layout-draw (the drawn core, from layout/core.tcl, for signoff/core.toml)"
+	@$(MAKE) --no-print-directory layout-draw
 	@set -o pipefail; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c | tee $(BUILD)/signoff_$$(basename $$c .toml).log; \
 	  tail -n 1 $(BUILD)/signoff_$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done

@@ -21,18 +21,16 @@
 * vss is the res_high_po body. Current: none of its own. Headroom: not applicable.
 * Junction areas: none (poly on field oxide; the res_high_po model carries its own parasitic
 * capacitance to the body).
+* The contacts are not written as elements: the layout draws them (eight a unit end) and
+* signoff's LVS refuses the kit's contact model mrcp1 as an element that cannot be drawn (core
+* LVS, make layout). Their estimate above (0.17 % of R1, tc1 1.25e-3 a contact) is therefore
+* not simulated on the schematic, and a capacitance-only extraction leaves it out too.
 .subckt bridge a b m1 m2 vss
 * R1 (a-m1): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt) with 8 contacts at each end;
 * w=1: area 410 um2 a unit for matching; l sets R1/R2 = 0.556
-rcr1a1x a r1ac1x mrcp1 m=8
-xr1a01 r1ac1x r1ac1y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1a1y r1ac1y r1a_1 mrcp1 m=8
-rcr1a2x r1a_1 r1ac2x mrcp1 m=8
-xr1a02 r1ac2x r1ac2y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1a2y r1ac2y r1a_2 mrcp1 m=8
-rcr1a3x r1a_2 r1ac3x mrcp1 m=8
-xr1a03 r1ac3x r1ac3y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1a3y r1ac3y m1 mrcp1 m=8
+xr1a01 a r1ac2x sky130_fd_pr__res_generic_po w=1 l=409.7
+xr1a02 r1ac2x r1ac3x sky130_fd_pr__res_generic_po w=1 l=409.7
+xr1a03 r1ac3x m1 sky130_fd_pr__res_generic_po w=1 l=409.7
 * R2 (m1-b): 12 x res_high_po w=1.41 l=39.7 (9.4 kOhm each at tt, head included); l sets Rt = 25.1 kOhm
 xr2a01 m1 r2a_1 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 xr2a02 r2a_1 r2a_2 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
@@ -61,15 +59,9 @@ xr2b11 r2b_10 r2b_11 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 xr2b12 r2b_11 m2 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 * R1' (m2-b): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt) with 8 contacts at each end;
 * w=1: area 410 um2 a unit for matching; l sets R1/R2 = 0.556
-rcr1b1x m2 r1bc1x mrcp1 m=8
-xr1b01 r1bc1x r1bc1y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1b1y r1bc1y r1b_1 mrcp1 m=8
-rcr1b2x r1b_1 r1bc2x mrcp1 m=8
-xr1b02 r1bc2x r1bc2y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1b2y r1bc2y r1b_2 mrcp1 m=8
-rcr1b3x r1b_2 r1bc3x mrcp1 m=8
-xr1b03 r1bc3x r1bc3y sky130_fd_pr__res_generic_po w=1 l=409.7
-rcr1b3y r1bc3y b mrcp1 m=8
+xr1b01 m2 r1bc2x sky130_fd_pr__res_generic_po w=1 l=409.7
+xr1b02 r1bc2x r1bc3x sky130_fd_pr__res_generic_po w=1 l=409.7
+xr1b03 r1bc3x b sky130_fd_pr__res_generic_po w=1 l=409.7
 * No estimated wire loads: the block is drawn in the core (layout/core.tcl), whose extracted
 * netlist carries its wiring; the DAC reference's copy gets its loads in ip/dacloop.spice.
 .ends bridge
