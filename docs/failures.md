@@ -406,3 +406,25 @@ vdd in a scratch copy of the run (the mend noted above).
   comes alive (20 us), then falls at 12 mV/us: above lock the replica's Gm saturates at 1.15 x
   its lock value, so erramp_n sees at most 14.6 mV of error and sinks ~0.27 uA. **Fix:** open
   (a clamp of vtune's upper excursion, or a faster start of the replica's common-mode loop).
+
+## Integration of the core (schematic and layout, `signoff run`, 2026-12-23)
+
+- **Symptom:** LVS of the core: "the schematic holds ideal elements" for the bridge's twelve
+  contact resistors (`rcr... mrcp1 m=8`). **Cause:** the kit's contact model, written as an
+  element, is no device signoff's LVS can match to the drawn contacts. **Fix:** the contacts
+  left to the layout; their estimate (0.17 % of R1) stays in the bridge's comments and is not
+  simulated (a capacitance-only extraction leaves it out too).
+- **Symptom:** LVS of erramp_n: one nfet_01v8 and one nfet_01v8_lvt more in the schematic.
+  **Cause:** erramp_n gained a follower and a tail (equal pair tails, DR-16's lock error) after
+  the layout's device list was written. **Fix:** erramp_n kept at the drawn version for now;
+  the equal-tail version (tune_loop 58.9 deg at tt, lock error +0.001 %) is listed to be drawn.
+- **Symptom (open):** at ss_1v62_m40, ss_1v62_m40_rlow and ss_1v98_m40, every bench that closes
+  the tuning loop finds no DC operating point (Newton, gmin and source stepping fail; the
+  transient fallback ends with integrator 1's outputs about -0.8 V off vcm), so tune_temp,
+  tune_loop, cmfb_loop (slow mode), headroom and mod_dc (slow mode) give no figure there.
+  **Cause (traced, not mended):** with tunestart's output disconnected the closed loop converges
+  at ss_1v62_m40 although the start-up is released at lock (hand run of the lock alone), so its
+  pull-up path is what ngspice's homotopy cannot pass; the power-up at ss (tune_startup) takes
+  89 us because vtune overshoots to 1.57 V while the replica starts and then falls at 12 mV/us
+  (the replica's Gm saturates 15 % above lock). **Fix:** not made: a clamp of vtune's upper
+  excursion, or a start-up that releases on the bridge's common mode, are the candidates.

@@ -47,3 +47,39 @@ that reading), each with the shortest run that shows it, where one exists.
    gives a second harmonic near -84 dBc in the fast mode. The model's term for it and its
    budget are not built yet (key `model-dac-skew` in signoff/pending), nor is the run with
    mismatch.
+
+## Review of the first circuit: DR-13 to DR-19
+
+The findings of the review of the first circuit (design review, DR-13 to DR-19), the choice
+made here, the run that covers each, and its status. Figures are schematic (`signoff sim` or
+the whole `signoff run`, 2026-12-23) unless marked extracted; "open" rows stand in
+signoff/pending with their figures.
+
+| id | choice made here | covered by | status |
+|---|---|---|---|
+| DR-13 | ip/vbgen.spice: a V-to-I servo holds the ladder's vcm across 900 kOhm of res_high_po (I0 = 1 uA); every current that sets a headroom drop in the gm_units is a copy of I0 into res_high_po, so each drop is a fixed share of vref | headroom bench and its rows (ss_1v62_m40 in signoff/modulator.toml, ff_1v62_105 in signoff/crossings.toml): +97.8 mV at tt; +70.4 mV at ff_1v62_105 (second gm_unit, hand run of the bench); at ss_1v62_m40 the operating point of the closed tuning loop is not found (-569.6 mV read from a transient fallback) | open at ss_1v62_m40 (operating point), met at tt |
+| DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg) | gm_hd3 at the three corners (whole run: -79.2 dBc at tt, -68.8 dBc at ff_1v98_105, within -68 at every corner) and at the crossings (crossings row hd3) | met at the locked corners; see signoff/pending for the crossings |
+| DR-15 | erramp_p's pairs (vdp, m1c) and (vdn, m2c), each balanced at lock; bridge copy lifted so its midpoints sit at vd's taps | dacref_loop, 5 samples at tt: vd error -0.94 to +1.45 % (0.90 % 1 sigma, 4.96 % before) | met (<= 1 % 1 sigma) |
+| DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets | tune_loop, 5 samples (first shared-generator gm_unit): rep_gm_ratio 0.988 to 1.027 (1.1 to 1.6 % 1 sigma, 4.5 % before); not rerun on the second gm_unit | open (goal 0.7 %); the full-scale chain below |
+| DR-17 | ip/tunestart.spice: 3 uA into vtune while v(m1) - v(m2) < vt/2; bench tune_startup (supply ramp, no nodeset) with its row (50 us) | tune_startup at every corner and crossing: 41 us at tt (1 us ramp); 89 us at ss_1v62_m40 and 80 us at ss_1v98_m40 (vtune overshoots to 1.57 V while the replica starts, then falls at 12 mV/us) | open at the ss corners |
+| DR-18 | bridge re-centred (R1/R2 = 0.556) with the res_high_po heads and the res_generic_po contacts (three long R1 units, eight contacts an end, 0.17 % of R1); bench bridge_temp, record docs/bridge.md; contacts drawn in the layout and, since signoff's LVS refuses the contact model as an element, no longer in the schematic | bridge_temp: Rt span 0.99 % (res typical), 1.18 % (high), 1.04 % (low); 1.04 to 1.29 % at the crossings; tune_temp | open: span over the 1.0 % budget at res high and low; resistance extraction of the bridge nets works (layout notes) but is not used in signoff/core.toml yet |
+| DR-19 | erramp_n's output capacitor to vdd (six MIM units); the reference's m=8 devices repeated; dacref_loop checks the DAC's nMOS half (nMOS units now W=4 L=16, the reference's nMOS gate from four units); Rz's tc and the noise enter the model (not built); integrator 2's common-mode bounce not reworked | dacref_loop: nMOS half Idac/Iref 0.8 % 1 sigma (3.9 % before), pMOS half 0.52 %; Idac/Iref within 0.06 % from 1.62 to 1.98 V | met for the DAC reference; the model and noise terms are pending (model, noise) |
+
+### Full-scale error chain (tt, five fixed-seed samples each, schematic)
+
+Full scale = N vd v1/vt (Rt/Rt_copy) (Gm_rep/Gm_int1) (Idac1/Iref) (architecture, Error budgets).
+Each term from a one-block run with `--samples 5`; sigma over the five samples. The 30-sample
+record (`make mismatch-record`) has not been run on this circuit.
+
+| term | bench, figure | sigma | as full scale at +0.4 FS |
+|---|---|---|---|
+| first-Gm offset | gm_offset, gm1_offset_mv | 1.82 mV (its gm1_us spread 11.7 to 20.6 uS shows operating points not all solved: not trusted) | 0.006 FS |
+| erramp_n against vt | tune_loop, lock_err_pct | 2.28 % (before the equal-tail erramp_n, which is not in the drawn core yet) | 0.009 FS |
+| replica against integrator units | tune_loop, rep_gm_ratio | 1.1 to 1.6 % (first shared-generator gm_unit) | 0.005 FS |
+| bridge against its copy | fs_chain, bridge_copy_pct | 0.57 % | 0.002 FS |
+| erramp_p against vd | dacref_loop, vd_err_pct | 0.90 % | 0.004 FS |
+| DAC pMOS units against the reference | dacref_loop, idac_ratio_162 | 0.52 % | 0.001 FS (half of the differential current) |
+| DAC nMOS units against the reference | dacref_loop, idacn_ratio_162 | 0.80 % | 0.002 FS (the other half) |
+
+Largest terms: erramp_n's lock error and the replica-to-unit mismatch; the root sum is about
+0.013 FS 1 sigma, against the 3 sigma <= 0.02 FS design goal.
