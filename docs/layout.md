@@ -100,3 +100,41 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   degeneration resistors in 50 um units (800 um a side: 16 units each), Rz in three units,
   Cc five 28.37 um MIM units in one column.
 
+## Checked
+Leaves, signoff run layout/blocks.toml --only drc,lvs,pex against the ip/ files as they stand
+(present script):
+| block | DRC | LVS | area (um2) | wiring (fF, extracted c) |
+|---|---|---|---|---|
+| bridge | pass | refused: contact elements (see below) | 28,478 | 272 |
+| erramp_n | pass | match | 58,170 | 1,440 |
+| capbank_c1 | pass | match | 101,677 | 3,748 |
+| gm_unit | pass | match | 65,471 | 2,162 |
+| cmfb | pass | match | 28,257 | 933 |
+| vbgen | pass | match | 44,005 | 1,506 |
+| repbuf | pass | match | 39,689 | 1,123 |
+| tunestart | pass | match | 7,519 | 280 |
+
+Core (signoff/core.toml against ip/core.spice): DRC pass; 1,089,362 um2 (1300 x 838 um);
+wiring 24,037 fF (extracted c). LVS refuses the bridge's twelve `rcr... mrcp1` contact
+elements as ideal; with them removed in a scratch copy of the bridge (their nets joined) the
+core matches, and the planted fault layout_bridge_swap is caught by LVS ("nets wired
+differently ... m1, m2"). Both need the schematic change before they hold on ip/.
+
+Wiring capacitance of the core's nets (extracted c, all coupling summed): o1p 1,230 fF, o1n
+1,357 (776 between them), vtune 1,259, pb 1,180, pa 797, vb 724, vz 724, vf 642, nb 621,
+rp 582, rn 526, cmcr 462, cmc1 400, vcm 395, m1 313, m2 287 (68 between them), inp and inn
+293 (inn to o1p 30), a 143, b 172.
+
+tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
+signoff run signoff/core.toml: at tt fu1_drift 0.914 % fast, 0.935 % slow (fu1 235 to 237 kHz
+fast, output common mode +1.5 mV); at ss_1v62_m40 and ff_1v98_105 no value in either mode:
+integrator 1's or 2's output common mode leaves vcm (ss: +185 mV fast / +126 mV at -40 C,
+down to -800 mV at 80 C; ff: +571 to +721 mV at -40 C), with vtune 1.31 to 1.51 V where tt
+holds 0.90 to 1.01 V. Not traced yet against the schematic core at those corners.
+
+CPU seconds (user + system, this machine): drawing all cells and writing each GDS 6.7 s;
+signoff drc,lvs,pex on the eight leaves 68.8 s; on the core drc 100.4 s, lvs 27.6 s, pex
+23.6 s (the three in one run 119.7 s); signoff extract core 22.5 s.
+
+Not extracted: the isolated p-wells' junctions to the deep n-well. The contacts of the bridge's
+R1 (2 licon cuts an end as drawn) are wiring in the "c" extraction.
