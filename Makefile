@@ -110,15 +110,17 @@ mismatch-record:
 unit-tests:
 	@set -e; for t in tests/*.test; do echo "== $$t"; tclsh $$t; done
 
-# One signoff run, whole, on each configuration in signoff/. SIGNOFF OPEN (all misses pending)
-# and PASS pass; FAIL and ERROR fail. The pending list is printed first.
+# One signoff run, whole, on each configuration in signoff/, the configurations side by side
+# (each has its own folder build/signoff/NAME), after drawing the core. SIGNOFF OPEN (all misses
+# pending) and PASS pass; FAIL and ERROR fail. The pending list is printed first.
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 	@echo "== make layout-draw (the drawn core, from layout/core.tcl, for signoff/core.toml)"
 	@$(MAKE) --no-print-directory layout-draw
-	@set -o pipefail; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$c"; signoff run $$c | tee $(BUILD)/signoff_$$(basename $$c .toml).log; \
-	  tail -n 1 $(BUILD)/signoff_$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
+	@cs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	  for c in $$cs; do signoff run $$c > $(BUILD)/signoff_$$(basename $$c .toml).log 2>&1 & done; wait; \
+	  rc=0; for c in $$cs; do echo "== signoff run $$c"; cat $(BUILD)/signoff_$$(basename $$c .toml).log; \
+	  tail -n 1 $(BUILD)/signoff_$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || rc=1; done; exit $$rc
 
 test:
 	@mkdir -p $(BUILD)

@@ -31,30 +31,44 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 
 ## Results
 
-From the last whole run, `signoff run signoff/modulator.toml` (signoff 1.6c, 2026-12-23, the
-run that `make test` makes; 329 s on this machine). Every figure is on the schematic (the
-SPICE netlists of ip/ with junction areas and estimated wire loads; no layout is drawn yet);
-the model rows have no figure yet. The verdict is SIGNOFF OPEN: every row not met is in
-signoff/pending with its figure and reason.
+This state is a work in progress on the corners: the drawn core exists and matches its
+schematic but for one amplifier, and the closed tuning loop has no DC operating point at the
+slow corners. The verdict of `make test` is SIGNOFF OPEN for signoff/modulator.toml,
+signoff/crossings.toml and signoff/core.toml: every row not met is in signoff/pending with its
+figure, its reason and the attempt it records. Figures below are from `signoff run` (signoff
+1.6c, 2026-12-23) on the schematic unless marked extracted; the model rows have no figure yet.
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
-| fu1_drift (tune_temp.fu1_drift_pct), slow / fast | <= 2 % | 1.85 / 1.90 | 6.40 / 6.53 | 2.02 / 2.01 | met at tt; pending at ss, ff |
-| fu2_drift (tune_temp.fu2_drift_pct), slow / fast | <= 2 % | 1.84 / 1.90 | 6.26 / 6.39 | 2.03 / 2.04 | met at tt; pending at ss, ff |
-| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -72.2 | -57.1 | -51.9 | met at tt; pending at ss, ff |
-| hd3_stretch | <= -76 dBc | -72.2 | -57.1 | -51.9 | stretch, missed |
-| mod_mean (mod_dc.mean, +0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.401 / 0.401 | 0.404 / 0.403 | 0.404 / 0.404 | met |
-| mod_mean_tt (mod_dc.mean, -0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.701 / -0.700 | (tt only) | (tt only) | met |
-| idd (mod_dc.idd_ua, fast) | <= 250 uA | 198.2 | (tt only) | (tt only) | met |
-| loop_pm (tune_loop.pm_deg) | >= 55 deg | 90.0 | 67.9 | 90.3 | met |
-| cmfb_pm (cmfb_loop.pm_deg), worst of three loops, slow / fast | >= 55 deg | 66.1 / 73.7 | 69.6 / 78.7 | 67.2 / 71.2 | met |
-| dacref_pm (dacref_loop.pm_deg) | >= 55 deg | 80.7 | 82.9 | 79.4 | met |
-| bias_start (bias_startup.start_us), ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| bias_on (bias_startup.ibias_ua) | >= 1 uA | 2.00 | 1.42 | 2.91 | met |
-| mod_mean_mc (5 samples, tt, fast) | 0.37 to 0.43 FS | 0.341 to 0.478, 2 outside | | | pending (mismatch) |
-| fu1_drift_mc (5 samples, tt, fast) | <= 2 % | 1.05 to 4.90, 3 outside | | | pending (mismatch) |
-| sndr_slow, sndr_fast, fu_agree, dr_slow, dr_fast | model rows | | | | pending: model not built |
-| logic_*, flow_* | controller rows | | | | pending: controller not built |
+| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.2 | -72.5 | -68.8 | met (second gm_unit) |
+| hd3_stretch | <= -76 dBc | -79.2 | -72.5 | -68.8 | stretch, missed at ss and ff |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.401 / 0.401 | no operating point | 0.402 / 0.402 | pending at ss |
+| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.700 / -0.701 | (tt only) | (tt only) | met |
+| idd (fast) | <= 250 uA | 214.1 | (tt only) | (tt only) | met |
+| mod_mean_mc (5 samples, tt, fast) | 0.37 to 0.43 FS | 0.388 to 0.422 | | | met |
+| fu1_drift_mc (5 samples, tt, fast) | <= 2 % | 0.87 to 1.30 | | | met |
+| fu1_drift / fu2_drift, slow / fast | <= 2 % | 0.945 / 0.944; 0.936 / 0.934 | no figure | no figure | pending at ss and ff |
+| loop_pm | >= 55 deg | 58.9 | no operating point | 60.3 | pending at ss |
+| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 68.4 / 74.2 | no operating point | 67.1 / 74.0 | pending at ss |
+| dacref_pm | >= 55 deg | 71.5 | 74.4 | 69.2 | met |
+| bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 44.3 / 19.3 | 88.3 / 75.7 | 35.4 / 10.2 | pending at ss |
+| headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
+| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.914 / 0.935 (extracted) | no figure | no figure | pending |
+| core DRC / LVS | zero / match | DRC clean; LVS: erramp_n's two new devices not drawn | | | LVS pending |
+| core area | reported | 1,089,362 um2 (1300 x 838 um), wiring 24.0 pF (extracted) | | | |
+
+Crossings (signoff/crossings.toml, schematic): hd3 -69.3 to -74.1 dBc at the four crossings and
+headroom +73.2 mV at ff_1v62_105 (met); fu1/fu2 drift 0.72 to 0.73 % at ff_1v62_105 and no
+figure at the other three; tune_startup over 50 us at ss_1v98_m40 and ff_1v98_105_rhigh.
+Figures are from `signoff run` on signoff/modulator.toml and signoff/crossings.toml
+(2026-12-23; 577 s and 290 s of spec checks on this machine); the core's from its layout runs
+(`make layout` and a whole `signoff run signoff/core.toml`, 1,986 s of wall time).
+
+The first pass of this work (the shared bias generator with the first gm_unit and the replica
+buffer) reached fu1 drift 0.33 to 1.22 % at every locked corner in both modes; the second
+gm_unit, which meets hd3, lost the operating point at the slow corners (docs/failures.md).
+docs/review.md holds DR-1 to DR-19 with their runs and the full-scale error chain.
 
 ## Commands
 
@@ -63,14 +77,17 @@ Two commands do all the set-up on a fresh machine of this kind:
 - `make sim` (defaults `CORNER=tt MODE=slow`): the whole modulator on transistors with a
   +0.4 FS DC input, 160 clocks from a solved operating point; prints the bitstream's
   sinc2-weighted mean. `CORNER` is one of tt, ss_1v62_m40, ff_1v98_105; `MODE` slow or fast.
-- `make test`: what CI runs: the project's own tests (tests/*.test), then `signoff run` whole
-  on each configuration in signoff/, after printing signoff/pending; fails on SIGNOFF FAIL or
-  ERROR.
+- `make test`: what CI runs: the project's own tests (tests/*.test), then, after printing
+  signoff/pending and drawing the core (`make layout-draw`), `signoff run` whole on each
+  configuration in signoff/ side by side (modulator, crossings, core); fails on SIGNOFF FAIL or
+  ERROR. Only SIGNOFF PASS is signed off.
 
 Also: `make corners` (make sim at every corner in both modes), `make tune-temp` (integrator
 unity-gain frequencies over -40 to 105 C, both modes), `make review` (the design-review
-benches that no row uses, which signoff run leaves out: capbank, gm_offset, headroom,
-quantizer), `make loop-seed` (the loop equations over the Gm/C spread, recorded in
+benches that no row uses, which signoff run leaves out: capbank, gm_offset, quantizer,
+fs_chain, bridge_temp), `make layout` (draws the core from layout/core.tcl with Magic and
+checks DRC, LVS and extraction through signoff; docs/layout.md), `make crossings` and
+`make mismatch-record` (recorded runs outside CI, docs/runs/), `make loop-seed` (the loop equations over the Gm/C spread, recorded in
 model/runs/loop_seed.txt).
 
 ## Tools
@@ -84,8 +101,9 @@ model/runs/loop_seed.txt).
 
 ## Layout of the repository
 
-ip/ one block a file (leaf cells and the hierarchy levels integrator1, integrator2, tuning,
+ip/ one block a file (leaf cells and the hierarchy levels core, integrator2,
 dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ loop
 equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
-tests/ tests of the measurements, cases in tests/cases · docs/ design review, design failures,
-bench run times.
+layout/ the core's Magic Tcl script and its PNG · tests/ tests of the measurements, cases in
+tests/cases, planted faults in tests/faults · docs/ design review, design failures, bench run
+times, layout and bridge notes.

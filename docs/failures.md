@@ -416,8 +416,10 @@ vdd in a scratch copy of the run (the mend noted above).
   simulated (a capacitance-only extraction leaves it out too).
 - **Symptom:** LVS of erramp_n: one nfet_01v8 and one nfet_01v8_lvt more in the schematic.
   **Cause:** erramp_n gained a follower and a tail (equal pair tails, DR-16's lock error) after
-  the layout's device list was written. **Fix:** erramp_n kept at the drawn version for now;
-  the equal-tail version (tune_loop 58.9 deg at tt, lock error +0.001 %) is listed to be drawn.
+  the layout's device list was written. **Fix (open):** the schematic keeps the equal-tail
+  erramp_n (with the drawn version back in, tune_loop found no operating point even at tt and
+  every mod_dc mismatch sample failed: whole run, schematic); the layout's device list still
+  has to take the two devices, so core LVS stays open.
 - **Symptom (open):** at ss_1v62_m40, ss_1v62_m40_rlow and ss_1v98_m40, every bench that closes
   the tuning loop finds no DC operating point (Newton, gmin and source stepping fail; the
   transient fallback ends with integrator 1's outputs about -0.8 V off vcm), so tune_temp,
