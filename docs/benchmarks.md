@@ -31,3 +31,14 @@ time on this machine.
 
 The whole of `.ci/run` on a fresh clone (the project's tests, then the whole signoff run,
 SIGNOFF OPEN) took 5 min 27 s of wall time and 37 CPU-minutes on this machine (2026-12-23).
+
+## Whole runs after the drawn core (2026-12-23)
+
+Wall time of `signoff run` on this machine, schematic unless said: signoff/modulator.toml
+577 s of spec checks (the benches that lose their operating point at ss_1v62_m40 fall back to
+ngspice's transient operating point, which is slow), signoff/crossings.toml 290 s, and
+signoff/core.toml 1,986 s of wall and 3,954 CPU-seconds (DRC, LVS and extraction of the core,
+tune_temp on the extracted core at three corners in both modes, the planted layout fault).
+`make layout` steps, CPU seconds: drawing every cell 6.7, the core's DRC 100.4, LVS 27.6,
+extraction 23.6. `make test` runs the three configurations side by side, so its wall time is
+set by signoff/core.toml.
