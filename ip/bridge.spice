@@ -21,12 +21,13 @@
 * vss is the res_high_po body. Current: none of its own. Headroom: not applicable.
 * Junction areas: none (poly on field oxide; the res_high_po model carries its own parasitic
 * capacitance to the body).
-* The contacts are not written as elements: the layout draws them (eight a unit end) and
-* signoff's LVS refuses the kit's contact model mrcp1 as an element that cannot be drawn (core
-* LVS, make layout). Their estimate above (0.17 % of R1, tc1 1.25e-3 a contact) is therefore
-* not simulated on the schematic, and a capacitance-only extraction leaves it out too.
+* The contacts are not written as elements: signoff's LVS refuses the kit's contact model mrcp1
+* as an element that cannot be drawn (core LVS, make layout), and the kit's generator draws two
+* licon cuts at each end of a w=1 unit (counted in the drawn core), not the eight estimated
+* above: about 0.7 % of R1 rather than 0.17 %. That share (tc1 1.25e-3 a contact) is not
+* simulated on the schematic, and a capacitance-only extraction leaves it out too.
 .subckt bridge a b m1 m2 vss
-* R1 (a-m1): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt) with 8 contacts at each end;
+* R1 (a-m1): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt; contacts: see above);
 * w=1: area 410 um2 a unit for matching; l sets R1/R2 = 0.556
 xr1a01 a r1ac2x sky130_fd_pr__res_generic_po w=1 l=409.7
 xr1a02 r1ac2x r1ac3x sky130_fd_pr__res_generic_po w=1 l=409.7
@@ -57,7 +58,7 @@ xr2b09 r2b_8 r2b_9 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 xr2b10 r2b_9 r2b_10 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 xr2b11 r2b_10 r2b_11 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
 xr2b12 r2b_11 m2 vss sky130_fd_pr__res_high_po w=1.41 l=39.7
-* R1' (m2-b): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt) with 8 contacts at each end;
+* R1' (m2-b): 3 x res_generic_po w=1 l=409.7 (20.9 kOhm each at tt; contacts: see above);
 * w=1: area 410 um2 a unit for matching; l sets R1/R2 = 0.556
 xr1b01 m2 r1bc2x sky130_fd_pr__res_generic_po w=1 l=409.7
 xr1b02 r1bc2x r1bc3x sky130_fd_pr__res_generic_po w=1 l=409.7

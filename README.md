@@ -65,9 +65,10 @@ Figures are from `signoff run` on signoff/modulator.toml and signoff/crossings.t
 (2026-12-23; 577 s and 290 s of spec checks on this machine); the core's from its layout runs
 (`make layout` and a whole `signoff run signoff/core.toml`, 1,986 s of wall time).
 
-The first pass of this work (the shared bias generator with the first gm_unit and the replica
-buffer) reached fu1 drift 0.33 to 1.22 % at every locked corner in both modes; the second
-gm_unit, which meets hd3, lost the operating point at the slow corners (docs/failures.md).
+The replica buffer and the re-centred bridge with the landed gm_unit (before the shared
+generator; tune_temp, schematic, one bench at a time) reached fu1 drift 0.33 to 1.22 % at every
+locked corner in both modes; the shared generator with the second gm_unit, which meets hd3,
+lost the operating point at the slow corners (docs/failures.md).
 docs/review.md holds DR-1 to DR-19 with their runs and the full-scale error chain.
 
 ## Commands

@@ -412,8 +412,9 @@ vdd in a scratch copy of the run (the mend noted above).
 - **Symptom:** LVS of the core: "the schematic holds ideal elements" for the bridge's twelve
   contact resistors (`rcr... mrcp1 m=8`). **Cause:** the kit's contact model, written as an
   element, is no device signoff's LVS can match to the drawn contacts. **Fix:** the contacts
-  left to the layout; their estimate (0.17 % of R1) stays in the bridge's comments and is not
-  simulated (a capacitance-only extraction leaves it out too).
+  left to the layout (the generator draws two cuts a unit end, about 0.7 % of R1, not the
+  eight of the 0.17 % estimate); they are not simulated (a capacitance-only extraction leaves
+  them out too).
 - **Symptom:** LVS of erramp_n: one nfet_01v8 and one nfet_01v8_lvt more in the schematic.
   **Cause:** erramp_n gained a follower and a tail (equal pair tails, DR-16's lock error) after
   the layout's device list was written. **Fix (open):** the schematic keeps the equal-tail
