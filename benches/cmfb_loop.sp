@@ -93,6 +93,11 @@ cqb qb 0 5f
 .options gmin=1e-10
 .control
 set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
 op
 print v(o1p) v(o1n) v(o2p) v(o2n) v(cmc1o) v(cmc2o) v(cmcro) v(vtune)
 let cm1_off_mv = ((v(o1p)+v(o1n))/2 - v(vcm))*1000

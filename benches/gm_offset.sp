@@ -66,6 +66,11 @@ vsh2 o2p o2n 0
 .options gmin=1e-10
 .control
 set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
 save i(vsh) v(o1p) v(o1n) v(vtune)
 op
 let i0 = i(vsh)

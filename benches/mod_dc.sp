@@ -61,6 +61,11 @@ cw_bs bs 0 20f
 
 .control
 set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
 set wr_singlescale
 * The operating point with rst_n low, solved before the run: the tuning loop and the DAC
 * reference in lock (each error amplifier in its linear range: bridge output within 25 % of

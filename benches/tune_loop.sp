@@ -85,6 +85,11 @@ vsc sp sn 0
 .nodeset v(a)=1.09 v(b)=0.71 v(m1)=0.95 v(m2)=0.85 v(sp)=0.9 v(sn)=0.9
 .control
 set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
 save v(vtd) v(vtr) v(rp) v(rn) v(m1) v(m2) v(vtp) v(vtn) v(v1p) v(v1n) i(vam) i(vsc) i(vprobe)
 op
 let vtune_v = v(vtd)

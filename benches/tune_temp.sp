@@ -114,6 +114,11 @@ rth th 0 rthm r=1
 .options gmin=1e-10
 .control
 set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 save v(o1p) v(o1n) v(i1p) v(i1n) v(c2p) v(c2n) v(i2p) v(i2n) v(th) v(vtune) v(vcm) v(o2p) v(o2n)
