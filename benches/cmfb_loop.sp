@@ -1,17 +1,22 @@
-cmfb_loop: common-mode feedback loops of integrator 1, integrator 2 and the replica, broken for ac only
+cmfb_loop: common-mode feedback loops of integrator 1, integrator 2 and the replica, cut by double injection
 * Row cmfb_pm (both modes: fclk_mhz 1.28 -> mode = 1, 5.12 -> mode = 0). Each integrator, and
 * the tuning loop's replica, is built here from its parts (as ip/core.spice and
 * ip/integrator2.spice hold them) so that its cmc node can be broken: the cmfb's output cmc1o
-* (cmc2o) reaches the gm_units'
-* trim gates cmc1i (cmc2i) through a 1 GH inductor (the loop is closed at DC), and the test
-* signal enters cmc1i through 1 F from a 0 V source. Loop gain L = -v(cmcNo)/v(cmcNi),
-* positive at low frequency for negative feedback. The gm_unit inputs sit at vcm; a 1 GH
+* (cmc2o) reaches the gm_units' trim gates cmc1i (cmc2i) through a 0 V source vin1 (vin2):
+* the loop is closed at DC, so every operating point search (the transient one too) sees the
+* whole circuit. Loop gain by double injection ("General feedback theorem", voltage and current
+* injection at one node), as tune_loop: run A drives vinN (Tv = -v(cmcNo)/v(cmcNi)), run B
+* injects 1 A into cmcNi through iinN (Ti = -i(vinN)/(i(vinN) + 1)); L = (Tv Ti - 1)/(Tv + Ti
+* + 2), exact for a loop through one node whatever the impedances on either side, positive at
+* low frequency for negative feedback. (A 1 GH inductor in place of vinN broke the loop for ac
+* only, but is open in ngspice's transient operating point: at ss_1v62_m40 the common modes
+* floated and the loop gain read 2.4e-4 at 10 Hz.) The gm_unit inputs sit at vcm; a 1 GH
 * inductor across each output pair holds the differential DC (no effect on the CM).
 * Loads: integrator 1's outputs carry the resonator's outputs and integrator 2's inputs;
 * integrator 2's outputs the comparator's inputs (clock held low), its C2 node the
 * resonator's inputs. vtune: the tuning loop from the reference ladder, closed; its replica's
 * common-mode loop (two gm_unit and a cmfb, loaded by the bridge) is broken the same way
-* (cmcro -> cmcri). benches/pm.tcl (the post script) prints pm_deg for cmfb1_lg.txt,
+* (cmcro -> cmcri, vin3 and iin3). benches/pm.tcl (the post script) prints pm_deg for cmfb1_lg.txt,
 * cmfb2_lg.txt, then cmfb3_lg.txt (the replica's).
 
 * Conditions (signoff sets them; this default serves a hand run)
@@ -44,9 +49,8 @@ xbr a b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtune ib8 erramp_n
 xst vdd 0 m1 m2 vtp vcm vtune ibs tunestart
 cw_vtune vtune 0 30f
-lb3 cmcro cmcri 1G
-vin3 inj3 0 dc 0 ac 1
-cin3 inj3 cmcri 1
+vin3 cmcro cmcri dc 0 ac 0
+iin3 0 cmcri dc 0 ac 0
 
 vmode mode_s 0 {mode_v}
 rmode mode_s mode 1k
@@ -62,18 +66,16 @@ xgm1a vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz vf pa gm_unit
 xgm1b vdd 0 inp inn o1p o1n vtune cmc1i pb nb vb vz vf pa gm_unit
 xcmfb1 vdd 0 o1p o1n vcm cmc1o ib2 cmfb
 xc1 vdd 0 o1p o1n mode rst_n capbank_c1
-lb1 cmc1o cmc1i 1G
-vin1 inj1 0 dc 0 ac 1
-cin1 inj1 cmc1i 1
+vin1 cmc1o cmc1i dc 0 ac 0
+iin1 0 cmc1i dc 0 ac 0
 ld1 o1p o1n 1G
 
 * ---- integrator 2 (gm_unit, cmfb, capbank_c2), loop broken at cmc ----
 xgm2 vdd 0 o1p o1n o2p o2n vtune cmc2i pb nb vb vz vf pa gm_unit
 xcmfb2 vdd 0 o2p o2n vcm cmc2o ib4 cmfb
 xc2 vdd 0 o2p o2n c2p c2n mode rst_n capbank_c2
-lb2 cmc2o cmc2i 1G
-vin2 inj2 0 dc 0 ac 1
-cin2 inj2 cmc2i 1
+vin2 cmc2o cmc2i dc 0 ac 0
+iin2 0 cmc2i dc 0 ac 0
 ld2 o2p o2n 1G
 
 * ---- next-stage loads ----
@@ -108,21 +110,40 @@ set wr_singlescale
 set wr_vecnames
 * one injection at a time: the loops are coupled (integrator 1's output CM is integrator 2's
 * input CM; the replica's CM reaches every gm_unit through vtune), so a second live source
-* would add its response to the loop under test
-alter @vin2[acmag] = 0
-alter @vin3[acmag] = 0
+* would add its response to the loop under test. Plots: ac1/ac2 loop 1, ac3/ac4 loop 2,
+* ac5/ac6 the replica's.
+alter @vin1[acmag] = 1
 ac dec 20 10 1e9
-let lg = -v(cmc1o)/v(cmc1i)
-wrdata cmfb1_lg.txt lg
+let tv = -v(cmc1o)/v(cmc1i)
 alter @vin1[acmag] = 0
+alter @iin1[acmag] = 1
+ac dec 20 10 1e9
+let ti = -i(vin1)/(i(vin1) + 1)
+let tvi = ac1.tv
+let lg = (tvi*ti - 1)/(tvi + ti + 2)
+wrdata cmfb1_lg.txt lg
+alter @iin1[acmag] = 0
 alter @vin2[acmag] = 1
 ac dec 20 10 1e9
-let lg = -v(cmc2o)/v(cmc2i)
-wrdata cmfb2_lg.txt lg
+let tv = -v(cmc2o)/v(cmc2i)
 alter @vin2[acmag] = 0
+alter @iin2[acmag] = 1
+ac dec 20 10 1e9
+let ti = -i(vin2)/(i(vin2) + 1)
+let tvi = ac3.tv
+let lg = (tvi*ti - 1)/(tvi + ti + 2)
+wrdata cmfb2_lg.txt lg
+alter @iin2[acmag] = 0
 alter @vin3[acmag] = 1
 ac dec 20 10 1e9
-let lg = -v(cmcro)/v(cmcri)
+let tv = -v(cmcro)/v(cmcri)
+alter @vin3[acmag] = 0
+alter @iin3[acmag] = 1
+ac dec 20 10 1e9
+let ti = -i(vin3)/(i(vin3) + 1)
+let tvi = ac5.tv
+let lg = (tvi*ti - 1)/(tvi + ti + 2)
 wrdata cmfb3_lg.txt lg
+alter @iin3[acmag] = 0
 .endc
 .end
