@@ -567,22 +567,25 @@ proc mos {name type w l nf d g s b {extra {}}} {
 # ---------------------------------------------------------------- erramp_n
 # Input pairs: each device split into its four fingers (W=8 L=8), both pairs in one row,
 # common-centroid (1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a: every device centred on
-# the row's middle), dummies at both ends. COUT: the plate net of the output capacitor's
-# lower plate.
+# the row's middle); the follower mfc (the input devices' size) split likewise, two fingers at
+# each end of the row, dummies at both ends. The tails t1 t2 and mtc (the same device) side by
+# side. COUT: the plate net of the output capacitor's lower plate.
 set COUT_LOW vdd
 proc erramp_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
-    set r0 [list [mos xmnd $n 4 4 1 nb nb vss vss] [mos xmt1 $n 6 4 1 s1 nb vss vss] \
-                [mos xmt2 $n 4 4 1 s2 nb vss vss] [mos xmcb $n 2 2 1 vbn vbn s1 vss]]
+    set r0 [list [mos xmnd $n 4 4 1 nb nb vss vss] [mos xmt1 $n 4 4 1 s1 nb vss vss] \
+                [mos xmt2 $n 4 4 1 s2 nb vss vss] [mos xmtc $n 4 4 1 sc nb vss vss] \
+                [mos xmcb $n 2 2 1 vbn vbn sc vss]]
+    lassign [mosf xmfc $nl 32 8 4 vdd inp1 sc vss] f0 f1 f2 f3
     array set pin {1a {xa inp1 s1} 1b {xb inn1 s1} 2a {xb inp2 s2} 2b {xa inn2 s2}}
-    set r1 [list [mos xdl $nl 8 8 1 vss vss vss vss]]
+    set r1 [list [mos xdl $nl 8 8 1 vss vss vss vss] $f0 $f1]
     set k 0
     foreach u {1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a} {
         lassign $pin($u) d g s
         lappend r1 [mos xm${u}_$k $nl 8 8 1 $d $g $s vss]
         incr k
     }
-    lappend r1 [mos xdr $nl 8 8 1 vss vss vss vss]
+    lappend r1 $f2 $f3 [mos xdr $nl 8 8 1 vss vss vss vss]
     set r2 [list [mos xmca $nl 8 4 1 ya vbn xa vss] [mos xmcb2 $nl 8 4 1 out vbn xb vss]]
     set r3 [list [mos xmbd $pl 2 4 1 ib ib sbd vdd] [mos xmbm $pl 1 4 1 vbn ib sbm vdd] \
                 [mos xmbr $pl 2 4 1 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
@@ -594,8 +597,8 @@ proc erramp_rows {} {
     return [list $r0 $r1 $r2 $r3 $r4]
 }
 
-# a short-channel device of several fingers: its generator alternates gate contacts between
-# the two ends, so draw it as nf one-finger devices side by side (LVS merges them)
+# a device of several fingers as nf one-finger devices side by side (LVS merges them): at short
+# channel, where the generator alternates gate contacts between the two ends, or to split it
 proc mosf {name type w l nf d g s b} {
     set devs {}
     for {set i 0} {$i < $nf} {incr i} {

@@ -32,7 +32,7 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 ## Results
 
 This state is a work in progress on the corners: the drawn core exists and matches its
-schematic but for one amplifier, and the closed tuning loop has no DC operating point at the
+schematic (LVS match), and the closed tuning loop has no DC operating point at the
 slow corners. The verdict of `make test` is SIGNOFF OPEN for signoff/modulator.toml,
 signoff/crossings.toml and signoff/core.toml: every row not met is in signoff/pending with its
 figure, its reason and the attempt it records. Figures below are from `signoff run` (signoff
@@ -54,9 +54,9 @@ figure, its reason and the attempt it records. Figures below are from `signoff r
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 44.3 / 19.3 | 88.3 / 75.7 | 35.4 / 10.2 | pending at ss |
 | headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
-| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.914 / 0.935 (extracted) | no figure | no figure | pending |
-| core DRC / LVS | zero / match | DRC clean; LVS: erramp_n's two new devices not drawn | | | LVS pending |
-| core area | reported | 1,089,362 um2 (1300 x 838 um), wiring 24.0 pF (extracted) | | | |
+| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.917 / 0.938 (extracted) | no figure | no figure | pending |
+| core DRC / LVS | zero / match | DRC clean; LVS match (683 devices); planted fault caught by LVS | | | met |
+| core area | reported | 1,127,246 um2 (1345.5 x 837.8 um), wiring 24.2 pF (extracted) | | | |
 
 Crossings (signoff/crossings.toml, schematic): hd3 -69.3 to -74.1 dBc at the four crossings and
 headroom +73.2 mV at ff_1v62_105 (met); fu1/fu2 drift 0.72 to 0.73 % at ff_1v62_105 and no

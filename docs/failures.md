@@ -417,10 +417,11 @@ vdd in a scratch copy of the run (the mend noted above).
   them out too).
 - **Symptom:** LVS of erramp_n: one nfet_01v8 and one nfet_01v8_lvt more in the schematic.
   **Cause:** erramp_n gained a follower and a tail (equal pair tails, DR-16's lock error) after
-  the layout's device list was written. **Fix (open):** the schematic keeps the equal-tail
+  the layout's device list was written. **Fix:** the schematic keeps the equal-tail
   erramp_n (with the drawn version back in, tune_loop found no operating point even at tt and
-  every mod_dc mismatch sample failed: whole run, schematic); the layout's device list still
-  has to take the two devices, so core LVS stays open.
+  every mod_dc mismatch sample failed: whole run, schematic); the layout's device list took
+  the follower (four fingers, two at each end of the pair row), the tail mtc beside t1 and
+  t2, mcb's source on sc and t1 at W = 4: core LVS matches (make layout, 2026-12-23).
 - **Symptom (open):** at ss_1v62_m40, ss_1v62_m40_rlow and ss_1v98_m40, every bench that closes
   the tuning loop finds no DC operating point (Newton, gmin and source stepping fail; the
   transient fallback ends with integrator 1's outputs about -0.8 V off vcm), so tune_temp,

@@ -79,9 +79,13 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   exact 1-D common-centroid order without the centre dummy). Dummies have both ends on vss.
   The generator draws 2 licon cuts at each end of a w = 1 unit (one row), counted in the GDS.
 - erramp_n: each input device split into its four fingers (W = 8, L = 8); both pairs in one
-  row 1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a (every device centred on the middle),
-  a dummy at each end (all terminals vss). Bias degenerations in one array of 50 um units;
-  the output MIM six 28.87 um units to vdd.
+  row 1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a (every device centred on the middle);
+  the follower mfc (the input devices' size, drain vdd, gate inp1, source sc) split likewise,
+  two fingers at each end of that row, inside a dummy at each end (all terminals vss): fc fc
+  [the 16 pair fingers] fc fc. The tails t1, t2 and mtc (nfet_01v8 W = 4 L = 4, one
+  orientation) side by side in one row after the reference diode nd, then the cascode-gate
+  diode mcb (source sc). Bias degenerations in one array of 50 um units; the output MIM six
+  28.87 um units to vdd.
 - capbank_c1: 32 units of 27.46 um in eight columns of four (two columns a bank) inside a
   ring of dummy units.
 - gm_unit: side p left, side n right in every row, dummies at both ends: the shunts and copies
@@ -101,12 +105,12 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   Cc five 28.37 um MIM units in one column.
 
 ## Checked
-Leaves, signoff run layout/blocks.toml --only drc,lvs,pex against the ip/ files as they stand
-(present script):
+Leaves, `make layout` (signoff run layout/blocks.toml --only drc,lvs,pex, 2026-12-23) against
+the ip/ files as they stand (present script):
 | block | DRC | LVS | area (um2) | wiring (fF, extracted c) |
 |---|---|---|---|---|
-| bridge | pass | refused: contact elements (see below) | 28,478 | 272 |
-| erramp_n | pass | match | 58,170 | 1,440 |
+| bridge | pass | match (30 devices) | 28,478 | 272 |
+| erramp_n | pass | match (40 devices) | 70,022 | 1,577 |
 | capbank_c1 | pass | match | 101,677 | 3,748 |
 | gm_unit | pass | match | 65,471 | 2,162 |
 | cmfb | pass | match | 28,257 | 933 |
@@ -114,27 +118,33 @@ Leaves, signoff run layout/blocks.toml --only drc,lvs,pex against the ip/ files 
 | repbuf | pass | match | 39,689 | 1,123 |
 | tunestart | pass | match | 7,519 | 280 |
 
-Core (signoff/core.toml against ip/core.spice): DRC pass; 1,089,362 um2 (1300 x 838 um);
-wiring 24,037 fF (extracted c). LVS refuses the bridge's twelve `rcr... mrcp1` contact
-elements as ideal; with them removed in a scratch copy of the bridge (their nets joined) the
-core matches, and the planted fault layout_bridge_swap is caught by LVS ("nets wired
-differently ... m1, m2"). Both need the schematic change before they hold on ip/.
+Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
+2026-12-23): DRC pass; LVS match (683 devices and 24 ports); 1,127,246 um2 (1345.5 x
+837.8 um; 1300 x 838 um before erramp_n's follower and tail, whose pair row is 45.5 um
+longer); wiring 24,204 fF (extracted c). The planted fault layout_bridge_swap is caught by
+LVS ("nets wired differently in the schematic: m1, m2"; signoff run signoff/core.toml --only
+faults, 2026-12-23).
 
-Wiring capacitance of the core's nets (extracted c, all coupling summed): o1p 1,230 fF, o1n
-1,357 (776 between them), vtune 1,259, pb 1,180, pa 797, vb 724, vz 724, vf 642, nb 621,
-rp 582, rn 526, cmcr 462, cmc1 400, vcm 395, m1 313, m2 287 (68 between them), inp and inn
-293 (inn to o1p 30), a 143, b 172.
+Wiring capacitance of the core's nets (extracted c, all coupling summed; the netlist of the
+tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,263, pb 1,180,
+pa 797, vb 724, vz 724, vf 642, nb 621, rp 582, rn 526, cmcr 462, cmc1 400, vcm 401, vtp 428,
+vtn 336, m1 326, m2 296 (70 between them), inp 294, inn 293 (inn to o1p 30), a 143, b 172;
+erramp_n's sc 74.
 
 tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
-signoff run signoff/core.toml: at tt fu1_drift 0.914 % fast, 0.935 % slow (fu1 235 to 237 kHz
-fast, output common mode +1.5 mV); at ss_1v62_m40 and ff_1v98_105 no value in either mode:
+`signoff sim signoff/core.toml tune_temp --corner tt` (2026-12-23, with erramp_n's follower
+and tail drawn): fu1_drift 0.917 % fast, 0.938 % slow (fu1 234.6 to 236.8 kHz fast, 59.9 to
+60.4 kHz slow; output common mode +1.5 mV). Before them (signoff run signoff/core.toml, the
+drawn erramp_n with mcb on s1): 0.914 % fast, 0.935 % slow at tt; at ss_1v62_m40 and
+ff_1v98_105 no value in either mode:
 integrator 1's or 2's output common mode leaves vcm (ss: +185 mV fast / +126 mV at -40 C,
 down to -800 mV at 80 C; ff: +571 to +721 mV at -40 C), with vtune 1.31 to 1.51 V where tt
 holds 0.90 to 1.01 V. Not traced yet against the schematic core at those corners.
 
-CPU seconds (user + system, this machine): drawing all cells and writing each GDS 6.7 s;
-signoff drc,lvs,pex on the eight leaves 68.8 s; on the core drc 100.4 s, lvs 27.6 s, pex
-23.6 s (the three in one run 119.7 s); signoff extract core 22.5 s.
+CPU seconds (user + system, this machine, `make layout` 2026-12-23, build/layout/times.txt):
+drawing all cells and writing each GDS 5.5 s; signoff drc,lvs,pex on the eight leaves 51.5 s;
+on the core 125.5 s (wall: drc 62 s, lvs 23 s, pex 22 s). Earlier: signoff extract core
+22.5 s. tune_temp at tt on the extracted core, both modes: 9.0 min wall.
 
 Not extracted: the isolated p-wells' junctions to the deep n-well. The contacts of the bridge's
 R1 (2 licon cuts an end as drawn) are wiring in the "c" extraction.

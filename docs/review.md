@@ -74,7 +74,7 @@ record (`make mismatch-record`) has not been run on this circuit.
 | term | bench, figure | sigma | as full scale at +0.4 FS |
 |---|---|---|---|
 | first-Gm offset | gm_offset, gm1_offset_mv | 1.82 mV (its gm1_us spread 11.7 to 20.6 uS shows operating points not all solved: not trusted) | 0.006 FS |
-| erramp_n against vt | tune_loop, lock_err_pct | 2.28 % (before the equal-tail erramp_n, which is not in the drawn core yet) | 0.009 FS |
+| erramp_n against vt | tune_loop, lock_err_pct | 2.28 % (before the equal-tail erramp_n) | 0.009 FS |
 | replica against integrator units | tune_loop, rep_gm_ratio | 1.1 to 1.6 % (first shared-generator gm_unit) | 0.005 FS |
 | bridge against its copy | fs_chain, bridge_copy_pct | 0.57 % | 0.002 FS |
 | erramp_p against vd | dacref_loop, vd_err_pct | 0.90 % | 0.004 FS |
