@@ -2,11 +2,15 @@ mod_dc: whole modulator on transistors, DC input, sinc2-weighted bitstream mean
 * Rows mod_mean (+0.4 FS, every corner, both modes), mod_mean_tt (-0.7 FS, tt, both modes),
 * mod_mean_mc (+0.4 FS, fast, mismatch samples) and idd (fast, tt).
 * The run starts from an operating point solved by op with rst_n low (integrators shorted,
-* flip-flop cleared; bias, tuning loop and DAC reference solved, helped by nodesets; the logs
-* of the runs so far show gmin stepping completing, no transient operating point) and checked
-* for lock before the transient (below). rst_n rises a quarter clock before the first rising clock edge; clock k is
-* the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post script) reads
-* clk, bs and rst_n from mod_dc.txt and prints `mean`.
+* flip-flop cleared; bias, tuning loop and DAC reference solved, helped by nodesets) and checked
+* for lock before the transient (below). At tt and ff_1v98_105 gmin stepping completes; at
+* ss_1v62_m40 Newton, gmin and source stepping fail and the point comes from ngspice's
+* transient operating point, here 300 us long (a power-up from every capacitor at 0 V):
+* lock_err_pct -0.05 % and dref_err_pct -0.27 % at ss_1v62_m40 (signoff sim, schematic) show
+* the loops settled. The plan's "no transient fallback" is therefore not kept at the slow
+* corner (docs/review.md). rst_n rises a quarter clock before the first rising clock edge;
+* clock k is the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post
+* script) reads clk, bs and rst_n from mod_dc.txt and prints `mean`.
 .include ../ip/core.spice
 .include ../ip/integrator2.spice
 .include ../ip/dacloop.spice

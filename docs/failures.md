@@ -422,13 +422,28 @@ vdd in a scratch copy of the run (the mend noted above).
   every mod_dc mismatch sample failed: whole run, schematic); the layout's device list took
   the follower (four fingers, two at each end of the pair row), the tail mtc beside t1 and
   t2, mcb's source on sc and t1 at W = 4: core LVS matches (make layout, 2026-12-23).
-- **Symptom (open):** at ss_1v62_m40, ss_1v62_m40_rlow and ss_1v98_m40, every bench that closes
-  the tuning loop finds no DC operating point (Newton, gmin and source stepping fail; the
-  transient fallback ends with integrator 1's outputs about -0.8 V off vcm), so tune_temp,
-  tune_loop, cmfb_loop (slow mode), headroom and mod_dc (slow mode) give no figure there.
-  **Cause (traced, not mended):** with tunestart's output disconnected the closed loop converges
-  at ss_1v62_m40 although the start-up is released at lock (hand run of the lock alone), so its
-  pull-up path is what ngspice's homotopy cannot pass; the power-up at ss (tune_startup) takes
-  89 us because vtune overshoots to 1.57 V while the replica starts and then falls at 12 mV/us
-  (the replica's Gm saturates 15 % above lock). **Fix:** not made: a clamp of vtune's upper
-  excursion, or a start-up that releases on the bridge's common mode, are the candidates.
+- **Symptom:** at ss_1v62_m40, ss_1v62_m40_rlow and ss_1v98_m40, every bench that closes
+  the tuning loop found no DC operating point (Newton, gmin and source stepping fail; the
+  transient fallback ended with integrator 1's outputs about -0.8 V off vcm), so tune_temp,
+  tune_loop, cmfb_loop (slow mode), headroom and mod_dc (slow mode) gave no figure there.
+  **Cause:** with tunestart's output disconnected the closed loop converges at ss_1v62_m40
+  although the start-up is released at lock (hand run of the lock alone), so its pull-up path
+  is what ngspice's homotopy cannot pass; and ngspice's transient operating point, the last
+  resort, runs 10 us by default, while the tuning loop needs up to 90 us to settle from a
+  power-up (tune_startup at ss_1v62_m40): it stopped mid-start-up. **Fix:** every bench that
+  closes the loop sets `optran 1 1 1 100n 300u 0` (DC methods first, then 300 us of transient
+  from all capacitors at 0 V). At ss_1v62_m40 (signoff sim, schematic): tune_temp fu1 drift
+  0.92 % slow / 1.09 % fast, mod_dc mean 0.4029 / 0.4024 with lock_err -0.05 %, headroom
+  +111.3 mV, loop_pm 57.6 deg; at the crossings fu1 drift 1.35 % (ss_1v62_m40_rlow), 0.97 %
+  (ff_1v98_105_rhigh), 1.10 % (ss_1v98_m40). The transient point is a power-up, not a proof
+  that the loop has one DC solution; tune_startup shows the same state from a supply ramp.
+- **Symptom:** with the fix above, cmfb_loop at ss_1v62_m40 read a loop gain of 2.4e-4 at
+  10 Hz (no unity crossing). **Cause:** the bench broke each common-mode loop with a 1 GH
+  inductor, which is open in a 300 us transient: the common modes floated in the transient
+  operating point. **Fix:** each loop cut by a 0 V source and a 0 A source at the cmc node,
+  loop gain by double injection as tune_loop: cmfb_pm 69.7 deg at ss_1v62_m40, 67.2 deg at tt
+  (signoff sim, schematic; 68.4 deg at tt with the inductor break).
+- **Open:** tune_startup at ss takes 89 us because vtune overshoots to 1.57 V while the
+  replica starts and then falls at 12 mV/us (the replica's Gm saturates 15 % above lock): a
+  clamp of vtune's upper excursion, or a start-up that releases on the bridge's common mode,
+  are the candidates.

@@ -57,7 +57,7 @@ signoff/pending with their figures.
 
 | id | choice made here | covered by | status |
 |---|---|---|---|
-| DR-13 | ip/vbgen.spice: a V-to-I servo holds the ladder's vcm across 900 kOhm of res_high_po (I0 = 1 uA); every current that sets a headroom drop in the gm_units is a copy of I0 into res_high_po, so each drop is a fixed share of vref | headroom bench and its rows (ss_1v62_m40 in signoff/modulator.toml, ff_1v62_105 in signoff/crossings.toml): +97.8 mV at tt; +73.2 mV at ff_1v62_105 (crossings, whole run); at ss_1v62_m40 the operating point of the closed tuning loop is not found (-569.3 mV read from a transient fallback) | met at ff_1v62_105 and tt; open at ss_1v62_m40 (operating point) |
+| DR-13 | ip/vbgen.spice: a V-to-I servo holds the ladder's vcm across 900 kOhm of res_high_po (I0 = 1 uA); every current that sets a headroom drop in the gm_units is a copy of I0 into res_high_po, so each drop is a fixed share of vref | headroom bench and its rows (ss_1v62_m40 in signoff/modulator.toml, ff_1v62_105 in signoff/crossings.toml): +97.8 mV at tt; +73.2 mV at ff_1v62_105 (crossings, whole run); +111.3 mV at ss_1v62_m40 (signoff sim, with the 300 us transient operating point; the whole run had read -569.3 mV from the default 10 us one) | met at tt, ss_1v62_m40 and ff_1v62_105 |
 | DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg) | gm_hd3 at the three corners (whole run: -79.2 dBc at tt, -72.5 at ss_1v62_m40, -68.8 at ff_1v98_105) and at the crossings (row hd3 of signoff/crossings.toml: -69.3 to -74.1 dBc) | met at every corner and crossing; the design goal -76 dBc (stretch row) is missed at ss and ff |
 | DR-15 | erramp_p's pairs (vdp, m1c) and (vdn, m2c), each balanced at lock; bridge copy lifted so its midpoints sit at vd's taps | dacref_loop, 5 samples at tt: vd error -0.94 to +1.45 % (0.90 % 1 sigma, 4.96 % before) | met (<= 1 % 1 sigma) |
 | DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets | tune_loop, 5 samples (first shared-generator gm_unit): rep_gm_ratio 0.988 to 1.027 (1.1 to 1.6 % 1 sigma, 4.5 % before); not rerun on the second gm_unit; the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met) | rows met; the unit-to-unit goal of 0.7 % is not shown on the second gm_unit |
@@ -73,13 +73,20 @@ record (`make mismatch-record`) has not been run on this circuit.
 
 | term | bench, figure | sigma | as full scale at +0.4 FS |
 |---|---|---|---|
-| first-Gm offset | gm_offset, gm1_offset_mv | 1.82 mV (its gm1_us spread 11.7 to 20.6 uS shows operating points not all solved: not trusted) | 0.006 FS |
-| erramp_n against vt | tune_loop, lock_err_pct | 2.28 % (before the equal-tail erramp_n) | 0.009 FS |
-| replica against integrator units | tune_loop, rep_gm_ratio | 1.1 to 1.6 % (first shared-generator gm_unit) | 0.005 FS |
+| first-Gm offset | gm_offset, gm1_offset_mv | 1.86 mV (-2.26 to +2.15 mV; gm1_us 19.7 to 20.5 uS, every operating point solved; 1.82 mV in an earlier run whose gm1_us spread 11.7 to 20.6 uS) | 0.006 FS |
+| erramp_n against vt | tune_loop, lock_err_pct | 1.17 % (-2.25 to +0.57 %; equal-tail erramp_n; 2.28 % before) | 0.005 FS |
+| replica against integrator units | tune_loop, rep_gm_ratio | 1.74 % (0.962 to 1.003, second gm_unit; 1.1 to 1.6 % with the first shared-generator gm_unit) | 0.007 FS |
 | bridge against its copy | fs_chain, bridge_copy_pct | 0.57 % | 0.002 FS |
 | erramp_p against vd | dacref_loop, vd_err_pct | 0.90 % | 0.004 FS |
 | DAC pMOS units against the reference | dacref_loop, idac_ratio_162 | 0.52 % | 0.001 FS (half of the differential current) |
 | DAC nMOS units against the reference | dacref_loop, idacn_ratio_162 | 0.80 % | 0.002 FS (the other half) |
 
-Largest terms: erramp_n's lock error and the replica-to-unit mismatch; the root sum is about
-0.013 FS 1 sigma, against the 3 sigma <= 0.02 FS design goal.
+Rows gm_offset (first-Gm offset), lock error and replica ratio: `signoff sim ... --corner tt
+--samples 5` on the second gm_unit and the equal-tail erramp_n (2026-12-23); the other rows
+from the earlier runs named above. Largest terms: the replica-to-unit mismatch, the first-Gm
+offset and erramp_n's lock error; the root sum is about 0.012 FS 1 sigma, against the 3 sigma
+<= 0.02 FS design goal, so the plan's goal is not shown although mod_mean_mc's five samples
+meet their row (0.388 to 0.422 FS). The replica ratio's 1.74 % sigma misses the 0.7 % asked of
+the shared generator (pending row rep-gm-ratio); the first-Gm offset misses the unit's 1 mV
+goal. In gm_unit, Gm = (2 alpha - 1)/Rdeg amplifies the divider's split error by
+2/(2 alpha - 1), so the divider's devices set both.
