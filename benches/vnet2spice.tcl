@@ -10,10 +10,12 @@
 # Prints `.subckt TOP <ports in declaration order, bus bits as name_N> vdd vss`, one line per
 # instance with its pins in the kit's order, and `.ends`. The cell's supply pins VPWR and VPB
 # go to vdd, VGND and VNB to vss. Constants 1'b1 and 1'b0 go to vdd and vss. Nets joined by
-# `assign` become one net, named after a port where one is among them.
+# `assign` become one net, named after a port where one is among them. The outputs that
+# synthesis leaves open (a tie cell's unused HI or LO, a flip-flop's Q_N) get a net of their
+# own, nc_<instance>_<pin>.
 # Exits 1, printing the reason on stderr, on a missing file, a statement it cannot read, a cell
 # the kit's netlist does not define, a pin that the cell lacks, a cell pin left unconnected
-# that is not a supply, or a module TOP that is not in the file.
+# that is not a supply or one of those outputs, or a module TOP that is not in the file.
 
 namespace eval vnet {
     variable supply {VPWR vdd VPB vdd VGND vss VNB vss}
@@ -75,9 +77,11 @@ proc vnet::convert {vpath spath top prefix} {
         if {[regexp {^(input|output|inout|wire)\s+(?:wire\s+|reg\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?(.+)$} $s -> kind msb lsb names]} {
             foreach name [split $names ,] {
                 set name [string trim $name]
-                regsub {^\\} $name {} name
-                if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name]} { fail "cannot read declaration '$s'" }
                 if {$kind eq "wire"} continue
+                if {[string index $name 0] eq "\\"} {
+                    # escaped identifier (a bit of a split bus, cnt[0]): the net's own mapping
+                    set name [net $name]
+                } elseif {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name]} { fail "cannot read declaration '$s'" }
                 if {$msb eq ""} { set bits [list $name] } else {
                     set bits {}
                     set step [expr {$msb >= $lsb ? -1 : 1}]
@@ -114,6 +118,7 @@ proc vnet::convert {vpath spath top prefix} {
         foreach pin [dict get $pins $cell] {
             if {[dict exists $c $pin]} { lappend line [root [dict get $c $pin]]
             } elseif {[dict exists $supply $pin]} { lappend line [dict get $supply $pin]
+            } elseif {$pin in {HI LO Q_N}} { lappend line "nc_[string trimleft [lindex $line 0] x]_$pin"
             } else { fail "pin $pin of $iname ($cell) is not connected" }
         }
         lappend line $cell
