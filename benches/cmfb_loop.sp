@@ -42,7 +42,7 @@ xrcm vdd 0 m1 m2 vcm cmcro ibcr cmfb
 xbuf vdd 0 rp rn a b vcm ib7 ibcr ibs repbuf
 xbr a b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtune ib8 erramp_n
-xst vdd 0 m1 m2 vtp vcm vtune ibs tunestart
+xst vdd 0 m1 m2 vtp vcm vb cmcro vtune ibs tunestart
 cw_vtune vtune 0 30f
 lb3 cmcro cmcri 1G
 vin3 inj3 0 dc 0 ac 1

@@ -1,7 +1,7 @@
 * tune_loop: replica tuning loop, loop gain, lock and replica figures
 * Row loop_pm (pm_deg, every corner). The loop of ip/core.spice is built here from its cells
 * (two gm_unit, cmfb, repbuf, bridge, erramp_n, tunestart) and cut at one node: a 0 V source
-* vprobe between erramp_n's output vtd (with tunestart's pull-up, the driving side) and vtr, the
+* vprobe between erramp_n's output vtd (with tunestart's output, the driving side) and vtr, the
 * tuning input of EVERY gm_unit (the replica, integrator 1, integrator 2, the short-circuit
 * replica: the load side). All five units share the generator's vb and vz, and vtune reaches
 * the replica also through them (each unit's divider node yp follows vtune and couples into vb
@@ -55,7 +55,7 @@ xbuf vdd 0 rp rn a b vcm ib2 ibc ibs repbuf
 vam a aa 0
 xbr aa b m1 m2 0 bridge
 xea vdd 0 vtp m1 vtn m2 vtd ib3 erramp_n
-xst vdd 0 m1 m2 vtp vcm vtd ibs tunestart
+xst vdd 0 m1 m2 vtp vcm vb cmcr vtd ibs tunestart
 vprobe vtd vtr dc 0 ac 1
 iinj 0 vtr dc 0 ac 0
 

@@ -25,8 +25,10 @@
 *   replica's cmfb senses the bridge's midpoints m1, m2 and holds their common mode at vcm.
 *   erramp_n compares v(m1) - v(m2) = Rt Io with vt, pairs (vtp, m1) and (vtn, m2), each
 *   balanced at lock, and drives vtune: Gm1 = (vt/v1)/Rt = 20 uS with Rt's synthesized tc.
-* Start-up (DR-17): tunestart pulls vtune up while v(m1) - v(m2) < vt/2 (no Gm, or the bridge's
-*   common mode lost) and is off at lock (tune_startup bench).
+* Start-up (DR-17): while v(m1) - v(m2) < vt/2 (no Gm, or the bridge's common mode lost) or the
+*   replica's cmfb is out of its range (cmcr low), tunestart holds vtune at the lock's divider
+*   ratio against vb (a copy of the units' divider); it carries no current at lock
+*   (tune_startup bench).
 * Shared generator (DR-13, DR-16): vbgen makes one set of gate nets for all five gm_units from
 *   a V/R current (v(vcm) over res_high_po), so every I.R headroom drop is a fixed share of
 *   vref and the five units share one vb.
@@ -54,5 +56,5 @@ xrcm vdd vss m1 m2 vcm cmcr ibcr cmfb
 xbuf vdd vss rp rn a b vcm ibr ibcr ibs repbuf
 xbr a b m1 m2 vss bridge
 xea vdd vss vtp m1 vtn m2 vtune ibe erramp_n
-xst vdd vss m1 m2 vtp vcm vtune ibs tunestart
+xst vdd vss m1 m2 vtp vcm vb cmcr vtune ibs tunestart
 .ends core

@@ -52,15 +52,17 @@ figure, its reason and the attempt it records. Figures below are from `signoff r
 | cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 68.4 / 74.2 | no operating point | 67.1 / 74.0 | pending at ss |
 | dacref_pm | >= 55 deg | 71.5 | 74.4 | 69.2 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 44.3 / 19.3 | 88.3 / 75.7 | 35.4 / 10.2 | pending at ss |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (start-up attempt 2; `signoff sim`, one corner at a time) |
 | headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
 | fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.914 / 0.935 (extracted) | no figure | no figure | pending |
-| core DRC / LVS | zero / match | DRC clean; LVS: erramp_n's two new devices not drawn | | | LVS pending |
+| core DRC / LVS | zero / match | DRC clean; LVS: erramp_n's two new devices and tunestart's attempt-2 devices not drawn | | | LVS pending |
 | core area | reported | 1,089,362 um2 (1300 x 838 um), wiring 24.0 pF (extracted) | | | |
 
 Crossings (signoff/crossings.toml, schematic): hd3 -69.3 to -74.1 dBc at the four crossings and
 headroom +73.2 mV at ff_1v62_105 (met); fu1/fu2 drift 0.72 to 0.73 % at ff_1v62_105 and no
-figure at the other three; tune_startup over 50 us at ss_1v98_m40 and ff_1v98_105_rhigh.
+figure at the other three; tune_startup 45.5 / 20.1 us at ss_1v98_m40 and 22.7 to 28.0 us
+(1 us ramp) at the other three crossings (met; start-up attempt 2, `signoff sim`, one corner at
+a time).
 Figures are from `signoff run` on signoff/modulator.toml and signoff/crossings.toml
 (2026-12-23; 577 s and 290 s of spec checks on this machine); the core's from its layout runs
 (`make layout` and a whole `signoff run signoff/core.toml`, 1,986 s of wall time).

@@ -400,12 +400,60 @@ vdd in a scratch copy of the run (the mend noted above).
   **Cause:** sc sat at pair 2's source level, 75 mV under pair 1's: pair 1 kept 0.06 V of Vds.
   **Fix:** gate on inp1 (as the old diode on pair 1's tail): +0.24 % (ff_1v98_105), +0.001 %
   (tt), +0.16 % (ff_1v62_105), +0.22 % (ff_1v98_105_rhigh).
-- **Symptom (open):** tune_startup at ss_1v62_m40: 89.5 us (1 us ramp) and 76.9 us (100 us
+- **Symptom (closed):** tune_startup at ss_1v62_m40: 89.5 us (1 us ramp) and 76.9 us (100 us
   ramp) against 50 us (with the old erramp_n: no settling in the run, and 111.3 us). tt 41.3 /
   15.3 us, ff_1v98_105 33.8 / 10.2 us. **Cause:** vtune runs to 1.57 V while the replica's path
   comes alive (20 us), then falls at 12 mV/us: above lock the replica's Gm saturates at 1.15 x
-  its lock value, so erramp_n sees at most 14.6 mV of error and sinks ~0.27 uA. **Fix:** open
-  (a clamp of vtune's upper excursion, or a faster start of the replica's common-mode loop).
+  its lock value, so erramp_n sees at most 14.6 mV of error and sinks ~0.27 uA (traced further
+  in the next section). **Fix:** the start-up of attempt 2 (next section).
+
+### Tuning start-up, attempt 2 (schematic, `signoff sim` tune_startup one corner at a time, hand runs of its deck with more nodes saved)
+
+- **Symptom:** tune_startup 88.3 / 75.7 us (1 / 100 us ramp) at ss_1v62_m40, 79.6 us at
+  ss_1v98_m40, 52.7 us at ff_1v98_105_rhigh (attempt 1: 3 uA into vtune while
+  v(m1) - v(m2) < vt/2). **Cause:** the shared generator's vb stays near 0 V for 15 us after a
+  1 us ramp at ss_1v62_m40 and settles at 30 us (pa at 36 us); meanwhile erramp_n (bridge dead,
+  m1 = m2) and the pull-up drive vtune to 1.57 V. When the replica comes alive vtune - vb is
+  0.6 V against 67 mV at lock: repbuf's common gates cut off (rp 1.30 V, rn 0.38 V), the bridge
+  clips at 1.15 vt, the replica's cmfb sits at its rail (cmcr 0.03 V), and vtune falls at
+  12 mV/us down to 1.044 V (lock + 22 mV), then 10 us more while cmcr recovers. The pull-up's
+  switch (pfet_01v8 W=1 L=1, gate xb) passed 0.6 uA, not 3 uA, at ss_1v62_m40: xb's low level
+  is the comparator's tail node (0.37 V) and |Vth| of pfet_01v8 is about 1.1 V there.
+  **Fix:** below.
+- **Symptom:** a servo in place of the pull-up (a copy of the units' divider, Ms1 on vtune
+  against Ms2 on vb, equal W=24 L=2, a 1:4 pfet_01v8_lvt mirror, its tail fed through the old
+  switch, released with the pull-up): 53.9 us at ss_1v62_m40, and the lock moved +0.63 % at
+  ff_1v98_105_rhigh (tlock 1.0086 against 1.0022). **Cause:** the lvt mirror's output device
+  leaked 12.4 nA into vtune at Vgs 0 V, 105 C; and the comparator released at 36 us while the
+  bridge's common mode was still rising through 0.65 V: vb then fell back from 1.05 to 0.95 V
+  while erramp_n raised vtune from 1.10 to 1.14 V, and the buffer cut off again. **Fix:**
+  pfet_01v8 mirror; pair A's tail through Mcv, gated by the replica cmfb's output cmcr, so the
+  start-up holds until that loop is in its range.
+- **Symptom:** then 48.6 us at ss_1v62_m40 and 45.8 us at ss_1v98_m40. **Cause:** the servo's
+  target (divider ratio 0.8) lay about 30 mV under lock; while the bridge's common mode sat at
+  1.3 V erramp_n's pairs were in their dead zone and the servo pulled vtune down to its own
+  target, so vtune left the 1 % band again at release. **Fix:** target at the lock's ratio
+  (mirror 1:9): 39.3 us (ss_1v62_m40), 45.6 us (ss_1v98_m40).
+- **Symptom:** with the 1:9 mirror, the servo's tail at ss_1v62_m40 was 1.8 uA instead of 9 uA
+  and Ms2's drain sat 10 to 40 mV above its source (triode). **Cause:** the tail still came
+  through the pfet_01v8 switch at xb (0.6 uA), and a pfet_01v8 diode of W/L 0.5 needs a Vsg near
+  1.2 V at ss cold. **Fix:** en made rail to rail by an inverter (Mip, Min) and an nMOS switch
+  (Mts) in the tail, which now copies the nMOS reference (8 uA at tt, 6.2 uA at ss_1v62_m40);
+  the ratio moved into the pair's widths (Ms2 = 5 x Ms1, 1:1 mirror of pfet_01v8 W=32 L=0.5).
+  The old pull-up (xmpu, xmsw, xrpu) is gone. tune_startup: 38.5 / 25.9 us (ss_1v62_m40),
+  25.6 / 7.4 us (tt), 22.3 / 10.3 us (ff_1v98_105), 45.5 / 20.1 us (ss_1v98_m40), 28.0 /
+  10.9 us (ff_1v98_105_rhigh), 22.7 / 10.1 us (ff_1v62_105), 27.3 / 16.0 us
+  (ss_1v62_m40_rlow), 1 / 100 us ramp; final vtune as with attempt 1 at every corner; 0.11 nA
+  left in vtune at lock at ff_1v98_105 (block alone).
+- **Tried, no gain:** a device on pair B's tail gated by m2 (out of range while the bridge's
+  common mode is high) and 1 pF on xb (a slower release): neither shortened the worst corner
+  (ss_1v98_m40 within 0.2 us) and each lengthened tt or ff_1v98_105_rhigh by 2.4 to 3.6 us:
+  dropped. Mcv taken out of the final servo: 54.4 us at ss_1v62_m40, kept.
+- **Open (outside this block):** at ss_1v98_m40 vtune is in its band from 37.7 us; the 45.5 us
+  is the DAC reference's copy output, disturbed at 46 us when integrator 1's outputs, at
+  1.64 V since the generator's start, fall back to vcm. At every corner the start-up time is
+  mostly the shared generator's (vb, pa) and the recovery of the replica's and integrator 1's
+  common modes.
 
 ## Integration of the core (schematic and layout, `signoff run`, 2026-12-23)
 
@@ -429,5 +477,7 @@ vdd in a scratch copy of the run (the mend noted above).
   at ss_1v62_m40 although the start-up is released at lock (hand run of the lock alone), so its
   pull-up path is what ngspice's homotopy cannot pass; the power-up at ss (tune_startup) takes
   89 us because vtune overshoots to 1.57 V while the replica starts and then falls at 12 mV/us
-  (the replica's Gm saturates 15 % above lock). **Fix:** not made: a clamp of vtune's upper
-  excursion, or a start-up that releases on the bridge's common mode, are the candidates.
+  (the replica's Gm saturates 15 % above lock). **Fix:** not made here: the benches now take
+  ngspice's transient operating point (a 300 us power-up); the start-up was replaced by attempt
+  2 (a servo at the lock's divider ratio, released on the bridge's range and the replica cmfb's
+  range; Tuning start-up, attempt 2), with which tune_loop at ss_1v62_m40 reads 58.6 deg.
