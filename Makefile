@@ -6,6 +6,9 @@
 #   make loop-seed                     the loop equations over the Gm/C spread (model/runs/loop_seed.txt)
 #   make crossings                     each block's shortest bench at the four crossing corners (docs/runs/crossings.txt)
 #   make mismatch-record               30 fixed-seed mismatch samples of mod_dc and tune_temp (docs/runs/mismatch30.txt)
+#   make logic-bench                   the controller's self-checking bench around the model (Verilator)
+#   make reset-test                    the controller's reset test: unknown outputs after reset (Icarus)
+#   make flow                          the controller through the stock OpenROAD flow (sky130hd): figures
 #   make test                          the project's own tests, then signoff run on each configuration
 SHELL   := bash
 CORNER  ?= tt
@@ -20,10 +23,11 @@ BUILD   := build
 
 LAYOUT_PNG := core
 
-.PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
+.PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help \
+        logic logic-bench reset-test flow
 
 help:
-	@sed -n '2,9p' Makefile
+	@sed -n '2,12p' Makefile
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2;; esac
@@ -106,6 +110,68 @@ mismatch-record:
 	   tclsh benches/mc_summary.tcl fu2_drift_pct - 2 $$(ls -d $(BUILD)/mc30_tune_temp/spec/tune_temp/*_sample_* | sort -V); \
 	 } > docs/runs/mismatch30.txt
 	@cat docs/runs/mismatch30.txt
+
+# ---- The controller (rtl/ctrl.sv) ------------------------------------------------------------
+# Its self-checking bench runs around the model's interface (module modulator_model):
+# model/modulator.sv once that file exists, the bench stand-in tb/modulator_standin.sv until
+# then; each has its own build folder. One thread, fixed seed.
+MODEL_SV   := $(if $(wildcard model/modulator.sv),model/modulator.sv,tb/modulator_standin.sv)
+LOGIC_DIR  := $(BUILD)/logic_$(basename $(notdir $(MODEL_SV)))
+LOGIC_SRC  := rtl/ctrl.sv $(MODEL_SV) tb/ctrl_tb.sv
+LOGIC_SEED := 20261223
+RESET_DIR  := $(BUILD)/reset
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+
+$(LOGIC_DIR)/Vctrl_tb: $(LOGIC_SRC)
+	@mkdir -p $(LOGIC_DIR)
+	@$(VERILATOR) --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -O2 --threads 1 --build-jobs 1 \
+	  --Mdir $(LOGIC_DIR) --top-module ctrl_tb -o Vctrl_tb $(LOGIC_SRC) > $(LOGIC_DIR)/build.log 2>&1 || \
+	  { tail -n 30 $(LOGIC_DIR)/build.log >&2; exit 1; }
+
+$(RESET_DIR)/ctrl_reset.vvp: rtl/ctrl.sv tb/ctrl_reset_tb.sv
+	@mkdir -p $(RESET_DIR)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^ > $(RESET_DIR)/build.log 2>&1 || \
+	  { cat $(RESET_DIR)/build.log >&2; exit 1; }
+
+# The bench prints failures, checks and clock_compares; it exits non-zero on a failure.
+logic-bench: $(LOGIC_DIR)/Vctrl_tb
+	@echo "logic bench: rtl/ctrl.sv around $(MODEL_SV), seed $(LOGIC_SEED)"
+	@$< +verilator+quiet +seed=$(LOGIC_SEED)
+
+# Prints reset_unknowns; fails when the simulation does not run to its end or N > 0.
+reset-test: $(RESET_DIR)/ctrl_reset.vvp
+	@$(VVP) -n $< > $(RESET_DIR)/run.log 2>&1; rc=$$?; cat $(RESET_DIR)/run.log; \
+	  n=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $(RESET_DIR)/run.log); \
+	  [ $$rc -eq 0 ] && [ -n "$$n" ] || { echo "reset test did not run to its end" >&2; exit 1; }; \
+	  [ "$$n" -eq 0 ] || { echo "reset test: $$n output samples unknown" >&2; exit 1; }
+
+# The command bench "logic" of signoff/modulator.toml: the bench, then the reset test. Their
+# failures are figures (rows logic_bench, logic_checks, logic_reset); this exits non-zero only
+# when one of them does not run to its end.
+logic: $(LOGIC_DIR)/Vctrl_tb $(RESET_DIR)/ctrl_reset.vvp
+	@echo "logic bench: rtl/ctrl.sv around $(MODEL_SV), seed $(LOGIC_SEED)"
+	@$(LOGIC_DIR)/Vctrl_tb +verilator+quiet +seed=$(LOGIC_SEED) > $(LOGIC_DIR)/run.log 2>&1; cat $(LOGIC_DIR)/run.log; \
+	  grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/run.log && grep -Eq '^checks = [0-9]+$$' $(LOGIC_DIR)/run.log || \
+	  { echo "logic bench did not run to its end" >&2; exit 1; }
+	@$(VVP) -n $(RESET_DIR)/ctrl_reset.vvp > $(RESET_DIR)/run.log 2>&1; rc=$$?; cat $(RESET_DIR)/run.log; \
+	  [ $$rc -eq 0 ] && grep -Eq '^reset_unknowns = [0-9]+$$' $(RESET_DIR)/run.log || \
+	  { echo "reset test did not run to its end" >&2; exit 1; }
+
+# The controller through the kit's stock OpenROAD flow in $(FLOW_HOME) (flow/config.mk,
+# flow/constraint.sdc), from a clean build/flow, one thread; then its figures from the reports
+# (flow/figures.tcl): route_violations, setup_slack_ns, hold_slack_ns (worst of the slow and
+# fast corners, and each), derate_pct. The command bench "flow" of signoff/modulator.toml.
+FLOW_WORK := $(CURDIR)/$(BUILD)/flow
+flow:
+	@for t in openroad yosys tclsh; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing FLOW_HOME: the stock OpenROAD flow" >&2; exit 1; }
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	@echo "flow: rtl/ctrl.sv through $(FLOW_HOME), platform sky130hd, in $(BUILD)/flow"
+	@TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(FLOW_WORK) NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -n 30 $(FLOW_WORK)/flow.log >&2; exit 1; }
+	@tclsh flow/figures.tcl $(FLOW_WORK)
 
 unit-tests:
 	@set -e; for t in tests/*.test; do echo "== $$t"; tclsh $$t; done

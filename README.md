@@ -57,6 +57,12 @@ figure, its reason and the attempt it records. Figures below are from `signoff r
 | fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.917 / 0.938 (extracted) | no figure | no figure | pending |
 | core DRC / LVS | zero / match | DRC clean; LVS match (683 devices); planted fault caught by LVS | | | met |
 | core area | reported | 1,127,246 um2 (1345.5 x 837.8 um), wiring 24.2 pF (extracted) | | | |
+| logic_bench / logic_checks / logic_reset (controller, RTL) | 0 / >= 100 / 0 | 0 failures, 248 checks, 0 unknown of 5996 samples | (no corner) | (no corner) | met |
+| flow_route / flow_setup / flow_hold / flow_derate (controller, routed, extracted) | 0 / >= 0 ns / >= 0 ns / >= 5 % | 0 violations, 5.00 % | setup 56.921, hold 0.572 ns (slow Liberty) | setup 57.412, hold 0.120 ns (fast Liberty) | met |
+
+The controller's figures are from `signoff sim signoff/modulator.toml logic` and `... flow`
+(2026-12-23): the bench runs the RTL around a bench stand-in of the model's interface until the
+model exists, and its hold count is provisional until the power-up run (docs/controller.md).
 
 Crossings (signoff/crossings.toml, schematic): hd3 -69.3 to -74.1 dBc at the four crossings and
 headroom +73.2 mV at ff_1v62_105 (met); fu1/fu2 drift 0.72 to 0.73 % at ff_1v62_105 and no
@@ -83,6 +89,11 @@ Two commands do all the set-up on a fresh machine of this kind:
   configuration in signoff/ side by side (modulator, crossings, core); fails on SIGNOFF FAIL or
   ERROR. Only SIGNOFF PASS is signed off.
 
+The controller (rtl/ctrl.sv, docs/controller.md): `make logic-bench` (its self-checking bench
+around the model's interface, Verilator), `make reset-test` (unknown outputs after reset,
+Icarus), `make flow` (the stock OpenROAD flow on sky130hd into build/flow, then its figures);
+signoff runs the first two as the command bench logic (`make logic`) and the third as flow.
+
 Also: `make corners` (make sim at every corner in both modes), `make tune-temp` (integrator
 unity-gain frequencies over -40 to 105 C, both modes), `make review` (the design-review
 benches that no row uses, which signoff run leaves out: capbank, gm_offset, quantizer,
@@ -96,8 +107,10 @@ model/runs/loop_seed.txt).
 - `signoff` is the project's sign-off, a tool this project needs (part of the machine, not of
   this repository); `signoff help` describes it. Its last line is the verdict, and only
   SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
-- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the loop equations), tclsh
-  with tcllib (measurement scripts and their tests), make. `.ci/run` installs what is missing
+- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the loop equations and the
+  controller's bench), Icarus Verilog (the controller's reset test), OpenROAD and Yosys with the
+  stock OpenROAD flow in `$FLOW_HOME` (the controller's flow), tclsh with tcllib (measurement
+  scripts and their tests), make. `.ci/run` installs what is missing
   from Debian's packages and checks the rest.
 
 ## Layout of the repository
@@ -105,6 +118,8 @@ model/runs/loop_seed.txt).
 ip/ one block a file (leaf cells and the hierarchy levels core, integrator2,
 dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ loop
 equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
-layout/ the core's Magic Tcl script and its PNG · tests/ tests of the measurements, cases in
-tests/cases, planted faults in tests/faults · docs/ design review, design failures, bench run
-times, layout and bridge notes.
+layout/ the core's Magic Tcl script and its PNG · rtl/ the controller · tb/ its bench, reset
+test and the bench stand-in of the model's interface · flow/ its OpenROAD configuration,
+constraints and report scripts · tests/ tests of the measurements, cases in tests/cases,
+planted faults in tests/faults · docs/ design review, design failures, bench run
+times, layout, bridge and controller notes.

@@ -21,6 +21,11 @@ is gated on these times.
 | bias_startup | 2 (ramps of 1 and 100 us) | 2.9 | 1.4 | supply ramp transient |
 | dacref_loop | 1 | 1.8 | 1.8 | operating points at three supplies and loop gain (ac) |
 | capbank | 1 | 1.6 | 1.6 | ac sweeps of both banks |
+| flow (command, no corner) | 1 | 61.8 | 61.8 | the controller through the stock OpenROAD flow, one thread (69 s of wall time; global route 16 s, detailed route 20 s) |
+| logic (command, no corner) | 1 | 17.4 | 17.4 | Verilator build of the controller's bench (most of it) and its run (0.04 s), Icarus reset test |
+
+The last two rows are the controller's RTL and its flow, not netlists (same measurement,
+2026-12-23, from clean build folders).
 
 One mod_dc run takes 146 CPU-seconds at tt, within the 3 CPU-minutes that the plan allows
 (DR-11); at the default reltol 1e-3 it took 88 to 90 s but let the flip-flop glitch (docs/

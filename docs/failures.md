@@ -432,3 +432,15 @@ vdd in a scratch copy of the run (the mend noted above).
   89 us because vtune overshoots to 1.57 V while the replica starts and then falls at 12 mV/us
   (the replica's Gm saturates 15 % above lock). **Fix:** not made: a clamp of vtune's upper
   excursion, or a start-up that releases on the bridge's common mode, are the candidates.
+
+## Controller (RTL, `make logic-bench`, `make reset-test`, `make flow`, 2026-12-23)
+
+- **Symptom:** the first flow run of rtl/ctrl.sv spent 4 min 43 s in detailed routing (27
+  iterations) on two met3 spacing violations between the bs pin and VDD at the die's right
+  edge, before clearing them. **Cause:** the pin placer put bs on met3 on the side, beside a
+  power strap's via stack. **Fix:** pins on the top and bottom edges only (PLACE_PINS_ARGS in
+  flow/config.mk): detailed routing takes 20 s and ends with no violation.
+- **Symptom:** the reset test counted every sample unknown (5996 of 5996) while the printed
+  outputs were all 0 or 1. **Cause:** Icarus 13 returns 1 for `$isunknown` of a
+  concatenation whose bits are all known (a single bit answers right). **Fix:** the test takes
+  the reduction XOR of the outputs and compares it with `=== 1'bx`; 0 unknowns since.
