@@ -493,3 +493,15 @@ vdd in a scratch copy of the run (the mend noted above).
   (signoff sim, schematic; 68.4 deg at tt with the inductor break).
 - tune_startup's 89 us at ss (vtune overshooting to 1.57 V while the replica starts, then
   falling at 12 mV/us) was mended by the start-up's attempt 2 (Tuning start-up, attempt 2).
+
+## Controller (RTL, `make logic-bench`, `make reset-test`, `make flow`, 2026-12-23)
+
+- **Symptom:** the first flow run of rtl/ctrl.sv spent 4 min 43 s in detailed routing (27
+  iterations) on two met3 spacing violations between the bs pin and VDD at the die's right
+  edge, before clearing them. **Cause:** the pin placer put bs on met3 on the side, beside a
+  power strap's via stack. **Fix:** pins on the top and bottom edges only (PLACE_PINS_ARGS in
+  flow/config.mk): detailed routing takes 20 s and ends with no violation.
+- **Symptom:** the reset test counted every sample unknown (5996 of 5996) while the printed
+  outputs were all 0 or 1. **Cause:** Icarus 13 returns 1 for `$isunknown` of a
+  concatenation whose bits are all known (a single bit answers right). **Fix:** the test takes
+  the reduction XOR of the outputs and compares it with `=== 1'bx`; 0 unknowns since.
