@@ -3,12 +3,11 @@ mod_dc: whole modulator on transistors, DC input, sinc2-weighted bitstream mean
 * mod_mean_mc (+0.4 FS, fast, mismatch samples) and idd (fast, tt).
 * The run starts from an operating point solved by op with rst_n low (integrators shorted,
 * flip-flop cleared; bias, tuning loop and DAC reference solved, helped by nodesets) and checked
-* for lock before the transient (below). At tt and ff_1v98_105 gmin stepping completes; at
-* ss_1v62_m40 Newton, gmin and source stepping fail and the point comes from ngspice's
-* transient operating point, here 300 us long (a power-up from every capacitor at 0 V):
-* lock_err_pct -0.05 % and dref_err_pct -0.27 % at ss_1v62_m40 (signoff sim, schematic) show
-* the loops settled. The plan's "no transient fallback" is therefore not kept at the slow
-* corner (docs/review.md). rst_n rises a quarter clock before the first rising clock edge;
+* for lock before the transient (below). Gmin stepping completes at tt and ff_1v98_105, and at
+* ss_1v62_m40 with the tuning start-up's attempt 2 (signoff sim, 2026-12-23); with attempt 1 it
+* failed at ss_1v62_m40, where the point came from ngspice's transient operating point, kept
+* below as a last resort (300 us from every capacitor at 0 V; the bench then still checks the
+* lock before the clocks run). rst_n rises a quarter clock before the first rising clock edge;
 * clock k is the k-th rising edge after it; 160 clocks run. benches/sinc2_mean.tcl (the post
 * script) reads clk, bs and rst_n from mod_dc.txt and prints `mean`.
 .include ../ip/core.spice

@@ -485,6 +485,10 @@ vdd in a scratch copy of the run (the mend noted above).
   +111.3 mV, loop_pm 57.6 deg; at the crossings fu1 drift 1.35 % (ss_1v62_m40_rlow), 0.97 %
   (ff_1v98_105_rhigh), 1.10 % (ss_1v98_m40). The transient point is a power-up, not a proof
   that the loop has one DC solution; tune_startup shows the same state from a supply ramp.
+  With the start-up's attempt 2 (Tuning start-up, attempt 2) gmin stepping completes again at
+  ss_1v62_m40: tune_temp and mod_dc there use no transient operating point (signoff sim,
+  schematic: fu1 drift 0.94 % slow / 1.09 % fast, mod_dc mean 0.4019 fast); the optran line
+  stays in the benches as the last resort.
 - **Symptom:** with the fix above, cmfb_loop at ss_1v62_m40 read a loop gain of 2.4e-4 at
   10 Hz (no unity crossing). **Cause:** the bench broke each common-mode loop with a 1 GH
   inductor, which is open in a 300 us transient: the common modes floated in the transient
