@@ -814,18 +814,31 @@ proc repbuf_rows {} {
 }
 
 # ---------------------------------------------------------------- tunestart
+# The nb copies (reference, tails, inverter sink, servo tail), Mcv and the switch Mts; the
+# sensing pairs a1 a2 b1 b2 between dummies; the pMOS bias, mirror and inverter; the servo
+# pair Ms2:Ms1 in its fingers (10 and 4 um) common-centroid between dummies; the servo mirror
+# Mm1, Mm2 in halves ABBA between dummies.
 proc tunestart_rows {} {
-    set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
-    set r0 [list [mos xmnd $n 2 4 1 nb nb vss vss] [mos xmta $n 1 4 1 ta nb vss vss] \
-        [mos xmtb $n 1 4 1 tb nb vss vss]]
+    set n nfet_01v8; set nl nfet_01v8_lvt; set p pfet_01v8; set pl pfet_01v8_lvt
+    set r0 [list [mos xmnd $n 2 4 1 nb nb vss vss] [mos xmta $n 1 4 1 tq nb vss vss] \
+        [mos xmtb $n 1 4 1 tb nb vss vss] [mos xmin $n 1 4 1 en nb vss vss] \
+        [mos xmtt $n 16 4 4 tt nb vss vss] [mos xmcv $nl 16 0.5 4 ta cmcr tq vss] \
+        [mos xmts $n 4 0.5 1 st en tt vss]]
     set r1 [list [mos xdl0 $nl 4 2 1 vss vss vss vss] [mos xma1 $nl 4 2 1 xa m1 ta vss] \
         [mos xma2 $nl 4 2 1 xb m2 ta vss] [mos xmb1 $nl 4 2 1 xa vcm tb vss] \
         [mos xmb2 $nl 4 2 1 xb vtp tb vss] [mos xdl1 $nl 4 2 1 vss vss vss vss]]
     set r2 [list [mos xmbd $pl 4 4 1 ib ib sbd vdd] [mos xmbn $pl 4 4 1 nb ib sbn vdd] \
         [mos xmla $pl 2 2 1 xa xa vdd vdd] [mos xmlb $pl 2 2 1 xb xa vdd vdd] \
-        [mos xmpu $pl 12 4 2 pu ib spu vdd] [mos xmsw pfet_01v8 1 1 1 vtune xb pu vdd]]
-    set r3 [list [rgroup xra 50 {xrbd 4 vdd sbd xrbn 4 vdd sbn}] [rgroup xrb 33.35 {xrpu 2 vdd spu}]]
-    return [list $r0 $r1 $r2 $r3]
+        [mos xmip $pl 1 2 1 en xb vdd vdd]]
+    lassign [mosf xms1 $n 8 2 2 vtune vtune st vss] a0 a1
+    lassign [mosf xms2 $n 40 2 4 dm vb st vss] b0 b1 b2 b3
+    set r3 [list [mos xdn0 $n 10 2 1 vss vss vss vss] $b0 $a0 $b1 $b2 $a1 $b3 \
+        [mos xdn1 $n 10 2 1 vss vss vss vss]]
+    set r4 [list [mos xdp0 $p 4 0.5 1 vdd vdd vdd vdd] [mos xmm1_0 $p 16 0.5 4 dm dm vdd vdd] \
+        [mos xmm2_0 $p 16 0.5 4 vtune dm vdd vdd] [mos xmm2_1 $p 16 0.5 4 vtune dm vdd vdd] \
+        [mos xmm1_1 $p 16 0.5 4 dm dm vdd vdd] [mos xdp1 $p 4 0.5 1 vdd vdd vdd vdd]]
+    set r5 [list [rgroup xra 50 {xrbd 4 vdd sbd xrbn 4 vdd sbn}]]
+    return [list $r0 $r1 $r2 $r3 $r4 $r5]
 }
 
 # ---------------------------------------------------------------- cmfb
@@ -872,7 +885,7 @@ proc core_tiers {} {
         [list xbuf repbuf {vdd vdd vss vss rp rp rn rn a a b b vcm vcm ib ibr ibo ibcr ibs ibs}] \
         [list xbr bridge {a a b b m1 m1 m2 m2 vss vss}] \
         [list xea erramp_n {vdd vdd vss vss inp1 vtp inn1 m1 inp2 vtn inn2 m2 out vtune ib ibe}] \
-        [list xst tunestart {vdd vdd vss vss m1 m1 m2 m2 vtp vtp vcm vcm vtune vtune ib ibs}]]
+        [list xst tunestart {vdd vdd vss vss m1 m1 m2 m2 vtp vtp vcm vcm vb vb cmcr cmcr vtune vtune ib ibs}]]
     set top [list [list xgd0 gm_dummy {vdd vdd vss vss}] \
         [list xgm1a gm_unit $a] [list xrep1 gm_unit $r] [list xrep2 gm_unit $r] [list xgm1b gm_unit $a] \
         [list xgd1 gm_dummy {vdd vdd vss vss}]]
@@ -903,7 +916,7 @@ foreach c $cells {
             [list [list $MIM {w 50 l 50 wmax 50 lmax 50} [list [list pb vdd]] 1 0]] }
         repbuf { block repbuf [repbuf_rows] {vdd vss rp rn a b vcm ib ibo ibs} \
             [list [list $MIM {w 15.8 l 15.8} [list [list z vss]] 1 0]] }
-        tunestart { block tunestart [tunestart_rows] {vdd vss m1 m2 vtp vcm vtune ib} }
+        tunestart { block tunestart [tunestart_rows] {vdd vss m1 m2 vtp vcm vb cmcr vtune ib} }
     }
 }
 # Each GDS from a fresh Magic: a second `gds write` in one session drops the layers that

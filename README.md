@@ -54,9 +54,9 @@ figure, its reason and the attempt it records. Figures below are from `signoff r
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (start-up attempt 2; `signoff sim`, one corner at a time) |
 | headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
-| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.917 / 0.938 (extracted) | no figure | no figure | pending |
-| core DRC / LVS | zero / match | DRC clean; LVS matched (683 devices, planted fault caught) before the start-up's attempt 2, whose devices are not drawn yet | | | LVS pending |
-| core area | reported | 1,127,246 um2 (1345.5 x 837.8 um), wiring 24.2 pF (extracted) | | | |
+| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.903 / 0.923 (extracted) | no figure | no figure | pending |
+| core DRC / LVS | zero / match | DRC clean; LVS matched (688 devices, 24 ports; planted fault caught), start-up attempt 2 drawn | | | met |
+| core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
 | logic_bench / logic_checks / logic_reset (controller, RTL) | 0 / >= 100 / 0 | 0 failures, 248 checks, 0 unknown of 5996 samples | (no corner) | (no corner) | met |
 | flow_route / flow_setup / flow_hold / flow_derate (controller, routed, extracted) | 0 / >= 0 ns / >= 0 ns / >= 5 % | 0 violations, 5.00 % | setup 56.921, hold 0.572 ns (slow Liberty) | setup 57.412, hold 0.120 ns (fast Liberty) | met |
 
@@ -71,7 +71,8 @@ figure at the other three; tune_startup 45.5 / 20.1 us at ss_1v98_m40 and 22.7 t
 a time).
 Figures are from `signoff run` on signoff/modulator.toml and signoff/crossings.toml
 (2026-12-23; 577 s and 290 s of spec checks on this machine); the core's from its layout runs
-(`make layout` and a whole `signoff run signoff/core.toml`, 1,986 s of wall time).
+(`make layout`, `signoff run signoff/core.toml --only faults` and `signoff sim signoff/core.toml
+tune_temp --corner tt`, 2026-12-23, the start-up of attempt 2 drawn).
 
 The replica buffer and the re-centred bridge with the landed gm_unit (before the shared
 generator; tune_temp, schematic, one bench at a time) reached fu1 drift 0.33 to 1.22 % at every

@@ -41,6 +41,15 @@ and outputs: with the ports' own order the inn and o1p tracks ran side by side (
 extracted; 37 fF after). A port that no device of a block uses (vbgen's vtune) gets a labelled
 riser stub.
 
+tunestart stands last in the bottom tier, at its right end (86.3 x 148.1 um). Its inputs vb
+(the shared generator's gate net) and cmcr (the replica cmfb's output) are gates only; their
+tracks in the bottom channel, which came from their risers to vbgen and to the replica's cmfb,
+run on to tunestart's vb and cmcr risers (about 770 and 645 um more; vb 873 fF, cmcr 583 fF of
+wiring, extracted, against 724 and 462 fF before). With those two lanes taken, the bridge taps
+m1 and m2 (from the replica's cmfb to tunestart) took two adjacent lanes of the channel: 119 fF
+between them, against 70 fF before (extracted; a differential load on the bridge's output,
+no DC effect).
+
 MIM dummies: capbank_c1's ring of dummy units has its plates shorted; the side columns and the
 bottom row are tied to vss on metal5, the top row sits on its column's bottom-plate net (the
 bottom-plate spine touches their plate strips). Left floating, they were nodes with no DC path
@@ -99,7 +108,14 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
 - repbuf: the sources bp, bn as a pair with the bias copies between them, between dummies; the
   sinks sp, sn likewise with the mirror between them; mcn, mdn in a deep n-well row; the
   replica pair f1 f2 between dummies.
-- tunestart: the sensing pairs a1 a2 b1 b2 in one row between dummies.
+- tunestart: the copies of nb (reference nd, tails ta and tb, the inverter's sink in, the
+  servo tail tt) in one row with Mcv and the switch Mts; the sensing pairs a1 a2 b1 b2 in one
+  row between dummies; the pMOS bias devices, the comparator's mirror and the inverter's Mip in
+  a third. The servo pair Ms2:Ms1 (W 40:8, L = 2, one orientation) in its fingers as one-finger
+  devices, Ms2's four of 10 um and Ms1's two of 4 um interleaved 2 1 2 2 1 2 (both centred on
+  the row's middle), a 10 um dummy at each end. The servo mirror Mm1, Mm2 (pfet_01v8 W = 32
+  L = 0.5 nf = 8) as halves of four fingers, 1 2 2 1, a one-finger dummy at each end. The bias
+  degenerations in one array of 50 um units.
 - cmfb: tails ta tar nr tbr tb, sensing pairs sa ra rb sb (deep n-well), loads; bias and
   degeneration resistors in 50 um units (800 um a side: 16 units each), Rz in three units,
   Cc five 28.37 um MIM units in one column.
@@ -116,35 +132,38 @@ the ip/ files as they stand (present script):
 | cmfb | pass | match | 28,257 | 933 |
 | vbgen | pass | match | 44,005 | 1,506 |
 | repbuf | pass | match | 39,689 | 1,123 |
-| tunestart | pass | match | 7,519 | 280 |
+| tunestart | pass | match (28 devices) | 12,771 | 486 |
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
-2026-12-23): DRC pass; LVS match (683 devices and 24 ports); 1,127,246 um2 (1345.5 x
-837.8 um; 1300 x 838 um before erramp_n's follower and tail, whose pair row is 45.5 um
-longer); wiring 24,204 fF (extracted c). The planted fault layout_bridge_swap is caught by
-LVS ("nets wired differently in the schematic: m1, m2"; signoff run signoff/core.toml --only
-faults, 2026-12-23).
+2026-12-23, with the start-up of attempt 2 drawn): DRC pass; LVS match (688 devices and 24
+ports); 1,144,765 um2 (1366.4 x 837.8 um; 1345.5 x 837.8 um with the start-up of attempt 1,
+whose block was 7,519 um2); wiring 24,561 fF (extracted c). The planted fault
+layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
+signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall).
 
 Wiring capacitance of the core's nets (extracted c, all coupling summed; the netlist of the
-tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,263, pb 1,180,
-pa 797, vb 724, vz 724, vf 642, nb 621, rp 582, rn 526, cmcr 462, cmc1 400, vcm 401, vtp 428,
-vtn 336, m1 326, m2 296 (70 between them), inp 294, inn 293 (inn to o1p 30), a 143, b 172;
-erramp_n's sc 74.
+tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,293, pb 1,180,
+pa 797, vb 873, vz 724, vf 642, nb 621, rp 582, rn 526, cmcr 583, cmc1 400, vcm 407, vtp 433,
+vtn 337, m1 351, m2 334 (119 between them), inp 294, inn 293 (inn to o1p 30), a 146, b 172;
+erramp_n's sc 74; tunestart's own nets 8 to 50 fF each.
 
 tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
-`signoff sim signoff/core.toml tune_temp --corner tt` (2026-12-23, with erramp_n's follower
-and tail drawn): fu1_drift 0.917 % fast, 0.938 % slow (fu1 234.6 to 236.8 kHz fast, 59.9 to
-60.4 kHz slow; output common mode +1.5 mV). Before them (signoff run signoff/core.toml, the
-drawn erramp_n with mcb on s1): 0.914 % fast, 0.935 % slow at tt; at ss_1v62_m40 and
-ff_1v98_105 no value in either mode:
+`signoff sim signoff/core.toml tune_temp --corner tt --samples 0` (2026-12-23, the start-up of
+attempt 2 drawn): fu1_drift 0.903 % fast, 0.923 % slow (fu1 234.7 to 236.8 kHz fast, 59.9 to
+60.5 kHz slow; output common mode +1.5 mV). With the start-up of attempt 1 drawn (same
+command): 0.917 % fast, 0.938 % slow. Before erramp_n's follower and tail (signoff run
+signoff/core.toml, the drawn erramp_n with mcb on s1): 0.914 % fast, 0.935 % slow at tt; at
+ss_1v62_m40 and ff_1v98_105 no value in either mode:
 integrator 1's or 2's output common mode leaves vcm (ss: +185 mV fast / +126 mV at -40 C,
 down to -800 mV at 80 C; ff: +571 to +721 mV at -40 C), with vtune 1.31 to 1.51 V where tt
-holds 0.90 to 1.01 V. Not traced yet against the schematic core at those corners.
+holds 0.90 to 1.01 V. Not traced yet against the schematic core at those corners, and not
+rerun with the start-up of attempt 2.
 
 CPU seconds (user + system, this machine, `make layout` 2026-12-23, build/layout/times.txt):
-drawing all cells and writing each GDS 5.5 s; signoff drc,lvs,pex on the eight leaves 51.5 s;
-on the core 125.5 s (wall: drc 62 s, lvs 23 s, pex 22 s). Earlier: signoff extract core
-22.5 s. tune_temp at tt on the extracted core, both modes: 9.0 min wall.
+drawing all cells and writing each GDS 6.2 s; signoff drc,lvs,pex on the eight leaves 58.5 s;
+on the core 135.7 s (wall: drc 68 s, lvs 25 s, pex 23 s; the whole make layout 105 s wall).
+Earlier: signoff extract core 22.5 s. tune_temp at tt on the extracted core, both modes: 3.4 min
+wall (the earlier run, with the start-up of attempt 1 drawn: 9.0 min).
 
 Not extracted: the isolated p-wells' junctions to the deep n-well. The contacts of the bridge's
 R1 (2 licon cuts an end as drawn) are wiring in the "c" extraction.
