@@ -69,7 +69,11 @@ signoff/pending with their figures.
 
 Full scale = N vd v1/vt (Rt/Rt_copy) (Gm_rep/Gm_int1) (Idac1/Iref) (architecture, Error budgets).
 Each term from a one-block run with `--samples 5`; sigma over the five samples. The 30-sample
-record (`make mismatch-record`) has not been run on this circuit.
+record (`make mismatch-record`, docs/runs/mismatch30.txt, schematic, tt, fast mode,
+2026-12-23): mod_dc mean at +0.4 FS 0.3779 to 0.4159 FS (mean 0.3979, sigma 0.0088, yield 30
+of 30 against 0.37 to 0.43); fu1 drift 0.77 to 1.44 % (mean 1.02 %, sigma 0.20 %, 30 of 30
+against 2 %); fu2 drift 0.73 to 1.50 %; supply current 209.7 to 217.5 uA. The mean's 3 sigma,
+0.027 FS, misses the plan's 0.02 FS goal, although every sample meets the row.
 
 | term | bench, figure | sigma | as full scale at +0.4 FS |
 |---|---|---|---|
