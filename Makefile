@@ -25,7 +25,7 @@ BUILD   := build
 LAYOUT_PNG := core
 
 .PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help \
-        logic logic-bench reset-test flow ctrl-spice power-up mc30-mod-dc mc30-tune-temp mismatch-summary
+        logic logic-bench reset-test flow ctrl-spice power-up plots-fu mc30-mod-dc mc30-tune-temp mismatch-summary
 
 help:
 	@sed -n '2,13p' Makefile
@@ -209,6 +209,16 @@ flow:
 	  WORK_HOME=$(FLOW_WORK) NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 || \
 	  { tail -n 30 $(FLOW_WORK)/flow.log >&2; exit 1; }
 	@tclsh flow/figures.tcl $(FLOW_WORK)
+
+# Plots of the datasheet (docs/plots/, generated files committed with their generators):
+# fu_temp.png, integrator 1's fu over temperature at the three corners on the extracted core
+# (needs make layout-draw first). gnuplot draws them.
+plots-fu:
+	@mkdir -p $(BUILD)/plots
+	@for c in $(CORNERS); do signoff sim signoff/core.toml tune_temp --corner $$c --samples 0 --at fclk_mhz=$(fclk_fast) \
+	  --out $(BUILD)/plots/tune_temp_$$c > $(BUILD)/plots/tune_temp_$$c.log 2>&1 || exit 1; done
+	tclsh docs/plots/fu_temp.tcl $(foreach c,$(CORNERS),$(c) $(BUILD)/plots/tune_temp_$(c)/spec/tune_temp/$(c)_fclk_mhz_$(fclk_fast)/post.log) > docs/plots/fu_temp.dat
+	gnuplot docs/plots/fu_temp.gp
 
 unit-tests:
 	@set -e; for t in tests/*.test; do echo "== $$t"; tclsh $$t; done
