@@ -3,7 +3,7 @@
 A second-order, 1-bit, fully differential continuous-time delta-sigma modulator for the
 general-purpose ADC of a SKY130 microcontroller, specified for 64 dB peak SNDR in a 10 kHz
 band at a 1.28 MHz clock (slow mode) or a 40 kHz band at 5.12 MHz (fast mode), from -40 to
-105 C and 1.62 to 1.98 V (the SNDR rows are judged on a model not built yet). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
+105 C and 1.62 to 1.98 V (the SNDR rows are judged on the real-number model). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
 the reciprocal of a bridge of res_high_po and res_generic_po arms, whose synthesized
 temperature coefficient holds Gm/C flat; the DAC's full scale is set across a copy of the same
 bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
@@ -31,53 +31,47 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 
 ## Results
 
-This state is a work in progress on the corners: the drawn core exists and matches its
-schematic (LVS match), and the closed tuning loop has no DC operating point at the
-slow corners. The verdict of `make test` is SIGNOFF OPEN for signoff/modulator.toml,
-signoff/crossings.toml and signoff/core.toml: every row not met is in signoff/pending with its
-figure, its reason and the attempt it records. Figures below are from `signoff run` (signoff
-1.6c, 2026-12-23) on the schematic unless marked extracted; the model rows have no figure yet.
+The verdict of `make test` is SIGNOFF OPEN for each configuration (signoff/modulator.toml,
+signoff/crossings.toml, signoff/core.toml): every row not met is in signoff/pending with its
+figure, its reason and the attempt it records. Figures are from `signoff sim` (one bench at one
+corner) or `signoff run` (signoff 1.6c, 2026-12-23) on the schematic unless marked extracted or
+model; the start-up of attempt 2 (ip/tunestart.spice) is in every figure below except where
+marked "attempt 1" (the start-up is released at lock, so DC figures do not depend on it).
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
-| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.2 | -72.5 | -68.8 | met (second gm_unit) |
+| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.2 | -72.5 | -68.8 | met |
 | hd3_stretch | <= -76 dBc | -79.2 | -72.5 | -68.8 | stretch, missed at ss and ff |
-| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.401 / 0.401 | no operating point | 0.402 / 0.402 | pending at ss |
-| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.700 / -0.701 | (tt only) | (tt only) | met |
-| idd (fast) | <= 250 uA | 214.1 | (tt only) | (tt only) | met |
-| mod_mean_mc (5 samples, tt, fast) | 0.37 to 0.43 FS | 0.388 to 0.422 | | | met |
-| fu1_drift_mc (5 samples, tt, fast) | <= 2 % | 0.87 to 1.30 | | | met |
-| fu1_drift / fu2_drift, slow / fast | <= 2 % | 0.945 / 0.944; 0.936 / 0.934 | no figure | no figure | pending at ss and ff |
-| loop_pm | >= 55 deg | 58.9 | no operating point | 60.3 | pending at ss |
-| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 68.4 / 74.2 | no operating point | 67.1 / 74.0 | pending at ss |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.401 / 0.400 | 0.403 / 0.402 (attempt 1); fast 0.402 | 0.402 / 0.402 | met |
+| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.701 / -0.700 | | | met |
+| idd (fast) | <= 250 uA | 213.6 | 181.1 | | met (the row binds tt; 184 to 255 uA at the crossings, 255 at ff_1v62_105) |
+| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.388 to 0.422 | | | met; 30 samples 0.378 to 0.416 (docs/runs/mismatch30.txt) |
+| fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.87 to 1.31 | | | met; 30 samples 0.77 to 1.44 % |
+| fu1_drift, slow / fast | <= 2 % | 0.941 / 0.940 | 0.944 / 1.093 | 0.826 / 0.841 | met |
+| fu2_drift, slow / fast | <= 2 % | 0.936 / 0.934 (attempt 1) | 0.955 / 1.096 | 0.816 / 0.829 | met |
+| fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.798 / 0.808 | met |
+| loop_pm | >= 55 deg | 59.9 | 58.6 | 61.3 | met |
+| cmfb_pm, worst of three loops and both modes | >= 55 deg | 67.2 | 69.7 (attempt 1) | 65.9 | met (double injection) |
 | dacref_pm | >= 55 deg | 71.5 | 74.4 | 69.2 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (start-up attempt 2; `signoff sim`, one corner at a time) |
-| headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
-| fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.903 / 0.923 (extracted) | no figure | no figure | pending |
-| core DRC / LVS | zero / match | DRC clean; LVS matched (688 devices, 24 ports; planted fault caught), start-up attempt 2 drawn | | | met |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met |
+| headroom (own row) | >= 50 mV | +97.8 | +111.4 | +73.2 at ff_1v62_105 (crossings) | met |
+| logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the bench stand-in of the model's interface) |
+| flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.9 ns, 0.120 ns, 5.00 % | | | met (slow and fast Liberty in one run) |
+| sndr_slow, sndr_fast, fu_agree, dr_slow, dr_fast | model | MODEL_ROW | | | MODEL_STATUS |
+| core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
-| logic_bench / logic_checks / logic_reset (controller, RTL) | 0 / >= 100 / 0 | 0 failures, 248 checks, 0 unknown of 5996 samples | (no corner) | (no corner) | met |
-| flow_route / flow_setup / flow_hold / flow_derate (controller, routed, extracted) | 0 / >= 0 ns / >= 0 ns / >= 5 % | 0 violations, 5.00 % | setup 56.921, hold 0.572 ns (slow Liberty) | setup 57.412, hold 0.120 ns (fast Liberty) | met |
 
-The controller's figures are from `signoff sim signoff/modulator.toml logic` and `... flow`
-(2026-12-23): the bench runs the RTL around a bench stand-in of the model's interface until the
-model exists, and its hold count is provisional until the power-up run (docs/controller.md).
+Crossings (signoff/crossings.toml and `make crossings`, docs/runs/crossings.txt, schematic):
+at ff_1v62_105, ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 every bench meets its
+limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.72 to 1.35 %, headroom +73.2 to +112.2 mV,
+tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
+(0.401 to 0.404 FS in both modes).
 
-Crossings (signoff/crossings.toml, schematic): hd3 -69.3 to -74.1 dBc at the four crossings and
-headroom +73.2 mV at ff_1v62_105 (met); fu1/fu2 drift 0.72 to 0.73 % at ff_1v62_105 and no
-figure at the other three; tune_startup 45.5 / 20.1 us at ss_1v98_m40 and 22.7 to 28.0 us
-(1 us ramp) at the other three crossings (met; start-up attempt 2, `signoff sim`, one corner at
-a time).
-Figures are from `signoff run` on signoff/modulator.toml and signoff/crossings.toml
-(2026-12-23; 577 s and 290 s of spec checks on this machine); the core's from its layout runs
-(`make layout`, `signoff run signoff/core.toml --only faults` and `signoff sim signoff/core.toml
-tune_temp --corner tt`, 2026-12-23, the start-up of attempt 2 drawn).
+Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
+bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
+rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
 
-The replica buffer and the re-centred bridge with the landed gm_unit (before the shared
-generator; tune_temp, schematic, one bench at a time) reached fu1 drift 0.33 to 1.22 % at every
-locked corner in both modes; the shared generator with the second gm_unit, which meets hd3,
-lost the operating point at the slow corners (docs/failures.md).
 docs/review.md holds DR-1 to DR-19 with their runs and the full-scale error chain.
 
 ## Commands
