@@ -47,3 +47,15 @@ tune_temp on the extracted core at three corners in both modes, the planted layo
 `make layout` steps, CPU seconds: drawing every cell 6.7, the core's DRC 100.4, LVS 27.6,
 extraction 23.6. `make test` runs the three configurations side by side, so its wall time is
 set by signoff/core.toml.
+
+## Records and extracted runs with the start-up of attempt 2 (2026-12-23)
+
+Wall times on this machine with other runs beside them (load 6 to 14 on 8 cores), so they
+bound rather than measure: tune_temp on the extracted core, both modes, about 15 min at
+ss_1v62_m40 and 9 min at tt (`signoff sim signoff/core.toml tune_temp --samples 0`; every
+temperature's operating point from gmin stepping); `make crossings` 48 min for the four
+crossings side by side; `make mismatch-record` about 25 min for mod_dc's 30 samples and 6 min
+for tune_temp's; the planted bridge fault's check (`signoff run signoff/modulator.toml --only
+faults`, which also ran the clean spec check) 1,146 s. The whole power-up run (bench powerup,
+about 1,000 clocks of the modulator with the controller's cells) runs over 30 minutes a corner
+and has its own time-out of 120 minutes; a 200-clock trial took 10 CPU-minutes.
