@@ -53,7 +53,7 @@ set by signoff/core.toml.
 Wall times on this machine with other runs beside them (load 6 to 14 on 8 cores), so they
 bound rather than measure: tune_temp on the extracted core, both modes, about 15 min at
 ss_1v62_m40 and 9 min at tt (`signoff sim signoff/core.toml tune_temp --samples 0`; every
-temperature's operating point from gmin stepping); `make crossings` 48 min for the four
+temperature's operating point from gmin stepping); `make crossings` about 50 min for the four
 crossings side by side; `make mismatch-record` about 25 min for mod_dc's 30 samples and 6 min
 for tune_temp's; the planted bridge fault's check (`signoff run signoff/modulator.toml --only
 faults`, which also ran the clean spec check) 1,146 s. The whole power-up run (bench powerup,
