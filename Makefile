@@ -6,6 +6,8 @@
 #   make loop-seed                     the loop equations over the Gm/C spread (model/runs/loop_seed.txt)
 #   make crossings                     each block's shortest bench at the four crossing corners (docs/runs/crossings.txt)
 #   make mismatch-record               30 fixed-seed mismatch samples of mod_dc and tune_temp (docs/runs/mismatch30.txt)
+#   make sndr MODE=fast|slow [CORNER=tt] the real-number model at a corner: SNDR and dynamic range
+#   make model-bench                   the model bench's command (signoff sets SIGNOFF_*): block runs, model
 #   make test                          the project's own tests, then signoff run on each configuration
 SHELL   := bash
 CORNER  ?= tt
@@ -20,10 +22,10 @@ BUILD   := build
 
 LAYOUT_PNG := core
 
-.PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
+.PHONY: layout layout-draw layout-png sndr model-bench sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help
 
 help:
-	@sed -n '2,9p' Makefile
+	@sed -n '2,11p' Makefile
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2;; esac
@@ -43,6 +45,22 @@ corners:
 tune-temp: check-args
 	signoff sim $(CONFIG) tune_temp --corner $(CORNER) --samples 0 --at fclk_mhz=$(fclk_slow),$(fclk_fast) \
 	  --out $(BUILD)/tune_temp_$(CORNER)
+
+# The real-number model (model/modulator.sv) at one corner: the bench model of
+# signoff/modulator.toml (block runs at the corner, parameters, Verilator in both modes), run by
+# signoff sim; prints the mode's SNDR at -3 dBFS and dynamic range (model figures).
+sndr: check-args
+	@mkdir -p $(BUILD)
+	@signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/model_$(CORNER) \
+	  > $(BUILD)/model_$(CORNER).log 2>&1 || { tail -20 $(BUILD)/model_$(CORNER).log; exit 1; }
+	@f=$$(ls $(BUILD)/model_$(CORNER)/spec/model/*/command.log | head -1); \
+	  s=$$(sed -n 's/^sndr_$(MODE)_db = //p' $$f); d=$$(sed -n 's/^dr_$(MODE)_db = //p' $$f); \
+	  [ -n "$$s" ] && [ -n "$$d" ] || { echo "no SNDR or DR in $$f" >&2; tail -5 $$f >&2; exit 1; }; \
+	  echo "model $(CORNER) $(MODE): SNDR $$s dB at -3 dBFS, DR $$d dB (model, $$f)"
+
+# The command of bench model (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ...).
+model-bench:
+	@tclsh benches/model.tcl
 
 # Benches that no row of the specification uses (signoff run leaves them out): run by hand.
 review: check-args

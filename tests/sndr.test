@@ -1,0 +1,225 @@
+# Tests of the SNDR measure (benches/sndr.tcl) and of the model bench's own measures
+# (benches/model.tcl: the cubic fit, the tone's cubic term, the noise integral, the comparator
+# thresholds, the Rz fit and the worst fu error).
+# Run: tclsh tests/sndr.test   (exits non-zero on a failure)
+#
+# Synthetic records (written to a temporary folder), N = 4096 samples, osr 8 (band: bins 3 to
+# 256), Hann window:
+#   known: a 0.5 tone at bin 79 and a 0.5e-3 tone at bin 237 (in band): SNDR 60.000 dB,
+#     sig_dbfs -6.021 dB; a 0.3 tone at bin 300 and a 0.2 DC offset ride along and must not
+#     count (out of band, DC bins). A band twice as wide counts bin 300 (SNDR 4.4 dB), one
+#     half as wide loses bin 237 (only rounding left: far above 60 dB); the tone read at bin
+#     158 or 40 fails the answer; an inverted ratio would read -60.
+#   the same record inverted in sign: the same answer.
+#   a -80 dB tone in band: 80.000 dB.
+# Comparator ramps as model_quant prints them (thresholds between edges, a swapped flip fails),
+# the cubic fit and the tone's cubic (both signs, with a delay), the noise integral (flat and
+# 1/f), the Rz fit and the worst fu error (worst first and last) are checked on closed forms.
+# Cases in tests/cases: sndr_garbled.txt (1024 lines, line 300 reads 0.5x), sndr_short.txt
+# (1000 lines: not a power of two); a missing file. Each must fail, also through the
+# script's exit status.
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches sndr.tcl]
+source [file join $root benches model.tcl]
+
+set tmp [file join [temporaryDirectory] sndr_cases_[pid]]
+file mkdir $tmp
+
+# Writes N samples: sgn (a0 sin(2 pi k0 n/N + 0.3) + sum of {a k} tones + dc).
+proc record {name k0 a0 tones {dc 0.0} {sgn 1} {n 4096}} {
+    set path [file join $::tmp $name]
+    set fh [open $path w]
+    set pi [expr {acos(-1.0)}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$a0 * sin(2.0 * $pi * $k0 * $i / $n + 0.3) + $dc}]
+        foreach {a k} $tones { set x [expr {$x + $a * sin(2.0 * $pi * $k * $i / $n + 1.1)}] }
+        puts $fh [format %.12f [expr {$sgn * $x}]]
+    }
+    close $fh
+    return $path
+}
+proc near {x y tol} { expr {abs($x - $y) <= $tol} }
+
+set known [record known.txt 79 0.5 {0.5e-3 237 0.3 300} 0.2]
+
+test sndr-known {60 dB: a -60 dB tone in band, a large tone out of band, a DC offset} -body {
+    lassign [sndr::measure [sndr::read_samples $known] 79 8] s sig nd
+    list [near $s 60.0 0.5] [near $s 60.0 1e-3] [near $sig -6.0206 0.01]
+} -result {1 1 1}
+
+test sndr-band-twice {a band twice as wide counts bin 300: 4.4 dB, far from 60} -body {
+    lassign [sndr::measure [sndr::read_samples $known] 79 4] s
+    near $s [expr {20 * log10(0.5 / 0.3)}] 0.01
+} -result 1
+
+test sndr-band-half {a band half as wide loses bin 237: only rounding is left, far above 60 dB} -body {
+    lassign [sndr::measure [sndr::read_samples $known] 79 16] s
+    expr {$s > 120.0}
+} -result 1
+
+test sndr-bin-twice {the tone read at twice its bin: the answer is lost} -body {
+    lassign [sndr::measure [sndr::read_samples $known] 158 8] s
+    expr {$s < 0.0}
+} -result 1
+
+test sndr-bin-half {the tone read at half its bin: the answer is lost} -body {
+    lassign [sndr::measure [sndr::read_samples $known] 40 8] s
+    expr {$s < 0.0}
+} -result 1
+
+test sndr-sign {the record inverted: the same 60 dB (a power ratio), not -60} -body {
+    set p [record inverted.txt 79 0.5 {0.5e-3 237 0.3 300} 0.2 -1]
+    lassign [sndr::measure [sndr::read_samples $p] 79 8] s
+    near $s 60.0 1e-3
+} -result 1
+
+test sndr-80 {a -80 dB tone in band: 80 dB} -body {
+    set p [record m80.txt 79 0.5 {0.5e-4 150}]
+    lassign [sndr::measure [sndr::read_samples $p] 79 8] s
+    near $s 80.0 1e-3
+} -result 1
+
+test sndr-bin-edge {a tone bin outside the band fails} -body {
+    sndr::measure [sndr::read_samples $known] 300 8
+} -returnCodes error -match glob -result {*not inside the band*}
+
+test sndr-missing {a missing file fails} -body {
+    sndr::read_samples [file join $tmp none.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test sndr-garbled {a garbled line fails} -body {
+    sndr::read_samples [file join $cases sndr_garbled.txt]
+} -returnCodes error -match glob -result {*line 300*not one number*}
+
+test sndr-short {a record that is not a power of two fails} -body {
+    sndr::read_samples [file join $cases sndr_short.txt]
+} -returnCodes error -match glob -result {*1000 samples*}
+
+test sndr-script-exit {the script exits 1 on a garbled file and prints no sndr_db} -body {
+    set rc [catch {exec tclsh [file join $root benches sndr.tcl] [file join $cases sndr_garbled.txt] -bin 79 -osr 8} out]
+    list $rc [string match *sndr_db* $out]
+} -result {1 0}
+
+test sndr-script-known {the script prints the known answer} -body {
+    set out [exec tclsh [file join $root benches sndr.tcl] $known -bin 79 -osr 8]
+    regexp {sndr_db = (\S+)} $out -> s
+    near $s 60.0 1e-3
+} -result 1
+
+# ---- the model bench's measures ---------------------------------------------------------------
+
+test fit-odd {i = 2e-5 v - 4e-7 v^3 + 1e-6 v^2 (even part dropped): g1, g3 exact} -body {
+    set pts {}
+    foreach k {1 2 3 4 5 6} {
+        foreach s {1 -1} {
+            set v [expr {$s * 0.2121 * $k / 6}]
+            lappend pts [list $v [expr {2e-5 * $v - 4e-7 * $v ** 3 + 1e-6 * $v ** 2}]]
+        }
+    }
+    lassign [model::fit_odd $pts] g1 g3
+    list [near $g1 2e-5 1e-15] [near $g3 -4e-7 1e-13]
+} -result {1 1}
+
+test fit-odd-unpaired {a level with no negative counterpart fails} -body {
+    model::fit_odd {{0.1 1e-6} {0.2 2e-6} {-0.1 -1e-6}}
+} -returnCodes error -match glob -result {*no negative counterpart*}
+
+test hd3-of-cubic {HD3 of 2e-5 v - 4e-7 v^3 at 0.2121 V: 20 log10(g3 a^2/4 / (g1 + 3 g3 a^2/4))} -body {
+    set a 0.2121
+    set want [expr {20 * log10(4e-7 * $a ** 2 / 4 / (2e-5 - 0.75 * 4e-7 * $a ** 2))}]
+    near [model::hd3_dbc 2e-5 -4e-7 $a] $want 1e-9
+} -result 1
+
+# A current trace of the memoryless cubic on a 12 kHz, 0.2121 V sine, three periods, 50 ns.
+proc cubic_trace {g1 g3 {delay 0.0}} {
+    set t {}; set i {}
+    set w [expr {2.0 * acos(-1.0) * 12e3}]
+    for {set k 0} {$k <= 5000} {incr k} {
+        set x [expr {$k * 50e-9}]
+        set v [expr {0.2121 * sin($w * ($x - $delay))}]
+        lappend t $x
+        lappend i [expr {$g1 * $v + $g3 * $v ** 3}]
+    }
+    list $t $i
+}
+
+test tone-cubic {the tone's cubic term: g1, g3 of a memoryless cubic, either sign} -body {
+    lassign [cubic_trace 2e-5 -4e-7] t i
+    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1 g3 h
+    lassign [cubic_trace 2e-5 4e-7] t i
+    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1b g3b hb
+    list [near $g1 2e-5 2e-9] [near $g3 -4e-7 4e-10] [near $g3b 4e-7 4e-10] \
+        [near $h [model::hd3_dbc 2e-5 -4e-7 0.2121] 0.01]
+} -result {1 1 1 1}
+
+test tone-cubic-delayed {a 1 us delay (4.3 deg at 12 kHz) keeps g3's sign and size} -body {
+    lassign [cubic_trace 2e-5 -4e-7 1e-6] t i
+    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1 g3
+    near $g3 -4e-7 4e-10
+} -result 1
+
+test integrate-flat-and-flicker {a flat 1e-14 V^2/Hz and a 1e-10/f density over 100 Hz .. 40 kHz} -body {
+    set f {}; set sw {}; set sf {}
+    foreach e {0 0.5 1 1.5 2 2.5 3 3.5 4 4.5 5 5.5 6} {
+        set x [expr {pow(10.0, $e)}]
+        lappend f $x; lappend sw 1e-14; lappend sf [expr {1e-10 / $x}]
+    }
+    list [near [model::integrate $f $sw 100 40e3] [expr {1e-14 * 39900}] 1e-20] \
+        [near [model::integrate $f $sf 100 40e3] [expr {1e-10 * log(400.0)}] 1e-18]
+} -result {1 1}
+
+test integrate-outside {a band outside the sweep fails} -body {
+    model::integrate {10 100 1000} {1 1 1} 1 100
+} -returnCodes error -match glob -result {*not inside the sweep*}
+
+test thresholds {ramps: q up at edge 13 (0.1 -> 0.2 mV), down at edge 31 (-0.2 -> -0.3 mV)} -body {
+    set vid {}; set q {}
+    for {set k 0} {$k < 40} {incr k} {
+        if {$k < 6} { set v -0.6 } elseif {$k < 18} { set v [expr {-0.6 + 0.1 * ($k - 5)}] } elseif {$k < 23} { set v 0.6 } elseif {$k < 35} { set v [expr {0.6 - 0.1 * ($k - 22)}] } else { set v -0.6 }
+        lappend vid $v
+        lappend q [expr {($k >= 13 && $k < 31) ? 1.8 : 0.0}]
+    }
+    lassign [model::thresholds $vid $q 0.9] up dn
+    list [near $up 0.15e-3 1e-9] [near $dn -0.25e-3 1e-9]
+} -result {1 1}
+
+test thresholds-swapped {q falling on the up ramp (a swapped sign) fails} -body {
+    set vid {}; set q {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend vid [expr {0.01 * $k}]
+        lappend q [expr {($k >= 13 && $k < 31) ? 0.0 : 1.8}]
+    }
+    model::thresholds $vid $q 0.9
+} -returnCodes error -match glob -result {*wrong way*}
+
+test thresholds-no-flip {a comparator that never flips fails} -body {
+    set vid {}; set q {}
+    for {set k 0} {$k < 40} {incr k} { lappend vid 0.0; lappend q 0.0 }
+    model::thresholds $vid $q 0.9
+} -returnCodes error -match glob -result {*did not flip*}
+
+test rz-fit {Rz(T) = 50k (1 + 5e-4 d + 1.2e-6 d^2) through three temperatures} -body {
+    set r {}
+    foreach d {-67.0 0.0 78.0} { lappend r [expr {50e3 * (1 + 5e-4 * $d + 1.2e-6 * $d * $d)}] }
+    lassign [model::rz_fit {*}$r] r27 a b
+    list [near $r27 50e3 1e-6] [near $a 5e-4 1e-12] [near $b 1.2e-6 1e-14]
+} -result {1 1 1}
+
+test fu-err-worst {the worst fu error, the worst pair first or last} -body {
+    list [format %.4f [model::fu_err_pct {{103 100} {99 100} {250 250}}]] \
+        [format %.4f [model::fu_err_pct {{250 250} {99 100} {103 100}}]] \
+        [format %.4f [model::fu_err_pct {{97 100} {101 100}}]]
+} -result {3.0000 3.0000 3.0000}
+
+test fu-err-bad {a fu that is not positive fails} -body {
+    model::fu_err_pct {{100 100} {0 100}}
+} -returnCodes error -match glob -result {*not two positive*}
+
+file delete -force $tmp
+cleanupTests
+if {$::tcltest::numTests(Failed) > 0} { exit 1 }

@@ -3,7 +3,8 @@
 A second-order, 1-bit, fully differential continuous-time delta-sigma modulator for the
 general-purpose ADC of a SKY130 microcontroller, specified for 64 dB peak SNDR in a 10 kHz
 band at a 1.28 MHz clock (slow mode) or a 40 kHz band at 5.12 MHz (fast mode), from -40 to
-105 C and 1.62 to 1.98 V (the SNDR rows are judged on a model not built yet). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
+105 C and 1.62 to 1.98 V (the SNDR rows are judged on its real-number model, whose
+parameters come from block runs at each corner). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
 the reciprocal of a bridge of res_high_po and res_generic_po arms, whose synthesized
 temperature coefficient holds Gm/C flat; the DAC's full scale is set across a copy of the same
 bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
@@ -36,7 +37,9 @@ schematic (LVS match), and the closed tuning loop has no DC operating point at t
 slow corners. The verdict of `make test` is SIGNOFF OPEN for signoff/modulator.toml,
 signoff/crossings.toml and signoff/core.toml: every row not met is in signoff/pending with its
 figure, its reason and the attempt it records. Figures below are from `signoff run` (signoff
-1.6c, 2026-12-23) on the schematic unless marked extracted; the model rows have no figure yet.
+1.6c, 2026-12-23) on the schematic unless marked extracted; the model rows are from `signoff sim
+signoff/modulator.toml model --corner C` at each corner (model, parameters from schematic block
+runs; docs/model.md).
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
@@ -55,6 +58,9 @@ figure, its reason and the attempt it records. Figures below are from `signoff r
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 44.3 / 19.3 | 88.3 / 75.7 | 35.4 / 10.2 | pending at ss |
 | headroom (own row) | >= 50 mV | +97.8 | -569.3 (no DC operating point) | +73.2 at ff_1v62_105 (crossings) | pending at ss |
 | fu1_drift_core (extracted core), fast / slow | <= 2 % | 0.917 / 0.938 (extracted) | no figure | no figure | pending |
+| sndr_slow / sndr_fast (model) | >= 64 dB | 70.32 / 67.60 | 69.45 / 66.71 | 68.13 / 67.54 | met |
+| fu_agree (model against transistors) | <= 3 % | 1.06 | 0.96 | 1.13 | met |
+| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.67 | 63.50 / 64.52 | 75.36 / 70.88 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (683 devices); planted fault caught by LVS | | | met |
 | core area | reported | 1,127,246 um2 (1345.5 x 837.8 um), wiring 24.2 pF (extracted) | | | |
 
@@ -83,6 +89,10 @@ Two commands do all the set-up on a fresh machine of this kind:
   configuration in signoff/ side by side (modulator, crossings, core); fails on SIGNOFF FAIL or
   ERROR. Only SIGNOFF PASS is signed off.
 
+- `make sndr MODE=fast|slow [CORNER=tt]`: the real-number model (model/modulator.sv) in
+  Verilator with its parameters from block runs at that corner (the bench `model` through
+  `signoff sim`, about 2 to 4 CPU-minutes); prints SNDR at -3 dBFS and dynamic range (model).
+
 Also: `make corners` (make sim at every corner in both modes), `make tune-temp` (integrator
 unity-gain frequencies over -40 to 105 C, both modes), `make review` (the design-review
 benches that no row uses, which signoff run leaves out: capbank, gm_offset, quantizer,
@@ -96,15 +106,15 @@ model/runs/loop_seed.txt).
 - `signoff` is the project's sign-off, a tool this project needs (part of the machine, not of
   this repository); `signoff help` describes it. Its last line is the verdict, and only
   SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
-- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the loop equations), tclsh
+- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the real-number model and the loop equations), tclsh
   with tcllib (measurement scripts and their tests), make. `.ci/run` installs what is missing
   from Debian's packages and checks the rest.
 
 ## Layout of the repository
 
 ip/ one block a file (leaf cells and the hierarchy levels core, integrator2,
-dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ loop
-equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
+dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ the
+real-number model, its bench, the loop equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
 layout/ the core's Magic Tcl script and its PNG · tests/ tests of the measurements, cases in
 tests/cases, planted faults in tests/faults · docs/ design review, design failures, bench run
-times, layout and bridge notes.
+times, layout and bridge notes, the model (docs/model.md) and the noise estimates (docs/noise.md).

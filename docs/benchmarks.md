@@ -42,3 +42,25 @@ tune_temp on the extracted core at three corners in both modes, the planted layo
 `make layout` steps, CPU seconds: drawing every cell 6.7, the core's DRC 100.4, LVS 27.6,
 extraction 23.6. `make test` runs the three configurations side by side, so its wall time is
 set by signoff/core.toml.
+
+## The model bench (2026-12-23)
+
+CPU time of `signoff sim signoff/modulator.toml model --corner C --samples 0` under
+`/usr/bin/time` (user + system seconds of signoff, its ngspice runs, the Verilator build and
+ten model runs; one ngspice thread a run; schematic netlists): 173 s at tt, 260 s at
+ss_1v62_m40, 122 s at ff_1v98_105. Wall seconds of each deck (benches/model.tcl prints them as
+run_s_*), tt / ss_1v62_m40 / ff_1v98_105:
+
+| deck | tt | ss_1v62_m40 | ff_1v98_105 | what one run is |
+|---|---|---|---|---|
+| model_gm | 60.1 | 66.2 | 55.4 | operating point, 1.39 ms transient: held levels, then a 12.3 kHz and a 3.09 kHz tone |
+| model_fu, slow / fast | 16.4 / 17.6 | 45.4 / 46.0 | 4.4 / 3.7 | two operating points (op, then ac's) and ac at the corner's temperature |
+| model_quant | 24.0 | 23.6 | 29.1 | comparator, flip-flop, DAC with its reference, 40 clocks |
+| model_noise | 21.6 | 47.4 | 4.1 | two operating points and .noise, 61 frequencies |
+| model_pass, model_dacnoise | 0.8, 1.0 | 0.7, 1.0 | 0.7, 0.7 | ac and op of the banks, Rz and resonator; .noise of the DAC |
+
+At tt and ss_1v62_m40 every operating point of the closed tuning loop is found by source
+stepping or ngspice's transient operating point (30 to 45 s a deck at ss); at ff_1v98_105 it
+converges directly. The Verilator build takes about 12 s and each model run (2^15 + 1024
+clocks) 0.2 s, its Tcl FFT 0.3 s. A signoff run reruns the model bench once per corner for
+the rows and again per corner for the planted fault idac2_ratio.

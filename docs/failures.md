@@ -432,3 +432,34 @@ vdd in a scratch copy of the run (the mend noted above).
   89 us because vtune overshoots to 1.57 V while the replica starts and then falls at 12 mV/us
   (the replica's Gm saturates 15 % above lock). **Fix:** not made: a clamp of vtune's upper
   excursion, or a start-up that releases on the bridge's common mode, are the candidates.
+
+## Real-number model and its parameter bench (model and schematic, `signoff sim ... model`)
+
+- **Symptom:** a DC sweep of integrator 1's input with the tuning loop closed (benches/
+  model_gm.sp, first cut) took 8 minutes for 75 points. **Cause:** Newton failed from the
+  previous point at every point (also with itl2 = 1000 and with optran's first flag at 0), so
+  each point went through gmin and source stepping again (6 s a point at tt). **Fix:** one
+  transient after the operating point, the input and the outputs stepped through held levels
+  (10 us each, the last 2 us averaged): the same currents within 0.03 % (Gm1 19.951 against
+  19.956 uS at tt), 15 s for the levels.
+- **Symptom:** the first Gm's cubic term from the static curve gave HD3 -72.8 dBc at the
+  -3 dBFS crest at tt, where gm_hd3 reads -79.2 dBc at 12 kHz. **Cause:** the first Gm's
+  third harmonic depends on frequency: on the same deck a 3.09 kHz tone gives -73.7 dBc and a
+  12.3 kHz tone -82.8 dBc (tt); -77.8 / -69.8 dBc at ss_1v62_m40 and -67.0 / -70.4 dBc at
+  ff_1v98_105 (slow / fast tone). Not traced further. **Fix:** the model's cubic term is taken
+  at the tone each mode plays (79 cycles in 2^15 clocks), one term a mode. **Open:** at
+  ff_1v98_105 the slow-mode tone's HD3 (-67.0 dBc) is worse than the hd3 row's -68 dBc, which
+  gm_hd3 judges at 12 kHz only.
+- **Symptom:** with the DAC and its reference on integrator 1's nodes, the noise deck's
+  operating point at ss_1v62_m40 (transient fallback) ended with integrator 1's outputs
+  161 mV off vcm. **Cause:** the closed tuning loop's operating point at the slow corners
+  (Integration of the core, above) with one more loop in the deck. **Fix:** the DAC's noise in
+  its own deck (benches/model_dacnoise.sp: the DAC and its reference alone, held state,
+  current into a noiseless load); integrator 1's deck as model_fu's.
+- **Symptom:** the model's parameter file parser took "1e-3x" for 1e-3 and rejected a good
+  last line. **Cause:** Verilator's $sscanf stops at the first character it cannot read, and
+  returns -1, not the count, when a conversion finds the end of the line. **Fix:** the model
+  splits each line into words itself and checks the value's characters before converting.
+- **Symptom:** tests/sndr.test's worst-fu case read 100 % for pairs {103 100} and {99 100}.
+  **Cause:** Tcl's integer division in the ratio (103 / 100 = 1). **Fix:** double() in
+  model::fu_err_pct.
