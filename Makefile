@@ -48,14 +48,18 @@ tune-temp: check-args
 
 # The real-number model (model/modulator.sv) at one corner: the bench model of
 # signoff/modulator.toml (block runs at the corner, parameters, Verilator in both modes), run by
-# signoff sim; prints the mode's SNDR at -3 dBFS and dynamic range (model figures).
+# signoff sim; prints the rows' verdicts and the mode's SNDR at -3 dBFS and dynamic range (model
+# figures), also when a row misses; fails when the bench gives no figure.
 sndr: check-args
 	@mkdir -p $(BUILD)
+	@rm -rf $(BUILD)/model_$(CORNER)
 	@signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/model_$(CORNER) \
-	  > $(BUILD)/model_$(CORNER).log 2>&1 || { tail -20 $(BUILD)/model_$(CORNER).log; exit 1; }
-	@f=$$(ls $(BUILD)/model_$(CORNER)/spec/model/*/command.log | head -1); \
-	  s=$$(sed -n 's/^sndr_$(MODE)_db = //p' $$f); d=$$(sed -n 's/^dr_$(MODE)_db = //p' $$f); \
-	  [ -n "$$s" ] && [ -n "$$d" ] || { echo "no SNDR or DR in $$f" >&2; tail -5 $$f >&2; exit 1; }; \
+	  > $(BUILD)/model_$(CORNER).log 2>&1; rc=$$?; \
+	  f=$(BUILD)/model_$(CORNER)/spec/model/$(CORNER)/command.log; \
+	  s=$$(sed -n 's/^sndr_$(MODE)_db = //p' $$f 2>/dev/null); d=$$(sed -n 's/^dr_$(MODE)_db = //p' $$f 2>/dev/null); \
+	  [ -n "$$s" ] && [ -n "$$d" ] || { echo "no SNDR or DR from the bench (signoff sim status $$rc)" >&2; \
+	    tail -20 $(BUILD)/model_$(CORNER).log >&2; exit 1; }; \
+	  grep '^row ' $(BUILD)/model_$(CORNER).log; \
 	  echo "model $(CORNER) $(MODE): SNDR $$s dB at -3 dBFS, DR $$d dB (model, $$f)"
 
 # The command of bench model (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ...).
