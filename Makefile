@@ -10,6 +10,8 @@
 #   make logic-bench                   the controller's self-checking bench around the model (Verilator)
 #   make reset-test                    the controller's reset test: unknown outputs after reset (Icarus)
 #   make flow                          the controller through the stock OpenROAD flow (sky130hd): figures
+#   make sndr MODE=fast|slow [CORNER=tt] the real-number model at a corner: SNDR and dynamic range
+#   make model-bench                   the model bench's command (signoff sets SIGNOFF_*): block runs, model
 #   make test                          the project's own tests, then signoff run on each configuration
 SHELL   := bash
 CORNER  ?= tt
@@ -25,10 +27,10 @@ BUILD   := build
 LAYOUT_PNG := core
 
 .PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help \
-        logic logic-bench reset-test flow ctrl-spice power-up plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary
+        logic logic-bench reset-test flow ctrl-spice power-up plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary sndr model-bench
 
 help:
-	@sed -n '2,13p' Makefile
+	@sed -n '2,15p' Makefile
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2;; esac
@@ -48,6 +50,26 @@ corners:
 tune-temp: check-args
 	signoff sim $(CONFIG) tune_temp --corner $(CORNER) --samples 0 --at fclk_mhz=$(fclk_slow),$(fclk_fast) \
 	  --out $(BUILD)/tune_temp_$(CORNER)
+
+# The real-number model (model/modulator.sv) at one corner: the bench model of
+# signoff/modulator.toml (block runs at the corner, parameters, Verilator in both modes), run by
+# signoff sim; prints the rows' verdicts and the mode's SNDR at -3 dBFS and dynamic range (model
+# figures), also when a row misses; fails when the bench gives no figure.
+sndr: check-args
+	@mkdir -p $(BUILD)
+	@rm -rf $(BUILD)/model_$(CORNER)
+	@signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(BUILD)/model_$(CORNER) \
+	  > $(BUILD)/model_$(CORNER).log 2>&1; rc=$$?; \
+	  f=$(BUILD)/model_$(CORNER)/spec/model/$(CORNER)/command.log; \
+	  s=$$(sed -n 's/^sndr_$(MODE)_db = //p' $$f 2>/dev/null); d=$$(sed -n 's/^dr_$(MODE)_db = //p' $$f 2>/dev/null); \
+	  [ -n "$$s" ] && [ -n "$$d" ] || { echo "no SNDR or DR from the bench (signoff sim status $$rc)" >&2; \
+	    tail -20 $(BUILD)/model_$(CORNER).log >&2; exit 1; }; \
+	  grep '^row ' $(BUILD)/model_$(CORNER).log; \
+	  echo "model $(CORNER) $(MODE): SNDR $$s dB at -3 dBFS, DR $$d dB (model, $$f)"
+
+# The command of bench model (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ...).
+model-bench:
+	@tclsh benches/model.tcl
 
 # Benches that no row of the specification uses (signoff run leaves them out): run by hand.
 review: check-args

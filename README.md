@@ -3,7 +3,8 @@
 A second-order, 1-bit, fully differential continuous-time delta-sigma modulator for the
 general-purpose ADC of a SKY130 microcontroller, specified for 64 dB peak SNDR in a 10 kHz
 band at a 1.28 MHz clock (slow mode) or a 40 kHz band at 5.12 MHz (fast mode), from -40 to
-105 C and 1.62 to 1.98 V (the SNDR rows are judged on the real-number model). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
+105 C and 1.62 to 1.98 V (the SNDR rows are judged on its real-number model, whose
+parameters come from block runs at each corner). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
 the reciprocal of a bridge of res_high_po and res_generic_po arms, whose synthesized
 temperature coefficient holds Gm/C flat; the DAC's full scale is set across a copy of the same
 bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
@@ -37,6 +38,8 @@ figure, its reason and the attempt it records. Figures are from `signoff sim` (o
 corner) or `signoff run` (signoff 1.6c, 2026-12-23) on the schematic unless marked extracted or
 model; the start-up of attempt 2 (ip/tunestart.spice) is in every figure below except where
 marked "attempt 1" (the start-up is released at lock, so DC figures do not depend on it).
+The model rows are from `signoff sim signoff/modulator.toml model --corner C` at each corner
+(model, parameters from schematic block runs; docs/model.md).
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
@@ -58,7 +61,9 @@ marked "attempt 1" (the start-up is released at lock, so DC figures do not depen
 | headroom (own row) | >= 50 mV | +97.8 | +111.4 | +73.2 at ff_1v62_105 (crossings) | met |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the bench stand-in of the model's interface) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.9 ns, 0.120 ns, 5.00 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow, sndr_fast, fu_agree, dr_slow, dr_fast | model | MODEL_ROW | | | MODEL_STATUS |
+| sndr_slow / sndr_fast (model) | >= 64 dB | 70.32 / 67.60 | 69.45 / 66.71 | 68.13 / 67.54 | met |
+| fu_agree (model against transistors) | <= 3 % | 1.06 | 0.96 | 1.13 | met |
+| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.67 | 63.50 / 64.52 | 75.36 / 70.88 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
 
@@ -91,6 +96,10 @@ around the model's interface, Verilator), `make reset-test` (unknown outputs aft
 Icarus), `make flow` (the stock OpenROAD flow on sky130hd into build/flow, then its figures);
 signoff runs the first two as the command bench logic (`make logic`) and the third as flow.
 
+- `make sndr MODE=fast|slow [CORNER=tt]`: the real-number model (model/modulator.sv) in
+  Verilator with its parameters from block runs at that corner (the bench `model` through
+  `signoff sim`, about 2 to 4 CPU-minutes); prints SNDR at -3 dBFS and dynamic range (model).
+
 Also: `make corners` (make sim at every corner in both modes), `make tune-temp` (integrator
 unity-gain frequencies over -40 to 105 C, both modes), `make review` (the design-review
 benches that no row uses, which signoff run leaves out: capbank, gm_offset, quantizer,
@@ -104,7 +113,7 @@ model/runs/loop_seed.txt).
 - `signoff` is the project's sign-off, a tool this project needs (part of the machine, not of
   this repository); `signoff help` describes it. Its last line is the verdict, and only
   SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
-- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the loop equations and the
+- ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the real-number model, the loop equations and the
   controller's bench), Icarus Verilog (the controller's reset test), OpenROAD and Yosys with the
   stock OpenROAD flow in `$FLOW_HOME` (the controller's flow), tclsh with tcllib (measurement
   scripts and their tests), make. `.ci/run` installs what is missing
@@ -113,10 +122,11 @@ model/runs/loop_seed.txt).
 ## Layout of the repository
 
 ip/ one block a file (leaf cells and the hierarchy levels core, integrator2,
-dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ loop
-equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
+dacloop, modulator) · benches/ ngspice decks and their Tcl measurements · model/ the
+real-number model, its bench, the loop equations and recorded runs · signoff/ configuration, the locked limits' copy, pending ·
 layout/ the core's Magic Tcl script and its PNG · rtl/ the controller · tb/ its bench, reset
 test and the bench stand-in of the model's interface · flow/ its OpenROAD configuration,
 constraints and report scripts · tests/ tests of the measurements, cases in tests/cases,
 planted faults in tests/faults · docs/ design review, design failures, bench run
-times, layout, bridge and controller notes.
+times, layout, bridge and controller notes, the model (docs/model.md) and the noise estimates
+(docs/noise.md).

@@ -65,13 +65,40 @@ FIGURES_TABLE
 
 ## Power
 
-POWER_TABLE
+Supply current from vdd, fast mode, +0.4 FS input (mod_dc, schematic, `signoff sim`):
+213.6 uA at tt (384 uW at 1.8 V), 181.1 uA at ss_1v62_m40 (293 uW at 1.62 V), 184 to 255 uA
+at the crossings (255 uA at ff_1v62_105, 413 uW; docs/runs/crossings.txt); over 30 mismatch
+samples at tt 209.7 to 217.5 uA (docs/runs/mismatch30.txt). The row idd (at most 250 uA)
+binds tt alone. vref supplies the reference ladder's 7.9 uA besides.
+
+By block, the design currents at tt that each block's file states (not measured one by one;
+their sum, 214 uA, agrees with the measured 213.6 uA):
+
+| block | instances | uA each | uA |
+|---|---|---|---|
+| gm_unit (integrator 1, replica, integrator 2) | 5 | 23 | 115 |
+| repbuf (the replica's cascode buffer) | 1 | 22 | 22 |
+| dacref (reference of the DAC) | 1 | 15 | 15 |
+| cmfb | 3 | 4.5 | 13.5 |
+| erramp_p (DAC reference loop) | 1 | 11 | 11 |
+| erramp_n (tuning loop) | 1 | 10 | 10 |
+| vbgen (the gm_units' shared generator) | 1 | 9 | 9 |
+| dac (Idac1 + Idac2 and their cascodes) | 1 | 6.8 | 6.8 |
+| bias core (beta multiplier; its sinks are counted in their receivers) | 1 | 6 | 6 |
+| tunestart (at lock) | 1 | 3 | 3 |
+| resonator | 1 | 2.8 | 2.8 |
+| comparator, flip-flop, inverters | 1 | dynamic | |
+| controller (kit cells) | 1 | not measured | |
 
 ## Area
 
 The drawn core (integrator 1 with its cmfb and capacitor bank, the replica Gm, its buffer, the
 bridge, erramp_n, the tuning start-up and the shared bias generator; layout/core.tcl):
-AREA_LINE
+1,144,765 um2 (1366.4 x 837.8 um), 688 devices, 24.6 pF of extracted wiring; DRC clean and LVS
+match (`make layout`, 2026-12-23; docs/layout.md). The rest of the macro (integrator 2, the
+resonator, the DAC and its reference, the comparator) is not drawn. The controller through the
+stock OpenROAD flow: 1,099 um2 of cells (409 with fill and taps) in a 56.8 x 56.8 um die
+(docs/controller.md).
 
 ![layout of the core](../layout/core.png)
 
