@@ -180,6 +180,9 @@ MODEL_SV   := $(if $(wildcard model/modulator.sv),model/modulator.sv,tb/modulato
 LOGIC_DIR  := $(BUILD)/logic_$(basename $(notdir $(MODEL_SV)))
 LOGIC_SRC  := rtl/ctrl.sv $(MODEL_SV) tb/ctrl_tb.sv
 LOGIC_SEED := 20261223
+# The model's parameters for the controller's bench: the loop's design values
+# (tests/cases/model_params_design.txt, the model's own test input); the stand-in takes none.
+LOGIC_PARAMS := $(if $(wildcard model/modulator.sv),+params=tests/cases/model_params_design.txt,)
 RESET_DIR  := $(BUILD)/reset
 IVERILOG   ?= iverilog
 VVP        ?= vvp
@@ -198,7 +201,7 @@ $(RESET_DIR)/ctrl_reset.vvp: rtl/ctrl.sv tb/ctrl_reset_tb.sv
 # The bench prints failures, checks and clock_compares; it exits non-zero on a failure.
 logic-bench: $(LOGIC_DIR)/Vctrl_tb
 	@echo "logic bench: rtl/ctrl.sv around $(MODEL_SV), seed $(LOGIC_SEED)"
-	@$< +verilator+quiet +seed=$(LOGIC_SEED)
+	@$< +verilator+quiet +seed=$(LOGIC_SEED) $(LOGIC_PARAMS)
 
 # Prints reset_unknowns; fails when the simulation does not run to its end or N > 0.
 reset-test: $(RESET_DIR)/ctrl_reset.vvp
@@ -212,7 +215,7 @@ reset-test: $(RESET_DIR)/ctrl_reset.vvp
 # when one of them does not run to its end.
 logic: $(LOGIC_DIR)/Vctrl_tb $(RESET_DIR)/ctrl_reset.vvp
 	@echo "logic bench: rtl/ctrl.sv around $(MODEL_SV), seed $(LOGIC_SEED)"
-	@$(LOGIC_DIR)/Vctrl_tb +verilator+quiet +seed=$(LOGIC_SEED) > $(LOGIC_DIR)/run.log 2>&1; cat $(LOGIC_DIR)/run.log; \
+	@$(LOGIC_DIR)/Vctrl_tb +verilator+quiet +seed=$(LOGIC_SEED) $(LOGIC_PARAMS) > $(LOGIC_DIR)/run.log 2>&1; cat $(LOGIC_DIR)/run.log; \
 	  grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/run.log && grep -Eq '^checks = [0-9]+$$' $(LOGIC_DIR)/run.log || \
 	  { echo "logic bench did not run to its end" >&2; exit 1; }
 	@$(VVP) -n $(RESET_DIR)/ctrl_reset.vvp > $(RESET_DIR)/run.log 2>&1; rc=$$?; cat $(RESET_DIR)/run.log; \

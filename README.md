@@ -59,7 +59,7 @@ The model rows are from `signoff sim signoff/modulator.toml model --corner C` at
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met |
 | headroom (own row) | >= 50 mV | +97.8 | +111.4 | +73.2 at ff_1v62_105 (crossings) | met |
-| logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the bench stand-in of the model's interface) |
+| logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.9 ns, 0.120 ns, 5.00 % | | | met (slow and fast Liberty in one run) |
 | sndr_slow / sndr_fast (model) | >= 64 dB | 70.32 / 67.60 | 69.45 / 66.71 | 68.13 / 67.54 | met |
 | fu_agree (model against transistors) | <= 3 % | 1.06 | 0.96 | 1.13 | met |

@@ -71,8 +71,11 @@ asserts arst_n at 1 ns, releases it with random known inputs, asserts it again m
 inputs unknown, and samples every output after each clock edge from the third edge on; a
 sample with an output x or z counts.
 
-Figures: `signoff sim signoff/modulator.toml logic --corner tt` (command `make -s logic`,
-2026-12-23; RTL around the bench stand-in, not the model): failures = 0, checks = 248,
+Figures: `make -s logic` (the command of bench logic, 2026-12-23) around the real-number
+model (model/modulator.sv with the loop's design values, tests/cases/model_params_design.txt,
+passed as +params): failures = 0, checks = 248, clock_compares = 78515, the same as around the
+stand-in (the model flags 24 half clocks over its swing limits at the bench's DC inputs of up
+to 0.7 FS). Around the stand-in, before the model landed: failures = 0, checks = 248,
 clock_compares = 78515; reset test reset_unknowns = 0 of 5996 samples (1372 with valid high).
 Rows logic_bench, logic_checks and logic_reset are met.
 
@@ -119,5 +122,5 @@ runs on this layout.
 ## Open
 
 - HOLD_CLKS from the worst-corner power-up run (pending row controller, with power-up).
-- The bench around the real-number model once model/modulator.sv lands (its mean check then
-  judges the model's bitstream).
+- The bench runs around the real-number model with the loop's design values, not a corner's
+  parameters.
