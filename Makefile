@@ -27,7 +27,7 @@ BUILD   := build
 LAYOUT_PNG := core
 
 .PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help \
-        logic logic-bench reset-test flow ctrl-spice power-up plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary sndr model-bench
+        logic logic-bench reset-test flow ctrl-spice power-up plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary sndr model-bench plots-model
 
 help:
 	@sed -n '2,15p' Makefile
@@ -246,6 +246,22 @@ plots-fu:
 	  --out $(BUILD)/plots/tune_temp_$$c > $(BUILD)/plots/tune_temp_$$c.log 2>&1 || exit 1; done
 	tclsh docs/plots/fu_temp.tcl $(foreach c,$(CORNERS),$(c) $(BUILD)/plots/tune_temp_$(c)/spec/tune_temp/$(c)_fclk_mhz_$(fclk_fast)/post.log) > docs/plots/fu_temp.dat
 	gnuplot docs/plots/fu_temp.gp
+
+# spectrum.png and sndr_amp.png: the model at each mode's worst corner (the lowest SNDR of the
+# model bench's runs, given here: slow mode at ff_1v98_105, fast mode at ss_1v62_m40).
+SLOW_WORST ?= ff_1v98_105
+FAST_WORST ?= ss_1v62_m40
+plots-model:
+	@mkdir -p $(BUILD)/plots
+	@for c in $(sort $(SLOW_WORST) $(FAST_WORST)); do [ -d $(BUILD)/plots/model_$$c/spec/model/$$c ] || \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out $(BUILD)/plots/model_$$c > $(BUILD)/plots/model_$$c.log 2>&1; \
+	  [ -f $(BUILD)/plots/model_$$c/spec/model/$$c/bits_fast_m3.txt ] || { echo "no bitstream at $$c" >&2; exit 1; }; done
+	tclsh docs/plots/model_data.tcl spectrum $(BUILD)/plots/model_$(SLOW_WORST)/spec/model/$(SLOW_WORST)/bits_slow_m3.txt > $(BUILD)/plots/spectrum_slow.dat
+	tclsh docs/plots/model_data.tcl spectrum $(BUILD)/plots/model_$(FAST_WORST)/spec/model/$(FAST_WORST)/bits_fast_m3.txt > $(BUILD)/plots/spectrum_fast.dat
+	tclsh docs/plots/model_data.tcl sndr $(BUILD)/plots/model_$(SLOW_WORST)/spec/model/$(SLOW_WORST) slow > docs/plots/sndr_amp_slow.dat
+	tclsh docs/plots/model_data.tcl sndr $(BUILD)/plots/model_$(FAST_WORST)/spec/model/$(FAST_WORST) fast > docs/plots/sndr_amp_fast.dat
+	gnuplot -e 'SLOWTITLE="slow, $(SLOW_WORST)"; FASTTITLE="fast, $(FAST_WORST)"' docs/plots/spectrum.gp
+	gnuplot -e 'SLOWTITLE="slow, $(SLOW_WORST)"; FASTTITLE="fast, $(FAST_WORST)"' docs/plots/sndr_amp.gp
 
 unit-tests:
 	@set -e; for t in tests/*.test; do echo "== $$t"; tclsh $$t; done

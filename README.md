@@ -61,9 +61,9 @@ The model rows are from `signoff sim signoff/modulator.toml model --corner C` at
 | headroom (own row) | >= 50 mV | +97.8 | +111.4 | +73.2 at ff_1v62_105 (crossings) | met |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.9 ns, 0.120 ns, 5.00 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow / sndr_fast (model) | >= 64 dB | 70.32 / 67.60 | 69.45 / 66.71 | 68.13 / 67.54 | met |
-| fu_agree (model against transistors) | <= 3 % | 1.06 | 0.96 | 1.13 | met |
-| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.67 | 63.50 / 64.52 | 75.36 / 70.88 | stretch, missed (noise estimate and small-signal tones) |
+| sndr_slow / sndr_fast (model) | >= 64 dB | 70.03 / 67.74 | 68.53 / 66.90 | 68.26 / 67.42 | met |
+| fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
+| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.41 | 63.52 / 64.96 | 75.27 / 71.04 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
 
@@ -75,7 +75,8 @@ tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the
 
 Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
-rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
+rtl/ctrl.sv (caught by logic_bench: 68 failures), Idac2's devices sized for twice the current
+(caught by sndr_fast on the model: 61.3 dB at tt).
 
 docs/review.md holds DR-1 to DR-19 with their runs and the full-scale error chain.
 
