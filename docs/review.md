@@ -27,26 +27,29 @@ Three cases from a second reading of the plan and the specification (nothing sim
 that reading), each with the shortest run that shows it, where one exists.
 
 1. **The controller could flag data valid before the bias, the tuning loop and the DAC
-   reference have settled.** The controller is not built yet. Its rule, in signoff/pending
-   (key `controller`): after power-up or enable, integrator reset is held for a fixed time
+   reference have settled.** Status (2026-12-23): rtl/ctrl.sv holds the rule (docs/controller.md):
+   after power-up or enable, integrator reset is held for a fixed time
    taken from the worst-corner whole-modulator power-up run, then 32 clocks are counted before
    valid rises; that power-up run (key `power-up`) checks the bitstream mean once valid rises.
    The parts already built: the bias starts within 1.7 us at every corner (bias_startup), and
    the DAC reference's export filters have a 2 us time constant (ip/dacref.spice), so the
-   fixed hold is tens of microseconds, not 32 clocks.
+   fixed hold is tens of microseconds, not 32 clocks. The power-up run (make power-up,
+   docs/runs/powerup.txt, schematic, controller as kit cells) shows the loops settled at 28 us
+   (tt) and 22 us (ff_1v98_105) against the release at 154 us, and the mean within its limits
+   once valid rises; at ss_1v62_m40 it did not finish (pending row power-up).
 2. **Only leaf cells would be judged as drawn blocks, so the core's own wiring would never be
    checked** (a swap of m1 and m2 between bridge and erramp_n passes every leaf's DRC and
-   LVS). The layout is not built yet. Its rule, in signoff/pending (key `drawn-core`): one
-   core subcircuit holding exactly the drawn contents is its own drawn block with DRC and LVS,
-   and fu1_drift runs on its whole extracted netlist.
+   LVS). Status: ip/core.spice holds exactly the drawn contents and is its own drawn block in
+   signoff/core.toml (DRC, LVS, fu1_drift_core on the extracted netlist); the planted swap of
+   m1 and m2 (tests/faults/layout_bridge_swap.patch) is caught by its LVS.
 3. **Unequal rise and fall delays of the 1-bit DAC are neither budgeted nor modelled.** The
    shortest run: the quantizer bench (comparator, kit flip-flop, two kit inverters and the DAC
    together) prints the error charge of rising and falling transitions on Idac1 against ideal
    steps: a skew of 0.48 fC (20 ps) at tt, 1.01 fC (43 ps) at ss_1v62_m40 and 0.73 fC (31 ps)
    at ff_1v98_105 (schematic, no mismatch). Scaling the case's -64.5 dBc at 0.4 ns, 43 ps
-   gives a second harmonic near -84 dBc in the fast mode. The model's term for it and its
-   budget are not built yet (key `model-dac-skew` in signoff/pending), nor is the run with
-   mismatch.
+   gives a second harmonic near -84 dBc in the fast mode. Status: the model takes the rising
+   and falling edge charges from its quantizer deck at each corner (docs/model.md); the run
+   with mismatch is not made.
 
 ## Review of the first circuit: DR-13 to DR-19
 
