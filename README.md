@@ -32,9 +32,14 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 
 ## Results
 
-The verdict of `make test` is SIGNOFF OPEN for each configuration (signoff/modulator.toml,
-signoff/crossings.toml, signoff/core.toml): every row not met is in signoff/pending with its
-figure, its reason and the attempt it records. Figures are from `signoff sim` (one bench at one
+The verdict of `make test` on a fresh clone (`bash .ci/run`, 2026-12-23, 25 min 34 s of wall
+time, 178 CPU-minutes) is SIGNOFF PASS for each configuration (signoff/modulator.toml,
+signoff/crossings.toml, signoff/core.toml): every locked row is met and the four planted faults
+are caught. That run's notes say that gm_hd3 and cmfb_loop took an operating point at some
+corner from ngspice's transient fallback (a node may be unsettled there). signoff/pending still
+lists the project's own open items (the power-up run at ss_1v62_m40, the noise budget of the
+fast band, the replica's matching, the bridge's span, the modulator on the extracted core and
+finds in files this project cannot edit), each with its figure and reason. Figures are from `signoff sim` (one bench at one
 corner) or `signoff run` (signoff 1.6c, 2026-12-23) on the schematic unless marked extracted or
 model; the start-up of attempt 2 (ip/tunestart.spice) is in every figure below except where
 marked "attempt 1" (the start-up is released at lock, so DC figures do not depend on it).

@@ -81,3 +81,10 @@ stepping or ngspice's transient operating point (30 to 45 s a deck at ss); at ff
 converges directly. The Verilator build takes about 12 s and each model run (2^15 + 1024
 clocks) 0.2 s, its Tcl FFT 0.3 s. A signoff run reruns the model bench once per corner for
 the rows and again per corner for the planted fault idac2_ratio.
+
+## Whole CI with the model, the controller and the drawn start-up (2026-12-23)
+
+`bash .ci/run` on a fresh clone (CI=true, empty HOME, ../shared beside it): 25 min 34 s of
+wall time, 178 CPU-minutes; spec checks 1,298 s (modulator), 509 s (crossings) and 1,106 s
+(core, extracted), DRC of the drawn cells 328 s, LVS 113 s, extraction 105 s, the modulator's
+three planted faults 202 s. Every configuration ended SIGNOFF PASS.
