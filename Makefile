@@ -145,7 +145,9 @@ mismatch-summary:
 
 # The controller as the kit's transistors for the power-up run: Yosys synthesizes rtl/ctrl.sv
 # to sky130_fd_sc_hd cells (typical Liberty), benches/vnet2spice.tcl writes the subcircuit
-# (build/ctrl/ctrl.spice, generated, not committed).
+# (build/ctrl/ctrl.spice, generated, not committed). This synthesis repeats the one inside
+# `make flow` (its 1_synth.v) so that the power-up run needs no flow run first; the two
+# netlists are not compared.
 HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 ctrl-spice: $(BUILD)/ctrl/ctrl.spice

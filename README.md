@@ -39,33 +39,33 @@ are caught. That run's notes say that gm_hd3 and cmfb_loop took an operating poi
 corner from ngspice's transient fallback (a node may be unsettled there). signoff/pending still
 lists the project's own open items (the power-up run at ss_1v62_m40, the noise budget of the
 fast band, the replica's matching, the bridge's span, the modulator on the extracted core and
-finds in files this project cannot edit), each with its figure and reason. Figures are from `signoff sim` (one bench at one
-corner) or `signoff run` (signoff 1.6c, 2026-12-23) on the schematic unless marked extracted or
-model; the start-up of attempt 2 (ip/tunestart.spice) is in every figure below except where
-marked "attempt 1" (the start-up is released at lock, so DC figures do not depend on it).
-The model rows are from `signoff sim signoff/modulator.toml model --corner C` at each corner
-(model, parameters from schematic block runs; docs/model.md).
+finds in files this project cannot edit), each with its figure and reason.
+
+Figures in the table are from that whole run (report.json and spec/values.csv of each
+configuration): schematic unless marked extracted (signoff/core.toml, the drawn core) or model
+(the real-number model, its parameters from schematic block runs at the same corner). Records
+outside CI are named where quoted.
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
-| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.2 | -72.5 | -68.8 | met |
-| hd3_stretch | <= -76 dBc | -79.2 | -72.5 | -68.8 | stretch, missed at ss and ff |
-| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.401 / 0.400 | 0.403 / 0.402 (attempt 1); fast 0.402 | 0.402 / 0.402 | met |
-| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.701 / -0.700 | | | met |
-| idd (fast) | <= 250 uA | 213.6 | 181.1 | | met (the row binds tt; 184 to 255 uA at the crossings, 255 at ff_1v62_105) |
-| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.388 to 0.422 | | | met; 30 samples 0.378 to 0.416 (docs/runs/mismatch30.txt) |
-| fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.87 to 1.31 | | | met; 30 samples 0.77 to 1.44 % |
+| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.14 | -72.48 | -68.76 | met |
+| hd3_stretch | <= -76 dBc | -79.14 | -72.48 | -68.76 | stretch, missed at ss and ff |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4005 / 0.4005 | 0.4024 / 0.4019 | 0.4019 / 0.4019 | met |
+| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7005 / -0.7005 | | | met |
+| idd (fast) | <= 250 uA | 213.6 | | | met (the row binds tt; 184 to 255 uA at the crossings, 255 at ff_1v62_105, make crossings) |
+| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.384 to 0.408 | | | met; 30 samples 0.378 to 0.416 (make mismatch-record, docs/runs/mismatch30.txt) |
+| fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.877 to 1.306 | | | met; 30 samples 0.77 to 1.44 % |
 | fu1_drift, slow / fast | <= 2 % | 0.941 / 0.940 | 0.944 / 1.093 | 0.826 / 0.841 | met |
-| fu2_drift, slow / fast | <= 2 % | 0.936 / 0.934 (attempt 1) | 0.955 / 1.096 | 0.816 / 0.829 | met |
-| fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.798 / 0.808 | met |
-| loop_pm | >= 55 deg | 59.9 | 58.6 | 61.3 | met |
-| cmfb_pm, worst of three loops and both modes | >= 55 deg | 67.2 | 69.7 (attempt 1) | 65.9 | met (double injection) |
-| dacref_pm | >= 55 deg | 71.5 | 74.4 | 69.2 | met |
+| fu2_drift, slow / fast | <= 2 % | 0.932 / 0.930 | 0.955 / 1.096 | 0.816 / 0.829 | met |
+| fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.808 / 0.798 | met |
+| loop_pm | >= 55 deg | 59.93 | 58.62 | 61.27 | met |
+| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 76.79 | 69.66 / 78.97 | 65.89 / 75.04 | met (double injection) |
+| dacref_pm | >= 55 deg | 71.51 | 74.39 | 69.21 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met |
-| headroom (own row) | >= 50 mV | +97.8 | +111.4 | +73.2 at ff_1v62_105 (crossings) | met |
+| headroom (own row) | >= 50 mV | | +111.4 | +73.2 at ff_1v62_105 (crossings) | met (the row binds ss_1v62_m40 here, ff_1v62_105 in crossings) |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
-| flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.9 ns, 0.120 ns, 5.00 % | | | met (slow and fast Liberty in one run) |
+| flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
 | sndr_slow / sndr_fast (model) | >= 64 dB | 70.03 / 67.74 | 68.53 / 66.90 | 68.26 / 67.42 | met |
 | fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
 | dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.41 | 63.52 / 64.96 | 75.27 / 71.04 | stretch, missed (noise estimate and small-signal tones) |
@@ -74,7 +74,7 @@ The model rows are from `signoff sim signoff/modulator.toml model --corner C` at
 
 Crossings (signoff/crossings.toml and `make crossings`, docs/runs/crossings.txt, schematic):
 at ff_1v62_105, ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 every bench meets its
-limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.72 to 1.35 %, headroom +73.2 to +112.2 mV,
+limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.2 mV,
 tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
 (0.401 to 0.404 FS in both modes).
 
