@@ -14,7 +14,7 @@
 * Unit Vds: pci = vdd - 0.25 V - Vsg(cascode at 1 uA) (diode mpc under 250 kOhm), so every pMOS
 *   unit (DAC and reference alike) runs at Vsd = 0.25 V whatever vdd; nci = 0.25 V +
 *   Vgs(cascode) likewise for the nMOS units: Idac/Iref does not move with the supply (DR-7).
-* Current at tt: 8 (Iref) + 1 (mpd) + 1 (pc) + 4 (ng) + 1 (nc) = 15 uA.
+* Current at tt: 8 (Iref) + 1 (mpd) + 1 (pc) + 12 (ng) + 1 (nc) = 23 uA.
 * Headroom (ss_1v62_m40): pMOS unit 0.25 V + cascode Vsd(>= 0.1 V) + a (0.76 V at vd 0.2 V,
 *   (R1+R2)/2 = 95 kohm x 8 uA) = 1.11 V <= 1.62 V; pgi ~ vdd - 1.0 V leaves mns ~0.6 V.
 .subckt dacref vdd vss ea a pg pc ng nc
@@ -56,10 +56,13 @@ xrnp snp vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrpc vdd spc vss sky130_fd_pr__res_high_po w=0.35 l=265
 xmpc pci pci spc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* ---- ng: four pMOS units + cascodes source 4 Iu into four nMOS units + cascodes whose gates
-* are taken from the cascodes' drain (ngi): the nMOS units sink what the pMOS units source, and
-* four of each average their mismatch (one of each gave the DAC's nMOS half 3.9 % 1 sigma of
-* Idac/Iref, dacref_loop with 5 samples at tt). nMOS unit W=4 L=16 as in ip/dac.spice.
+* ---- ng: twelve pMOS units + cascodes source 12 Iu into twelve nMOS units + cascodes whose
+* gates are taken from the cascodes' drain (ngi): the nMOS units sink what the pMOS units
+* source, and several of each average their mismatch (one of each gave the DAC's nMOS half
+* 3.9 % 1 sigma of Idac/Iref, dacref_loop with 5 samples at tt). Noise: the N pairs' noise
+* reaches the DAC's six nMOS units as 6/N of one pair's current noise each, so N = 12 (4 in
+* the first circuit: 6 % of the DAC's in-band noise power in the fast band; 8 uA more).
+* nMOS unit W=4 L=16 as in ip/dac.spice.
 xmgp0 gp0 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xmgpc0 ngi pci gp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xmgnc0 ngi nci gn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -76,6 +79,38 @@ xmgp3 gp3 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd
 xmgpc3 ngi pci gp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xmgnc3 ngi nci gn3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xmgn3 gn3 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp4 gp4 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc4 ngi pci gp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc4 ngi nci gn4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn4 gn4 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp5 gp5 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc5 ngi pci gp5 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc5 ngi nci gn5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn5 gn5 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp6 gp6 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc6 ngi pci gp6 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc6 ngi nci gn6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn6 gn6 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp7 gp7 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc7 ngi pci gp7 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc7 ngi nci gn7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn7 gn7 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp8 gp8 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc8 ngi pci gp8 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc8 ngi nci gn8 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn8 gn8 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp9 gp9 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc9 ngi pci gp9 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc9 ngi nci gn9 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn9 gn9 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp10 gp10 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc10 ngi pci gp10 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc10 ngi nci gn10 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn10 gn10 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgp11 gp11 pgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgpc11 ngi pci gp11 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmgnc11 ngi nci gn11 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmgn11 gn11 ngi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ---- nc: a pMOS unit + cascode sources Iu into the nMOS cascode's device (W=1 L=1, diode)
 * over 250 kOhm to vss: nci = 0.25 V + Vgs(cascode, 1 uA)
@@ -84,19 +119,44 @@ xmcpc nci pci cp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd
 xmcn nci nci snc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrnc snc vss vss sky130_fd_pr__res_high_po w=0.35 l=265
 
-* ---- loop compensation: 5 pF MIM on ea (w=l=50 um), the erramp's dominant pole. 10 pF gave
-* 75 to 79 deg but took 38 us to lift the servo out of its dead zone at power-up (tune_startup,
-* ss_1v62_m40, 1 us ramp: settle 52 us); 5 pF: 70 to 75 deg (dacref_loop)
-xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* ---- loop compensation: 12 pF MIM on ea (w=l=77.5 um), the erramp's dominant pole. With the
+* first erramp_p (11 uS pairs) 5 pF gave 70 to 75 deg and 10 pF took 38 us to lift the servo
+* out of its dead zone at power-up (tune_startup, ss_1v62_m40, 1 us ramp: settle 52 us). The
+* erramp's pairs now have 6.5 times the gm and four times the tails (the dead zone's drive):
+* 12 pF gives 62 to 64 deg (dacref_loop; 10 pF: 56 deg at tt with 512 um2 inputs) and the
+* dead zone's ramp as before (vdref settled at 37.2 us at ss_1v62_m40, 37.1 before)
+xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 
-* ---- export filters (outside the loop): 500 kOhm res_high_po + 4 pF MIM, tau = 2 us:
-* settles to 0.1 % within 14 us of power-up; pMOS gates filtered against vdd, nMOS against vss
-xrfpg pgi pg vss sky130_fd_pr__res_high_po w=0.35 l=530
-xcfpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+* ---- export filters (outside the loop): tau = 2 us each, pMOS gates filtered against vdd,
+* nMOS against vss. Below its corner (80 kHz) a filter passes its resistor's 4kTR onto the
+* gate: with 500 kOhm on pg and ng they were 39 % of the DAC's in-band noise power in the fast
+* band (ng 24 %, pg 14 %, 5 kHz at tt), so the gate filters carry less R and more C, as MOS
+* capacitors (7.2 to 7.4 pF each W=50 L=20 lvt device, inverted at the gates' levels: pg
+* 1.2 V under vdd, ng 0.7 V; in depletion, and small, while the supply rises).
+* pg: 100 kOhm + three pfet_01v8_lvt W=50 L=20 (gate pg; source, drain, body vdd: 22 pF);
+* pg hangs on the servo's node pgi, whose start pulls this charge too (50 kOhm with 44 pF:
+* vdref settled at 48 us at ss_1v62_m40, against 37 us)
+xrfpg pgi pg vss sky130_fd_pr__res_high_po w=0.35 l=106
+xcfpg0 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfpg1 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfpg2 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+* pc, nc (cascode gates, whose noise hardly reaches the units' currents): 500 kOhm + 4 pF MIM
 xrfpc pci pc vss sky130_fd_pr__res_high_po w=0.35 l=530
 xcfpc pc vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xrfng ngi ng vss sky130_fd_pr__res_high_po w=0.35 l=530
-xcfng ng vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+* ng (outside the loop, on the diodes' node ngi): 25 kOhm + eleven nfet_01v8_lvt W=50 L=20
+* (gate ng; source, drain, body vss: 80 pF)
+xrfng ngi ng vss sky130_fd_pr__res_high_po w=0.35 l=26.5
+xcfng0 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng1 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng2 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng3 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng4 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng5 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng6 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng7 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng8 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng9 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
+xcfng10 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
 xrfnc nci nc vss sky130_fd_pr__res_high_po w=0.35 l=530
 xcfnc nc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
