@@ -7,7 +7,7 @@
 * and (m1c, m2c) each carried 0.2 V across 380 kOhm between split tails (about 4.3 uS), which
 * turned 10 nA of tail, fold-sink or mirror error into 1.2 % of vd (DR-15: vd error 4.96 %
 * 1 sigma in dacref_loop, five samples at tt).
-* Noise (docs/noise.md): the servo puts the amplifier's input-referred noise on vd, and vd
+* Noise (Noise estimates, The DAC reference's noise): the servo puts the amplifier's input-referred noise on vd, and vd
 * reaches the DAC's full scale with a gain of 1.5 (0.3 V / 0.2 V), in band (the servo's loop
 * gain is 15 at 40 kHz). The first circuit (1 uA a device, 20 kOhm of source resistor each,
 * 3 uA sinks over 33 kOhm, 11 uA in all) gave 43 % of the DAC's in-band noise power in the
@@ -28,7 +28,7 @@
 * follow R2/(R2-R1): +-17 mV over -40..105 C, +27 mV at res high; dacloop), about 1.7 mV
 * (0.85 % of vd) at the temperature ends and 2.7 mV at res high, 27 C: the price of the start.
 * Undegenerated pairs' gm follows their tails, so the residue is the full tenth: dacref_loop's
-* vd error -0.36 % at ss_1v62_m40 and -0.40 % at ff_1v98_105 (-0.27 and -0.18 % with the
+* vd error -0.39 % at ss_1v62_m40 and -0.41 % at ff_1v98_105 (-0.27 and -0.18 % with the
 * degenerated pairs).
 * Topology: folded cascode. pMOS tails (8.8 and 8.0 uA), input drains fold into nMOS
 * sinks fa/fb (9 uA each, ~0.25 V); nMOS cascodes (gate vbn) carry the 1 uA difference up to
@@ -40,10 +40,11 @@
 * Current at tt: 2 (ib) + 1 (nb) + 1 (vbn) + 1 (pt) + 16.8 (tails) + 2 (folded branches) = 23.8 uA.
 * Headroom (ss_1v62_m40): gates <= 0.48 V + Vsg(lvt, 4 uA, ~0.7 V) = 1.16 V at the tails:
 *   Vsd 0.46 V >= Vdsat 0.12 V; input Vsd >= 0.3 V (0.18 V at ff_1v98_105, Vdsat 0.10 V); fold
-*   nodes at ~0.25 V (0.20 V at ss_1v62_m40, 0.36 V at ff_1v98_105 with the bias cell's PTAT
+*   nodes at ~0.25 V (0.19 V at ss_1v62_m40, 0.36 V at ff_1v98_105 with the bias cell's PTAT
 *   current): sinks 0.1 V + Vds >= Vdsat at ss (W=72: Vdsat 0.07 V at ss); the mirror's
-*   0.1 V of degeneration keeps the diode-side cascode xmca out of triode at ss_1v62_m40 (0.2 V
-*   there gave it 25 mV of Vds at 9 uA sinks, vd error -1.05 %); a DC servo: no signal.
+*   0.1 V of degeneration keeps the diode-side cascode xmca out of triode at ss_1v62_m40 (Vds
+*   0.09 V, Vdsat 0.06 V; 0.2 V there gave it 25 mV of Vds at 9 uA sinks, vd error -1.05 %);
+*   a DC servo: no signal.
 *   Output range ~0.45 V .. vdd - 0.65 V (ea at lock: 0.58 V ff_1v98_105 to 0.70 V ss_1v62_m40).
 * Ports: vdd vss inp1 inn1 inp2 inn2 out ib
 .subckt erramp_p vdd vss inp1 inn1 inp2 inn2 out ib

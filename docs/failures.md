@@ -540,3 +540,21 @@ vdd in a scratch copy of the run (the mend noted above).
 - **Symptom:** tests/sndr.test's worst-fu case read 100 % for pairs {103 100} and {99 100}.
   **Cause:** Tcl's integer division in the ratio (103 / 100 = 1). **Fix:** double() in
   model::fu_err_pct.
+
+## DAC reference noise (schematic, hand runs of the model_dacnoise, dacref_loop and tune_startup decks, then `signoff sim`, 2026-12-23)
+
+- **Symptom:** erramp_p with four times its pair currents (undegenerated pairs, 9 uA fold
+  sinks) and its mirror's first 0.2 V of degeneration gave dacref_loop a vd error of -1.05 %
+  at ss_1v62_m40 (-0.27 % before). **Cause:** the mirror's diode-side cascode xmca had 25 mV
+  of Vds: at 1.62 V and -40 C the mirror's stack left its diode side at 0.19 V over a 0.16 V
+  fold node, so the two sides' currents parted, and the fold difference met the pairs' gm as
+  an offset. **Fix:** 0.1 V of mirror degeneration (100 kOhm) and W=72 sinks (Vdsat 0.07 V
+  at ss): vd error -0.39 % (dacref_loop, signoff sim).
+- **Symptom:** with the compensation scaled to the pairs' new gm (20 pF), the DAC reference
+  settled at 29.5 us at tt (tune_startup's deck, 1 us ramp; 18.5 us before); with pg's
+  filter at 50 kOhm and 44 pF it settled at 48 us at ss_1v62_m40 (37 us before). **Cause:**
+  at power-up the servo leaves its dead zone on the tails' 10 % imbalance into the
+  compensation capacitor, and pg's filter hangs on the servo's node pgi, whose first fall
+  also pulls the filter's charge: ea winds up meanwhile and overshoots. **Fix:** 12 pF (62 to
+  65 deg, dacref_loop) and pg at 100 kOhm with 22 pF; ng's filter, outside the loop, carries
+  the larger capacitor (80 pF on 25 kOhm): 24.4 us at tt, 37.3 us at ss_1v62_m40.
