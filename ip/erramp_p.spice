@@ -107,14 +107,17 @@ xmca ya vbn fa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} p
 xmcb out vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ---- self-biased cascoded pMOS mirror, 1 uA a side: mla (gate pa) - da - mpa (gate ya) -
-* pa - rsb - ya. rsb 250 kOhm x 1 uA = 0.25 V sets mla's Vsd; lvt W=4 L=8 main devices, each
+* pa - rsb - ya. rsb 160 kOhm x 1 uA = 0.16 V, with the two devices' Vsg difference, sets
+* mla's Vsd (0.29 V, Vdsat 0.20 V at ss_1v62_m40); 250 kOhm left xmca 66 mV of Vds at
+* ff_1v62_105, where the cascode current, the sinks' 9 uA less the pairs' 8.4 uA, came to 1.6 uA
+* (dacref_loop vd error -0.95 %; -0.43 % with 160 kOhm). lvt W=4 L=8 main devices, each
 * over 100 kOhm (0.1 V) from vdd for their match (DR-15; 0.2 V with the first circuit's 11 uS
 * pairs; their error current now meets 73 uS, and 0.2 V left xmca in triode at ss_1v62_m40);
 * (matching, ro), W=8 L=2 cascodes.
 xrla vdd sla vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmla da pa sla vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmpa pa ya da vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrsb pa ya vss sky130_fd_pr__res_high_po w=0.35 l=265
+xrsb pa ya vss sky130_fd_pr__res_high_po w=0.35 l=170
 xrlb vdd slb vss sky130_fd_pr__res_high_po w=0.35 l=107.5
 xmlb db pa slb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmpb out ya db vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
