@@ -123,8 +123,8 @@ xrnc snc vss vss sky130_fd_pr__res_high_po w=0.35 l=265
 * first erramp_p (11 uS pairs) 5 pF gave 70 to 75 deg and 10 pF took 38 us to lift the servo
 * out of its dead zone at power-up (tune_startup, ss_1v62_m40, 1 us ramp: settle 52 us). The
 * erramp's pairs now have 6.5 times the gm and four times the tails (the dead zone's drive):
-* 12 pF gives 63.0 to 65.3 deg (dacref_loop; 10 pF: 56 deg at tt with 512 um2 inputs) and
-* the dead zone's ramp as before (tune_startup, 1 us ramp: the copy output settled at 37.3 us
+* 12 pF gives 63.3 to 66.2 deg (dacref_loop; 10 pF: 56 deg at tt with 512 um2 inputs) and
+* the dead zone's ramp as before (tune_startup, 1 us ramp: the copy output settled at 35.1 us
 * at ss_1v62_m40, 37.1 before; 24.4 us at tt, 18.5 before, under vtune's 25.6 us)
 xccomp ea vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 

@@ -28,7 +28,7 @@
 * follow R2/(R2-R1): +-17 mV over -40..105 C, +27 mV at res high; dacloop), about 1.7 mV
 * (0.85 % of vd) at the temperature ends and 2.7 mV at res high, 27 C: the price of the start.
 * Undegenerated pairs' gm follows their tails, so the residue is the full tenth: dacref_loop's
-* vd error -0.39 % at ss_1v62_m40 and -0.41 % at ff_1v98_105 (-0.27 and -0.18 % with the
+* vd error -0.34 % at ss_1v62_m40 and -0.38 % at ff_1v98_105 (-0.27 and -0.18 % with the
 * degenerated pairs).
 * Topology: folded cascode. pMOS tails (8.8 and 8.0 uA), input drains fold into nMOS
 * sinks fa/fb (9 uA each, ~0.25 V); nMOS cascodes (gate vbn) carry the 1 uA difference up to

@@ -549,12 +549,22 @@ vdd in a scratch copy of the run (the mend noted above).
   of Vds: at 1.62 V and -40 C the mirror's stack left its diode side at 0.19 V over a 0.16 V
   fold node, so the two sides' currents parted, and the fold difference met the pairs' gm as
   an offset. **Fix:** 0.1 V of mirror degeneration (100 kOhm) and W=72 sinks (Vdsat 0.07 V
-  at ss): vd error -0.39 % (dacref_loop, signoff sim).
+  at ss): vd error -0.39 % (dacref_loop, signoff sim; -0.34 % with the self-bias resistor of
+  the note below).
 - **Symptom:** with the compensation scaled to the pairs' new gm (20 pF), the DAC reference
   settled at 29.5 us at tt (tune_startup's deck, 1 us ramp; 18.5 us before); with pg's
   filter at 50 kOhm and 44 pF it settled at 48 us at ss_1v62_m40 (37 us before). **Cause:**
   at power-up the servo leaves its dead zone on the tails' 10 % imbalance into the
   compensation capacitor, and pg's filter hangs on the servo's node pgi, whose first fall
-  also pulls the filter's charge: ea winds up meanwhile and overshoots. **Fix:** 12 pF (62 to
-  65 deg, dacref_loop) and pg at 100 kOhm with 22 pF; ng's filter, outside the loop, carries
-  the larger capacitor (80 pF on 25 kOhm): 24.4 us at tt, 37.3 us at ss_1v62_m40.
+  also pulls the filter's charge: ea winds up meanwhile and overshoots. **Fix:** 12 pF (63 to
+  66 deg, dacref_loop) and pg at 100 kOhm with 22 pF; ng's filter, outside the loop, carries
+  the larger capacitor (80 pF on 25 kOhm): 24.4 us at tt, 35.1 us at ss_1v62_m40 (with the
+  mirror of the note below).
+- **Symptom:** at the crossing ff_1v62_105 (signoff/crossings.toml, dacref_loop) the vd error
+  was -0.95 % (-0.29 % with the first erramp_p). **Cause:** the mirror's diode-side cascode
+  xmca again in triode (66 mV of Vds against 0.12 V of Vdsat): the folded-cascode branch
+  carries the sinks' 9 uA less the pairs' 8.4 uA, a difference of two large currents from two
+  mirrors, which came to 1.6 uA there (1 uA at tt), and the self-bias resistor's 250 kOhm
+  dropped 0.4 V of the 1.62 V supply. **Fix:** 160 kOhm (xmca 0.18 V of Vds there, mla
+  still 0.29 V of Vsd at ss_1v62_m40 against 0.20 V of Vdsat): vd error -0.43 %
+  (`signoff sim signoff/crossings.toml dacref_loop --corner ff_1v62_105`).

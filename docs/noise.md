@@ -33,11 +33,11 @@ stand):
 | corner | band | integrator 1 thermal | integrator 1 flicker | DAC thermal | DAC flicker | total |
 |---|---|---|---|---|---|---|
 | tt (27 C) | slow, 10 kHz | 9.40 | 21.55 | 10.96 | 12.45 | 28.78 |
-| tt | fast, 40 kHz | 18.80 | 24.06 | 20.99 | 12.81 | 39.21 |
-| ss_1v62_m40 (-40 C) | slow | 8.67 | 22.25 | 10.82 | 13.19 | 29.35 |
-| ss_1v62_m40 | fast | 17.34 | 24.84 | 20.67 | 13.65 | 39.14 |
+| tt | fast, 40 kHz | 18.80 | 24.06 | 20.99 | 12.81 | 39.20 |
+| ss_1v62_m40 (-40 C) | slow | 8.67 | 22.25 | 10.79 | 13.14 | 29.32 |
+| ss_1v62_m40 | fast | 17.34 | 24.84 | 20.61 | 13.59 | 39.08 |
 | ff_1v98_105 (105 C) | slow | 9.69 | 19.85 | 10.61 | 11.10 | 26.90 |
-| ff_1v98_105 | fast | 19.38 | 22.15 | 20.40 | 11.41 | 37.58 |
+| ff_1v98_105 | fast | 19.38 | 22.15 | 20.39 | 11.40 | 37.58 |
 
 The first circuit's figures (the same bench, 2026-12-23, before the DAC reference's noise
 changes), for comparison:
@@ -70,8 +70,9 @@ generation's four unit pairs 6 %. The circuit now (ip/dacref.spice, ip/erramp_p.
 
 - erramp_p: each input device at 4 uA (tails 8.8 and 8.0 uA), no source resistor, W=128 L=2
   (the same 256 um2): gm 73 uS a device against 11 uS degenerated; fold sinks W=72 L=8 at
-  9 uA over 0.1 V; the mirror's degeneration 0.1 V (0.2 V put its diode-side cascode in
-  triode at ss_1v62_m40, Design failures, DAC reference noise). 23.8 uA (11 uA before).
+  9 uA over 0.1 V; the mirror's degeneration 0.1 V and its self-bias resistor 160 kOhm
+  (0.2 V and 250 kOhm put its diode-side cascode in triode at ss_1v62_m40 and at the crossing
+  ff_1v62_105; Design failures, DAC reference noise). 23.8 uA (11 uA before).
 - dacref: ng's filter 25 kOhm with 80 pF (eleven nfet_01v8_lvt W=50 L=20 capacitors), pg's
   100 kOhm with 22 pF (three pfet_01v8_lvt W=50 L=20), the same 2 us; twelve unit pairs make
   ng (four before); 12 pF of compensation (5 pF before). 23 uA (15 uA before). The cascode
@@ -80,29 +81,30 @@ generation's four unit pairs 6 %. The circuit now (ip/dacref.spice, ip/erramp_p.
   model_dacnoise): the DAC's own twelve units 20 %, the reference's eight units 18 %, the
   bridge copy's resistors 14 %, pg's filter resistor 13 %, erramp_p 16 % (input devices 9 %),
   the ng generation 8 %, ng's filter resistor 6 %, the ladder's vd 3 %. The units' and the
-  copy's shares (55 %) follow from THE UNIT (ip/dac.spice) and the bridge, which the DAC
+  copy's shares (52 %) follow from THE UNIT (ip/dac.spice) and the bridge, which the DAC
   reference's changes leave as they are.
 
-What it costs (schematic, `signoff sim`, 2026-12-23): dacref_pm 63.7 deg at tt, 65.3 at
-ss_1v62_m40, 63.0 at ff_1v98_105 (71.5, 74.4, 69.2 before); dacref_loop's vd error +0.02 %,
--0.39 %, -0.41 % (+0.01, -0.27, -0.18 %: the undegenerated pairs take the full tenth of the
-copy's common-mode error, erramp_p's header); tune_startup 25.6 / 7.8 us at tt (1 / 100 us
-ramp; 25.6 / 7.4 before), 38.4 / 29.3 us at ss_1v62_m40 (38.5 / 25.9), 22.3 / 10.3 us at
-ff_1v98_105 (22.3 / 10.3): the DAC reference's own settling (its copy output within 1 %) at
-the 1 us ramp is 24.4 us at tt (18.5 before), 37.3 us at ss_1v62_m40 (37.1) and 17.7 us at
-ff_1v98_105 (11.1), under vtune's; at the 100 us ramp it sets the figure at tt (7.8 against
-vtune's 7.4 us) and at ss_1v62_m40 (29.3 against 25.9 us), 13 % over the figure before there.
-The exported gates themselves (tune_startup's deck at the 1 us ramp with pg and ng saved, a
-hand run) come within 1 mV of their final values 31.9 / 33.9 us (pg / ng) after the supply's
-90 % at tt (23.8 / 29.3 before), 39.0 / 46.2 us at ss_1v62_m40 (39.4 / 38.3) and
-26.7 / 27.5 us at ff_1v98_105 (15.5 / 21.3), inside the controller's 150 us hold. Supply current 234.4 uA at tt
-(mod_dc, fast mode; 213.6 uA before, at most 250).
+What it costs (schematic, `signoff sim`, 2026-12-23): dacref_pm 64.2 deg at tt, 66.2 at
+ss_1v62_m40, 63.3 at ff_1v98_105 (71.5, 74.4, 69.2 before); dacref_loop's vd error +0.04 %,
+-0.34 %, -0.38 % (+0.01, -0.27, -0.18 %: the undegenerated pairs take the full tenth of the
+copy's common-mode error, erramp_p's header), and -0.43 % at the crossing ff_1v62_105
+(signoff/crossings.toml; -0.29 %); tune_startup 25.6 / 7.4 us at tt (1 / 100 us ramp; 25.6 /
+7.4 before), 38.5 / 25.9 us at ss_1v62_m40 (38.5 / 25.9), 22.3 / 10.3 us at ff_1v98_105
+(22.3 / 10.3), 45.6 us at the crossing ss_1v98_m40 (45.5): vtune's settling sets each figure.
+The DAC reference's own (its copy output within 1 %) at the 1 us ramp is 24.4 us at tt (18.5
+before), 35.1 us at ss_1v62_m40 (37.1) and 17.2 us at ff_1v98_105 (11.1). The exported
+gates themselves (tune_startup's deck at the 1 us ramp with pg and ng saved, a hand run) come
+within 1 mV of their final values 31.6 / 33.5 us (pg / ng) after the supply's 90 % at tt
+(23.8 / 29.3 before), 37.8 / 44.0 us at ss_1v62_m40 (39.4 / 38.3) and 25.8 / 26.6 us at
+ff_1v98_105 (15.5 / 21.3), inside the controller's 150 us hold. mod_dc at tt: mean 0.4010 /
+0.4000 FS (slow / fast, +0.4 FS), -0.7000 / -0.7000 FS (-0.7 FS); supply current 234.4 uA
+(fast mode; 213.6 uA before, at most 250).
 
 Findings:
 - The architecture's budget, in-band noise including flicker at most 40 uV rms in either band
   at 105 C (Error budgets), is met in both bands at every corner: fast band 37.6 uV at
   ff_1v98_105, 39.1 and 39.2 uV at ss_1v62_m40 and tt (0.8 uV of margin there); slow band
-  26.9 to 29.3 uV.
+  26.9 to 29.3 uV. The crossings (signoff/crossings.toml) have no noise estimate.
 - The fast band is now led by integrator 1 (30.5 uV of the 39.2 at tt, its flicker 24.1 uV),
   led in turn by the gm_units' divider devices (Md, Ma) and the shunt and copy devices (M2,
   M3), 4 to 6 % each; the DAC's 24.6 uV is spread over its own units, the reference's units
@@ -110,9 +112,10 @@ Findings:
   more gate area (ip/dac.spice and the reference's units together).
 - Flicker is about as large as thermal in the slow band (integrator 1: 21.6 uV flicker against
   9.4 uV thermal at tt). SNDR does not miss because of flicker: the rows sndr_slow and
-  sndr_fast are met at every corner (model bench, the runs above: fast 70.2, 69.3 and
-  69.6 dB at tt, ss_1v62_m40 and ff_1v98_105, slow 71.9, 70.2 and 68.6 dB; the fast mode's
-  67.7, 66.9 and 67.4 dB in the whole CI run before).
+  sndr_fast are met at every corner (model bench, the runs above: fast 70.6, 68.6 and
+  70.1 dB at tt, ss_1v62_m40 and ff_1v98_105, slow 71.6, 69.7 and 69.7 dB; the fast mode's
+  67.7, 66.9 and 67.4 dB in the whole CI run before); dr_fast 68.3, 64.8 and 74.4 dB, dr_slow
+  68.9, 63.5 and 75.5 dB (stretch rows, 78 dB).
 - Not estimated: the comparator's noise (noise-shaped by the loop), integrator 2's (divided by
   the first stage's gain), and the sampled noise that .noise cannot see (the DAC switches'
   charge, the clock's jitter).
