@@ -5,9 +5,9 @@ general-purpose ADC of a SKY130 microcontroller, specified for 64 dB peak SNDR i
 band at a 1.28 MHz clock (slow mode) or a 40 kHz band at 5.12 MHz (fast mode), from -40 to
 105 C and 1.62 to 1.98 V (the SNDR rows are judged on its real-number model, whose
 parameters come from block runs at each corner). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
-the reciprocal of a bridge of res_high_po and res_generic_po arms, whose synthesized
-temperature coefficient holds Gm/C flat; the DAC's full scale is set across a copy of the same
-bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
+the reciprocal of a bridge of res_high_po arms against res_generic_po and res_generic_nd arms,
+whose synthesized temperature coefficient holds Gm/C flat; the DAC's full scale is set across
+a copy of the same bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
 through integrator 2's zero resistor compensates the half clock of loop delay. Every block is
 a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` in CI.
 

@@ -1,63 +1,130 @@
 # Bridge over temperature (DR-18)
 
 The bridge alone (ip/bridge.spice), driven by 4.0 uA, over -40 to 105 C at each res corner:
-bench bridge_temp, `signoff sim signoff/modulator.toml bridge_temp --corner C --samples 0`
-(signoff 1.6c, ngspice 45), schematic. The corner picks the kit's res corner: tt (typical),
-ss_1v62_m40 (high), ff_1v98_105 (low); temperature and supply do not enter a poly resistor.
+bench bridge_temp, `signoff sim signoff/modulator.toml bridge_temp --corner C` (crossings:
+`signoff sim signoff/crossings.toml bridge_temp --corner C`; signoff 1.6c, ngspice 45),
+schematic. The corner picks the kit's res corner and, through the transistor corner, the
+kit's width biases of poly (polycd) and diffusion (activecd): tt (typical), ss_1v62_m40 (high,
+polycd +5.5 nm), ff_1v98_105 (low, polycd -5.5 nm), and the crossings ss_1v62_m40_rlow (low
+with polycd +5.5 nm) and ff_1v98_105_rhigh (high with polycd -5.5 nm). Temperature and supply
+do not enter these resistors' models otherwise.
 
-## What the schematic models
+## The circuit now (bridge-span attempt 2)
 
-- res_high_po: the kit's model is a head (rhead, 345.8 Ohm/sq over w + 0.156 um, about
-  221 Ohm a unit at w = 1.41, no tc, x1.125 / x0.875 at res high / low) in series with the
-  body (325 Ohm/sq, tc1 5.14e-4, tc2 1.22e-6, tnom 30). The head holds the contacts; it
-  lowers R2's tc by its share (2.3 % of R2 with twelve units).
-- res_generic_po: the kit's model is the body only (48.2 Ohm/sq, tc1 8.92e-4, tc2 8.44e-7);
-  its contacts are the kit's separate model mrcp1 (145 Ohm a contact at res typical, 214 at
-  high, 61 at low; tc1 1.25e-3, tc2 -6.6e-6). The bridge now carries them as elements: 8
-  contacts at each end of each R1 unit (m=8 of mrcp1), 3 units an arm: 109 Ohm an arm, 0.17 %
-  of R1 at tt. Nine units with two contacts an end (the first circuit's layout) would be
-  1.3 kOhm, 2.1 % of R1: about +0.8 ppm/C on R1's tc at tt and a corner spread of -1.2/+1.0 %
-  of R1, a shift of the null that the res corners do not share.
-- The kit's mrcp1 model line carries `tref = 30`, which ngspice 45 ignores (warning in every
-  run log): the contacts' tc is taken about 27 C. At 0.17 % of R1 the difference is below
-  0.001 % of Rt.
+Each arm: R1 = two res_generic_nd units (w=1 l=48.8, 5.76 kOhm each at tt) and four
+res_generic_po units (w=2 l=355.275, 8.81 kOhm each) in series; R2 = twelve res_high_po units
+(w=1.41 l=33.87, 8.08 kOhm each with the head). R1/R2 = 0.482 at tt and 27 C, nd 24.6 % of R1;
+Rt = (R2 - R1)/2 = 25.1 kOhm (R1 46.75, R2 96.94 kOhm), load (R1 + R2)/2 = 71.8 kOhm (88 kOhm
+before).
 
-## Centring
-
-Rt = (R2 - R1)/2 with R1/R2 = 0.556 at tt and 27 C (Rt = 25.1 kOhm: R1 = 62.9 kOhm, three
-res_generic_po w=1 l=409.7 units with contacts; R2 = 113.1 kOhm, twelve res_high_po w=1.41
-l=39.7 units). The first-order zero of Rt's tc lies at R1/R2 near 0.575 (res typical), 0.55
-(res high) and 0.58 (res low), from the element values of the three res corners at the seven
-temperatures (hand run of single units, the same models). 0.552 gives the smallest worst span
-of the three (1.10 %); 0.556 was taken because the fu drift at the corners (tune_temp, below)
-also carries the integrating capacitance's and the loop's own terms, which lean the same way.
-
-| res corner (bench corner) | Rt at -40 / 27 / 105 C, kOhm | Rt span | limit (plan) |
+| corner | Rt at -40 / 27 / 105 C, kOhm | Rt span | limit (plan) |
 |---|---|---|---|
-| typical (tt) | 25.281 / 25.093 / 25.342 | 0.99 % | <= 1.0 % |
-| high (ss_1v62_m40) | 27.003 / 26.698 / 26.858 | 1.18 % | <= 1.0 %: missed |
-| low (ff_1v98_105) | 21.929 / 21.780 / 22.008 | 1.04 % | <= 1.0 %: missed |
+| tt | 25.268 / 25.095 / 25.329 | 0.932 % | <= 1.0 %: met |
+| ss_1v62_m40 | 28.308 / 28.117 / 28.384 | 0.945 % | met |
+| ff_1v98_105 | 21.225 / 21.028 / 21.169 | 0.934 % | met |
+| ss_1v62_m40_rlow (crossing) | 20.688 / 20.495 / 20.634 | 0.934 % | met |
+| ff_1v98_105_rhigh (crossing) | 29.068 / 28.875 / 29.150 | 0.952 % | met |
 
-Why 1.0 % is not reached at every res corner: the curvature. Rt's tc2 (about 1.7e-6 /C2,
-from the two bodies' tc2 weighted by R2/(R2-R1) and R1/(R2-R1)) alone spans about 0.9 % over
--40..105 C, so a corner's own best is 0.92 % (typical, at R1/R2 0.575); the res corners want
-different first-order nulls (0.55 to 0.58), and the best single ratio leaves 1.05 to 1.10 %.
-The contacts cannot help: their share grows at res high, where the null wants less of R1's
-tc, not more. Closing it needs a third element of different curvature; none is built.
+Schematic, bridge_temp at each corner, 2026-12-23. The circuit before
+(R1 three res_generic_po w=1 l=409.7, R2 twelve res_high_po w=1.41 l=39.7, R1/R2 0.556) gave,
+same benches: 0.998 % (tt), 1.129 % (ss_1v62_m40), 1.047 % (ff_1v98_105), 1.268 %
+(ss_1v62_m40_rlow), 1.137 % (ff_1v98_105_rhigh). Rt's spread over the corners: 20.5 to
+28.9 kOhm at 27 C, against 19.8 to 29.5 before (more at ss_1v62_m40, 28.1 against 26.8, and
+less at the crossings).
 
-## fu drift with this bridge (schematic, tune_temp, fast mode, 5.12 MHz)
+## What the models hold (as ngspice 45 runs them)
 
-| corner | fu1 | fu2 |
-|---|---|---|
-| tt | 0.53 % | 0.54 % |
-| ss_1v62_m40 | 0.49 % | 0.47 % |
-| ff_1v98_105 | 1.20 % | 1.22 % |
-| ff_1v62_105 (crossing) | 1.56 % | 2.35 % |
-| ss_1v62_m40_rlow (crossing) | 0.84 % | 0.92 % |
-| ff_1v98_105_rhigh (crossing) | 1.09 % | 1.12 % |
-| ss_1v98_m40 (crossing) | 0.48 % | 0.48 % |
+Single units of each kit resistor, 1 uA into each, seven temperatures, at the three corners
+and the two crossings, with the header signoff writes for the corner (hand runs of the kit's
+models). Fits about 27 C at tt; corner factor = R(27 C) at the corner over R(27 C) at tt:
 
-At ff_1v62_105 fu2 rises 1.1 % from -40 to 50 C and then falls 2.3 % to 105 C (315.2 to
-307.8 kHz): the gm_unit's headroom at 1.62 V and 105 C (DR-13), not the bridge; with the
-first circuit's bridge (R1/R2 0.583, no contacts) the same run gave 1.94 %, the fall hidden by
-a steeper rise.
+| element | tc1 /C | tc2 /C2 | ss_1v62_m40 | ff_1v98_105 | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|---|
+| res_high_po body (w=1.41) | 5.08e-4 | 1.22e-6 | 1.130 | 0.859 | 0.846 | 1.147 |
+| res_high_po head (w=1.41, 221 Ohm) | 0 | 0 | 1.118 | 0.881 | 0.869 | 1.133 |
+| res_generic_po w=1 | 8.92e-4 | 8.44e-7 | 1.181 | 0.854 | 0.894 | 1.127 |
+| res_generic_po w=2 | 8.92e-4 | 8.44e-7 | 1.167 | 0.864 | 0.883 | 1.141 |
+| res_generic_po w=4 | 8.92e-4 | 8.44e-7 | 1.160 | 0.869 | 0.878 | 1.147 |
+| res_generic_nd w=1 | 1.42e-3 | 6.5e-7 | 1.053 | 0.942 | 0.862 | 1.151 |
+| res_generic_nd w=2 | 1.42e-3 | 6.3e-7 | 1.076 | 0.921 | 0.880 | 1.125 |
+| res_generic_l1 (li, w=1) | 6.05e-4 | -3.7e-7 | 1.227 | 0.765 | 0.765 | 1.227 |
+| res_xhigh_po (w=1.41 l=2) | -2e-5 | -5.9e-7 | 1.149 | 0.851 | 0.851 | 1.149 |
+| res_generic_pd (w=1) | no value | | | | | |
+
+- res_generic_po's width bias enters as w - 4 polycd - 0.056 um: 2.4 % of R at w=1 for
+  polycd 5.5 nm, opposite to res_high_po's (wider at ss); that is what moved the first-order
+  null of the first circuit from R1/R2 0.575 (typical) to 0.55 (high).
+- res_generic_nd: its diffusion width bias (activecd, -22.5 nm at ss) opposes its sheet's
+  corner move, so at the three corners it moves least of all (x1.053 / x0.942); at the
+  crossings it moves with the others.
+- res_xhigh_po: ngspice applies no tc to its body (a resistor whose value is an expression of
+  node voltages); only the heads' tc (-4.3e-4, -1.3e-5) shows. The kit's body tc1
+  (-1.47e-3 - 5e-7 x 2000 = -2.47e-3 /C) is not simulated, so a design that leaned on it
+  would be one the benches cannot judge: not used (Design failures, section "Tuning loop,
+  bridge and DAC reference").
+- res_generic_pd: the kit's subcircuit gives no usable value (the same voltage at -40 and
+  27 C, 20,971.52 Ohm exactly from a 20 mV source): not used (same section).
+- Contacts: the kit's mrcp1 (poly, 145 Ohm a cut at tt, 229 high, 61 low; tc1 1.25e-3,
+  tc2 -6.6e-6) and mrcn (n diffusion, 182 / 296 / 70 Ohm; tc1 2.25e-4, tc2 -1.0e-6) are not
+  elements of the schematic (LVS refuses them) nor of a capacitance-only extraction; estimated
+  below.
+
+## Attempt 2: the third element (hand calculation, then the bench)
+
+Rt = (R2 - R1)/2 with each arm a sum of units; in the hand calculation every element's R(T)
+at each corner comes from the single-unit runs above, so the sum reproduces bridge_temp (the
+circuit before: 0.998 / 1.129 / 1.048 % by hand, 0.998 / 1.129 / 1.047 % on the bench). Over
+a range of +-L = 72.5 C about its centre a curve of slope a and curvature b spans
+b (L + |a|/2b)^2: with Rt's b = 1.7e-6 /C2 the curvature alone spans 0.91 % and leaves
+|a| <= 1.2e-5 /C, about +-1 % of R1/R2 about the null, for 1.0 %. The first circuit's nulls
+lie 4.5 % apart (high against typical), so no ratio holds all three. Two ways out: lower the
+curvature (a third tc2), or pull the corners' nulls together (a third corner move).
+
+Best worst span over the three corners (and over all five) with the lengths free (hand):
+
+| R2 | R1 | worst of tt, ss, ff | worst of five | note |
+|---|---|---|---|---|
+| high_po | generic_po w=1 | 1.08 % | 1.19 % | the first circuit's types |
+| high_po | generic_po w=2 | 0.99 % | 1.06 % | |
+| high_po | generic_po w=4 | 0.97 % | 1.02 % | 4x R1's area |
+| high_po | generic_po w=1 + nd w=1 | 0.90 % | 0.99 % | |
+| high_po | generic_po w=2 + nd w=1 | 0.91 % | 0.96 % | built |
+| high_po | generic_po w=4 + nd w=1 | 0.92 % | 0.95 % | R1 3.4 mm an arm |
+| high_po + li | generic_po w=1 | 0.41 % | 1.74 % | li moves x1.23 / x0.77: the crossings break it |
+| high_po + xhigh_po | generic_po | not used | | the body's tc is not simulated |
+
+- The curvature: Rt's tc2 is (b2 R2 - b1 R1)/(R2 - R1); with high_po in R2 it can only fall
+  if R1 gains curvature against its tc1 (res_generic_pd's 2.2e-6, res_xhigh_po's body, both
+  unusable above) or R2 loses it (li's -3.7e-7: it halves the span at the three corners, but
+  li's sheet moves x1.23 / x0.77, and where the transistor corner does not go with it the span
+  reaches 1.74 %). A parallel share lowers curvature only by the variance of the tc1s it
+  joins (about 2e-7 /C2 at most with nd beside high_po): not worth its corner moves.
+- The corners' nulls: res_generic_nd's small move at the three corners and its higher tc1 set
+  R1's share at each corner, and generic_po w=2 halves its width-bias move. Lengths for the
+  smallest worst span over the five corners, both without contacts and with a first contact
+  estimate (4 and 2 cuts an end), so that the unsimulated share does not decide the figure.
+  Worst of the five by hand: 0.97 %; on the bench 0.932 to 0.952 % (the table above).
+- Left at the curvature's floor: about 0.9 % of the 1.0 % budget is curvature at every
+  corner; the budget's margin is the remaining 5 %. A further step needs a kit element of a
+  different tc2 whose corner moves follow the poly's, which these models do not offer.
+
+## Contacts (DR-18, estimate; not simulated)
+
+As drawn (layout/core.tcl, cuts counted in the GDS): generic_po w=2, 5 licon cuts an end:
+29 Ohm an end at tt, 232 Ohm an arm (0.50 % of R1); nd w=1, 3 cuts an end: 61 Ohm an end,
+243 Ohm an arm (0.52 %). Together 1.0 % of R1 (the first circuit: 2 cuts an end at w=1,
+0.7 % of R1). Adding them by hand, with their tc and corner values, moves the span at the five
+corners by -0.03 to +0.04 %: 0.93 / 0.93 / 0.97 / 0.97 / 0.94 % by hand (tt, ss, ff,
+ss_rlow, ff_rhigh), so about 0.97 % at worst on the bench's scale. Rt at tt falls by 0.9 %
+(25.1 to 24.9 kOhm), a full-scale term that the copy of the bridge shares.
+
+## fu drift with this bridge (schematic, tune_temp, 2026-12-23)
+
+| corner | fu1 slow / fast | fu2 slow / fast | before (fu1, fu2 fast) |
+|---|---|---|---|
+| tt | 0.909 / 0.908 % | 0.901 / 0.898 % | 0.940 / 0.930 % |
+| ss_1v62_m40 | 0.955 / 0.923 % | 0.954 / 0.922 % | 1.093 / 1.096 % |
+| ff_1v98_105 | 0.946 / 0.948 % | 0.961 / 0.966 % | 0.841 / 0.829 % |
+
+fu1 at 27 C, fast: 256.4 kHz (tt), 203.9 (ss_1v62_m40), 346.1 (ff_1v98_105). Five mismatch
+samples (fast): fu1 drift 0.83 to 1.27 % (tt), 0.79 to 1.30 % (ss), 0.81 to 1.43 % (ff).

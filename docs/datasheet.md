@@ -3,9 +3,9 @@
 A second-order, 1-bit, fully differential continuous-time delta-sigma modulator for the
 general-purpose ADC of a SKY130 microcontroller. Two Gm-C integrators (cap_mim_m3_1
 capacitors) set the loop filter; their Gm is locked by a replica Gm and an error amplifier to
-the reciprocal of a bridge of res_high_po and res_generic_po arms whose temperature
-coefficient holds Gm/C flat from -40 to 105 C. The DAC's full scale is set across a copy of
-the bridge, so it tracks Gm. A small controller (rtl/ctrl.sv, kit standard cells) sequences
+the reciprocal of a bridge of res_high_po arms against res_generic_po and res_generic_nd
+arms whose temperature coefficient holds Gm/C flat from -40 to 105 C. The DAC's full scale is
+set across a copy of the bridge, so it tracks Gm. A small controller (rtl/ctrl.sv, kit standard cells) sequences
 reset, mode and the bitstream's valid flag. The decimator is not part of the IP.
 
 Every figure below names where it comes from: **model** (the real-number SystemVerilog model,
@@ -189,8 +189,7 @@ Open, each a row of signoff/pending with its figure: the power-up run at ss_1v62
 hold count it should confirm; the noise budget of the fast band (59 to 60 uV against 40 uV);
 the first Gm's HD3 at the slow mode's 3.09 kHz tone at ff_1v98_105 (-67.0 dBc, a frequency the
 hd3 row does not judge); the replica's match to the integrator units (1.74 % sigma against
-0.7 %) and the mean's 3 sigma (0.027 FS against 0.02 FS); the bridge's span at the res corners
-(1.18 % and 1.04 % against 1.0 %); the whole modulator on the extracted core (only the core's
+0.7 %) and the mean's 3 sigma (0.027 FS against 0.02 FS); the whole modulator on the extracted core (only the core's
 own row is judged extracted); the stretch rows (hd3 -76 dBc at ss and ff, dynamic range 78 dB).
 Not estimated: the comparator's and integrator 2's noise, clock jitter, the DAC switches'
 charge noise. The undrawn blocks (integrator 2, resonator, DAC, comparator) have no area.

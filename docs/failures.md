@@ -313,11 +313,29 @@ vdd in a scratch copy of the run (the mend noted above).
   output side sourced 24 nA (0.8 %) more than the diode side. Longer cascodes (L=8) made it
   worse (2.6 mV): their higher Vgs squeezed the input pairs. **Fix:** mirror cascodes W=32 L=4
   (low Vsg raises the main devices' Vsd): 0.13 mV at 105 C; lock error +0.05 % at ff.
-- **Symptom (open):** the bridge alone spans 0.99 % (res typical), 1.18 % (high), 1.04 % (low)
+- **Symptom (closed):** the bridge alone spans 0.99 % (res typical), 1.18 % (high), 1.04 % (low)
   over -40..105 C at R1/R2 = 0.556 (bridge_temp), against the plan's 1.0 %. **Cause:** Rt's
   curvature (about 0.9 % on its own) and the res corners' different nulls (R1/R2 0.55 to
-  0.58). **Fix:** none by the ratio alone (best worst-case 1.10 % at 0.552, docs/bridge.md);
-  fu drift is met with it (tune_temp).
+  0.58), set by generic_po's width bias at w=1 (w - 4 polycd) against high_po's. **Fix**
+  (bridge-span attempt 2, Bridge over temperature): R1 = two res_generic_nd units (w=1, 24.6 %
+  of R1), whose corner move is the smallest of the kit's resistors at the three corners, and
+  four res_generic_po units at w=2; lengths centred over the three corners and the two
+  crossings. bridge_temp (schematic): 0.932 % (tt), 0.945 % (ss_1v62_m40), 0.934 %
+  (ff_1v98_105), 0.934 / 0.952 % at the crossings ss_1v62_m40_rlow / ff_1v98_105_rhigh.
+- **Symptom:** a hand run of single res_generic_pd units read the same voltage at -40 and
+  27 C (18.72 mV for 1 uA, where the resistor's own listing said 19.62 kOhm) and, driven by
+  20 mV, 20,971.52 Ohm exactly at -40, 27 and 105 C. **Cause:** not traced to the line: the
+  kit's subcircuit hangs a parasitic p+/n-well diode (sky130_fd_pr__model__parasitic__diode_pd2nw)
+  on each end, and with it the solution is quantized; the same resistor through the kit's
+  rpdiff model alone reads its tc (18.16 / 19.62 / 21.81 kOhm). **Fix:** not used in the
+  bridge (its tc2 of 2.2e-6 would have lowered Rt's curvature); res_generic_nd, whose diodes
+  solve, is the third element.
+- **Symptom:** res_xhigh_po units came out nearly flat over temperature (3.00 kOhm at w=1.41
+  l=2 from -40 to 105 C within 0.5 %), where the kit gives the body tc1 -2.47e-3 /C.
+  **Cause:** the kit writes the body as a resistor whose value is an expression of node
+  voltages (its voltage coefficients); ngspice applies no model tc to it, so only the heads'
+  tc (-4.3e-4, -1.3e-5) shows. **Fix:** not used: a bridge leaning on it would rest on a
+  temperature behaviour the benches cannot see.
 - **Symptom:** bridge_temp printed a span from one value, then -7.9e27. **Cause:** `let v[k] =`
   after each op wrote into the new op's plot, `compose ... values $list` of a quoted list made
   one value, and the control language's `a > b ? a : b` did not pick a maximum. **Fix:** each

@@ -63,7 +63,8 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
    Resistors that copy one another (a mirror's degenerations) take one unit length, so they
    stand in one array. Widths other than the kit's fixed 0.35 / 0.69 / 1.41 / 2.85 / 5.73 are
    drawn by the next fixed generator below with its wmax raised (Magic extracts them as
-   res_high_po w = W). res_generic_po: any l, drawn straight (the bridge's 409.7 um units).
+   res_high_po w = W). res_generic_po: any l, drawn straight (the bridge's 355.275 um units); res_generic_nd
+   likewise (the bridge's 48.8 um units, body on vss).
    (Folded PCell resistors extract 0.9 to 4.3 % short.)
 2. MIM (cap_mim_m3_1): square units, each its own instance, top plate first. The generator
    clamps a side to 30 um unless its wmax and lmax are raised: vbgen's 50 um Cc is drawn so,
@@ -82,11 +83,13 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
    matches, so that the list puts the two side by side (or common-centroid where asked).
 
 ## Matching
-- bridge: R2 (res_high_po w = 1.41, 24 units of 39.7 um) ABBA x 6 between end dummies; R1
-  (res_generic_po w = 1, 6 units of 409.7 um) in a row of 9, end dummies and a centre dummy,
-  arm A at positions 1 5 6, arm B at 2 3 7 (equal sums and second moments; 3 + 3 units have no
-  exact 1-D common-centroid order without the centre dummy). Dummies have both ends on vss.
-  The generator draws 2 licon cuts at each end of a w = 1 unit (one row), counted in the GDS.
+- bridge (bridge-span attempt 2): R2 (res_high_po w = 1.41, 24 units of 33.87 um) ABBA x 6
+  between end dummies, and in the same row R1's res_generic_nd part (w = 1, 4 units of
+  48.8 um) ABBA between end dummies; R1's res_generic_po part (w = 2, 8 units of 355.275 um)
+  in its own row, ABBA BAAB between end dummies (equal sums and second moments). Each arm's
+  nd and poly parts meet on one net that rises between the rows. Dummies have both ends on
+  vss. Licon cuts counted in the GDS: 5 at each end of a w = 2 generic_po unit, 3 at each end
+  of a w = 1 nd unit (the first circuit: 2 at each end of its w = 1 generic_po units).
 - erramp_n: each input device split into its four fingers (W = 8, L = 8); both pairs in one
   row 1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a (every device centred on the middle);
   the follower mfc (the input devices' size, drain vdd, gate inp1, source sc) split likewise,
@@ -125,7 +128,7 @@ Leaves, `make layout` (signoff run layout/blocks.toml --only drc,lvs,pex, 2026-1
 the ip/ files as they stand (present script):
 | block | DRC | LVS | area (um2) | wiring (fF, extracted c) |
 |---|---|---|---|---|
-| bridge | pass | match (30 devices) | 28,478 | 272 |
+| bridge | pass | match (36 devices) | 31,804 | 339 |
 | erramp_n | pass | match (40 devices) | 70,022 | 1,577 |
 | capbank_c1 | pass | match | 101,677 | 3,748 |
 | gm_unit | pass | match | 65,471 | 2,162 |
@@ -135,9 +138,10 @@ the ip/ files as they stand (present script):
 | tunestart | pass | match (28 devices) | 12,771 | 486 |
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
-2026-12-23, with the start-up of attempt 2 drawn): DRC pass; LVS match (688 devices and 24
-ports); 1,144,765 um2 (1366.4 x 837.8 um; 1345.5 x 837.8 um with the start-up of attempt 1,
-whose block was 7,519 um2); wiring 24,561 fF (extracted c). The planted fault
+2026-12-23, with the start-up of attempt 2 and the bridge of bridge-span attempt 2 drawn):
+DRC pass; LVS match (694 devices and 24 ports); 1,096,753 um2 (1379.5 x 795.1 um; the
+bridge is 445.7 um tall. With the first bridge, 28,478 um2: 1,144,765 um2, 1366.4 x
+837.8 um); wiring 24,642 fF (extracted c; 24,561 with the first bridge). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
 signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall).
 
