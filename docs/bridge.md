@@ -128,3 +128,15 @@ ss_rlow, ff_rhigh), so about 0.97 % at worst on the bench's scale. Rt at tt fall
 
 fu1 at 27 C, fast: 256.4 kHz (tt), 203.9 (ss_1v62_m40), 346.1 (ff_1v98_105). Five mismatch
 samples (fast): fu1 drift 0.83 to 1.27 % (tt), 0.79 to 1.30 % (ss), 0.81 to 1.43 % (ff).
+
+## The copy in the DAC reference (ip/dacloop.spice)
+
+The copy's midpoints stand vd R2/(R2 - R1) and vd R1/(R2 - R1) above its bottom: 0.386 and
+0.186 V with R1/R2 = 0.482 (0.451 and 0.251 V before), so the lift resistor under the copy
+grew from 3.0 to 10.0 kOhm (res_high_po w=1.41 l=42.2), chosen by hand so that erramp_p's
+inputs m1c and m2c stay within -26 to +27 mV of the ladder's taps vdp and vdn over -40..105 C
+at the three corners and the two crossings (the first bridge with 3.0 kOhm: -27 to +56 mV).
+dacref_loop (schematic, 2026-12-23): dacref_pm 70.99 / 73.50 / 69.17 deg (tt / ss_1v62_m40 /
+ff_1v98_105; before 71.51 / 74.39 / 69.21), vd_err_pct +0.17 / +0.32 / -0.40 % (before
++0.01 / -0.27 / -0.18 %): erramp_p's error follows the copy's common mode at about
+-0.017 % a mV, and the corners' temperatures (-40 C at ss, 105 C at ff) sit at the two ends.

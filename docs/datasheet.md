@@ -100,7 +100,7 @@ limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.
 tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
 (0.401 to 0.404 FS in both modes).
 
-Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
+Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.81 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
 rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
 
