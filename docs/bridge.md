@@ -129,6 +129,20 @@ ss_rlow, ff_rhigh), so about 0.97 % at worst on the bench's scale. Rt at tt fall
 fu1 at 27 C, fast: 256.4 kHz (tt), 203.9 (ss_1v62_m40), 346.1 (ff_1v98_105). Five mismatch
 samples (fast): fu1 drift 0.83 to 1.27 % (tt), 0.79 to 1.30 % (ss), 0.81 to 1.43 % (ff).
 
+fu1 drift on the extracted core (signoff/core.toml, `signoff sim signoff/core.toml tune_temp
+--corner C`, 2026-12-23, the bridge of attempt 2 drawn; extracted), slow / fast: 0.892 /
+0.871 % (tt; before 0.923 / 0.903), 0.934 / 0.886 % (ss_1v62_m40; before 0.967 / 1.133),
+0.965 / 0.999 % (ff_1v98_105; before 0.808 / 0.798).
+
+Other benches of the loop with this bridge (schematic, signoff sim, 2026-12-23), tt /
+ss_1v62_m40 / ff_1v98_105: tune_startup 25.6 / 38.6 / 20.2 us (1 us ramp; before 25.6 /
+38.5 / 22.3), 7.4 / 26.1 / 10.4 us (100 us ramp); cmfb_pm worst of the three loops and both
+modes 67.17 / 69.25 / 65.85 deg; gm_hd3 -79.15 / -71.90 / -69.30 dBc (before -79.14 / -72.48 /
+-68.76); loop_pm 60.1 / 58.6 / 62.1 deg (before 59.9 / 58.6 / 61.3); headroom at
+ss_1v62_m40 +115.5 mV (before +111.4). In gm_hd3 and cmfb_loop every operating point now comes from gmin stepping at the
+three corners (no transient operating point; Design failures, section "Tuning loop, bridge
+and DAC reference").
+
 ## The copy in the DAC reference (ip/dacloop.spice)
 
 The copy's midpoints stand vd R2/(R2 - R1) and vd R1/(R2 - R1) above its bottom: 0.386 and

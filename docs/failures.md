@@ -336,6 +336,23 @@ vdd in a scratch copy of the run (the mend noted above).
   voltages (its voltage coefficients); ngspice applies no model tc to it, so only the heads'
   tc (-4.3e-4, -1.3e-5) shows. **Fix:** not used: a bridge leaning on it would rest on a
   temperature behaviour the benches cannot see.
+- **Symptom:** in the whole run, gm_hd3 and cmfb_loop took ngspice's transient operating
+  point at some corner. With the first bridge (signoff sim, schematic, each run's run.log):
+  gm_hd3 at ss_1v62_m40 (dynamic gmin, true gmin and source stepping all failed; tt and
+  ff_1v98_105 solved by gmin stepping); cmfb_loop at ss_1v62_m40 in fast mode, all seven
+  analyses (slow mode there: true gmin stepping; tt and ff_1v98_105 both modes: gmin
+  stepping). **Cause:** gm_hd3: its tolerances for the HD3 transient (reltol 1e-5, abstol
+  1e-14, vntol 1e-7) also rule the operating point; on the same deck by hand, vntol 1e-6
+  lets true gmin stepping complete (abstol 1e-14 and itl1 = 1000 change nothing), and at tt
+  vntol 1e-6 gives the same hd3 (-79.15 dBc). The closed tuning loop's high-impedance nodes
+  do not settle to 100 nV within the homotopy's steps with the first bridge's lock state
+  (bridge top a at 1.079 V at 1.62 V and -40 C). cmfb_loop (default tolerances): not traced
+  to a node; fast mode differs at DC only in the capacitor banks' off switches, whose extra
+  units then hang on leakage and gmin. **Fix:** none in the benches: with the bridge of
+  attempt 2 (a at 1.038 V) gmin stepping completes in both benches at tt, ss_1v62_m40 and
+  ff_1v98_105, both modes. The transient fallback had found the same lock (vtune 1.0224 V
+  against the DC solution's 1.0220 V at ss_1v62_m40). vntol 1e-6 in gm_hd3 would remove the
+  margin question at ss; not changed, as the fallback no longer occurs.
 - **Symptom:** bridge_temp printed a span from one value, then -7.9e27. **Cause:** `let v[k] =`
   after each op wrote into the new op's plot, `compose ... values $list` of a quoted list made
   one value, and the control language's `a > b ? a : b` did not pick a maximum. **Fix:** each
