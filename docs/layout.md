@@ -152,8 +152,10 @@ vtn 337, m1 351, m2 334 (119 between them), inp 294, inn 293 (inn to o1p 30), a 
 erramp_n's sc 74; tunestart's own nets 8 to 50 fF each.
 
 tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
-`signoff sim signoff/core.toml tune_temp --corner tt --samples 0` (2026-12-23, the start-up of
-attempt 2 drawn): fu1_drift 0.903 % fast, 0.923 % slow (fu1 234.7 to 236.8 kHz fast, 59.9 to
+`signoff sim signoff/core.toml tune_temp --corner C` (2026-12-23, the start-up of attempt 2
+and the bridge of bridge-span attempt 2 drawn), slow / fast: 0.892 / 0.871 % at tt (fu1 60.0
+to 60.5 kHz slow, 235.1 to 237.2 kHz fast), 0.934 / 0.886 % at ss_1v62_m40, 0.965 / 0.999 % at
+ff_1v98_105. With the first bridge (the start-up of attempt 2 drawn): fu1_drift 0.903 % fast, 0.923 % slow (fu1 234.7 to 236.8 kHz fast, 59.9 to
 60.5 kHz slow; output common mode +1.5 mV). With the start-up of attempt 1 drawn (same
 command): 0.917 % fast, 0.938 % slow. Before erramp_n's follower and tail (signoff run
 signoff/core.toml, the drawn erramp_n with mcb on s1): 0.914 % fast, 0.935 % slow at tt; at
