@@ -85,19 +85,19 @@ Best worst span over the three corners (and over all five) with the lengths free
 | R2 | R1 | worst of tt, ss, ff | worst of five | note |
 |---|---|---|---|---|
 | high_po | generic_po w=1 | 1.08 % | 1.19 % | the first circuit's types |
-| high_po | generic_po w=2 | 0.99 % | 1.06 % | |
+| high_po | generic_po w=2 | 0.99 % | 1.07 % | |
 | high_po | generic_po w=4 | 0.97 % | 1.02 % | 4x R1's area |
-| high_po | generic_po w=1 + nd w=1 | 0.90 % | 0.99 % | |
+| high_po | generic_po w=1 + nd w=1 | 0.90 % | 0.98 % | |
 | high_po | generic_po w=2 + nd w=1 | 0.91 % | 0.96 % | built |
 | high_po | generic_po w=4 + nd w=1 | 0.92 % | 0.95 % | R1 3.4 mm an arm |
-| high_po + li | generic_po w=1 | 0.41 % | 1.74 % | li moves x1.23 / x0.77: the crossings break it |
+| high_po + li | generic_po w=1 | 0.41 % | 1.11 % | li moves x1.23 / x0.77 (1.74 % at the crossings with the three-corner lengths) |
 | high_po + xhigh_po | generic_po | not used | | the body's tc is not simulated |
 
 - The curvature: Rt's tc2 is (b2 R2 - b1 R1)/(R2 - R1); with high_po in R2 it can only fall
   if R1 gains curvature against its tc1 (res_generic_pd's 2.2e-6, res_xhigh_po's body, both
   unusable above) or R2 loses it (li's -3.7e-7: it halves the span at the three corners, but
   li's sheet moves x1.23 / x0.77, and where the transistor corner does not go with it the span
-  reaches 1.74 %). A parallel share lowers curvature only by the variance of the tc1s it
+  reaches 1.74 %; centred over all five, 1.11 %). A parallel share lowers curvature only by the variance of the tc1s it
   joins (about 2e-7 /C2 at most with nd beside high_po): not worth its corner moves.
 - The corners' nulls: res_generic_nd's small move at the three corners and its higher tc1 set
   R1's share at each corner, and generic_po w=2 halves its width-bias move. Lengths for the
