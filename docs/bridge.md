@@ -134,6 +134,12 @@ fu1 drift on the extracted core (signoff/core.toml, `signoff sim signoff/core.to
 0.871 % (tt; before 0.923 / 0.903), 0.934 / 0.886 % (ss_1v62_m40; before 0.967 / 1.133),
 0.965 / 0.999 % (ff_1v98_105; before 0.808 / 0.798).
 
+At the crossings (signoff/crossings.toml, `signoff sim signoff/crossings.toml tune_temp
+--corner C --samples 0`, schematic, 2026-12-23), fu1 / fu2 drift slow, fast:
+ff_1v62_105 0.985 / 0.981 %, 0.975 / 0.974 %; ss_1v62_m40_rlow 0.794 / 0.803 %, 0.976 /
+0.978 %; ff_1v98_105_rhigh 0.803 / 0.793 %, 0.813 / 0.801 %; ss_1v98_m40 1.013 / 0.998 %,
+0.951 / 0.939 %.
+
 Other benches of the loop with this bridge (schematic, signoff sim, 2026-12-23), tt /
 ss_1v62_m40 / ff_1v98_105: tune_startup 25.6 / 38.6 / 20.2 us (1 us ramp; before 25.6 /
 38.5 / 22.3), 7.4 / 26.1 / 10.4 us (100 us ramp); cmfb_pm worst of the three loops and both
