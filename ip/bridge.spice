@@ -42,7 +42,8 @@
 * capacitance stays off the taps m1, m2 that erramp_n reads.
 .subckt bridge a b m1 m2 vss
 * R1 (a-m1): 2 x res_generic_nd w=1 l=48.8 (5.76 kOhm each at tt), then 4 x res_generic_po w=2
-* l=355.275 (8.81 kOhm each at tt).
+* l=355.275 (8.81 kOhm each at tt). Contacts (estimate, not simulated): nd 3 cuts an end,
+* 61 Ohm an end at tt; generic_po 5 cuts an end, 29 Ohm an end: 475 Ohm an arm, 1.0 % of R1.
 * nd w=1: its width bias offsets its sheet's corner move (the least-moving element at the res
 * corners); l sets its share of R1 (24.6 %) for the smallest worst span over the corners
 xr1a01 a r1a_1 vss sky130_fd_pr__res_generic_nd w=1 l=48.8
@@ -80,7 +81,7 @@ xr2b10 r2b_9 r2b_10 vss sky130_fd_pr__res_high_po w=1.41 l=33.87
 xr2b11 r2b_10 r2b_11 vss sky130_fd_pr__res_high_po w=1.41 l=33.87
 xr2b12 r2b_11 m2 vss sky130_fd_pr__res_high_po w=1.41 l=33.87
 * R1' (m2-b): 4 x res_generic_po w=2 l=355.275, then 2 x res_generic_nd w=1 l=48.8 (as R1,
-* mirrored: the nd units at the outer end b)
+* mirrored: the nd units at the outer end b; contacts as R1's, 1.0 % of R1)
 xr1b01 m2 r1b_1 sky130_fd_pr__res_generic_po w=2 l=355.275
 xr1b02 r1b_1 r1b_2 sky130_fd_pr__res_generic_po w=2 l=355.275
 xr1b03 r1b_2 r1b_3 sky130_fd_pr__res_generic_po w=2 l=355.275
