@@ -54,9 +54,9 @@ models). Fits about 27 C at tt; corner factor = R(27 C) at the corner over R(27 
 - res_generic_po's width bias enters as w - 4 polycd - 0.056 um: 2.4 % of R at w=1 for
   polycd 5.5 nm, opposite to res_high_po's (wider at ss); that is what moved the first-order
   null of the first circuit from R1/R2 0.575 (typical) to 0.55 (high).
-- res_generic_nd: its diffusion width bias (activecd, -22.5 nm at ss) opposes its sheet's
-  corner move, so at the three corners it moves least of all (x1.053 / x0.942); at the
-  crossings it moves with the others.
+- res_generic_nd: its diffusion width bias (activecd, +-22.5 nm at ss and ff) opposes its
+  sheet's corner move, so at the three corners it moves least of all (x1.053 / x0.942); at
+  the crossings it moves with the others.
 - res_xhigh_po: ngspice applies no tc to its body (a resistor whose value is an expression of
   node voltages); only the heads' tc (-4.3e-4, -1.3e-5) shows. The kit's body tc1
   (-1.47e-3 - 5e-7 x 2000 = -2.47e-3 /C) is not simulated, so a design that leaned on it
