@@ -143,7 +143,8 @@ DRC pass; LVS match (694 devices and 24 ports); 1,096,753 um2 (1379.5 x 795.1 um
 bridge is 445.7 um tall. With the first bridge, 28,478 um2: 1,144,765 um2, 1366.4 x
 837.8 um); wiring 24,642 fF (extracted c; 24,561 with the first bridge). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
-signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall).
+signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall; again with the
+bridge of bridge-span attempt 2: caught, 189 s).
 
 Wiring capacitance of the core's nets (extracted c, all coupling summed; the netlist of the
 tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,293, pb 1,180,
