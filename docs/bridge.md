@@ -147,7 +147,10 @@ modes 67.17 / 69.25 / 65.85 deg; gm_hd3 -79.15 / -71.90 / -69.30 dBc (before -79
 -68.76); loop_pm 60.1 / 58.6 / 62.1 deg (before 59.9 / 58.6 / 61.3); headroom at
 ss_1v62_m40 +115.5 mV (before +111.4); mod_dc (--samples 0) mean at +0.4 FS slow / fast
 0.3995 / 0.4000 (tt), 0.3990 / 0.3990 (ss_1v62_m40), 0.4024 / 0.4024 (ff_1v98_105), at -0.7 FS
--0.6986 / -0.6990 (tt), idd 213.7 uA at tt (fast); dref_err_pct +0.17 / +0.32 / -0.40 %. In gm_hd3 and cmfb_loop every operating point now comes from gmin stepping at the
+-0.6986 / -0.6990 (tt), idd 213.7 uA at tt (fast; 262.7 uA at ff_1v98_105, where the first bridge gave 261.8:
+Iref = vd/Rt and the lock's Gm follow Rt's 3.5 % lower value at res low); dref_err_pct +0.17 /
++0.32 / -0.40 %. At ss_1v62_m40, slow mode, -0.7 FS the operating point came from the
+transient fallback (Design failures). In gm_hd3 and cmfb_loop every operating point now comes from gmin stepping at the
 three corners (no transient operating point; Design failures, section "Tuning loop, bridge
 and DAC reference").
 

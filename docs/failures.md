@@ -353,6 +353,17 @@ vdd in a scratch copy of the run (the mend noted above).
   ff_1v98_105, both modes. The transient fallback had found the same lock (vtune 1.0224 V
   against the DC solution's 1.0220 V at ss_1v62_m40). vntol 1e-6 in gm_hd3 would remove the
   margin question at ss; not changed, as the fallback no longer occurs.
+- **Symptom:** with the bridge of attempt 2, mod_dc at ss_1v62_m40 in slow mode at -0.7 FS
+  (a condition no row judges at that corner) took ngspice's transient operating point
+  (dynamic gmin, true gmin and source stepping failed); the other three conditions there,
+  and the same condition with the first bridge, solve by gmin stepping (signoff sim
+  --samples 0, schematic). **Cause:** not traced; the closed tuning loop's operating point at
+  ss_1v62_m40 sits at the edge of what the homotopy passes (see gm_hd3 and cmfb_loop above,
+  where the first bridge failed and this one passes). **Fix:** none needed for the figure:
+  the bench's lock check passed on the transient point (lock_err -0.046 % against -0.066 %
+  from the solved points), mean -0.6990 FS as in fast mode. **Open:** a bench whose
+  operating point should not depend on a power-up would want the loop's DC solution made
+  easier (a nodeset on the bridge nodes, or vntol as in gm_hd3), not done.
 - **Symptom:** bridge_temp printed a span from one value, then -7.9e27. **Cause:** `let v[k] =`
   after each op wrote into the new op's plot, `compose ... values $list` of a quoted list made
   one value, and the control language's `a > b ? a : b` did not pick a maximum. **Fix:** each
