@@ -298,6 +298,66 @@ vdd in a scratch copy of the run (the mend noted above).
   **Cause:** not settled: vtune's own ripple through the shared bias nets is the suspect.
   **Fix:** open; measure vtune's ripple at 12 and 36 kHz.
 
+### Matching of the units and linearity over frequency (schematic, `signoff sim` gm_offset, tune_loop, gm_hd3; hand runs of their decks)
+
+- **Symptom:** the replica against the integrator's units, rep_gm_ratio 1.74 % 1 sigma
+  (tune_loop, five samples at tt; 1.40 % over 30 samples, 0.976 to 1.020), and the first Gm's
+  offset 1.86 mV (gm_offset, five samples; 1.61 mV over 30) against 0.7 % and 1 mV.
+  **Cause:** not the divider alone. A sensitivity run at tt on gm_offset's deck (no mismatch;
+  one device of one unit at a time, its gate moved 1 mV or a resistor 1 %, weighted by the
+  kit's coefficients: nfet_01v8 3.36 mV um, nfet_01v8_lvt 5.46, pfet_01v8_lvt 10.9,
+  res_high_po 2.06 % um) gives 2.39 mV a unit, 1.69 mV for the two units of Gm1, and these
+  shares of the variance: divider Ma/Md 19 %, shunt and copy M2/M3 18 %, input followers M1
+  13 %, the degenerations of Mo 9 %, of M2/M3 9 % and of Mp 8 %, trim sinks Mt 5 %, Mo 5 %,
+  Mn1 4 %, the degeneration of Msf 4 %, Msf 4 %, Mp 2 %. Every output-branch current error
+  reaches the input as dI/Gm, and the unit's 5 uA of DC against 10 uS is 0.5 V of it. The
+  replica ratio is mostly the offsets of the replica and of the short-circuit replica against
+  v1 = 0.2 V (0.85 % each); the units' Gm mismatch is 0.45 % a unit (divider 0.30 %, the
+  shunts' degenerations 0.25 %, Rdeg 0.19 %). **Fix (attempt 2, partial):** four times the
+  area on the devices outside the follower loop (Msf W=64 L=8 under six w=0.7 units, Mn1 W=8
+  L=8 under four w=0.7 units, Mt W=4 L=4; Mp's, Mo's and M2/M3's degenerations at twice the
+  width and twice the length) and M2/M3 at L=3. The same sensitivity run then gives 1.34 mV
+  for Gm1 and 0.38 % a unit; measured (tt, 30 samples): first-Gm offset 1.32 mV 1 sigma (-2.22
+  to +2.88 mV; five samples 0.99 mV), rep_gm_ratio 1.13 % (0.974 to 1.021; five samples
+  0.48 %). **Open:** the divider (32 % of what is left), M1 (21 %) and M2/M3 (19 %). Each sits
+  on a node whose capacitance sets the unit's third harmonic at 12 kHz (next items): the
+  divider at W=60 L=3 gave -65.9 dBc at ss_1v62_m40 (gm_hd3's tone, hand run), M2/M3 at
+  W=80 L=4 -67.8 dBc there. A larger alpha (Rdeg up, Gm = (2 alpha - 1)/Rdeg) cuts only the
+  divider's term (by alpha (1 - alpha)) and spends the tuning range; not tried.
+- **Symptom:** the first Gm's HD3 is -67.0 dBc at ff_1v98_105 with the slow mode's 3.09 kHz
+  tone and -68.8 dBc with gm_hd3's 12 kHz; at ss_1v62_m40 the order is reversed (-77.8 slow,
+  -72.5 at 12 kHz). **Cause:** two parts. (1) The unit's static curve (hand run: gm_hd3's deck,
+  the differential input swept in DC with the tuning loop closed, the cubic read at the
+  -3 dBFS crest) gives -66.8 dBc at ff_1v98_105, -73.3 at tt, -79.1 at ss_1v62_m40: the slow
+  tone is quasi-static. Split by device currents at ff_1v98_105: the shunt currents
+  I2p - I2n are linear to -88 dBc, the copies I3p - I3n carry -65.8 dBc. The copy error: M2's
+  drain is xp, which follows the input (+-0.105 V), M3's is yp, which moves only by the
+  divider's n UT ln(I) (+-0.03 V); at L=2 the drain's hold on the channel (drain-induced
+  barrier lowering, exponential in weak inversion) turns that Vds difference into a cubic term.
+  A second term of opposite phase is the divider's split: at fixed gates alpha falls with the
+  current (isolated pair at ss_1v62_m40, yp held: 0.842 at 2 uA, 0.821 at 8 uA for W=40 L=2;
+  0.858 to 0.844 at W=200 L=2: moderate inversion at -40 C and the slope factor's dependence on
+  the gate), which dominates at ss_1v62_m40. (2) Above the static curve, the even-order ripple
+  of the divider nodes (yp, yn, zap: 2.8 to 4.6 mV at 2f) couples through the divider's and
+  cascodes' gate capacitance into the shared nets vtune, vb and vz (0.07 to 0.3 mV at 2f, rising
+  with frequency) and moves alpha at 2f; that term grows with the tone's frequency, partly
+  cancels the static cubic at ff_1v98_105 and adds to it at ss_1v62_m40 (with vtune, vb and vz
+  of integrator 1's units held by ideal sources, hand run only: -75.5 dBc at ss_1v62_m40,
+  12 kHz, against -72.9 closed). **Fix (attempt 1):** M2/M3 at L=3 (W=40): static -68.9 dBc at
+  ff_1v98_105; the slow tone -69.05 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
+  kHz, three periods) and gm_hd3 -70.51 (ff_1v98_105), -69.94 (ss_1v62_m40). **Tried:** L=4
+  (W=80, 4x area): static -70.3 at ff_1v98_105 but -67.8 dBc at ss_1v62_m40 at 12 kHz: with
+  four times the gate on d1, the follower loop's dominant node, the shunt currents I2p - I2n
+  themselves carry -69.2 dBc at 12 kHz (in quadrature: the loop's error, not the curve);
+  W=40 L=4: -68.5 there. Twice the follower current (Ib 2 uA with Ip 3 uA, the shunt's DC
+  unchanged) halved the follower's third harmonic but left ss_1v62_m40 at 12 kHz at -67.6. A
+  resistor Rdeg/2 in M2's drain to cancel its Vds swing: -45 dBc (the shunt current falls when
+  xp rises, so the drain's swing doubles instead). A cascode on M2 and M3: no room under xp's
+  trough at ss_1v62_m40 (0.35 V). yp raised 68 mV (the generator's vb resistor): -72.8 dBc
+  static at ff_1v98_105, but the divider's pass device keeps 73 mV at ff_1v62_105 with none to
+  give. **Open:** the ripple of vtune, vb and vz (a common-mode copy of the divider nodes); a
+  filter on vb and vtune moves the tuning loop's poles.
+
 ## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
 
 - **Symptom (closed):** fu1 6.5 % at ss_1v62_m40 (the open item above), 10.2 % and 11.5 % at
