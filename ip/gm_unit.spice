@@ -61,14 +61,14 @@ xrsfp3 rsfp2 rsfp3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfp4 rsfp3 rsfp4 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfp5 rsfp4 rsfp5 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfp6 rsfp5 ssfp vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xmsfp fp pb ssfp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
+xmsfp fp pb ssfp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 xrsfn1 vdd rsfn1 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfn2 rsfn1 rsfn2 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfn3 rsfn2 rsfn3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfn4 rsfn3 rsfn4 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfn5 rsfn4 rsfn5 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
 xrsfn6 rsfn5 ssfn vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xmsfn fn pb ssfn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
+xmsfn fn pb ssfn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 
 * ---- input followers ----
 * nfet_01v8_lvt W=40 L=2 at 1 uA: weak inversion, low Vgs (xp as high as the shunt needs at

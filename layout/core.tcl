@@ -744,9 +744,9 @@ proc gm_unit_rows {} {
     set r4 [list dnw:vdd [mos xdl0 $nl 40 2 4 vss vss vss vss] [mos xm1p $nl 40 2 4 fp inp xp xp] \
         [mos xm1n $nl 40 2 4 fn inn xn xn] [mos xdl1 $nl 40 2 4 vss vss vss vss]]
     # the followers' and inputs' sources (sf, pp) and the folds (f)
-    set r5 [list [mos xdp0 $pl 64 8 8 vdd vdd vdd vdd] [mos xmsfp $pl 64 8 8 fp pb ssfp vdd] \
+    set r5 [list [mos xdp0 $pl 64 8 2 vdd vdd vdd vdd] [mos xmsfp $pl 64 8 2 fp pb ssfp vdd] \
         [mos xmpp $pl 64 4 8 xp pb spp vdd] [mos xmpn $pl 64 4 8 xn pb spn vdd] \
-        [mos xmsfn $pl 64 8 8 fn pb ssfn vdd] [mos xdp1 $pl 64 8 8 vdd vdd vdd vdd]]
+        [mos xmsfn $pl 64 8 2 fn pb ssfn vdd] [mos xdp1 $pl 64 8 2 vdd vdd vdd vdd]]
     set r6 [list [mos xdp2 $pl 8 1 2 vdd vdd vdd vdd] [mos xmfp $pl 8 1 2 d1p vf fp vdd] \
         [mos xmop $pl 88 4 8 outp pa sop vdd] [mos xmon $pl 88 4 8 outn pa son vdd] \
         [mos xmfn $pl 8 1 2 d1n vf fn vdd] [mos xdp3 $pl 8 1 2 vdd vdd vdd vdd]]

@@ -103,7 +103,9 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   sources fp op on fn. Resistors in six arrays of one length and width each (49.3 um at
   w 0.35 for the trim sinks; 49.3 um at w 0.7 for the folding sources and the d1 sinks; 23.9
   um at w 0.7; 37.1 um at w 0.7; 38.6 um at w 1.4; 41.9 um at w 2): the matching attempt 2 of
-  the replica ratio (design failures) doubled the unit's area, 65,471 to 135,944 um2.
+  the replica ratio (design failures) took the unit from 65,471 to 75,452 um2 (the folding
+  sources Msf, W=64 L=8, in two fingers: in eight they made the row, and the unit, 412 um
+  wide, 135,944 um2).
 - vbgen: the mirror copies p0 p1 p2 p3 pa in one row between dummies, their degenerations in
   one array of 49.3 um units; the amplifier pair i1 i2 (deep n-well) between dummies; the
   reference resistor r0 and the sinks' degenerations in a second array; Cc one 50 um MIM.
@@ -130,7 +132,7 @@ the ip/ files as they stand (present script):
 | bridge | pass | match (30 devices) | 28,478 | 272 |
 | erramp_n | pass | match (40 devices) | 70,022 | 1,577 |
 | capbank_c1 | pass | match | 101,677 | 3,748 |
-| gm_unit | pass | match (86 devices) | 135,944 | 2,755 |
+| gm_unit | pass | match (86 devices) | 75,452 | 2,605 |
 | cmfb | pass | match | 28,257 | 933 |
 | vbgen | pass | match | 44,005 | 1,506 |
 | repbuf | pass | match | 39,689 | 1,123 |
@@ -138,10 +140,10 @@ the ip/ files as they stand (present script):
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
 2026-12-23, with the start-up of attempt 2 and the gm_unit of the matching attempt 2 drawn):
-DRC pass; LVS match (792 devices and 24 ports); 2,118,466 um2 (2452.2 x 863.9 um: the top
-tier's six gm_unit cells set the width; 1,144,765 um2, 1366.4 x 837.8 um, 688 devices, with the
-unit before; 1345.5 x 837.8 um with the start-up of attempt 1, whose block was 7,519 um2);
-wiring 28,988 fF (extracted c; 24,561 fF before). The planted fault
+DRC pass; LVS match (792 devices and 24 ports); 1,213,222 um2 (1366.5 x 887.9 um;
+1,144,765 um2, 1366.4 x 837.8 um, 688 devices, with the unit before; 1345.5 x 837.8 um with the
+start-up of attempt 1, whose block was 7,519 um2); wiring 26,858 fF (extracted c; 24,561 fF
+before). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
 signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall).
 
