@@ -319,7 +319,11 @@ vdd in a scratch copy of the run (the mend noted above).
   width and twice the length) and M2/M3 at L=3. The same sensitivity run then gives 1.34 mV
   for Gm1 and 0.38 % a unit; measured (tt, 30 samples): first-Gm offset 1.32 mV 1 sigma (-2.22
   to +2.88 mV; five samples 0.99 mV), rep_gm_ratio 1.13 % (0.974 to 1.021; five samples
-  0.48 %). **Open:** the divider (32 % of what is left), M1 (21 %) and M2/M3 (19 %). Each sits
+  0.48 %). The other rows with it (`signoff sim`, schematic): headroom +97.3 mV (tt), +111.1
+  (ss_1v62_m40), +72.2 (ff_1v62_105, crossings); fu1 drift 0.95 / 0.98 % (tt, slow / fast),
+  0.94 / 1.07 (ss_1v62_m40), 0.83 / 0.90 (ff_1v98_105), fu1_drift_mc 0.84 to 1.36 % (tt, five
+  samples); loop_pm 59.9 deg (tt). **Open:** the divider (32 % of what is left), M1 (21 %) and
+  M2/M3 (19 %). Each sits
   on a node whose capacitance sets the unit's third harmonic at 12 kHz (next items): the
   divider at W=60 L=3 gave -65.9 dBc at ss_1v62_m40 (gm_hd3's tone, hand run), M2/M3 at
   W=80 L=4 -67.8 dBc there. A larger alpha (Rdeg up, Gm = (2 alpha - 1)/Rdeg) cuts only the
@@ -345,7 +349,9 @@ vdd in a scratch copy of the run (the mend noted above).
   of integrator 1's units held by ideal sources, hand run only: -75.5 dBc at ss_1v62_m40,
   12 kHz, against -72.9 closed). **Fix (attempt 1):** M2/M3 at L=3 (W=40): static -68.9 dBc at
   ff_1v98_105; the slow tone -69.05 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
-  kHz, three periods) and gm_hd3 -70.51 (ff_1v98_105), -69.94 (ss_1v62_m40). **Tried:** L=4
+  kHz, three periods; -73.8 at ss_1v62_m40, -79.4 at tt) and gm_hd3 -70.51 (ff_1v98_105),
+  -69.92 (ss_1v62_m40), -82.42 (tt); at the crossings -70.2 (ss_1v98_m40) to -73.4 dBc
+  (ff_1v98_105_rhigh). **Tried:** L=4
   (W=80, 4x area): static -70.3 at ff_1v98_105 but -67.8 dBc at ss_1v62_m40 at 12 kHz: with
   four times the gate on d1, the follower loop's dominant node, the shunt currents I2p - I2n
   themselves carry -69.2 dBc at 12 kHz (in quadrature: the loop's error, not the curve);
@@ -357,6 +363,16 @@ vdd in a scratch copy of the run (the mend noted above).
   static at ff_1v98_105, but the divider's pass device keeps 73 mV at ff_1v62_105 with none to
   give. **Open:** the ripple of vtune, vb and vz (a common-mode copy of the divider nodes); a
   filter on vb and vtune moves the tuning loop's poles.
+- **Symptom:** with the matching attempt 2 drawn, the gm_unit cell grew from 65,471 to
+  135,944 um2 and the core from 1,144,765 to 2,118,466 um2 (2452 um wide; make layout).
+  **Cause:** the folding sources Msf (W=64 L=8) and their dummies in eight fingers of 8 um
+  gate length made their row 412 um long, and the row sets the unit's width. **Fix:** Msf in
+  two fingers of W=32: the unit 75,452 um2, the core 1,213,222 um2 (1366.5 x 887.9 um); DRC
+  pass, LVS match (792 devices).
+- Cost seen (met): cmfb_loop's worst phase margin fell from 65.9 to 59.8 deg at ff_1v98_105
+  (slow mode), 67.2 to 61.1 at tt and 69.7 to 63.2 at ss_1v62_m40 (`signoff sim`, schematic,
+  Msf in eight fingers). Not traced; the suspect is the trim sinks' four times larger gates
+  (Mt, W=4 L=4) on the cmfb's output cmc.
 
 ## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
 
