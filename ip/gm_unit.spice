@@ -125,7 +125,8 @@ xrdn2 rdn xn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
 * error through drain-induced barrier lowering is the unit's static third harmonic (-66.8 dBc
 * at ff_1v98_105 with L=2, -68.8 at L=3). L=3, not 4: the gates load d1, the follower loop's
 * dominant node, and at L=4 (W=80, and at W=40) the loop's error at 12 kHz cost more at
-* ss_1v62_m40 than the copy gained (design failures, gm_unit linearity over frequency).
+* ss_1v62_m40 than the copy gained (design failures, matching of the units and linearity over
+* frequency).
 * 14 kOhm as two w=2 units in series (168 um2, 0.16 %)
 xm2p xp d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xrs2p1 s2p rs2p vss sky130_fd_pr__res_high_po w=2 l=41.9
