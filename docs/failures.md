@@ -349,7 +349,8 @@ vdd in a scratch copy of the run (the mend noted above).
   of integrator 1's units held by ideal sources, hand run only: -75.5 dBc at ss_1v62_m40,
   12 kHz, against -72.9 closed). **Fix (attempt 1):** M2/M3 at L=3 (W=40): static -68.9 dBc at
   ff_1v98_105; the slow tone -69.05 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
-  kHz, three periods; -73.8 at ss_1v62_m40, -79.4 at tt) and gm_hd3 -70.51 (ff_1v98_105),
+  kHz, three periods; -73.8 at ss_1v62_m40, -79.4 at tt; the bench model's tone runs at
+  ff_1v98_105: -69.13 dBc slow, -72.90 fast, -68.69 static) and gm_hd3 -70.51 (ff_1v98_105),
   -69.92 (ss_1v62_m40), -82.42 (tt); at the crossings -70.2 (ss_1v98_m40) to -73.4 dBc
   (ff_1v98_105_rhigh). **Tried:** L=4
   (W=80, 4x area): static -70.3 at ff_1v98_105 but -67.8 dBc at ss_1v62_m40 at 12 kHz: with
