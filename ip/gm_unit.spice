@@ -43,8 +43,8 @@
 *   Mo:   outp <= vdd - 0.30 V - Vdsat 0.12 V - 0.05 V = 1.15 V.
 * Measured (schematic, headroom bench): +97.3 mV at tt, +111.1 mV at ss_1v62_m40, +72.2 mV at
 * ff_1v62_105 (worst: the divider's pass device Ma, outputs at +-0.3 V).
-* Matching (schematic, tt, 30 fixed-seed samples): first-Gm offset 1.32 mV 1 sigma (gm_offset),
-* replica against integrator units 1.13 % (tune_loop's rep_gm_ratio). Shares of the offset's
+* Matching (schematic, tt, 30 fixed-seed samples): first-Gm offset 1.33 mV 1 sigma (gm_offset),
+* replica against integrator units 1.10 % (tune_loop's rep_gm_ratio). Shares of the offset's
 * variance (sensitivity run, Pelgrom-weighted): divider 32 %, M1 21 %, M2/M3 19 %, Mo 7 %.
 * Supply current at tt: 2 x (2 Msf + 4 Mp + 5.5 Mo) = 23 uA.
 *
@@ -52,22 +52,24 @@
 .subckt gm_unit vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa
 
 * ---- folding sources Msf: 2 uA (2 x the shared generator's I0), 0.30 V of degeneration ----
-* pfet_01v8_lvt W=64 L=8 under 150 kOhm (six w=0.7 units): the generator's unit's density
-* (W/L 4 at 1 uA) twice; 512 um2 and 51 um2 of resistor (0.48 mV, 0.29 %: four times the
-* area of W=32 L=4 under w=0.35 units, which gave 8 % of the first Gm's offset variance)
-xrsfp1 vdd rsfp1 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfp2 rsfp1 rsfp2 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfp3 rsfp2 rsfp3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfp4 rsfp3 rsfp4 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfp5 rsfp4 rsfp5 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfp6 rsfp5 ssfp vss sky130_fd_pr__res_high_po w=0.7 l=49.3
+* pfet_01v8_lvt W=64 L=8 under 150 kOhm: six w=0.7 units of 52.75 um, the three w=0.35 units'
+* 150 kOhm at tt (at 49.3 um they were 6.4 % low and the trim sinks lost two thirds of their
+* current); the generator's unit's density (W/L 4 at 1 uA) twice; 512 um2 and 222 um2 of
+* resistor (0.48 mV, 0.14 %: four times the area of W=32 L=4 under w=0.35 units, which gave
+* 8 % of the first Gm's offset variance)
+xrsfp1 vdd rsfp1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfp2 rsfp1 rsfp2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfp3 rsfp2 rsfp3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfp4 rsfp3 rsfp4 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfp5 rsfp4 rsfp5 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfp6 rsfp5 ssfp vss sky130_fd_pr__res_high_po w=0.7 l=52.75
 xmsfp fp pb ssfp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
-xrsfn1 vdd rsfn1 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfn2 rsfn1 rsfn2 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfn3 rsfn2 rsfn3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfn4 rsfn3 rsfn4 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfn5 rsfn4 rsfn5 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrsfn6 rsfn5 ssfn vss sky130_fd_pr__res_high_po w=0.7 l=49.3
+xrsfn1 vdd rsfn1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfn2 rsfn1 rsfn2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfn3 rsfn2 rsfn3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfn4 rsfn3 rsfn4 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfn5 rsfn4 rsfn5 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrsfn6 rsfn5 ssfn vss sky130_fd_pr__res_high_po w=0.7 l=52.75
 xmsfn fn pb ssfn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 
 * ---- input followers ----
@@ -82,34 +84,36 @@ xmfp d1p vf fp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={8*0.29} as={8*0.
 xmfn d1n vf fn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * ---- d1 sinks Mn1 (gate nb): 1 uA, nfet_01v8 W=8 L=8 over 100 kOhm (four w=0.7 units): the
-* generator's nb density (W/L 1); 64 um2 (0.42 mV; W=4 L=4 gave 4 % of the offset variance) ----
+* generator's nb density (W/L 1); 64 um2 (0.42 mV; W=4 L=4 gave 4 % of the offset variance);
+* units of 52.75 um as Msf's ----
 xmn1p d1p nb sn1p vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrn1p1 sn1p rn1p1 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1p2 rn1p1 rn1p2 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1p3 rn1p2 rn1p3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1p4 rn1p3 vss vss sky130_fd_pr__res_high_po w=0.7 l=49.3
+xrn1p1 sn1p rn1p1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1p2 rn1p1 rn1p2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1p3 rn1p2 rn1p3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1p4 rn1p3 vss vss sky130_fd_pr__res_high_po w=0.7 l=52.75
 xmn1n d1n nb sn1n vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrn1n1 sn1n rn1n1 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1n2 rn1n1 rn1n2 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1n3 rn1n2 rn1n3 vss sky130_fd_pr__res_high_po w=0.7 l=49.3
-xrn1n4 rn1n3 vss vss sky130_fd_pr__res_high_po w=0.7 l=49.3
+xrn1n1 sn1n rn1n1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1n2 rn1n1 rn1n2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1n3 rn1n2 rn1n3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+xrn1n4 rn1n3 vss vss sky130_fd_pr__res_high_po w=0.7 l=52.75
 
 * ---- xp sources Mp (gate pb): Ip = 4 uA, 4 x I0: W=64 L=4 under 75 kOhm (0.30 V) ----
 * Ib + Ip = 5 uA DC in the shunt; the -3 dBFS signal current (3 uA peak) leaves >= 2 uA.
-* 75 kOhm as six w=0.7 units (50 um2, 0.29 %; three w=0.35 units gave 8 % of the offset variance)
-xrppa vdd rpp1 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrppb rpp1 rpp2 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrppc rpp2 rpp3 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrppd rpp3 rpp4 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrppe rpp4 rpp5 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrppf rpp5 spp vss sky130_fd_pr__res_high_po w=0.7 l=23.9
+* 75 kOhm as six w=0.7 units of 25.53 um (the three w=0.35 units' 74.2 kOhm at tt; 107 um2,
+* 0.20 %; three w=0.35 units gave 8 % of the offset variance)
+xrppa vdd rpp1 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrppb rpp1 rpp2 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrppc rpp2 rpp3 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrppd rpp3 rpp4 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrppe rpp4 rpp5 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrppf rpp5 spp vss sky130_fd_pr__res_high_po w=0.7 l=25.53
 xmpp xp pb spp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
-xrpna vdd rpn1 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrpnb rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrpnc rpn2 rpn3 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrpnd rpn3 rpn4 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrpne rpn4 rpn5 vss sky130_fd_pr__res_high_po w=0.7 l=23.9
-xrpnf rpn5 spn vss sky130_fd_pr__res_high_po w=0.7 l=23.9
+xrpna vdd rpn1 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpnb rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpnc rpn2 rpn3 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpnd rpn3 rpn4 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpne rpn4 rpn5 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpnf rpn5 spn vss sky130_fd_pr__res_high_po w=0.7 l=25.53
 xmpn xn pb spn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 
 * ---- degeneration: Rdeg = 2 x 35 kOhm (w=0.7, two 37 um units a half: 0.3 % a half) ----

@@ -751,8 +751,8 @@ proc gm_unit_rows {} {
         [mos xmop $pl 88 4 8 outp pa sop vdd] [mos xmon $pl 88 4 8 outn pa son vdd] \
         [mos xmfn $pl 8 1 2 d1n vf fn vdd] [mos xdp3 $pl 8 1 2 vdd vdd vdd vdd]]
     set r7 [list [rgroup xra 49.3 {xrtp 2 stp vss xrtn 2 stn vss}] \
-        [rgroup xrf 49.3 {xrsfp 6 vdd ssfp xrn1p 4 sn1p vss xrn1n 4 sn1n vss xrsfn 6 vdd ssfn} 0.7] \
-        [rgroup xrb 23.9 {xrpp 6 vdd spp xrpn 6 vdd spn} 0.7]]
+        [rgroup xrf 52.75 {xrsfp 6 vdd ssfp xrn1p 4 sn1p vss xrn1n 4 sn1n vss xrsfn 6 vdd ssfn} 0.7] \
+        [rgroup xrb 25.53 {xrpp 6 vdd spp xrpn 6 vdd spn} 0.7]]
     set r8 [list [rgroup xrc 37.1 {xrdp 2 xp xm xrdn 2 xm xn} 0.7] \
         [rgroup xrd 38.6 {xrop 6 vdd sop xron 6 vdd son} 1.4] \
         [rgroup xre 41.9 {xrs2p 2 s2p vss xrs3p 2 s3p vss xrs3n 2 s3n vss xrs2n 2 s2n vss} 2]]

@@ -317,9 +317,10 @@ vdd in a scratch copy of the run (the mend noted above).
   area on the devices outside the follower loop (Msf W=64 L=8 under six w=0.7 units, Mn1 W=8
   L=8 under four w=0.7 units, Mt W=4 L=4; Mp's, Mo's and M2/M3's degenerations at twice the
   width and twice the length) and M2/M3 at L=3. The same sensitivity run then gives 1.34 mV
-  for Gm1 and 0.38 % a unit; measured (tt, 30 samples): first-Gm offset 1.32 mV 1 sigma (-2.22
-  to +2.88 mV; five samples 0.99 mV), rep_gm_ratio 1.13 % (0.974 to 1.021; five samples
-  0.48 %). The other rows with it (`signoff sim`, schematic): headroom +97.3 mV (tt), +111.1
+  for Gm1 and 0.38 % a unit; measured (tt, 30 samples, with the unit lengths of the resistor
+  item below): first-Gm offset 1.33 mV 1 sigma (-2.30 to +2.91 mV), rep_gm_ratio 1.10 % (0.975
+  to 1.021); five of the same seeds had read 0.99 mV and 0.48 % (before that item): five draws
+  do not settle a sigma. The other rows with it (`signoff sim`, schematic): headroom +97.3 mV (tt), +111.1
   (ss_1v62_m40), +72.2 (ff_1v62_105, crossings); fu1 drift 0.95 / 0.98 % (tt, slow / fast),
   0.94 / 1.07 (ss_1v62_m40), 0.83 / 0.90 (ff_1v98_105), fu1_drift_mc 0.84 to 1.36 % (tt, five
   samples); loop_pm 59.9 deg (tt). **Open:** the divider (32 % of what is left), M1 (21 %) and
@@ -368,12 +369,20 @@ vdd in a scratch copy of the run (the mend noted above).
   135,944 um2 and the core from 1,144,765 to 2,118,466 um2 (2452 um wide; make layout).
   **Cause:** the folding sources Msf (W=64 L=8) and their dummies in eight fingers of 8 um
   gate length made their row 412 um long, and the row sets the unit's width. **Fix:** Msf in
-  two fingers of W=32: the unit 75,452 um2, the core 1,213,222 um2 (1366.5 x 887.9 um); DRC
+  two fingers of W=32: the unit 76,188 um2, the core 1,217,936 um2 (1366.5 x 891.3 um); DRC
   pass, LVS match (792 devices).
-- Cost seen (met): cmfb_loop's worst phase margin fell from 65.9 to 59.8 deg at ff_1v98_105
-  (slow mode), 67.2 to 61.1 at tt and 69.7 to 63.2 at ss_1v62_m40 (`signoff sim`, schematic,
-  Msf in eight fingers). Not traced; the suspect is the trim sinks' four times larger gates
-  (Mt, W=4 L=4) on the cmfb's output cmc.
+- **Symptom:** with the wider resistor units, mod_dc's supply current at tt read 216.4 uA
+  (213.6 before) and one of its five samples 244.9 uA; tune_temp's samples held integrator 1's
+  and 2's output common modes up to 14 and 24 mV off vcm; cmfb_loop's worst phase margin fell
+  from 65.9 to 59.8 deg at ff_1v98_105 (slow mode), 67.2 to 61.1 at tt, 69.7 to 63.2 at
+  ss_1v62_m40. **Cause:** the degenerations of Msf, Mn1 and Mp went from w=0.35 to w=0.7 units
+  at twice the count and the same length, but the kit's res_high_po narrows a unit under
+  0.69 um (weff = w - 0.067 (0.69 - w) + ...): the w=0.7 units were 6.4 % (6.1 % for Mp's) low
+  at tt, Ib + Ip rose by that share and the trim sinks under cmc, which carry the 10 % of Mo's
+  current above Ib + Ip, lost two thirds of their current and of their range. **Fix:** unit
+  lengths 52.75 um (Msf, Mn1) and 25.53 um (Mp), the old resistances at tt (hand run of the
+  units alone); over the res corners the new units track Mo's w=1.4 units better than the old
+  w=0.35 did. cmfb_pm 62.7 deg at ff_1v98_105 (slow mode).
 
 ## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
 

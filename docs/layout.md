@@ -101,9 +101,9 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   2p 3p 3n 2n; the tuning pairs ap dp dn an and their cascodes; the sinks (tp n1p n1n tn);
   the followers xm1p, xm1n (deep n-well); the sources sfp pp pn sfn; the folds and output
   sources fp op on fn. Resistors in six arrays of one length and width each (49.3 um at
-  w 0.35 for the trim sinks; 49.3 um at w 0.7 for the folding sources and the d1 sinks; 23.9
+  w 0.35 for the trim sinks; 52.75 um at w 0.7 for the folding sources and the d1 sinks; 25.53
   um at w 0.7; 37.1 um at w 0.7; 38.6 um at w 1.4; 41.9 um at w 2): the matching attempt 2 of
-  the replica ratio (design failures) took the unit from 65,471 to 75,452 um2 (the folding
+  the replica ratio (design failures) took the unit from 65,471 to 76,188 um2 (the folding
   sources Msf, W=64 L=8, in two fingers: in eight they made the row, and the unit, 412 um
   wide, 135,944 um2).
 - vbgen: the mirror copies p0 p1 p2 p3 pa in one row between dummies, their degenerations in
@@ -132,7 +132,7 @@ the ip/ files as they stand (present script):
 | bridge | pass | match (30 devices) | 28,478 | 272 |
 | erramp_n | pass | match (40 devices) | 70,022 | 1,577 |
 | capbank_c1 | pass | match | 101,677 | 3,748 |
-| gm_unit | pass | match (86 devices) | 75,452 | 2,605 |
+| gm_unit | pass | match (86 devices) | 76,188 | 2,613 |
 | cmfb | pass | match | 28,257 | 933 |
 | vbgen | pass | match | 44,005 | 1,506 |
 | repbuf | pass | match | 39,689 | 1,123 |
@@ -140,9 +140,9 @@ the ip/ files as they stand (present script):
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
 2026-12-23, with the start-up of attempt 2 and the gm_unit of the matching attempt 2 drawn):
-DRC pass; LVS match (792 devices and 24 ports); 1,213,222 um2 (1366.5 x 887.9 um;
+DRC pass; LVS match (792 devices and 24 ports); 1,217,936 um2 (1366.5 x 891.3 um;
 1,144,765 um2, 1366.4 x 837.8 um, 688 devices, with the unit before; 1345.5 x 837.8 um with the
-start-up of attempt 1, whose block was 7,519 um2); wiring 26,858 fF (extracted c; 24,561 fF
+start-up of attempt 1, whose block was 7,519 um2); wiring 26,895 fF (extracted c; 24,561 fF
 before). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
 signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall).
