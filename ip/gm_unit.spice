@@ -41,7 +41,7 @@
 *   M3, Ma, Mz: yp = 0.33 V >= 0.11 + 0.15; zp = 0.50 V >= yp + 0.15; outp >= zp + 0.15 V.
 *   Mp:   xp crest 0.80 V <= vdd - 0.30 V - Vdsat - 0.05 V = 1.17 V.
 *   Mo:   outp <= vdd - 0.30 V - Vdsat 0.12 V - 0.05 V = 1.15 V.
-* Measured (schematic, headroom bench): +97.3 mV at tt, +111.1 mV at ss_1v62_m40, +72.2 mV at
+* Measured (schematic, headroom bench): +98.2 mV at tt, +111.9 mV at ss_1v62_m40, +73.2 mV at
 * ff_1v62_105 (worst: the divider's pass device Ma, outputs at +-0.3 V).
 * Matching (schematic, tt, 30 fixed-seed samples): first-Gm offset 1.33 mV 1 sigma (gm_offset),
 * replica against integrator units 1.10 % (tune_loop's rep_gm_ratio). Shares of the offset's
@@ -127,7 +127,7 @@ xrdn2 rdn xn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
 * weak inversion (2 to 8 uA): low Vgs keeps d1 under fp; 70 mV of degeneration is what xp's
 * trough at ss, -40 C allows. M2's drain (xp) follows the input, M3's (yp) does not: the copy's
 * error through drain-induced barrier lowering is the unit's static third harmonic (-66.8 dBc
-* at ff_1v98_105 with L=2, -68.8 at L=3). L=3, not 4: the gates load d1, the follower loop's
+* at ff_1v98_105 with L=2, -68.9 at L=3). L=3, not 4: the gates load d1, the follower loop's
 * dominant node, and at L=4 (W=80, and at W=40) the loop's error at 12 kHz cost more at
 * ss_1v62_m40 than the copy gained (design failures, matching of the units and linearity over
 * frequency).

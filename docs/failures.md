@@ -320,10 +320,11 @@ vdd in a scratch copy of the run (the mend noted above).
   for Gm1 and 0.38 % a unit; measured (tt, 30 samples, with the unit lengths of the resistor
   item below): first-Gm offset 1.33 mV 1 sigma (-2.30 to +2.91 mV), rep_gm_ratio 1.10 % (0.975
   to 1.021); five of the same seeds had read 0.99 mV and 0.48 % (before that item): five draws
-  do not settle a sigma. The other rows with it (`signoff sim`, schematic): headroom +97.3 mV (tt), +111.1
-  (ss_1v62_m40), +72.2 (ff_1v62_105, crossings); fu1 drift 0.95 / 0.98 % (tt, slow / fast),
-  0.94 / 1.07 (ss_1v62_m40), 0.83 / 0.90 (ff_1v98_105), fu1_drift_mc 0.84 to 1.36 % (tt, five
-  samples); loop_pm 59.9 deg (tt). **Open:** the divider (32 % of what is left), M1 (21 %) and
+  do not settle a sigma. The other rows with it (`signoff sim`, schematic): headroom +98.2 mV
+  (tt), +111.9 (ss_1v62_m40), +73.2 (ff_1v62_105, crossings); fu1 drift 0.94 / 0.98 % (tt,
+  slow / fast), 0.96 / 1.07 (ss_1v62_m40), 0.82 / 0.90 (ff_1v98_105), fu1_drift_mc 0.84 to
+  1.36 % (tt, five samples); fu1_drift_core 0.92 / 0.94 % (tt, extracted); loop_pm 60.0 deg
+  (tt); supply current 213.1 uA (tt). **Open:** the divider (32 % of what is left), M1 (21 %) and
   M2/M3 (19 %). Each sits
   on a node whose capacitance sets the unit's third harmonic at 12 kHz (next items): the
   divider at W=60 L=3 gave -65.9 dBc at ss_1v62_m40 (gm_hd3's tone, hand run), M2/M3 at
@@ -349,11 +350,12 @@ vdd in a scratch copy of the run (the mend noted above).
   cancels the static cubic at ff_1v98_105 and adds to it at ss_1v62_m40 (with vtune, vb and vz
   of integrator 1's units held by ideal sources, hand run only: -75.5 dBc at ss_1v62_m40,
   12 kHz, against -72.9 closed). **Fix (attempt 1):** M2/M3 at L=3 (W=40): static -68.9 dBc at
-  ff_1v98_105; the slow tone -69.05 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
-  kHz, three periods; -73.8 at ss_1v62_m40, -79.4 at tt; the bench model's tone runs at
-  ff_1v98_105: -69.13 dBc slow, -72.90 fast, -68.69 static) and gm_hd3 -70.51 (ff_1v98_105),
-  -69.92 (ss_1v62_m40), -82.42 (tt); at the crossings -70.2 (ss_1v98_m40) to -73.4 dBc
-  (ff_1v98_105_rhigh). **Tried:** L=4
+  ff_1v98_105; the slow tone -69.0 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
+  kHz, three periods; -73.5 at ss_1v62_m40, -78.7 at tt; the bench model's tone runs at
+  ff_1v98_105: -69.07 dBc slow, -73.17 fast, -68.57 static, sndr_slow / sndr_fast 70.2 / 67.6
+  dB) and gm_hd3 -70.25 (ff_1v98_105), -69.21 (ss_1v62_m40), -79.72 (tt); at the crossings
+  -69.4 (ss_1v98_m40) to -72.1 dBc (ff_1v98_105_rhigh); final unit, resistor lengths as below.
+  **Tried:** L=4
   (W=80, 4x area): static -70.3 at ff_1v98_105 but -67.8 dBc at ss_1v62_m40 at 12 kHz: with
   four times the gate on d1, the follower loop's dominant node, the shunt currents I2p - I2n
   themselves carry -69.2 dBc at 12 kHz (in quadrature: the loop's error, not the curve);
@@ -372,8 +374,7 @@ vdd in a scratch copy of the run (the mend noted above).
   two fingers of W=32: the unit 76,188 um2, the core 1,217,936 um2 (1366.5 x 891.3 um); DRC
   pass, LVS match (792 devices).
 - **Symptom:** with the wider resistor units, mod_dc's supply current at tt read 216.4 uA
-  (213.6 before) and one of its five samples 244.9 uA; tune_temp's samples held integrator 1's
-  and 2's output common modes up to 14 and 24 mV off vcm; cmfb_loop's worst phase margin fell
+  (213.6 before); cmfb_loop's worst phase margin fell
   from 65.9 to 59.8 deg at ff_1v98_105 (slow mode), 67.2 to 61.1 at tt, 69.7 to 63.2 at
   ss_1v62_m40. **Cause:** the degenerations of Msf, Mn1 and Mp went from w=0.35 to w=0.7 units
   at twice the count and the same length, but the kit's res_high_po narrows a unit under
@@ -382,7 +383,9 @@ vdd in a scratch copy of the run (the mend noted above).
   current above Ib + Ip, lost two thirds of their current and of their range. **Fix:** unit
   lengths 52.75 um (Msf, Mn1) and 25.53 um (Mp), the old resistances at tt (hand run of the
   units alone); over the res corners the new units track Mo's w=1.4 units better than the old
-  w=0.35 did. cmfb_pm 62.7 deg at ff_1v98_105 (slow mode).
+  w=0.35 did. Supply current 213.1 uA at tt (mod_dc), cmfb_pm 62.7 deg at ff_1v98_105 (slow
+  mode; 65.9 before the matching attempt: the rest of the drop not traced, the trim sinks' four
+  times larger gates on cmc are the suspect).
 
 ## Tuning loop, bridge and DAC reference (schematic, tune_loop, tune_temp, bridge_temp, tune_startup, dacref_loop)
 

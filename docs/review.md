@@ -61,9 +61,9 @@ signoff/pending with their figures.
 | id | choice made here | covered by | status |
 |---|---|---|---|
 | DR-13 | ip/vbgen.spice: a V-to-I servo holds the ladder's vcm across 900 kOhm of res_high_po (I0 = 1 uA); every current that sets a headroom drop in the gm_units is a copy of I0 into res_high_po, so each drop is a fixed share of vref | headroom bench and its rows (ss_1v62_m40 in signoff/modulator.toml, ff_1v62_105 in signoff/crossings.toml): +97.8 mV at tt; +73.2 mV at ff_1v62_105 (crossings, whole run); +111.3 mV at ss_1v62_m40 (signoff sim, with the 300 us transient operating point; the whole run had read -569.3 mV from the default 10 us one) | met at tt, ss_1v62_m40 and ff_1v62_105 |
-| DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg); the shunt and copy M2/M3 at L=3 (the copy's Vds error was the static third harmonic at ff_1v98_105; design failures, matching of the units and linearity over frequency) | gm_hd3 at the three corners (`signoff sim`, schematic, 2026-12-23: -82.3 dBc at tt, -69.9 at ss_1v62_m40, -70.5 at ff_1v98_105; the whole run before L=3: -79.2, -72.5, -68.8) and at the crossings (-70.2 at ss_1v98_m40 to -73.4 at ff_1v98_105_rhigh; -69.3 to -74.1 before); the slow mode's 3.09 kHz tone at ff_1v98_105: -69.1 dBc (bench model's tone run, gm1_hd3_slow_dbc, and a hand run of gm_hd3's deck; -67.0 before), the fast mode's 12.3 kHz tone -72.9 (-70.4 before); sndr_slow / sndr_fast there 70.2 / 67.6 dB (model) | met at every corner and crossing; the design goal -76 dBc (stretch row) is missed at ss and ff |
+| DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg); the shunt and copy M2/M3 at L=3 (the copy's Vds error was the static third harmonic at ff_1v98_105; design failures, matching of the units and linearity over frequency) | gm_hd3 at the three corners (`signoff sim`, schematic, 2026-12-23: -79.7 dBc at tt, -69.2 at ss_1v62_m40, -70.3 at ff_1v98_105; the whole run before L=3: -79.2, -72.5, -68.8) and at the crossings (-69.4 at ss_1v98_m40 to -72.1 at ff_1v98_105_rhigh; -69.3 to -74.1 before); the slow mode's 3.09 kHz tone at ff_1v98_105: -69.1 dBc (bench model's tone run, gm1_hd3_slow_dbc; -69.0 in a hand run of gm_hd3's deck; -67.0 before), the fast mode's 12.3 kHz tone -73.2 (-70.4 before); sndr_slow / sndr_fast there 70.2 / 67.6 dB (model) | met at every corner and crossing; the design goal -76 dBc (stretch row) is missed at ss and ff |
 | DR-15 | erramp_p's pairs (vdp, m1c) and (vdn, m2c), each balanced at lock; bridge copy lifted so its midpoints sit at vd's taps | dacref_loop, 5 samples at tt: vd error -0.94 to +1.45 % (0.90 % 1 sigma, 4.96 % before) | met (<= 1 % 1 sigma) |
-| DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets; gm_unit's devices outside the follower loop at four times the area, M2/M3 at L=3 (third gm_unit) | tune_loop at tt: rep_gm_ratio 1.10 % 1 sigma over 30 samples (0.975 to 1.021) on the third gm_unit, 1.40 % over 30 on the second (schematic, `signoff sim` tune_loop --samples 30, 2026-12-23); 5 samples: 0.962 to 1.003 (1.74 % 1 sigma) on the second gm_unit (0.988 to 1.027, 1.1 to 1.6 %, with the first shared-generator gm_unit; 4.5 % before the shared generator); the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met), and 30 samples in docs/runs/mismatch30.txt (mean 0.378 to 0.416 FS, fu1 drift 0.77 to 1.44 %, all met) | rows met (second gm_unit; with the third, fu1_drift_mc 0.84 to 1.36 % over five samples at tt, mod_mean_mc not rerun); the unit-to-unit goal of 0.7 % is missed (1.10 % over 30 samples, pending row rep-gm-ratio) |
+| DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets; gm_unit's devices outside the follower loop at four times the area, M2/M3 at L=3 (third gm_unit) | tune_loop at tt: rep_gm_ratio 1.10 % 1 sigma over 30 samples (0.975 to 1.021) on the third gm_unit, 1.40 % over 30 on the second (schematic, `signoff sim` tune_loop --samples 30, 2026-12-23); 5 samples: 0.962 to 1.003 (1.74 % 1 sigma) on the second gm_unit (0.988 to 1.027, 1.1 to 1.6 %, with the first shared-generator gm_unit; 4.5 % before the shared generator); the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met), and 30 samples in docs/runs/mismatch30.txt (mean 0.378 to 0.416 FS, fu1 drift 0.77 to 1.44 %, all met) | rows met (second gm_unit; with the third: mod_mean_mc 0.386 to 0.413 FS over five samples at tt, supply current 213.1 uA, `signoff sim` mod_dc, schematic); the unit-to-unit goal of 0.7 % is missed (1.10 % over 30 samples, pending row rep-gm-ratio) |
 | DR-17 | ip/tunestart.spice (attempt 2): while v(m1) - v(m2) < vt/2 or the replica's cmfb is out of its range, a copy of the units' divider (against vb) holds vtune at the lock's divider ratio; released, it carries no current (0.11 nA of leakage at ff_1v98_105); bench tune_startup (supply ramp, no nodeset) with its row (50 us) | tune_startup, 1 / 100 us ramp (schematic, one bench and corner at a time): 25.6 / 7.4 us at tt, 38.5 / 25.9 us at ss_1v62_m40, 22.3 / 10.3 us at ff_1v98_105; crossings 45.5 / 20.1 us (ss_1v98_m40), 28.0 / 10.9 (ff_1v98_105_rhigh), 22.7 / 10.1 (ff_1v62_105), 27.3 / 16.0 (ss_1v62_m40_rlow); attempt 1 (3 uA pull-up) took 88.3 us at ss_1v62_m40 | met at every corner and crossing; layout/core.tcl has still to draw the new devices (core LVS) |
 | DR-18 | bridge re-centred (R1/R2 = 0.556) with the res_high_po heads and the res_generic_po contacts (three long R1 units; eight contacts an end were estimated at 0.17 % of R1, the kit's generator draws two, about 0.7 %); bench bridge_temp, record docs/bridge.md; contacts drawn in the layout and, since signoff's LVS refuses the contact model as an element, no longer in the schematic | bridge_temp: Rt span 0.99 % (res typical), 1.18 % (high), 1.04 % (low); 1.04 to 1.29 % at the crossings; tune_temp | open: span over the 1.0 % budget at res high and low; resistance extraction of the bridge nets works (layout notes) but is not used in signoff/core.toml yet |
 | DR-19 | erramp_n's output capacitor to vdd (six MIM units); the reference's m=8 devices repeated; dacref_loop checks the DAC's nMOS half (nMOS units now W=4 L=16, the reference's nMOS gate from four units); Rz's temperature coefficient and the noise estimates in the model; integrator 2's common-mode bounce not reworked | dacref_loop: nMOS half Idac/Iref 0.8 % 1 sigma (3.9 % before), pMOS half 0.52 %; Idac/Iref within 0.06 % from 1.62 to 1.98 V; bench model: Rz tc1 4.94e-4 /C, tc2 1.19e-6 /C^2 (7.35 % over -40..105 C) in the model's Rz(T); first-Gm thermal 87 to 98 nV/rtHz input-referred, in-band noise 38.6 to 40.5 uV rms (slow band) and 59 to 60 uV (fast band) with the DAC (docs/noise.md, estimates) | met for the DAC reference, the Rz term and the noise estimates; the fast band's noise is over the 40 uV budget (signoff/pending: noise-budget) |
