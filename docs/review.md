@@ -96,8 +96,8 @@ fixed seeds on the second gm_unit; lock error: `--samples 5` on the equal-tail e
 the earlier runs named above. Largest terms: erramp_n's lock
 error, the replica-to-unit mismatch and the first-Gm offset; the root sum is about 0.009 FS
 1 sigma (0.012 with the second gm_unit), against the 3 sigma <= 0.02 FS design goal, so the
-plan's goal is not shown although mod_mean_mc's five samples meet their row (0.388 to 0.422
-FS, second gm_unit). The replica ratio's 1.10 % sigma misses the 0.7 % asked of the shared
+plan's goal is not shown although mod_mean_mc's five samples meet their row (0.386 to 0.413
+FS with the third gm_unit, 0.388 to 0.422 with the second). The replica ratio's 1.10 % sigma misses the 0.7 % asked of the shared
 generator (pending row rep-gm-ratio); the first-Gm offset's 1.33 mV misses the unit's 1 mV
 goal. Five samples had read 0.48 % and 0.99 mV on the third gm_unit (before its resistor
 lengths were set right): five draws do not settle a sigma, and the 30 agree with the Pelgrom sum of a sensitivity run (1.34 mV; design failures,
