@@ -58,7 +58,24 @@ crossings side by side; `make mismatch-record` about 25 min for mod_dc's 30 samp
 for tune_temp's; the planted bridge fault's check (`signoff run signoff/modulator.toml --only
 faults`, which also ran the clean spec check) 1,146 s. The whole power-up run (bench powerup,
 about 1,000 clocks of the modulator with the controller's cells) runs over 30 minutes a corner
-and has its own time-out of 120 minutes; a 200-clock trial took 10 CPU-minutes.
+and had its own time-out of 120 minutes, which ss_1v62_m40 did not meet; a 200-clock trial
+took 10 CPU-minutes.
+
+## Power-up and extracted runs (2026-12-23, later)
+
+Wall times on this machine with other runs beside them (load 5 to 24 on 8 cores), so they
+bound rather than measure. The power-up run, now with a time-out of 360 minutes: ss_1v62_m40
+about 2 h 40 min in fast mode and in slow mode (ngspice about 100 CPU-minutes each, read
+from the process table), tt in slow mode 2 h 25 min; the post script that reads
+the run's 15 MB start-up table (benches/tune_start.tcl) takes about 6 CPU-minutes more. The
+hold count is in clocks and the deck's time step is a fortieth of a clock, so both modes take
+about the same number of steps. mod_dc on the extracted core (`make extracted-record`, fast
+mode, +0.4 FS): 3,163 CPU-seconds for two runs at tt and one cut short (about 25
+CPU-minutes a run, ten times the schematic's 146 s); the three corners side by side took
+about 60 minutes of wall time at load 12 to 24 and ran past mod_dc's own 30-minute time-out
+before patience = 4 was set in the generated configuration. That is why
+signoff/modulator.toml keeps the schematic core: its 13 mod_dc runs alone would add about
+5 CPU-hours to CI.
 
 ## The model bench (2026-12-23)
 
