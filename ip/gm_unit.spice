@@ -41,36 +41,23 @@
 *   M3, Ma, Mz: yp = 0.33 V >= 0.11 + 0.15; zp = 0.50 V >= yp + 0.15; outp >= zp + 0.15 V.
 *   Mp:   xp crest 0.80 V <= vdd - 0.30 V - Vdsat - 0.05 V = 1.17 V.
 *   Mo:   outp <= vdd - 0.30 V - Vdsat 0.12 V - 0.05 V = 1.15 V.
-* Measured (schematic, headroom bench): +98.2 mV at tt, +111.9 mV at ss_1v62_m40, +73.2 mV at
-* ff_1v62_105 (worst: the divider's pass device Ma, outputs at +-0.3 V).
-* Matching (schematic, tt, 30 fixed-seed samples): first-Gm offset 1.33 mV 1 sigma (gm_offset),
-* replica against integrator units 1.10 % (tune_loop's rep_gm_ratio). Shares of the offset's
-* variance (sensitivity run, Pelgrom-weighted): divider 32 %, M1 21 %, M2/M3 19 %, Mo 7 %.
+* Measured (schematic, headroom bench): +70.4 mV at ff_1v62_105 (worst: the divider, outputs
+* at +-0.3 V); ss_1v62_m40 not judged (no operating point: see design failures).
 * Supply current at tt: 2 x (2 Msf + 4 Mp + 5.5 Mo) = 23 uA.
 *
 * Ports: vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa
 .subckt gm_unit vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa
 
 * ---- folding sources Msf: 2 uA (2 x the shared generator's I0), 0.30 V of degeneration ----
-* pfet_01v8_lvt W=64 L=8 under 150 kOhm: six w=0.7 units of 52.75 um, the three w=0.35 units'
-* 150 kOhm at tt (at 49.3 um they were 6.4 % low and the trim sinks lost two thirds of their
-* current); the generator's unit's density (W/L 4 at 1 uA) twice; 512 um2 and 222 um2 of
-* resistor (0.48 mV, 0.14 %: four times the area of W=32 L=4 under w=0.35 units, which gave
-* 8 % of the first Gm's offset variance)
-xrsfp1 vdd rsfp1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfp2 rsfp1 rsfp2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfp3 rsfp2 rsfp3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfp4 rsfp3 rsfp4 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfp5 rsfp4 rsfp5 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfp6 rsfp5 ssfp vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xmsfp fp pb ssfp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
-xrsfn1 vdd rsfn1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfn2 rsfn1 rsfn2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfn3 rsfn2 rsfn3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfn4 rsfn3 rsfn4 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfn5 rsfn4 rsfn5 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrsfn6 rsfn5 ssfn vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xmsfn fn pb ssfn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=2 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
+* pfet_01v8_lvt W=32 L=4 under 150 kOhm: the generator's unit (W=16 L=4, 300 kOhm) twice
+xrsfp1 vdd rsfp1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrsfp2 rsfp1 rsfp2 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrsfp3 rsfp2 ssfp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xmsfp fp pb ssfp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+xrsfn1 vdd rsfn1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrsfn2 rsfn1 rsfn2 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrsfn3 rsfn2 ssfn vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xmsfn fn pb ssfn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 
 * ---- input followers ----
 * nfet_01v8_lvt W=40 L=2 at 1 uA: weak inversion, low Vgs (xp as high as the shunt needs at
@@ -83,37 +70,23 @@ xm1n fn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad={40*0.29} as={40*
 xmfp d1p vf fp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xmfn d1n vf fn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
-* ---- d1 sinks Mn1 (gate nb): 1 uA, nfet_01v8 W=8 L=8 over 100 kOhm (four w=0.7 units): the
-* generator's nb density (W/L 1); 64 um2 (0.42 mV; W=4 L=4 gave 4 % of the offset variance);
-* units of 52.75 um as Msf's ----
-xmn1p d1p nb sn1p vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrn1p1 sn1p rn1p1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1p2 rn1p1 rn1p2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1p3 rn1p2 rn1p3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1p4 rn1p3 vss vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xmn1n d1n nb sn1n vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrn1n1 sn1n rn1n1 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1n2 rn1n1 rn1n2 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1n3 rn1n2 rn1n3 vss sky130_fd_pr__res_high_po w=0.7 l=52.75
-xrn1n4 rn1n3 vss vss sky130_fd_pr__res_high_po w=0.7 l=52.75
+* ---- d1 sinks Mn1 (gate nb): 1 uA, nfet_01v8 W=4 L=4 over 100 kOhm as the generator's nb ----
+xmn1p d1p nb sn1p vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrn1p1 sn1p rn1p vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrn1p2 rn1p vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xmn1n d1n nb sn1n vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrn1n1 sn1n rn1n vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrn1n2 rn1n vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * ---- xp sources Mp (gate pb): Ip = 4 uA, 4 x I0: W=64 L=4 under 75 kOhm (0.30 V) ----
-* Ib + Ip = 5 uA DC in the shunt; the -3 dBFS signal current (3 uA peak) leaves >= 2 uA.
-* 75 kOhm as six w=0.7 units of 25.53 um (the three w=0.35 units' 74.2 kOhm at tt; 107 um2,
-* 0.20 %; three w=0.35 units gave 8 % of the offset variance)
-xrppa vdd rpp1 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrppb rpp1 rpp2 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrppc rpp2 rpp3 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrppd rpp3 rpp4 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrppe rpp4 rpp5 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrppf rpp5 spp vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+* Ib + Ip = 5 uA DC in the shunt; the -3 dBFS signal current (3 uA peak) leaves >= 2 uA
+xrppa vdd rpp1 vss sky130_fd_pr__res_high_po w=0.35 l=23.9
+xrppb rpp1 rpp2 vss sky130_fd_pr__res_high_po w=0.35 l=23.9
+xrppc rpp2 spp vss sky130_fd_pr__res_high_po w=0.35 l=23.9
 xmpp xp pb spp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
-xrpna vdd rpn1 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrpnb rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrpnc rpn2 rpn3 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrpnd rpn3 rpn4 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrpne rpn4 rpn5 vss sky130_fd_pr__res_high_po w=0.7 l=25.53
-xrpnf rpn5 spn vss sky130_fd_pr__res_high_po w=0.7 l=25.53
+xrpna vdd rpn1 vss sky130_fd_pr__res_high_po w=0.35 l=23.9
+xrpnb rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.35 l=23.9
+xrpnc rpn2 spn vss sky130_fd_pr__res_high_po w=0.35 l=23.9
 xmpn xn pb spn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 
 * ---- degeneration: Rdeg = 2 x 35 kOhm (w=0.7, two 37 um units a half: 0.3 % a half) ----
@@ -123,27 +96,18 @@ xrdp2 rdp xm vss sky130_fd_pr__res_high_po w=0.7 l=37.1
 xrdn1 xm rdn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
 xrdn2 rdn xn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
 
-* ---- shunts M2 and copies M3: nfet_01v8 W=40 L=3, 14 kOhm (70 mV at 5 uA) ----
+* ---- shunts M2 and copies M3: nfet_01v8 W=40 L=2, 14 kOhm (70 mV at 5 uA) ----
 * weak inversion (2 to 8 uA): low Vgs keeps d1 under fp; 70 mV of degeneration is what xp's
-* trough at ss, -40 C allows. M2's drain (xp) follows the input, M3's (yp) does not: the copy's
-* error through drain-induced barrier lowering is the unit's static third harmonic (-66.8 dBc
-* at ff_1v98_105 with L=2, -68.9 at L=3). L=3, not 4: the gates load d1, the follower loop's
-* dominant node, and at L=4 (W=80, and at W=40) the loop's error at 12 kHz cost more at
-* ss_1v62_m40 than the copy gained (design failures, matching of the units and linearity over
-* frequency).
-* 14 kOhm as two w=2 units in series (168 um2, 0.16 %)
-xm2p xp d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
-xrs2p1 s2p rs2p vss sky130_fd_pr__res_high_po w=2 l=41.9
-xrs2p2 rs2p vss vss sky130_fd_pr__res_high_po w=2 l=41.9
-xm3p yp d1p s3p vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
-xrs3p1 s3p rs3p vss sky130_fd_pr__res_high_po w=2 l=41.9
-xrs3p2 rs3p vss vss sky130_fd_pr__res_high_po w=2 l=41.9
-xm2n xn d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
-xrs2n1 s2n rs2n vss sky130_fd_pr__res_high_po w=2 l=41.9
-xrs2n2 rs2n vss vss sky130_fd_pr__res_high_po w=2 l=41.9
-xm3n yn d1n s3n vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
-xrs3n1 s3n rs3n vss sky130_fd_pr__res_high_po w=2 l=41.9
-xrs3n2 rs3n vss vss sky130_fd_pr__res_high_po w=2 l=41.9
+* trough at ss, -40 C allows; M3's drain yp sits near M2's (xp) so the copy's Vds differ
+* little and xp's swing enters only as an even-order term
+xm2p xp d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xrs2p s2p vss vss sky130_fd_pr__res_high_po w=1 l=41.9
+xm3p yp d1p s3p vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xrs3p s3p vss vss sky130_fd_pr__res_high_po w=1 l=41.9
+xm2n xn d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xrs2n s2n vss vss sky130_fd_pr__res_high_po w=1 l=41.9
+xm3n yn d1n s3n vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xrs3n s3n vss vss sky130_fd_pr__res_high_po w=1 l=41.9
 
 * ---- current divider (tuning): nfet_01v8 W=40 L=2, weak inversion at 0.3 to 7 uA ----
 * Map (gate vtune) passes alpha x I(M3p) to outp; Mdp (gate vb) passes the rest to the OTHER
@@ -151,9 +115,7 @@ xrs3n2 rs3n vss vss sky130_fd_pr__res_high_po w=2 l=41.9
 * DC = Ib + Ip whatever vtune (so its DC source is a plain V/R copy and tuning does not move
 * the output common mode), and Gm = (2 alpha - 1)/Rdeg: 10 uS at alpha = 0.85 (+-20 % at
 * alpha 0.78 to 0.92). Gm rises monotonically with vtune (from -1/Rdeg at vtune = 0).
-* 80 um2 a device: 0.38 mV a device, 0.15 % of Gm a unit and 0.54 mV of offset at alpha 0.85.
-* Not larger: the gates load vb and vtune, and the divider nodes' even-order ripple reaches
-* them through these gates (W=60 L=3 gave -65.9 dBc HD3 at ss_1v62_m40 at 12 kHz).
+* 80 um2 a device: 0.38 mV a device, 0.15 % of Gm a unit at alpha 0.85.
 xmap zap vtune yp vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xmdp zdp vb yp vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xman zan vtune yn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
@@ -169,29 +131,21 @@ xmzdn outp vz zdn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad={40*0.29} as=
 
 * ---- main output sources Mo (gate pa): 5.5 x the generator's unit (pfet_01v8_lvt W=16 L=4,
 * 300 kOhm): 5.5 uA = 1.1 x (Ib + Ip), 0.30 V; W=88 L=4 (352 um2, 0.58 mV: 0.17 % of its
-* current) for the offset; 54.5 kOhm as six w=1.4 units of 38.6 um (324 um2, 0.11 %: three
-* w=0.7 units gave 9 % of the offset variance) ----
-xrop1 vdd rop1 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xrop2 rop1 rop2 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xrop3 rop2 rop3 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xrop4 rop3 rop4 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xrop5 rop4 rop5 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xrop6 rop5 sop vss sky130_fd_pr__res_high_po w=1.4 l=38.6
+* current) for the offset; 54.5 kOhm at w=0.7 (three 38.6 um units, 0.23 %) ----
+xrop1 vdd rop1 vss sky130_fd_pr__res_high_po w=0.7 l=38.6
+xrop2 rop1 rop2 vss sky130_fd_pr__res_high_po w=0.7 l=38.6
+xrop3 rop2 sop vss sky130_fd_pr__res_high_po w=0.7 l=38.6
 xmop outp pa sop vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=4 nf=8 ad={88*0.29} as={88*0.29} pd={2*(88+0.29)} ps={2*(88+0.29)}
-xron1 vdd ron1 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xron2 ron1 ron2 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xron3 ron2 ron3 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xron4 ron3 ron4 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xron5 ron4 ron5 vss sky130_fd_pr__res_high_po w=1.4 l=38.6
-xron6 ron5 son vss sky130_fd_pr__res_high_po w=1.4 l=38.6
+xron1 vdd ron1 vss sky130_fd_pr__res_high_po w=0.7 l=38.6
+xron2 ron1 ron2 vss sky130_fd_pr__res_high_po w=0.7 l=38.6
+xron3 ron2 son vss sky130_fd_pr__res_high_po w=0.7 l=38.6
 xmon outn pa son vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=4 nf=8 ad={88*0.29} as={88*0.29} pd={2*(88+0.29)} ps={2*(88+0.29)}
 
-* ---- trim sinks Mt (gate cmc): the rest, ~0.5 uA a side; W=4 L=4 over 100 kOhm (16 um2,
-* 0.84 mV against 0.05 V of degeneration; W=2 L=2 gave 5 % of the offset variance) ----
-xmtp outp cmc stp vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* ---- trim sinks Mt (gate cmc): the rest, ~0.5 uA a side; W=2 L=2 over 100 kOhm ----
+xmtp outp cmc stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xrtp1 stp rtp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xrtp2 rtp vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xmtn outn cmc stn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmtn outn cmc stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xrtn1 stn rtn vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xrtn2 rtn vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 

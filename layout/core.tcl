@@ -732,9 +732,9 @@ proc tieoff {rows} {
 proc gm_unit_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
     # the shunts M2 and their copies M3 (2p 3p 3n 2n)
-    set r0 [list [mos xdn0 $n 40 3 4 vss vss vss vss] [mos xm2p $n 40 3 4 xp d1p s2p vss] \
-        [mos xm3p $n 40 3 4 yp d1p s3p vss] [mos xm3n $n 40 3 4 yn d1n s3n vss] \
-        [mos xm2n $n 40 3 4 xn d1n s2n vss] [mos xdn1 $n 40 3 4 vss vss vss vss]]
+    set r0 [list [mos xdn0 $n 40 2 4 vss vss vss vss] [mos xm2p $n 40 2 4 xp d1p s2p vss] \
+        [mos xm3p $n 40 2 4 yp d1p s3p vss] [mos xm3n $n 40 2 4 yn d1n s3n vss] \
+        [mos xm2n $n 40 2 4 xn d1n s2n vss] [mos xdn1 $n 40 2 4 vss vss vss vss]]
     # the tuning pairs on yp, yn (ap dp | dn an)
     set r1 [list [mos xdn2 $n 40 2 4 vss vss vss vss] [mos xmap $n 40 2 4 zap vtune yp vss] \
         [mos xmdp $n 40 2 4 zdp vb yp vss] [mos xmdn $n 40 2 4 zdn vb yn vss] \
@@ -744,24 +744,24 @@ proc gm_unit_rows {} {
         [mos xmzdp $nl 40 1 4 outn vz zdp vss] [mos xmzdn $nl 40 1 4 outp vz zdn vss] \
         [mos xmzan $nl 40 1 4 outn vz zan vss] [mos xdl3 $nl 40 1 4 vss vss vss vss]]
     # the sinks of the followers' drains and the cmfb's tails
-    set r3 [list [mos xdn4 $n 8 8 1 vss vss vss vss] [mos xmtp $n 4 4 1 outp cmc stp vss] \
-        [mos xmn1p $n 8 8 1 d1p nb sn1p vss] [mos xmn1n $n 8 8 1 d1n nb sn1n vss] \
-        [mos xmtn $n 4 4 1 outn cmc stn vss] [mos xdn5 $n 8 8 1 vss vss vss vss]]
+    set r3 [list [mos xdn4 $n 4 4 1 vss vss vss vss] [mos xmtp $n 2 2 1 outp cmc stp vss] \
+        [mos xmn1p $n 4 4 1 d1p nb sn1p vss] [mos xmn1n $n 4 4 1 d1n nb sn1n vss] \
+        [mos xmtn $n 2 2 1 outn cmc stn vss] [mos xdn5 $n 4 4 1 vss vss vss vss]]
     set r4 [list dnw:vdd [mos xdl0 $nl 40 2 4 vss vss vss vss] [mos xm1p $nl 40 2 4 fp inp xp xp] \
         [mos xm1n $nl 40 2 4 fn inn xn xn] [mos xdl1 $nl 40 2 4 vss vss vss vss]]
     # the followers' and inputs' sources (sf, pp) and the folds (f)
-    set r5 [list [mos xdp0 $pl 64 8 2 vdd vdd vdd vdd] [mos xmsfp $pl 64 8 2 fp pb ssfp vdd] \
+    set r5 [list [mos xdp0 $pl 32 4 4 vdd vdd vdd vdd] [mos xmsfp $pl 32 4 4 fp pb ssfp vdd] \
         [mos xmpp $pl 64 4 8 xp pb spp vdd] [mos xmpn $pl 64 4 8 xn pb spn vdd] \
-        [mos xmsfn $pl 64 8 2 fn pb ssfn vdd] [mos xdp1 $pl 64 8 2 vdd vdd vdd vdd]]
+        [mos xmsfn $pl 32 4 4 fn pb ssfn vdd] [mos xdp1 $pl 32 4 4 vdd vdd vdd vdd]]
     set r6 [list [mos xdp2 $pl 8 1 2 vdd vdd vdd vdd] [mos xmfp $pl 8 1 2 d1p vf fp vdd] \
         [mos xmop $pl 88 4 8 outp pa sop vdd] [mos xmon $pl 88 4 8 outn pa son vdd] \
         [mos xmfn $pl 8 1 2 d1n vf fn vdd] [mos xdp3 $pl 8 1 2 vdd vdd vdd vdd]]
-    set r7 [list [rgroup xra 49.3 {xrtp 2 stp vss xrtn 2 stn vss}] \
-        [rgroup xrf 52.75 {xrsfp 6 vdd ssfp xrn1p 4 sn1p vss xrn1n 4 sn1n vss xrsfn 6 vdd ssfn} 0.7] \
-        [rgroup xrb 25.53 {xrpp 6 vdd spp xrpn 6 vdd spn} 0.7]]
+    set r7 [list [rgroup xra 49.3 {xrsfp 3 vdd ssfp xrn1p 2 sn1p vss xrtp 2 stp vss \
+                                    xrtn 2 stn vss xrn1n 2 sn1n vss xrsfn 3 vdd ssfn}] \
+        [rgroup xrb 23.9 {xrpp 3 vdd spp xrpn 3 vdd spn}]]
     set r8 [list [rgroup xrc 37.1 {xrdp 2 xp xm xrdn 2 xm xn} 0.7] \
-        [rgroup xrd 38.6 {xrop 6 vdd sop xron 6 vdd son} 1.4] \
-        [rgroup xre 41.9 {xrs2p 2 s2p vss xrs3p 2 s3p vss xrs3n 2 s3n vss xrs2n 2 s2n vss} 2]]
+        [rgroup xrd 38.6 {xrop 3 vdd sop xron 3 vdd son} 0.7] \
+        [rgroup xre 41.9 {xrs2p 1 s2p vss xrs3p 1 s3p vss xrs3n 1 s3n vss xrs2n 1 s2n vss} 1]]
     return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7 $r8]
 }
 
