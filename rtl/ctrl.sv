@@ -30,9 +30,9 @@
 // Every output is a flip-flop; there is no latch.
 module ctrl #(
   // Integrator reset hold after power-up, enable or a mode change, in clk cycles. 768 clocks
-  // are 150 us at 5.12 MHz (600 us at 1.28 MHz). Provisional: the value is to be set from the
-  // worst-corner power-up run of the whole modulator (bias, vtune and the DAC reference's
-  // filter settled), which has no figure yet.
+  // are 150 us at 5.12 MHz (600 us at 1.28 MHz): 3.8 times the slowest settling of bias,
+  // vtune and the DAC reference in the power-up runs of the whole modulator with this
+  // controller (39.7 us at ss_1v62_m40, make power-up, docs/runs/powerup.txt).
   parameter int HOLD_CLKS  = 768,
   // Clocks from the release of the integrator reset to valid (the loop's settling).
   parameter int VALID_CLKS = 32,

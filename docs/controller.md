@@ -40,10 +40,16 @@ edge m+3 (rst_n rises at m+3+HOLD_CLKS); en falling drops rst_n and valid at m+3
 request in the hold changes mode at m+3; one while released drops rst_n and valid at m+3 and
 changes mode at m+4; arst_n released with en high starts the hold at m+5.
 
-**Hold count.** HOLD_CLKS = 768 clocks (150 us at 5.12 MHz, 600 us at 1.28 MHz) is provisional.
-It is to be set from the worst-corner power-up run of the whole modulator with the clock
-running (bias, vtune and the DAC reference's filter settled), which does not exist yet; that
-run is also to check the bitstream mean once valid rises.
+**Hold count.** HOLD_CLKS = 768 clocks (150 us at 5.12 MHz, 600 us at 1.28 MHz), taken from
+the power-up runs of the whole modulator with this controller as kit cells and the clock
+running (`make power-up`, docs/runs/powerup.txt, schematic): bias, vtune and the DAC
+reference settle within 1 % at 39.3 us (fast) and 39.7 us (slow) at ss_1v62_m40, the slowest
+locked corner, 28.0 / 29.2 us at tt and 22.3 us at ff_1v98_105 (fast); the hold is 3.8 times
+the slowest. Once valid rises the bitstream mean over valid's first 128 clocks is 0.4005 to
+0.4019 FS for +0.4 FS. These runs are of the circuit before the DAC reference's noise change
+and bridge-span attempt 2; on the final circuit tune_startup (the loops without the
+controller) gives at most 46.2 us (crossing ss_1v98_m40), a third of the hold (pending row
+power-up).
 
 ## Bench (make logic-bench) and reset test (make reset-test)
 
@@ -121,6 +127,7 @@ runs on this layout.
 
 ## Open
 
-- HOLD_CLKS from the worst-corner power-up run (pending row controller, with power-up).
+- The power-up runs on the final circuit, ff_1v98_105 in slow mode and the crossings (pending row
+  power-up).
 - The bench runs around the real-number model with the loop's design values, not a corner's
   parameters.

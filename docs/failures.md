@@ -313,7 +313,7 @@ vdd in a scratch copy of the run (the mend noted above).
   reaches the input as dI/Gm, and the unit's 5 uA of DC against 10 uS is 0.5 V of it. The
   replica ratio is mostly the offsets of the replica and of the short-circuit replica against
   v1 = 0.2 V (0.85 % each); the units' Gm mismatch is 0.45 % a unit (divider 0.30 %, the
-  shunts' degenerations 0.25 %, Rdeg 0.19 %). **Fix (attempt 2, partial):** four times the
+  shunts' degenerations 0.25 %, Rdeg 0.19 %). **Fix (attempt 2, partial; taken out again, see Integration of the three block changes):** four times the
   area on the devices outside the follower loop (Msf W=64 L=8 under six w=0.7 units, Mn1 W=8
   L=8 under four w=0.7 units, Mt W=4 L=4; Mp's, Mo's and M2/M3's degenerations at twice the
   width and twice the length) and M2/M3 at L=3. The same sensitivity run then gives 1.34 mV
@@ -349,7 +349,7 @@ vdd in a scratch copy of the run (the mend noted above).
   with frequency) and moves alpha at 2f; that term grows with the tone's frequency, partly
   cancels the static cubic at ff_1v98_105 and adds to it at ss_1v62_m40 (with vtune, vb and vz
   of integrator 1's units held by ideal sources, hand run only: -75.5 dBc at ss_1v62_m40,
-  12 kHz, against -72.9 closed). **Fix (attempt 1):** M2/M3 at L=3 (W=40): static -68.9 dBc at
+  12 kHz, against -72.9 closed). **Fix (attempt 1; taken out again with the third unit, see Integration of the three block changes):** M2/M3 at L=3 (W=40): static -68.9 dBc at
   ff_1v98_105; the slow tone -69.0 dBc at ff_1v98_105 (hand run of gm_hd3's deck at 3.086
   kHz, three periods; -73.5 at ss_1v62_m40, -78.7 at tt; the bench model's tone runs at
   ff_1v98_105: -69.07 dBc slow, -73.17 fast, -68.57 static, sndr_slow / sndr_fast 70.2 / 67.6
@@ -703,3 +703,20 @@ vdd in a scratch copy of the run (the mend noted above).
   dropped 0.4 V of the 1.62 V supply. **Fix:** 160 kOhm (xmca 0.18 V of Vds there, mla
   still 0.29 V of Vsd at ss_1v62_m40 against 0.20 V of Vdsat): vd error -0.43 %
   (`signoff sim signoff/crossings.toml dacref_loop --corner ff_1v62_105`).
+
+## Integration of the three block changes (schematic, `bash .ci/run` on a fresh clone, 2026-12-24)
+
+- **Symptom:** with the DAC reference's noise change, bridge-span attempt 2 and the third
+  gm_unit (matching attempt 2) merged, the whole run failed on signoff/crossings.toml:
+  tune_startup 55.63 us at ss_1v98_m40 with the 1 us ramp (limit 50). Both vtune and the DAC
+  reference's output were out of 1 % until 55 us; tlock and vdref stayed near zero until 25 to
+  30 us. **Cause:** the third gm_unit. The same bench and crossing (`signoff sim
+  signoff/crossings.toml tune_startup --corner ss_1v98_m40`) on each change alone: 45.6 us
+  with the DAC reference's change, 46.2 us with the new bridge, 55.1 us with the third
+  gm_unit; its devices outside the follower loop at four times the area hang more gate
+  capacitance on the five units' shared bias nets. Which net's start-up sets the delay was not
+  traced. **Fix:** the gm_unit and its layout went back to the second unit (46.2 us there,
+  38.6 us at ss_1v62_m40); the third unit's matching figures stay recorded as attempt 2 of
+  rep-gm-ratio and attempt 1 of hd3-slow-tone in signoff/pending, not kept. The third unit's
+  own runs had not included tune_startup, as its divider was unchanged.
+

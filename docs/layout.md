@@ -103,12 +103,10 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
 - gm_unit: side p left, side n right in every row, dummies at both ends: the shunts and copies
   2p 3p 3n 2n; the tuning pairs ap dp dn an and their cascodes; the sinks (tp n1p n1n tn);
   the followers xm1p, xm1n (deep n-well); the sources sfp pp pn sfn; the folds and output
-  sources fp op on fn. Resistors in six arrays of one length and width each (49.3 um at
-  w 0.35 for the trim sinks; 52.75 um at w 0.7 for the folding sources and the d1 sinks; 25.53
-  um at w 0.7; 37.1 um at w 0.7; 38.6 um at w 1.4; 41.9 um at w 2): the matching attempt 2 of
-  the replica ratio (design failures) took the unit from 65,471 to 76,188 um2 (the folding
-  sources Msf, W=64 L=8, in two fingers: in eight they made the row, and the unit, 412 um
-  wide, 135,944 um2).
+  sources fp op on fn. Resistors in five arrays of one length and width each (49.3, 23.9 um at
+  w 0.35; 37.1, 38.6 um at w 0.7; 41.9 um at w 1). The third gm_unit (matching attempt 2,
+  taken out again) was drawn at 76,188 um2 against this unit's 65,471 um2 (its folding sources
+  Msf, W=64 L=8, in two fingers: in eight they made the row, and the unit, 412 um wide).
 - vbgen: the mirror copies p0 p1 p2 p3 pa in one row between dummies, their degenerations in
   one array of 49.3 um units; the amplifier pair i1 i2 (deep n-well) between dummies; the
   reference resistor r0 and the sinks' degenerations in a second array; Cc one 50 um MIM.
@@ -142,20 +140,20 @@ the ip/ files as they stand (present script):
 | tunestart | pass | match (28 devices) | 12,771 | 486 |
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
-2026-12-23, with the start-up of attempt 2, the bridge of bridge-span attempt 2 and the
-gm_unit of the matching attempt 2 drawn; `make layout` on the merged sources): DRC pass; LVS
-match (netgen: circuits match uniquely, 375 devices after parallel devices are merged);
-1,170,624 um2 (1379.5 x 848.6 um); wiring 26,976 fF (extracted c). Before, with the bridge of
-attempt 2 and the gm_unit before: 1,096,753 um2 (1379.5 x 795.1 um; the bridge 445.7 um
-tall), 24,642 fF; with the gm_unit of attempt 2 and the first bridge: 1,217,936 um2 (1366.5 x
-891.3 um), 26,895 fF; with both first: 1,144,765 um2 (1366.4 x 837.8 um), 24,561 fF; with the
-start-up of attempt 1, 1345.5 x 837.8 um (its block 7,519 um2). The planted fault
+2026-12-24, with the start-up of attempt 2 and the bridge of bridge-span attempt 2 drawn;
+`make layout` on the sources of the last whole run): DRC pass; LVS match (netgen: circuits
+match uniquely, 375 devices after parallel devices are merged); 1,096,753 um2 (1379.5 x
+795.1 um; the bridge is 445.7 um tall); wiring 24,642 fF (extracted c). With the first
+bridge: 1,144,765 um2 (1366.4 x 837.8 um), 24,561 fF. The third gm_unit (matching attempt 2,
+taken out again: design failures, integration of the three block changes) was drawn with the
+new bridge too: 1,170,624 um2 (1379.5 x 848.6 um), 26,976 fF, LVS match. With the start-up of
+attempt 1: 1345.5 x 837.8 um (its block 7,519 um2). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
 signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall; again with the
 bridge of bridge-span attempt 2: caught, 189 s).
 
 Wiring capacitance of the core's nets (extracted c, all coupling summed; the netlist of the
-tune_temp run below, with the gm_unit before the matching attempt 2): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,293, pb 1,180,
+tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,293, pb 1,180,
 pa 797, vb 873, vz 724, vf 642, nb 621, rp 582, rn 526, cmcr 583, cmc1 400, vcm 407, vtp 433,
 vtn 337, m1 351, m2 334 (119 between them), inp 294, inn 293 (inn to o1p 30), a 146, b 172;
 erramp_n's sc 74; tunestart's own nets 8 to 50 fF each.

@@ -61,9 +61,9 @@ signoff/pending with their figures.
 | id | choice made here | covered by | status |
 |---|---|---|---|
 | DR-13 | ip/vbgen.spice: a V-to-I servo holds the ladder's vcm across 900 kOhm of res_high_po (I0 = 1 uA); every current that sets a headroom drop in the gm_units is a copy of I0 into res_high_po, so each drop is a fixed share of vref | headroom bench and its rows (ss_1v62_m40 in signoff/modulator.toml, ff_1v62_105 in signoff/crossings.toml): +97.8 mV at tt; +73.2 mV at ff_1v62_105 (crossings, whole run); +111.3 mV at ss_1v62_m40 (signoff sim, with the 300 us transient operating point; the whole run had read -569.3 mV from the default 10 us one) | met at tt, ss_1v62_m40 and ff_1v62_105 |
-| DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg); the shunt and copy M2/M3 at L=3 (the copy's Vds error was the static third harmonic at ff_1v98_105; design failures, matching of the units and linearity over frequency) | gm_hd3 at the three corners (`signoff sim`, schematic, 2026-12-23: -79.7 dBc at tt, -69.2 at ss_1v62_m40, -70.3 at ff_1v98_105; the whole run before L=3: -79.2, -72.5, -68.8) and at the crossings (-69.4 at ss_1v98_m40 to -72.1 at ff_1v98_105_rhigh; -69.3 to -74.1 before); the slow mode's 3.09 kHz tone at ff_1v98_105: -69.1 dBc (bench model's tone run, gm1_hd3_slow_dbc; -69.0 in a hand run of gm_hd3's deck; -67.0 before), the fast mode's 12.3 kHz tone -73.2 (-70.4 before); sndr_slow / sndr_fast there 70.2 / 67.6 dB (model) | met at every corner and crossing; the design goal -76 dBc (stretch row) is missed at ss and ff |
+| DR-14 | gm_unit rebuilt twice: a folded flipped-voltage follower onto res_high_po, nMOS shunt, copy and cross-drained current divider (Gm = (2 alpha - 1)/Rdeg); a third unit (the shunt and copy M2/M3 at L=3, the devices outside the follower loop at four times the area) was built, measured and taken out again (design failures, matching of the units and linearity over frequency; with its larger gates on the shared bias nets tune_startup took 55.6 us at the crossing ss_1v98_m40; which net's start-up sets it was not traced) | gm_hd3 at the three corners (whole run: -79.2 dBc at tt, -72.5 at ss_1v62_m40, -68.8 at ff_1v98_105) and at the crossings (row hd3 of signoff/crossings.toml: -69.3 to -74.1 dBc); the slow mode's 3.09 kHz tone at ff_1v98_105: -67.0 dBc (bench model's tone run; -69.1 with the third unit, not kept) | met at every corner and crossing; the design goal -76 dBc (stretch row) is missed at ss and ff; the slow tone's -67.0 dBc is pending (hd3-slow-tone) |
 | DR-15 | erramp_p's pairs (vdp, m1c) and (vdn, m2c), each balanced at lock; bridge copy lifted so its midpoints sit at vd's taps | dacref_loop, 5 samples at tt: vd error -0.94 to +1.45 % (0.90 % 1 sigma, 4.96 % before) | met (<= 1 % 1 sigma) |
-| DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets; gm_unit's devices outside the follower loop at four times the area, M2/M3 at L=3 (third gm_unit) | tune_loop at tt: rep_gm_ratio 1.10 % 1 sigma over 30 samples (0.975 to 1.021) on the third gm_unit, 1.40 % over 30 on the second (schematic, `signoff sim` tune_loop --samples 30, 2026-12-23); 5 samples: 0.962 to 1.003 (1.74 % 1 sigma) on the second gm_unit (0.988 to 1.027, 1.1 to 1.6 %, with the first shared-generator gm_unit; 4.5 % before the shared generator); the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met), and 30 samples in docs/runs/mismatch30.txt (mean 0.378 to 0.416 FS, fu1 drift 0.77 to 1.44 %, all met) | rows met (second gm_unit; with the third: mod_mean_mc 0.386 to 0.413 FS over five samples at tt, supply current 213.1 uA, `signoff sim` mod_dc, schematic); the unit-to-unit goal of 0.7 % is missed (1.10 % over 30 samples, pending row rep-gm-ratio) |
+| DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets | tune_loop at tt: rep_gm_ratio 1.40 % 1 sigma over 30 samples on the second gm_unit, the one kept (1.10 % on the third unit, not kept; schematic, `signoff sim` tune_loop --samples 30, 2026-12-23); 5 samples: 0.962 to 1.003 (1.74 % 1 sigma) on the second gm_unit (0.988 to 1.027, 1.1 to 1.6 %, with the first shared-generator gm_unit; 4.5 % before the shared generator); the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met), and 30 samples in docs/runs/mismatch30.txt (mean 0.378 to 0.416 FS, fu1 drift 0.77 to 1.44 %, all met) | rows met; the unit-to-unit goal of 0.7 % is missed (1.40 % over 30 samples, pending row rep-gm-ratio) |
 | DR-17 | ip/tunestart.spice (attempt 2): while v(m1) - v(m2) < vt/2 or the replica's cmfb is out of its range, a copy of the units' divider (against vb) holds vtune at the lock's divider ratio; released, it carries no current (0.11 nA of leakage at ff_1v98_105); bench tune_startup (supply ramp, no nodeset) with its row (50 us) | tune_startup, 1 / 100 us ramp (schematic, one bench and corner at a time): 25.6 / 7.4 us at tt, 38.5 / 25.9 us at ss_1v62_m40, 22.3 / 10.3 us at ff_1v98_105; crossings 45.5 / 20.1 us (ss_1v98_m40), 28.0 / 10.9 (ff_1v98_105_rhigh), 22.7 / 10.1 (ff_1v62_105), 27.3 / 16.0 (ss_1v62_m40_rlow); attempt 1 (3 uA pull-up) took 88.3 us at ss_1v62_m40 | met at every corner and crossing; layout/core.tcl has still to draw the new devices (core LVS) |
 | DR-18 | bridge re-centred with the res_high_po heads and the contacts; bridge-span attempt 2: R1 = two res_generic_nd units (w=1, 24.6 % of R1, the kit's resistor that moves least at the three corners) and four res_generic_po units at w=2 (half the width-bias move of w=1), R1/R2 = 0.482, lengths centred over the three corners and the two crossings ss_1v62_m40_rlow and ff_1v98_105_rhigh; contacts as drawn (5 licon cuts an end of a poly unit, 3 of an nd unit, 1.0 % of R1) estimated beside the devices, not in the schematic (LVS refuses the contact models); bench bridge_temp, record in the notes Bridge over temperature | bridge_temp (schematic): Rt span 0.932 % (tt), 0.945 % (ss_1v62_m40), 0.934 % (ff_1v98_105), 0.934 / 0.952 % at the crossings (before: 0.998 / 1.129 / 1.047, 1.268 / 1.137 %); with the contacts' estimate by hand about 0.97 % at worst; tune_temp (schematic, fast) fu1 0.908 / 0.923 / 0.948 % | met at the three corners and two crossings, about 5 % under the budget (Rt's curvature alone is 0.9 %); resistance extraction of the bridge nets not used in signoff/core.toml yet |
 | DR-19 | erramp_n's output capacitor to vdd (six MIM units); the reference's m=8 devices repeated; dacref_loop checks the DAC's nMOS half (nMOS units now W=4 L=16, the reference's nMOS gate from four units); Rz's temperature coefficient and the noise estimates in the model; integrator 2's common-mode bounce not reworked | dacref_loop: nMOS half Idac/Iref 0.8 % 1 sigma (3.9 % before), pMOS half 0.52 %; Idac/Iref within 0.06 % from 1.62 to 1.98 V; bench model: Rz tc1 4.94e-4 /C, tc2 1.19e-6 /C^2 (7.35 % over -40..105 C) in the model's Rz(T); first-Gm thermal 87 to 98 nV/rtHz input-referred, in-band noise 38.6 to 40.5 uV rms (slow band) and 59 to 60 uV (fast band) with the DAC (docs/noise.md, estimates) | met for the DAC reference, the Rz term and the noise estimates; the fast band's noise is over the 40 uV budget (signoff/pending: noise-budget) |
@@ -80,29 +80,31 @@ against 2 %); fu2 drift 0.73 to 1.50 %; supply current 209.7 to 217.5 uA. The me
 
 | term | bench, figure | sigma | as full scale at +0.4 FS |
 |---|---|---|---|
-| first-Gm offset | gm_offset, gm1_offset_mv | 1.33 mV over 30 samples (-2.30 to +2.91 mV) with the third gm_unit; the second: 1.61 mV over 30 (five samples 1.86 mV, -2.26 to +2.15 mV) | 0.004 FS |
+| first-Gm offset | gm_offset, gm1_offset_mv | 1.61 mV over 30 samples (five samples 1.86 mV, -2.26 to +2.15 mV); 1.33 mV over the same 30 seeds on the third gm_unit, not kept | 0.005 FS |
 | erramp_n against vt | tune_loop, lock_err_pct | 1.17 % (-2.25 to +0.57 %; equal-tail erramp_n; 2.28 % before) | 0.005 FS |
-| replica against integrator units | tune_loop, rep_gm_ratio | 1.10 % over 30 samples (0.975 to 1.021) with the third gm_unit; the second: 1.40 % over 30 (five samples 1.74 %, 0.962 to 1.003; 1.1 to 1.6 % with the first shared-generator gm_unit) | 0.004 FS |
+| replica against integrator units | tune_loop, rep_gm_ratio | 1.40 % over 30 samples (five samples 1.74 %, 0.962 to 1.003; 1.1 to 1.6 % with the first shared-generator gm_unit); 1.10 % over the same 30 seeds on the third gm_unit, not kept | 0.006 FS |
 | bridge against its copy | fs_chain, bridge_copy_pct | 0.57 % | 0.002 FS |
 | erramp_p against vd | dacref_loop, vd_err_pct | 0.90 % | 0.004 FS |
 | DAC pMOS units against the reference | dacref_loop, idac_ratio_162 | 0.52 % | 0.001 FS (half of the differential current) |
 | DAC nMOS units against the reference | dacref_loop, idacn_ratio_162 | 0.80 % | 0.002 FS (the other half) |
 
 Rows gm_offset (first-Gm offset) and replica ratio: `signoff sim ... --corner tt --samples 30`
-(and `--samples 5`) on the third gm_unit (matching attempt 2: four times the area on the
-devices outside the follower loop, M2/M3 at L=3; schematic, 2026-12-23), beside the same 30
-fixed seeds on the second gm_unit; lock error: `--samples 5` on the equal-tail erramp_n
-(2026-12-23; 0.82 % over tune_loop's 30 samples with the third gm_unit); the other rows from
-the earlier runs named above. Largest terms: erramp_n's lock
-error, the replica-to-unit mismatch and the first-Gm offset; the root sum is about 0.009 FS
-1 sigma (0.012 with the second gm_unit), against the 3 sigma <= 0.02 FS design goal, so the
-plan's goal is not shown although mod_mean_mc's five samples meet their row (0.386 to 0.413
-FS with the third gm_unit, 0.388 to 0.422 with the second). The replica ratio's 1.10 % sigma misses the 0.7 % asked of the shared
-generator (pending row rep-gm-ratio); the first-Gm offset's 1.33 mV misses the unit's 1 mV
-goal. Five samples had read 0.48 % and 0.99 mV on the third gm_unit (before its resistor
-lengths were set right): five draws do not settle a sigma, and the 30 agree with the Pelgrom sum of a sensitivity run (1.34 mV; design failures,
+(and `--samples 5`) on the second gm_unit, the one kept, and on the same 30 fixed seeds on a
+third gm_unit (matching attempt 2: four times the area on the devices outside the follower
+loop, M2/M3 at L=3; schematic, 2026-12-23), which was taken out again because with its larger
+gates on the shared bias nets the tuning start-up took 55.6 us at the crossing ss_1v98_m40
+against the 50 us row (design failures; the net that sets it was not traced); lock error: `--samples 5` on the equal-tail erramp_n
+(2026-12-23); the other rows from the earlier runs named above. Largest terms: the
+replica-to-unit mismatch, erramp_n's lock error and the first-Gm offset; the root sum is
+about 0.011 FS 1 sigma (0.009 with the third unit), against the 3 sigma <= 0.02 FS design
+goal, so the plan's goal is not shown although mod_mean_mc's five samples meet their row
+(0.388 to 0.422 FS). The replica ratio's 1.40 % sigma misses the 0.7 % asked of the shared
+generator (pending row rep-gm-ratio); the first-Gm offset's 1.61 mV misses the unit's 1 mV
+goal. Five samples had read 0.48 % and 0.99 mV on the third unit: five draws do not settle a
+sigma, and its 30 agree with the Pelgrom sum of a sensitivity run (1.34 mV; design failures,
 matching of the units). In gm_unit, Gm = (2 alpha - 1)/Rdeg amplifies the divider's split
 error by 2/(2 alpha - 1), but the divider is a fifth of the offset's variance; every
 output-branch current error reaches the input as dI/Gm (the unit's 5 uA of DC against 10 uS).
-What is left: the divider 32 %, the input followers 21 %, M2/M3 19 % (sensitivity run, tt);
-each loads a node that sets the unit's third harmonic at 12 kHz.
+What is left on the third unit: the divider 32 %, the input followers 21 %, M2/M3 19 %
+(sensitivity run, tt); each loads a node that sets the unit's third harmonic at 12 kHz, and
+larger gates on the shared bias nets cost start-up time.
