@@ -1,12 +1,11 @@
 bridge_temp: the bridge alone over temperature (Rt span at the corner's res corner)
 * DR-18: ip/bridge.spice by itself, so that its transresistance's drift is seen apart from the
 * loop. The replica's current reaches the bridge through the replica buffer's cascode output
-* (tens of MOhm against the bridge's 72 kOhm), so the bench drives it with a current: 4.0 uA
+* (tens of MOhm against the bridge's 88 kOhm), so the bench drives it with a current: 4.0 uA
 * (the lock's Io at tt) from a source into a and out of b. One connection holds the floating
-* bridge's level: b at 0.76 V (as in the loop, vcm less half the drop) through 1 kOhm; it
-* carries no current. The poly and diffusion models have no voltage coefficient, so the level
-* only sets the res_high_po body's parasitic capacitance and the res_generic_nd junctions'
-* reverse bias (vss at 0 V): their leakage is the only DC it moves.
+* bridge's level: b at 0.71 V (as in the loop, vcm less half the drop) through 1 kOhm; it
+* carries no current. The poly models have no voltage coefficient, so the level only sets
+* the res_high_po body's parasitic capacitance (vss at 0 V), which carries no DC.
 * For T = -40, -15, 10, 27, 50, 80, 105 C: option temp=T, op, Rt = v(m1,m2)/Io.
 * Prints rt_kohm_tm40 .. rt_kohm_t105 and rt_span_pct = (max - min)/mean over the seven, in %.
 * Every plot is destroyed before each op, so a temperature whose op fails leaves no value
@@ -15,7 +14,7 @@ bridge_temp: the bridge alone over temperature (Rt span at the corner's res corn
 .include ../ip/bridge.spice
 
 iio b a dc 4u
-vlev lev 0 0.76
+vlev lev 0 0.71
 rlev lev b 1k
 xbr a b m1 m2 0 bridge
 

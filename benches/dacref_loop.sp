@@ -12,7 +12,7 @@ dacref_loop: DAC-reference servo, loop gain (broken for ac only) and Idac/Iref o
 * (their difference over their mean, %), the same for the DAC's nMOS half (idacn_ratio_162,
 * idacn_ratio_198, idacn_ratio_err_pct: with d = 1 the sinks draw Idac1 from o1p), and
 * vd_err_pct (copy output against vd, at the corner's supply). erramp_p's pairs are
-* (vdp, m1c) and (vdn, m2c), the copy lifted by its 10.0 kOhm, as in ip/dacloop.spice.
+* (vdp, m1c) and (vdn, m2c), the copy lifted by its 3.0 kOhm, as in ip/dacloop.spice.
 .include ../ip/bias.spice
 .include ../ip/refladder.spice
 .include ../ip/bridge.spice
@@ -51,10 +51,10 @@ cinj arcv inj 1
 vinj inj 0 dc 0 ac 1
 xbc arcv rb m1c m2c 0 bridge
 vrb rb bcl 0
-xrlift bcl 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrlift bcl 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.1
 cld adrv ald 1
 xbl ald bll ml1 ml2 0 bridge
-xrliftl bll 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrliftl bll 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.1
 
 * next block: the DAC, d = 1 through 1 kohm, outputs held at vcm
 xdac vdd 0 pg pc ng nc d db o1p o1n o2p o2n dac

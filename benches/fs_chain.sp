@@ -14,12 +14,12 @@ fs_chain: full-scale error chain, the terms no other bench prints (one block eac
 .include ../ip/bridge.spice
 .param fclk_mhz=5.12
 
-* tuning bridge: 4 uA in at a, out of b; b held at 0.9 V - 0.14 V through 1 kOhm (the
+* tuning bridge: 4 uA in at a, out of b; b held at 0.9 V - 0.19 V through 1 kOhm (the
 * replica's output common mode less half the bridge's drop)
 itb 0 ta dc 4u
 xbt ta tb tm1 tm2 0 bridge
 rtb tb tbs 1k
-vtb tbs 0 0.76
+vtb tbs 0 0.71
 * copy: 4 uA in at a, b at vss through 1 kOhm
 icb 0 ca dc 4u
 xbc ca cb cm1 cm2 0 bridge

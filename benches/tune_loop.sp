@@ -82,7 +82,7 @@ xscm vdd 0 sp sn vcm cmcs ib11 cmfb
 vsc sp sn 0
 
 .nodeset v(vtd)=0.96 v(vtr)=0.96 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(rp)=0.9 v(rn)=0.9
-.nodeset v(a)=1.04 v(b)=0.76 v(m1)=0.95 v(m2)=0.85 v(sp)=0.9 v(sn)=0.9
+.nodeset v(a)=1.09 v(b)=0.71 v(m1)=0.95 v(m2)=0.85 v(sp)=0.9 v(sn)=0.9
 .control
 set num_threads=1
 * Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning

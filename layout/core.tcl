@@ -629,15 +629,12 @@ proc capbank_caps {} {
 }
 
 # ---------------------------------------------------------------- bridge
-# Arms common-centroid per type. R2 (high_po w = 1.41, 12 + 12 units of 33.87 um): ABBA x 6
-# between end dummies. R1 of each arm is 2 res_generic_nd units then 4 res_generic_po units:
-# nd (w = 1, 2 + 2 units of 48.8 um) ABBA between end dummies, in the row of R2; generic_po
-# (w = 2, 4 + 4 units of 355.275 um) ABBA BAAB between end dummies (equal sums and equal
-# second moments of the positions, the row under 0.4 mm tall). Each arm's units are chained
-# in position order, joints alternating above and below the row; an arm's nd and generic_po
-# parts meet on the nets r1a_2 (arm 1) and r1b_4 (arm 2), which rise between the rows.
-# Contacts as the generators draw them (DR-18, estimate in ip/bridge.spice): generic_po w = 2,
-# 5 licon cuts an end; nd w = 1, 3 cuts an end (counted in the GDS).
+# Arms common-centroid per type. R1 (generic_po w = 1, 3 + 3 units of 409.7 um): one row of 9
+# with end dummies and a dummy at the centre; A at positions 1 5 6 and B at 2 3 7 (equal sums
+# and equal second moments: 3 + 3 units have no exact 1-D common-centroid order without the
+# centre dummy). R2 (high_po w = 1.41, 12 + 12 units of 39.7 um): ABBA x 6 between end
+# dummies. Each arm's units are chained in position order, joints alternating above and
+# below the row.
 proc chain {pattern arm from to prefix} {
     # returns netmap entries for the units of `arm` in `pattern` (a list of A B D)
     set pos {}
@@ -661,18 +658,15 @@ proc dummies {pattern net} {
     return $m
 }
 proc bridge_rows {} {
-    set pg {D A B B A B A A B D}
-    set pn {D A B B A D}
+    set p1 {D A B B D A A B D}
     set p2 {D}
     for {set i 0} {$i < 6} {incr i} { lappend p2 A B B A }
     lappend p2 D
-    set mg [dict merge [chain $pg A r1a_2 m1 r1ag] [chain $pg B m2 r1b_4 r1bg] [dummies $pg vss] [dict create b vss]]
-    set mn [dict merge [chain $pn A a r1a_2 r1an] [chain $pn B r1b_4 b r1bn] [dummies $pn vss] [dict create b vss]]
+    set m1 [dict merge [chain $p1 A a m1 r1a] [chain $p1 B m2 b r1b] [dummies $p1 vss] [dict create b vss]]
     set m2 [dict merge [chain $p2 A m1 b r2a] [chain $p2 B a m2 r2b] [dummies $p2 vss] [dict create b vss]]
-    set rg [list xr1g sky130_fd_pr__res_generic_po [list w 2 l 355.275 nx [llength $pg] guard 1 viagl 100] $mg]
-    set rn [list xr1n sky130_fd_pr__res_generic_nd [list w 1 l 48.8 nx [llength $pn] guard 1 viagl 100] $mn]
-    set r2 [list xr2 sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 33.87 nx [llength $p2] guard 1 viagl 100] $m2]
-    return [list [list $r2 $rn] [list $rg]]
+    set r1 [list xr1 sky130_fd_pr__res_generic_po [list w 1 l 409.7 nx [llength $p1] guard 1 viagl 100] $m1]
+    set r2 [list xr2 sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 39.7 nx [llength $p2] guard 1 viagl 100] $m2]
+    return [list [list $r2] [list $r1]]
 }
 
 # ---------------------------------------------------------------- resistor arrays
