@@ -5,9 +5,9 @@ general-purpose ADC of a SKY130 microcontroller, specified for 64 dB peak SNDR i
 band at a 1.28 MHz clock (slow mode) or a 40 kHz band at 5.12 MHz (fast mode), from -40 to
 105 C and 1.62 to 1.98 V (the SNDR rows are judged on its real-number model, whose
 parameters come from block runs at each corner). Its two Gm-C integrators are locked by a replica Gm and an error amplifier to
-the reciprocal of a bridge of res_high_po arms against res_generic_po and res_generic_nd arms,
-whose synthesized temperature coefficient holds Gm/C flat; the DAC's full scale is set across
-a copy of the same bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
+the reciprocal of a bridge of res_high_po and res_generic_po arms, whose synthesized
+temperature coefficient holds Gm/C flat; the DAC's full scale is set across a copy of the same
+bridge, so it tracks Gm. A resonator places the noise-transfer zeros, and a second DAC current
 through integrator 2's zero resistor compensates the half clock of loop delay. Every block is
 a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` in CI.
 
@@ -78,7 +78,7 @@ limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.
 tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
 (0.401 to 0.404 FS in both modes).
 
-Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.81 % at tt), the
+Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
 rtl/ctrl.sv (caught by logic_bench: 68 failures), Idac2's devices sized for twice the current
 (caught by sndr_fast on the model: 61.3 dB at tt).

@@ -9,7 +9,25 @@ polycd +5.5 nm), ff_1v98_105 (low, polycd -5.5 nm), and the crossings ss_1v62_m4
 with polycd +5.5 nm) and ff_1v98_105_rhigh (high with polycd -5.5 nm). Temperature and supply
 do not enter these resistors' models otherwise.
 
-## The circuit now (bridge-span attempt 2)
+## The circuit now (bridge-span attempt 1)
+
+Each arm: R1 = three res_generic_po units (w=1 l=409.7) in series; R2 = twelve res_high_po
+units (w=1.41 l=39.7), R1/R2 = 0.556 at tt and 27 C, Rt = 25.1 kOhm (ip/bridge.spice). Rt
+span over -40..105 C (bridge_temp, schematic, 2026-12-23): 0.998 % (tt), 1.129 %
+(ss_1v62_m40), 1.047 % (ff_1v98_105), 1.268 % (ss_1v62_m40_rlow), 1.137 %
+(ff_1v98_105_rhigh), against the plan's 1.0 % (pending row bridge-span). The fu rows are met
+with it at every corner and crossing (whole run, README).
+
+Attempt 2, below, met the span at every corner and was taken out again: with it, tune_temp's
+five fixed-seed mismatch samples at tt gave fu1 drift 1.02, 1.27, 6.51, 2.56 and 0.95 %
+(row fu1_drift_mc, at most 2 %: missed; whole run on a fresh clone, 2026-12-24): in samples 3
+and 4 fu1 at -40 C stood 5.4 % and 2.3 % above its value at -15 C, with vtune smooth over
+temperature (1.014 V at -40 C in sample 3). The same five samples with this bridge give 0.88
+to 1.31 %. Not traced further (design failures, integration of the three block changes).
+Every figure from here to the end is of attempt 2 unless it says "before" (the copy's lift
+resistor is 3.0 kOhm again with the first bridge).
+
+## Bridge-span attempt 2 (built, measured, taken out again)
 
 Each arm: R1 = two res_generic_nd units (w=1 l=48.8, 5.76 kOhm each at tt) and four
 res_generic_po units (w=2 l=355.275, 8.81 kOhm each) in series; R2 = twelve res_high_po units

@@ -3,9 +3,9 @@
 A second-order, 1-bit, fully differential continuous-time delta-sigma modulator for the
 general-purpose ADC of a SKY130 microcontroller. Two Gm-C integrators (cap_mim_m3_1
 capacitors) set the loop filter; their Gm is locked by a replica Gm and an error amplifier to
-the reciprocal of a bridge of res_high_po arms against res_generic_po and res_generic_nd
-arms whose temperature coefficient holds Gm/C flat from -40 to 105 C. The DAC's full scale is
-set across a copy of the bridge, so it tracks Gm. A small controller (rtl/ctrl.sv, kit standard cells) sequences
+the reciprocal of a bridge of res_high_po and res_generic_po arms whose temperature
+coefficient holds Gm/C flat from -40 to 105 C. The DAC's full scale is set across a copy of
+the bridge, so it tracks Gm. A small controller (rtl/ctrl.sv, kit standard cells) sequences
 reset, mode and the bitstream's valid flag. The decimator is not part of the IP.
 
 Every figure below names where it comes from: **model** (the real-number SystemVerilog model,
@@ -100,7 +100,7 @@ limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.
 tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
 (0.401 to 0.404 FS in both modes).
 
-Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.81 % at tt), the
+Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
 rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
 

@@ -719,4 +719,15 @@ vdd in a scratch copy of the run (the mend noted above).
   38.6 us at ss_1v62_m40); the third unit's matching figures stay recorded as attempt 2 of
   rep-gm-ratio and attempt 1 of hd3-slow-tone in signoff/pending, not kept. The third unit's
   own runs had not included tune_startup, as its divider was unchanged.
+- **Symptom:** with the DAC reference's change and bridge-span attempt 2 (the third gm_unit
+  already out), the next whole run failed on signoff/modulator.toml: fu1_drift_mc 6.51 % and
+  2.56 % in samples 3 and 4 of five at tt (limit 2 %; 1.02, 1.27, 0.95 % in the others). In
+  both, fu1 at -40 C stood 5.4 % and 2.3 % above its -15 C value while vtune stayed smooth
+  over temperature. **Cause:** the bridge of attempt 2: the same five samples on the bridge
+  alone changed (`signoff sim signoff/modulator.toml tune_temp --corner tt --samples 5`) give
+  the same 6.51 %, and with the DAC reference's change alone 0.88 to 1.31 %. Which device
+  moves the lock at -40 C in those samples was not traced. **Fix:** the bridge, its copy's
+  lift, the bench levels, its layout and the planted fault went back to attempt 1 (fu1 drift
+  0.88 to 1.31 % over the five samples again; tune_startup 45.6 us at ss_1v98_m40); the span
+  figures of attempt 2 stay in the bridge notes, and bridge-span stays pending.
 

@@ -83,13 +83,13 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
    matches, so that the list puts the two side by side (or common-centroid where asked).
 
 ## Matching
-- bridge (bridge-span attempt 2): R2 (res_high_po w = 1.41, 24 units of 33.87 um) ABBA x 6
-  between end dummies, and in the same row R1's res_generic_nd part (w = 1, 4 units of
-  48.8 um) ABBA between end dummies; R1's res_generic_po part (w = 2, 8 units of 355.275 um)
-  in its own row, ABBA BAAB between end dummies (equal sums and second moments). Each arm's
-  nd and poly parts meet on one net that rises between the rows. Dummies have both ends on
-  vss. Licon cuts counted in the GDS: 5 at each end of a w = 2 generic_po unit, 3 at each end
-  of a w = 1 nd unit (the first circuit: 2 at each end of its w = 1 generic_po units).
+- bridge: R2 (res_high_po w = 1.41, 24 units of 39.7 um) ABBA x 6 between end dummies; R1
+  (res_generic_po w = 1, 6 units of 409.7 um) in a row of 9, end dummies and a centre dummy,
+  arm A at positions 1 5 6, arm B at 2 3 7 (equal sums and second moments; 3 + 3 units have no
+  exact 1-D common-centroid order without the centre dummy). Dummies have both ends on vss.
+  The generator draws 2 licon cuts at each end of a w = 1 unit (one row), counted in the GDS.
+  The bridge of bridge-span attempt 2 (taken out again) was drawn with its res_generic_nd part
+  ABBA in R2's row and its w = 2 generic_po part ABBA BAAB in a row of its own.
 - erramp_n: each input device split into its four fingers (W = 8, L = 8); both pairs in one
   row 1a 1b 1b 1a 2a 2b 2b 2a 2a 2b 2b 2a 1a 1b 1b 1a (every device centred on the middle);
   the follower mfc (the input devices' size, drain vdd, gate inp1, source sc) split likewise,
@@ -140,14 +140,13 @@ the ip/ files as they stand (present script):
 | tunestart | pass | match (28 devices) | 12,771 | 486 |
 
 Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
-2026-12-24, with the start-up of attempt 2 and the bridge of bridge-span attempt 2 drawn;
-`make layout` on the sources of the last whole run): DRC pass; LVS match (netgen: circuits
-match uniquely, 375 devices after parallel devices are merged); 1,096,753 um2 (1379.5 x
-795.1 um; the bridge is 445.7 um tall); wiring 24,642 fF (extracted c). With the first
-bridge: 1,144,765 um2 (1366.4 x 837.8 um), 24,561 fF. The third gm_unit (matching attempt 2,
-taken out again: design failures, integration of the three block changes) was drawn with the
-new bridge too: 1,170,624 um2 (1379.5 x 848.6 um), 26,976 fF, LVS match. With the start-up of
-attempt 1: 1345.5 x 837.8 um (its block 7,519 um2). The planted fault
+2026-12-24, with the start-up of attempt 2 drawn; `make layout` on the sources of the last
+whole run): DRC pass; LVS match; 1,144,765 um2 (1366.4 x 837.8 um); wiring 24,561 fF
+(extracted c). Drawn on the way and taken out again with their circuits (design failures,
+integration of the three block changes): the bridge of bridge-span attempt 2, 1,096,753 um2
+(1379.5 x 795.1 um), 24,642 fF; with the third gm_unit as well, 1,170,624 um2 (1379.5 x
+848.6 um), 26,976 fF; both LVS match. With the start-up of attempt 1: 1345.5 x 837.8 um (its
+block 7,519 um2). The planted fault
 layout_bridge_swap is caught by LVS ("nets wired differently in the schematic: m1, m2";
 signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall; again with the
 bridge of bridge-span attempt 2: caught, 189 s).
@@ -160,7 +159,7 @@ erramp_n's sc 74; tunestart's own nets 8 to 50 fF each.
 
 tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
 `signoff sim signoff/core.toml tune_temp --corner C` (2026-12-23, the start-up of attempt 2
-and the bridge of bridge-span attempt 2 drawn), slow / fast: 0.892 / 0.871 % at tt (fu1 60.0
+and the bridge of bridge-span attempt 2 drawn, taken out again), slow / fast: 0.892 / 0.871 % at tt (fu1 60.0
 to 60.5 kHz slow, 235.1 to 237.2 kHz fast), 0.934 / 0.886 % at ss_1v62_m40, 0.965 / 0.999 % at
 ff_1v98_105. With the first bridge (the start-up of attempt 2 drawn): fu1_drift 0.903 % fast, 0.923 % slow (fu1 234.7 to 236.8 kHz fast, 59.9 to
 60.5 kHz slow; output common mode +1.5 mV). With the start-up of attempt 1 drawn (same

@@ -65,7 +65,7 @@ signoff/pending with their figures.
 | DR-15 | erramp_p's pairs (vdp, m1c) and (vdn, m2c), each balanced at lock; bridge copy lifted so its midpoints sit at vd's taps | dacref_loop, 5 samples at tt: vd error -0.94 to +1.45 % (0.90 % 1 sigma, 4.96 % before) | met (<= 1 % 1 sigma) |
 | DR-16 | one shared generator for the five gm_units (vbgen), gate-only nets | tune_loop at tt: rep_gm_ratio 1.40 % 1 sigma over 30 samples on the second gm_unit, the one kept (1.10 % on the third unit, not kept; schematic, `signoff sim` tune_loop --samples 30, 2026-12-23); 5 samples: 0.962 to 1.003 (1.74 % 1 sigma) on the second gm_unit (0.988 to 1.027, 1.1 to 1.6 %, with the first shared-generator gm_unit; 4.5 % before the shared generator); the rows it feeds: mod_mean_mc 0.388 to 0.422 FS and fu1_drift_mc 0.87 to 1.30 % with five samples (whole run, met), and 30 samples in docs/runs/mismatch30.txt (mean 0.378 to 0.416 FS, fu1 drift 0.77 to 1.44 %, all met) | rows met; the unit-to-unit goal of 0.7 % is missed (1.40 % over 30 samples, pending row rep-gm-ratio) |
 | DR-17 | ip/tunestart.spice (attempt 2): while v(m1) - v(m2) < vt/2 or the replica's cmfb is out of its range, a copy of the units' divider (against vb) holds vtune at the lock's divider ratio; released, it carries no current (0.11 nA of leakage at ff_1v98_105); bench tune_startup (supply ramp, no nodeset) with its row (50 us) | tune_startup, 1 / 100 us ramp (schematic, one bench and corner at a time): 25.6 / 7.4 us at tt, 38.5 / 25.9 us at ss_1v62_m40, 22.3 / 10.3 us at ff_1v98_105; crossings 45.5 / 20.1 us (ss_1v98_m40), 28.0 / 10.9 (ff_1v98_105_rhigh), 22.7 / 10.1 (ff_1v62_105), 27.3 / 16.0 (ss_1v62_m40_rlow); attempt 1 (3 uA pull-up) took 88.3 us at ss_1v62_m40 | met at every corner and crossing; layout/core.tcl has still to draw the new devices (core LVS) |
-| DR-18 | bridge re-centred with the res_high_po heads and the contacts; bridge-span attempt 2: R1 = two res_generic_nd units (w=1, 24.6 % of R1, the kit's resistor that moves least at the three corners) and four res_generic_po units at w=2 (half the width-bias move of w=1), R1/R2 = 0.482, lengths centred over the three corners and the two crossings ss_1v62_m40_rlow and ff_1v98_105_rhigh; contacts as drawn (5 licon cuts an end of a poly unit, 3 of an nd unit, 1.0 % of R1) estimated beside the devices, not in the schematic (LVS refuses the contact models); bench bridge_temp, record in the notes Bridge over temperature | bridge_temp (schematic): Rt span 0.932 % (tt), 0.945 % (ss_1v62_m40), 0.934 % (ff_1v98_105), 0.934 / 0.952 % at the crossings (before: 0.998 / 1.129 / 1.047, 1.268 / 1.137 %); with the contacts' estimate by hand about 0.97 % at worst; tune_temp (schematic, fast) fu1 0.908 / 0.923 / 0.948 % | met at the three corners and two crossings, about 5 % under the budget (Rt's curvature alone is 0.9 %); resistance extraction of the bridge nets not used in signoff/core.toml yet |
+| DR-18 | bridge re-centred (R1/R2 = 0.556) with the res_high_po heads and the res_generic_po contacts (three long R1 units; eight contacts an end were estimated at 0.17 % of R1, the kit's generator draws two, about 0.7 %); bench bridge_temp, record docs/bridge.md; contacts drawn in the layout and, since signoff's LVS refuses the contact model as an element, no longer in the schematic | bridge_temp: Rt span 0.99 % (res typical), 1.18 % (high), 1.04 % (low); 1.04 to 1.29 % at the crossings; tune_temp | open: span over the 1.0 % budget at res high and low; resistance extraction of the bridge nets works (layout notes) but is not used in signoff/core.toml yet; bridge-span attempt 2 (R1 with a res_generic_nd share, R1/R2 0.482: Rt span 0.93 to 0.95 % at the three corners) was built and taken out again, as fu1_drift_mc missed with it (design failures, integration of the three block changes) |
 | DR-19 | erramp_n's output capacitor to vdd (six MIM units); the reference's m=8 devices repeated; dacref_loop checks the DAC's nMOS half (nMOS units now W=4 L=16, the reference's nMOS gate from four units); Rz's temperature coefficient and the noise estimates in the model; integrator 2's common-mode bounce not reworked | dacref_loop: nMOS half Idac/Iref 0.8 % 1 sigma (3.9 % before), pMOS half 0.52 %; Idac/Iref within 0.06 % from 1.62 to 1.98 V; bench model: Rz tc1 4.94e-4 /C, tc2 1.19e-6 /C^2 (7.35 % over -40..105 C) in the model's Rz(T); first-Gm thermal 87 to 98 nV/rtHz input-referred, in-band noise 38.6 to 40.5 uV rms (slow band) and 59 to 60 uV (fast band) with the DAC (docs/noise.md, estimates) | met for the DAC reference, the Rz term and the noise estimates; the fast band's noise is over the 40 uV budget (signoff/pending: noise-budget) |
 
 ### Full-scale error chain (tt, five fixed-seed samples each, schematic)
