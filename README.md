@@ -32,14 +32,15 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 
 ## Results
 
-The verdict of `make test` on a fresh clone (`bash .ci/run`, 2026-12-23, 25 min 34 s of wall
-time, 178 CPU-minutes) is SIGNOFF PASS for each configuration (signoff/modulator.toml,
+The verdict of `make test` on a fresh clone (`bash .ci/run`, 2026-12-24, 21 min 2 s of wall
+time, 146 CPU-minutes) is SIGNOFF PASS for each configuration (signoff/modulator.toml,
 signoff/crossings.toml, signoff/core.toml): every locked row is met and the four planted faults
 are caught. That run's notes say that gm_hd3 and cmfb_loop took an operating point at some
-corner from ngspice's transient fallback (a node may be unsettled there). signoff/pending still
-lists the project's own open items (the power-up run at ss_1v62_m40, the noise budget of the
-fast band, the replica's matching, the bridge's span, the modulator on the extracted core and
-finds in files this project cannot edit), each with its figure and reason.
+corner from ngspice's transient fallback (a node may be unsettled there; traced at
+ss_1v62_m40, docs/failures.md). signoff/pending lists the project's own open items (the
+power-up runs on the final circuit, the first Gm's HD3 at the slow tone, the replica's
+matching, the bridge's span, the modulator on the extracted core, and finds in files this
+project cannot edit), each with its figure, reason and recorded attempts.
 
 Figures in the table are from that whole run (report.json and spec/values.csv of each
 configuration): schematic unless marked extracted (signoff/core.toml, the drawn core) or model
@@ -50,33 +51,34 @@ outside CI are named where quoted.
 |---|---|---|---|---|---|
 | hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.14 | -72.48 | -68.76 | met |
 | hd3_stretch | <= -76 dBc | -79.14 | -72.48 | -68.76 | stretch, missed at ss and ff |
-| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4005 / 0.4005 | 0.4024 / 0.4019 | 0.4019 / 0.4019 | met |
-| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7005 / -0.7005 | | | met |
-| idd (fast) | <= 250 uA | 213.6 | | | met (the row binds tt; 184 to 255 uA at the crossings, 255 at ff_1v62_105, make crossings) |
-| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.384 to 0.408 | | | met; 30 samples 0.378 to 0.416 (make mismatch-record, docs/runs/mismatch30.txt) |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4010 / 0.4000 | 0.4029 / 0.4024 | 0.4024 / 0.4019 | met |
+| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7000 / -0.7000 | | | met |
+| idd (fast) | <= 250 uA | 234.4 | | | met (the row binds tt; 184 to 255 uA at the crossings before the DAC reference's noise change, about 20 uA more now; make crossings not rerun) |
+| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.392 to 0.405 | | | met; 30 samples 0.378 to 0.416 before the DAC reference's noise change (make mismatch-record, docs/runs/mismatch30.txt) |
 | fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.877 to 1.306 | | | met; 30 samples 0.77 to 1.44 % |
 | fu1_drift, slow / fast | <= 2 % | 0.941 / 0.940 | 0.944 / 1.093 | 0.826 / 0.841 | met |
 | fu2_drift, slow / fast | <= 2 % | 0.932 / 0.930 | 0.955 / 1.096 | 0.816 / 0.829 | met |
 | fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.808 / 0.798 | met |
 | loop_pm | >= 55 deg | 59.93 | 58.62 | 61.27 | met |
 | cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 76.79 | 69.66 / 78.97 | 65.89 / 75.04 | met (double injection) |
-| dacref_pm | >= 55 deg | 71.51 | 74.39 | 69.21 | met |
+| dacref_pm | >= 55 deg | 64.15 | 66.21 | 63.34 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (crossings: at most 45.6 us, ss_1v98_m40) |
 | headroom (own row) | >= 50 mV | | +111.4 | +73.2 at ff_1v62_105 (crossings) | met (the row binds ss_1v62_m40 here, ff_1v62_105 in crossings) |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow / sndr_fast (model) | >= 64 dB | 70.03 / 67.74 | 68.53 / 66.90 | 68.26 / 67.42 | met |
+| sndr_slow / sndr_fast (model) | >= 64 dB | 71.55 / 70.59 | 69.71 / 68.63 | 69.70 / 70.07 | met |
 | fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
-| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.41 | 63.52 / 64.96 | 75.27 / 71.04 | stretch, missed (noise estimate and small-signal tones) |
+| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.91 / 68.30 | 63.53 / 64.76 | 75.48 / 74.45 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
 
 Crossings (signoff/crossings.toml and `make crossings`, docs/runs/crossings.txt, schematic):
 at ff_1v62_105, ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 every bench meets its
 limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.2 mV,
-tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
-(0.401 to 0.404 FS in both modes).
+tune_startup at most 45.6 us (ss_1v98_m40, 1 us ramp; whole run), loop phase margin and the
+mod_dc mean (0.401 to 0.404 FS in both modes; make crossings, before the DAC reference's
+noise change).
 
 Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in

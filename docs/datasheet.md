@@ -12,7 +12,7 @@ Every figure below names where it comes from: **model** (the real-number SystemV
 model/modulator.sv, its parameters from block runs at the same corner), **schematic** (ngspice
 on the hand-written netlists with junction areas and estimated wire loads), or **extracted**
 (the drawn core, capacitance extraction by Magic). Runs are `signoff sim` (one bench at one
-corner) or `signoff run` (a whole configuration), signoff 1.6c, 2026-12-23, unless named
+corner) or `signoff run` (a whole configuration), signoff 1.6c, 2026-12-23 and 24, unless named
 otherwise. Rows not met stand in signoff/pending.
 
 ## Pins
@@ -71,25 +71,25 @@ schematic. Both modes are listed side by side as slow / fast where the row has b
 |---|---|---|---|---|---|
 | hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.14 | -72.48 | -68.76 | met |
 | hd3_stretch | <= -76 dBc | -79.14 | -72.48 | -68.76 | stretch, missed at ss and ff |
-| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4005 / 0.4005 | 0.4024 / 0.4019 | 0.4019 / 0.4019 | met |
-| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7005 / -0.7005 | | | met |
-| idd (fast) | <= 250 uA | 213.6 | | | met (the row binds tt; 184 to 255 uA at the crossings, 255 at ff_1v62_105, make crossings) |
-| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.384 to 0.408 | | | met; 30 samples 0.378 to 0.416 (make mismatch-record, docs/runs/mismatch30.txt) |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4010 / 0.4000 | 0.4029 / 0.4024 | 0.4024 / 0.4019 | met |
+| mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7000 / -0.7000 | | | met |
+| idd (fast) | <= 250 uA | 234.4 | | | met (the row binds tt; 184 to 255 uA at the crossings before the DAC reference's noise change, about 20 uA more now; make crossings not rerun) |
+| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.392 to 0.405 | | | met; 30 samples 0.378 to 0.416 before the DAC reference's noise change (make mismatch-record, docs/runs/mismatch30.txt) |
 | fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.877 to 1.306 | | | met; 30 samples 0.77 to 1.44 % |
 | fu1_drift, slow / fast | <= 2 % | 0.941 / 0.940 | 0.944 / 1.093 | 0.826 / 0.841 | met |
 | fu2_drift, slow / fast | <= 2 % | 0.932 / 0.930 | 0.955 / 1.096 | 0.816 / 0.829 | met |
 | fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.808 / 0.798 | met |
 | loop_pm | >= 55 deg | 59.93 | 58.62 | 61.27 | met |
 | cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 76.79 | 69.66 / 78.97 | 65.89 / 75.04 | met (double injection) |
-| dacref_pm | >= 55 deg | 71.51 | 74.39 | 69.21 | met |
+| dacref_pm | >= 55 deg | 64.15 | 66.21 | 63.34 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (crossings: at most 45.6 us, ss_1v98_m40) |
 | headroom (own row) | >= 50 mV | | +111.4 | +73.2 at ff_1v62_105 (crossings) | met (the row binds ss_1v62_m40 here, ff_1v62_105 in crossings) |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow / sndr_fast (model) | >= 64 dB | 70.03 / 67.74 | 68.53 / 66.90 | 68.26 / 67.42 | met |
+| sndr_slow / sndr_fast (model) | >= 64 dB | 71.55 / 70.59 | 69.71 / 68.63 | 69.70 / 70.07 | met |
 | fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
-| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.76 / 67.41 | 63.52 / 64.96 | 75.27 / 71.04 | stretch, missed (noise estimate and small-signal tones) |
+| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.91 / 68.30 | 63.53 / 64.76 | 75.48 / 74.45 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
 
@@ -97,8 +97,9 @@ schematic. Both modes are listed side by side as slow / fast where the row has b
 Crossings (signoff/crossings.toml and `make crossings`, docs/runs/crossings.txt, schematic):
 at ff_1v62_105, ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 every bench meets its
 limit: hd3 -69.3 to -74.1 dBc, fu1 drift 0.73 to 1.37 %, headroom +73.2 to +112.2 mV,
-tune_startup at most 45.5 us (ss_1v98_m40, 1 us ramp), loop phase margin and the mod_dc mean
-(0.401 to 0.404 FS in both modes).
+tune_startup at most 45.6 us (ss_1v98_m40, 1 us ramp; whole run), loop phase margin and the
+mod_dc mean (0.401 to 0.404 FS in both modes; make crossings, before the DAC reference's
+noise change).
 
 Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
@@ -107,22 +108,23 @@ rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
 
 ## Power
 
-Supply current from vdd, fast mode, +0.4 FS input (mod_dc, schematic, `signoff sim`):
-213.6 uA at tt (384 uW at 1.8 V), 181.1 uA at ss_1v62_m40 (293 uW at 1.62 V), 184 to 255 uA
-at the crossings (255 uA at ff_1v62_105, 413 uW; docs/runs/crossings.txt); over 30 mismatch
-samples at tt 209.7 to 217.5 uA (docs/runs/mismatch30.txt). The row idd (at most 250 uA)
-binds tt alone. vref supplies the reference ladder's 7.9 uA besides.
+Supply current from vdd, fast mode, +0.4 FS input (mod_dc, schematic, whole run of
+2026-12-24): 234.4 uA at tt (422 uW at 1.8 V). Before the DAC reference's noise change
+(which added about 21 uA): 181.1 uA at ss_1v62_m40, 184 to 255 uA at the crossings
+(docs/runs/crossings.txt), 209.7 to 217.5 uA over 30 mismatch samples at tt
+(docs/runs/mismatch30.txt). The row idd (at most 250 uA) binds tt alone. vref supplies the
+reference ladder's 7.9 uA besides.
 
 By block, the design currents at tt that each block's file states (not measured one by one;
-their sum, 214 uA, agrees with the measured 213.6 uA):
+their sum, 235 uA, agrees with the measured 234.4 uA):
 
 | block | instances | uA each | uA |
 |---|---|---|---|
 | gm_unit (integrator 1, replica, integrator 2) | 5 | 23 | 115 |
 | repbuf (the replica's cascode buffer) | 1 | 22 | 22 |
-| dacref (reference of the DAC) | 1 | 15 | 15 |
+| dacref (reference of the DAC) | 1 | 23 | 23 |
 | cmfb | 3 | 4.5 | 13.5 |
-| erramp_p (DAC reference loop) | 1 | 11 | 11 |
+| erramp_p (DAC reference loop) | 1 | 23.8 | 23.8 |
 | erramp_n (tuning loop) | 1 | 10 | 10 |
 | vbgen (the gm_units' shared generator) | 1 | 9 | 9 |
 | dac (Idac1 + Idac2 and their cascodes) | 1 | 6.8 | 6.8 |
@@ -149,11 +151,12 @@ stock OpenROAD flow: 1,099 um2 of cells (409 with fill and taps) in a 56.8 x 56.
 Estimates from ngspice .noise at the blocks' operating points, referred to the input
 (docs/noise.md; ngspice has no periodic noise analysis and its devices are silent in
 transient, so the clocked modulator's noise is not simulated as such). In-band totals,
-integrator 1 and the DAC with its reference, thermal and flicker: 38.6 to 40.5 uV rms in the
-slow band and 59.1 to 60.4 uV rms in the fast band over the three corners. The fast band
-misses the plan's 40 uV budget (pending row noise-budget); its largest term is the DAC
-reference's thermal noise (about 47 uV). The model adds these densities as seeded samples; the
-SNDR rows are met with them.
+integrator 1 and the DAC with its reference, thermal and flicker (bench model, whole run of
+2026-12-24, schematic): 28.8 / 29.3 / 26.9 uV rms in the slow band and 39.2 / 39.1 / 37.6 uV
+rms in the fast band at tt / ss_1v62_m40 / ff_1v98_105, within the plan's 40 uV budget
+(thinly in the fast band) after the DAC reference's noise change (undegenerated erramp_p
+pairs, lower filter resistors on larger capacitors). The model adds these densities as seeded
+samples; the SNDR rows are met with them.
 
 ## Plots
 
@@ -176,20 +179,26 @@ SNDR against the input level at the same corners (model).
 
 ## Power-up
 
-Power-up with the controller (`make power-up`, docs/runs/powerup.txt, fast mode, supply ramp
-1 us, no nodeset, the controller synthesized to kit cells, schematic): the controller releases
-rst_n at 153.8 us and raises valid at 160.1 us; the tuning loop and the DAC reference settle
-within 1 % at 28.0 us (tt) and 22.3 us (ff_1v98_105); the bitstream mean over the 128 clocks
-after valid is 0.4005 FS (tt) and 0.4019 FS (ff_1v98_105) for +0.4 FS. At ss_1v62_m40 the run
-did not finish within its 120 minutes; tune_startup (the loops alone) settles there in 38.5 us.
+Power-up with the controller (`make power-up`, docs/runs/powerup.txt, supply ramp 1 us, no
+nodeset, the controller synthesized to kit cells, schematic, the circuit before the DAC
+reference's noise change): the controller releases rst_n at 153.8 us (fast) or 606.6 us
+(slow) and raises valid 32 clocks later; the tuning loop and the DAC reference settle within
+1 % at 28.0 / 29.2 us (tt, fast / slow), 39.3 / 39.7 us (ss_1v62_m40) and 22.3 us
+(ff_1v98_105, fast); the bitstream mean over the 128 clocks after valid is 0.4000 to 0.4019 FS
+for +0.4 FS. On the final circuit tune_startup (the loops alone) settles in 25.6 / 38.5 /
+22.3 us at the three corners and at most 45.6 us at the crossings (whole run).
 
 ## What is not covered
 
-Open, each a row of signoff/pending with its figure: the power-up run at ss_1v62_m40 and the
-hold count it should confirm; the noise budget of the fast band (59 to 60 uV against 40 uV);
-the first Gm's HD3 at the slow mode's 3.09 kHz tone at ff_1v98_105 (-67.0 dBc, a frequency the
-hd3 row does not judge); the replica's match to the integrator units (1.74 % sigma against
-0.7 %) and the mean's 3 sigma (0.027 FS against 0.02 FS); the whole modulator on the extracted core (only the core's
-own row is judged extracted); the stretch rows (hd3 -76 dBc at ss and ff, dynamic range 78 dB).
+Open, each a row of signoff/pending with its figure: the power-up runs on the final circuit
+(the record is of the circuit before the DAC reference's noise change) and in slow mode at
+ff_1v98_105; the first Gm's HD3 at the slow mode's 3.09 kHz tone at ff_1v98_105 (-67.0 dBc
+in the whole run's model bench, a frequency the hd3 row does not judge); the replica's match
+to the integrator units (1.40 % sigma over 30 samples against 0.7 %); the bridge's span at the
+res corners (1.13 % and 1.05 % against 1.0 %); the whole modulator on the extracted core
+(only the core's own row is judged extracted; make extracted-record gives mod_dc means 0.4005,
+0.4024 and 0.4019 FS at tt, ss_1v62_m40 and ff_1v98_105 on the same core with the DAC
+reference before its noise change, docs/runs/extracted.txt); the stretch rows (hd3 -76 dBc at
+ss and ff, dynamic range 78 dB).
 Not estimated: the comparator's and integrator 2's noise, clock jitter, the DAC switches'
 charge noise. The undrawn blocks (integrator 2, resonator, DAC, comparator) have no area.

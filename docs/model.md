@@ -98,6 +98,10 @@ their sum, the unequal part, is the skew.
 
 ## Results (model)
 
+Table: whole run of 2026-12-24 (bench model in signoff/modulator.toml, schematic block
+parameters, the DAC reference after its noise change); the parameter table above is of the
+earlier run, and the DAC's noise over gm1 is now about 104 nV/rtHz thermal at tt (ndac_th).
+
 -3 dBFS coherent tone (79 cycles in 2^15 clocks after 1024 settling clocks: 3.086 kHz slow,
 12.344 kHz fast), Hann window, SNDR over bins 3 to 2^15/128 (the band fs/128) with every
 harmonic in band counted. Dynamic range: full scale over the in-band noise and distortion
@@ -108,21 +112,21 @@ integrators and modes.
 
 | corner | SNDR slow | SNDR fast | DR slow | DR fast | fu_err | swing warnings | peak v1 / y, slow |
 |---|---|---|---|---|---|---|---|
-| tt | 70.32 dB | 67.60 dB | 68.76 dB | 67.67 dB | 1.06 % | 0 | 0.189 / 0.245 V |
-| ss_1v62_m40 | 69.45 dB | 66.71 dB | 63.50 dB | 64.52 dB | 0.96 % | 0 | 0.156 / 0.201 V |
-| ff_1v98_105 | 68.13 dB | 67.54 dB | 75.36 dB | 70.88 dB | 1.13 % | 0 | 0.255 / 0.334 V |
+| tt | 71.55 dB | 70.59 dB | 68.91 dB | 68.30 dB | 1.03 % | 0 | 0.189 / 0.245 V |
+| ss_1v62_m40 | 69.71 dB | 68.63 dB | 63.53 dB | 64.76 dB | 0.96 % | 0 | 0.156 / 0.201 V |
+| ff_1v98_105 | 69.70 dB | 70.07 dB | 75.48 dB | 74.45 dB | 1.13 % | 0 | 0.255 / 0.334 V |
 
 Rows sndr_slow and sndr_fast (at least 64 dB) and fu_agree (at most 3 %) are met at the three
 corners. The stretch rows dr_slow and dr_fast (78 dB) are missed at every corner:
-- the in-band noise estimate sets the floor: 40 uV rms (slow band) and 59 to 60 uV rms (fast
-  band) against a full-scale tone's 0.212 V rms, -74.5 and -71.0 dBFS (docs/noise.md), which
+- the in-band noise estimate sets the floor: 27 to 29 uV rms (slow band) and 38 to 39 uV rms
+  (fast band; 59 to 60 uV before the DAC reference's noise change) against a full-scale tone's 0.212 V rms, -74.5 and -71.0 dBFS (docs/noise.md), which
   alone holds DR under 75 and 71 dB;
 - with small inputs the 1-bit loop's in-band tones add to it: at ss_1v62_m40 (Gm/C x0.83 of
   tt, the damped side of the loop's centring) the -40 to -70 dBFS tones leave -61.9 to
   -66.0 dBFS of in-band noise and distortion against -72.3 dBFS at -3 dBFS.
 
-The fast mode's SNDR (66.7 to 67.6 dB) is set by noise (60 uV rms is -68 dB below the -3 dBFS
-tone), mostly the DAC reference's thermal noise; the slow mode's by noise and, at ff, the
+Before the DAC reference's noise change the fast mode's SNDR (66.7 to 67.6 dB) was set by
+noise (60 uV rms), mostly the DAC reference's thermal noise; now 68.6 to 70.6 dB; the slow mode's by noise and, at ff, the
 first Gm's HD3 at the slow tone (-67.0 dBc). The model's fu reads 1.0 to 1.1 % above the
 transistors': its C is the banks' alone, without the gm_units' and wiring's share of the
 integrating node.
