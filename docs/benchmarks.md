@@ -105,3 +105,11 @@ the rows and again per corner for the planted fault idac2_ratio.
 wall time, 178 CPU-minutes; spec checks 1,298 s (modulator), 509 s (crossings) and 1,106 s
 (core, extracted), DRC of the drawn cells 328 s, LVS 113 s, extraction 105 s, the modulator's
 three planted faults 202 s. Every configuration ended SIGNOFF PASS.
+
+## Whole runs of 2026-12-24
+
+`bash .ci/run` on a fresh clone (CI=true, empty HOME, ../shared beside it), this machine:
+21 min 2 s of wall time and 146 CPU-minutes with nothing else running (SIGNOFF PASS on the
+three configurations); an earlier run of the same day, with runs of make extracted-record,
+make plots-fu and make plots-model beside it, took 26 min 23 s.
+
