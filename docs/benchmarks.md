@@ -111,5 +111,5 @@ three planted faults 202 s. Every configuration ended SIGNOFF PASS.
 `bash .ci/run` on a fresh clone (CI=true, empty HOME, ../shared beside it), this machine:
 21 min 2 s of wall time and 146 CPU-minutes with nothing else running (SIGNOFF PASS on the
 three configurations); an earlier run of the same day, with runs of make extracted-record,
-make plots-fu and make plots-model beside it, took 26 min 23 s.
+make plots-fu and make plots-model beside it, took 26 min 23 s (it failed on fu1_drift_mc with the bridge of attempt 2, since taken out).
 
