@@ -119,10 +119,6 @@ crossings-summary:
 	     { echo "no figure printed at $$c" >&2; exit 1; }; done; } > docs/runs/crossings.txt
 	@cat docs/runs/crossings.txt
 
-# 30 fixed-seed mismatch samples at tt, fast mode (DR-6): mod_dc at +0.4 FS and tune_temp.
-# Outside CI (about 75 CPU-minutes); the summary goes to docs/runs/mismatch30.txt.
-# signoff sim exits 1 when a sample misses a row, a result to record: the summaries below
-# fail on a sample folder without its figure.
 # The whole modulator on the drawn core: build/modulator_ext.toml (generated here, not kept) is
 # signoff/modulator.toml with core, gm_unit and cmfb given their layouts, so that signoff
 # simulates the extracted core and integrator 2's extracted cells, and patience = 4. mod_dc at
@@ -152,6 +148,10 @@ extracted-summary:
 	     { echo "no figure printed at $$c" >&2; exit 1; }; done; } > docs/runs/extracted.txt
 	@cat docs/runs/extracted.txt
 
+# 30 fixed-seed mismatch samples at tt, fast mode (DR-6): mod_dc at +0.4 FS and tune_temp.
+# Outside CI (about 75 CPU-minutes); the summary goes to docs/runs/mismatch30.txt.
+# signoff sim exits 1 when a sample misses a row, a result to record: the summaries below
+# fail on a sample folder without its figure.
 mismatch-record: mc30-mod-dc mc30-tune-temp mismatch-summary
 mc30-mod-dc:
 	@mkdir -p $(BUILD)
