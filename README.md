@@ -60,7 +60,7 @@ outside CI are named where quoted.
 | fu2_drift, slow / fast | <= 2 % | 0.932 / 0.930 | 0.955 / 1.096 | 0.816 / 0.829 | met |
 | fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.808 / 0.798 | met |
 | loop_pm | >= 55 deg | 59.93 | 58.62 | 61.27 | met |
-| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 76.79 | 69.66 / 78.97 | 65.89 / 75.04 | met (double injection) |
+| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 73.28 | 69.66 / 70.78 | 65.89 / 73.02 | met (double injection) |
 | dacref_pm | >= 55 deg | 64.15 | 66.21 | 63.34 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (crossings: at most 45.6 us, ss_1v98_m40) |

@@ -437,11 +437,13 @@ vdd in a scratch copy of the run (the mend noted above).
   do not settle to 100 nV within the homotopy's steps with the first bridge's lock state
   (bridge top a at 1.079 V at 1.62 V and -40 C). cmfb_loop (default tolerances): not traced
   to a node; fast mode differs at DC only in the capacitor banks' off switches, whose extra
-  units then hang on leakage and gmin. **Fix:** none in the benches: with the bridge of
-  attempt 2 (a at 1.038 V) gmin stepping completes in both benches at tt, ss_1v62_m40 and
-  ff_1v98_105, both modes. The transient fallback had found the same lock (vtune 1.0224 V
-  against the DC solution's 1.0220 V at ss_1v62_m40). vntol 1e-6 in gm_hd3 would remove the
-  margin question at ss; not changed, as the fallback no longer occurs.
+  units then hang on leakage and gmin. **Fix:** none in the benches yet: with the bridge of
+  attempt 2 (a at 1.038 V) gmin stepping completed in both benches at tt, ss_1v62_m40 and
+  ff_1v98_105, both modes, but that bridge was taken out again (integration of the three
+  block changes, below), and the whole run of 2026-12-24 notes the fallback in both benches
+  again. The transient fallback had found the same lock (vtune 1.0224 V against the DC
+  solution's 1.0220 V at ss_1v62_m40). **Open:** vntol 1e-6 for gm_hd3 (hd3 at tt unchanged
+  by hand, -79.15 dBc) and a trace of cmfb_loop's fast mode; not run through a whole run.
 - **Symptom:** with the bridge of attempt 2, mod_dc at ss_1v62_m40 in slow mode at -0.7 FS
   (a condition no row judges at that corner) took ngspice's transient operating point
   (dynamic gmin, true gmin and source stepping failed); the other three conditions there,

@@ -100,7 +100,7 @@ their sum, the unequal part, is the skew.
 
 Table: whole run of 2026-12-24 (bench model in signoff/modulator.toml, schematic block
 parameters, the DAC reference after its noise change); the parameter table above is of the
-earlier run, and the DAC's noise over gm1 is now about 104 nV/rtHz thermal at tt (ndac_th).
+earlier run, and the DAC's noise over gm1 is now 106 nV/rtHz thermal at tt (ndac_th_v2_hz 1.11e-14).
 
 -3 dBFS coherent tone (79 cycles in 2^15 clocks after 1024 settling clocks: 3.086 kHz slow,
 12.344 kHz fast), Hann window, SNDR over bins 3 to 2^15/128 (the band fs/128) with every

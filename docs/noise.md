@@ -81,7 +81,7 @@ generation's four unit pairs 6 %. The circuit now (ip/dacref.spice, ip/erramp_p.
   model_dacnoise): the DAC's own twelve units 20 %, the reference's eight units 18 %, the
   bridge copy's resistors 14 %, pg's filter resistor 13 %, erramp_p 16 % (input devices 9 %),
   the ng generation 8 %, ng's filter resistor 6 %, the ladder's vd 3 %. The units' and the
-  copy's shares (52 %) follow from THE UNIT (ip/dac.spice) and the bridge, which the DAC
+  copy's shares (52 %) follow from the DAC's unit (ip/dac.spice) and the bridge, which the DAC
   reference's changes leave as they are.
 
 What it costs (schematic, `signoff sim`, 2026-12-23): dacref_pm 64.2 deg at tt, 66.2 at
