@@ -170,12 +170,14 @@ through signoff/core.toml): spans 0.90 % (tt), 1.13 % (ss_1v62_m40), 0.80 % (ff_
 
 ![output spectrum](plots/spectrum.png)
 
-Output spectrum at -3 dBFS of each mode at its worst corner (model): slow mode at ff_1v98_105
-(SNDR 68.3 dB), fast mode at ss_1v62_m40 (66.9 dB).
+Output spectrum at -3 dBFS of each mode at its worst corner (model, `make plots-model`,
+2026-12-23, the DAC reference before its noise change): slow mode at ff_1v98_105 (SNDR
+68.3 dB), fast mode at ss_1v62_m40 (66.9 dB); the whole run of 2026-12-24 gives 69.7 and
+68.6 dB there with the DAC reference as it stands (plots not redrawn).
 
 ![SNDR against input level](plots/sndr_amp.png)
 
-SNDR against the input level at the same corners (model).
+SNDR against the input level at the same corners (model, the same run of 2026-12-23).
 
 ## Power-up
 
