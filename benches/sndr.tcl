@@ -13,6 +13,7 @@
 #     sig_dbfs = the tone's amplitude in dB of full scale (1.0): the Hann window leaves
 #                |X|^2 = (A N/4)^2 (1 + 2/4) summed over the tone's three bins
 #     nd_dbfs  = in-band noise and distortion power against a full-scale tone's power, dB
+#     hd3_dbc  = the third harmonic (bins 3K-2 .. 3K+2, in band or not) against the tone, dB
 # Exits 1, with the reason on stderr, on a missing or garbled file (a line that is not one
 #   finite number), a length that is not a power of two of at least 1024, a tone bin that is
 #   not inside the band with room for its five bins (3 + 2 <= K <= N/(2R) - 2), or no noise.
@@ -82,15 +83,9 @@ proc sndr::fft {reName imName} {
 }
 
 # {sndr_db sig_dbfs nd_dbfs} of the samples x for tone bin k0 and oversampling ratio osr.
-proc sndr::measure {x k0 osr} {
+# Power |X[k]|^2 of every bin of the Hann-windowed record x (a list, length a power of two).
+proc sndr::power {x} {
     set n [llength $x]
-    if {![string is integer -strict $k0] || ![string is integer -strict $osr] || $osr < 1} {
-        error "bin $k0 and osr $osr must be whole numbers, osr at least 1"
-    }
-    set nb [expr {$n / (2 * $osr)}]
-    if {$k0 < 5 || $k0 > $nb - 2} {
-        error "tone bin $k0 is not inside the band of bins 3..$nb with room for its five bins"
-    }
     set pi [expr {acos(-1.0)}]
     set re {}
     set im {}
@@ -101,10 +96,30 @@ proc sndr::measure {x k0 osr} {
         incr i
     }
     sndr::fft re im
+    set p {}
+    for {set k 0} {$k < $n} {incr k} { lappend p [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}] }
+    return $p
+}
+
+proc sndr::check_bin {n k0 osr} {
+    if {![string is integer -strict $k0] || ![string is integer -strict $osr] || $osr < 1} {
+        error "bin $k0 and osr $osr must be whole numbers, osr at least 1"
+    }
+    set nb [expr {$n / (2 * $osr)}]
+    if {$k0 < 5 || $k0 > $nb - 2} {
+        error "tone bin $k0 is not inside the band of bins 3..$nb with room for its five bins"
+    }
+    return $nb
+}
+
+proc sndr::measure {x k0 osr} {
+    set n [llength $x]
+    set nb [sndr::check_bin $n $k0 $osr]
+    set pw [sndr::power $x]
     set ps 0.0
     set pn 0.0
     for {set k 3} {$k <= $nb} {incr k} {
-        set p [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
+        set p [lindex $pw $k]
         if {abs($k - $k0) <= 2} { set ps [expr {$ps + $p}] } else { set pn [expr {$pn + $p}] }
     }
     if {$pn <= 0.0} { error "no in-band noise: SNDR is unbounded" }
@@ -112,6 +127,26 @@ proc sndr::measure {x k0 osr} {
     # a full-scale (1.0) coherent tone: (N/4)^2 * 1.5 over its three bins
     set pfs [expr {1.5 * ($n / 4.0) ** 2}]
     list [expr {10.0 * log10($ps / $pn)}] [expr {10.0 * log10($ps / $pfs)}] [expr {10.0 * log10($pn / $pfs)}]
+}
+
+# Third harmonic against the tone, dBc: the power in bins 3 K - 2 .. 3 K + 2 over the power in
+# bins K - 2 .. K + 2 (Hann window). The third harmonic must lie below N/2; it may lie out of
+# band (the tone then needs no band check here beyond its own bins). An empty harmonic (no
+# power at all there) fails: the ratio would be minus infinity.
+proc sndr::hd3 {x k0} {
+    set n [llength $x]
+    if {![string is integer -strict $k0] || $k0 < 5} { error "tone bin $k0 must be a whole number of at least 5" }
+    if {3 * $k0 + 2 >= $n / 2} { error "the third harmonic of bin $k0 lies above N/2 = [expr {$n / 2}]" }
+    set pw [sndr::power $x]
+    set ps 0.0
+    set ph 0.0
+    for {set d -2} {$d <= 2} {incr d} {
+        set ps [expr {$ps + [lindex $pw [expr {$k0 + $d}]]}]
+        set ph [expr {$ph + [lindex $pw [expr {3 * $k0 + $d}]]}]
+    }
+    if {$ps <= 0.0} { error "no power in the tone's bins" }
+    if {$ph <= 0.0} { error "no power in the third harmonic's bins" }
+    expr {10.0 * log10($ph / $ps)}
 }
 
 proc sndr::main {argv} {
@@ -125,7 +160,12 @@ proc sndr::main {argv} {
         return 1
     }
     lassign $res s sig nd
+    if {[catch {sndr::hd3 [sndr::read_samples $path] [dict get $opts -bin]} h]} {
+        puts stderr "sndr.tcl: $h"
+        return 1
+    }
     puts "sndr_db = [format %.3f $s]"
+    puts "hd3_dbc = [format %.3f $h]"
     puts "sig_dbfs = [format %.3f $sig]"
     puts "nd_dbfs = [format %.3f $nd]"
     return 0

@@ -12,6 +12,9 @@
 #     158 or 40 fails the answer; an inverted ratio would read -60.
 #   the same record inverted in sign: the same answer.
 #   a -80 dB tone in band: 80.000 dB.
+#   hd3: the known record's bin 237 is bin 79's third harmonic (-60 dBc); a tone at twice the
+#     bin is not counted, a bin read at half loses it, the inverted record gives the same, a
+#     third harmonic above N/2 fails.
 # Comparator ramps as model_quant prints them (thresholds between edges, a swapped flip fails),
 # the cubic fit and the tone's cubic (both signs, with a delay), the noise integral (flat and
 # 1/f), the Rz fit and the worst fu error (worst first and last) are checked on closed forms.
@@ -109,6 +112,33 @@ test sndr-script-known {the script prints the known answer} -body {
     set out [exec tclsh [file join $root benches sndr.tcl] $known -bin 79 -osr 8]
     regexp {sndr_db = (\S+)} $out -> s
     near $s 60.0 1e-3
+} -result 1
+
+test hd3-known {the known record's bin 237 is the third harmonic of bin 79: -60 dBc} -body {
+    near [sndr::hd3 [sndr::read_samples $known] 79] -60.0 1e-3
+} -result 1
+
+test hd3-second-not-third {a 1e-3 tone at twice the bin (158) is not the third harmonic: far below -60 dBc} -body {
+    set p [record second.txt 79 0.5 {0.5e-3 158}]
+    expr {[sndr::hd3 [sndr::read_samples $p] 79] < -100.0}
+} -result 1
+
+test hd3-bin-half {read at bin 40 (its third at 120): the answer is lost} -body {
+    expr {abs([sndr::hd3 [sndr::read_samples $known] 40] + 60.0) > 10.0}
+} -result 1
+
+test hd3-sign {the record inverted in sign: the same -60 dBc} -body {
+    near [sndr::hd3 [sndr::read_samples [file join $tmp inverted.txt]] 79] -60.0 1e-3
+} -result 1
+
+test hd3-above-nyquist {a third harmonic above N/2 fails} -body {
+    sndr::hd3 [sndr::read_samples $known] 700
+} -returnCodes error -match glob -result {*above N/2*}
+
+test hd3-script-known {the script prints the known third harmonic} -body {
+    set out [exec tclsh [file join $root benches sndr.tcl] $known -bin 79 -osr 8]
+    regexp {hd3_dbc = (\S+)} $out -> h
+    near $h -60.0 1e-3
 } -result 1
 
 # ---- the model bench's measures ---------------------------------------------------------------
