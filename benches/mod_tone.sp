@@ -1,0 +1,110 @@
+mod_tone: whole modulator on transistors, -3 dBFS coherent sine, SNDR and HD3 of the bitstream
+* The transistor tone record (make tone-record, outside CI; docs/runs/tone.txt), set beside the
+* model's tone sweep at the same tone with the model's noise off. Same circuit, supply, reference,
+* clock, reset, load and operating point as mod_dc (read there); only the input differs: each
+* side vcm +- 0.10607 V, a sine of 0.2121 V differential (-3 dBFS of the 0.3 V full scale) at
+* tone_bin/4096 of the clock (bin 7: 2.19 kHz slow, 8.75 kHz fast), through the same 1 kohm.
+* 4128 clocks run: 32 to settle, then 4096 whole clocks that hold tone_bin whole cycles.
+* benches/tone.tcl (the post script) reads clk, bs and rst_n from mod_tone.txt, takes the bits of
+* clocks 33 to 4128 and prints sndr_db, hd3_dbc, sig_dbfs and nd_dbfs (Hann window, OSR 64).
+* No device noise (a transient's): the model's noise-off run is what it is set against.
+.include ../ip/core.spice
+.include ../ip/integrator2.spice
+.include ../ip/dacloop.spice
+.include ../ip/modulator.spice
+
+* Conditions (signoff sets them; these defaults serve a hand run)
+.param fclk_mhz=5.12 tone_bin=7 vin_dbfs=-3
+.param tclk={1u/fclk_mhz}
+.param vfs=0.3
+.param mode_v={fclk_mhz < 2 ? vdd : 0}
+
+* Supply through a 1 ohm source impedance with the board's 100 nF decoupling; vsup's current is idd.
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100n
+* Reference from the bench (1.2 V), 100 ohm source impedance.
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+* Differential sine around vcm = 3/4 vref, 1 kohm per side (a driver's output impedance); the
+* amplitude is vin_dbfs of the differential full scale vfs; both sides in antiphase.
+.param ftone={tone_bin*fclk_mhz*1e6/4096} vamp={0.5*vfs*pwr(10, vin_dbfs/20)}
+vinp inp_s 0 sin({0.75*vref} {vamp} {ftone} 0 0 0)
+vinn inn_s 0 sin({0.75*vref} {-vamp} {ftone} 0 0 0)
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+* Clock: 50 % duty, 1 ns edges, first rising edge at half a period, 100 ohm driver impedance.
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clk_s clk 100
+* Mode (1 slow, 0 fast) and reset, through 1 kohm; rst_n rises at a quarter period, 2 ns edge.
+vmode mode_s 0 {mode_v}
+rmode mode_s mode 1k
+vrst rst_s 0 pwl(0 0 {tclk/4} 0 {tclk/4+2n} {vdd})
+rrst rst_s rst_n 1k
+
+xdut vdd 0 inp inn vref clk mode rst_n bs modulator
+
+* bs drives the next stage: a kit inverter (the decimator's input) and 20 fF of wire.
+xload bs 0 0 vdd vdd bs_b sky130_fd_sc_hd__inv_1
+cw_bs bs 0 20f
+
+.nodeset v(xdut.vtune)=0.9 v(xdut.vcm)=0.9 v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
+
+* Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
+* the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
+* stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
+* the default 1e-12 S Newton, gmin and source stepping all failed and ngspice fell back to a
+* transient operating point.
+.options gmin=1e-10 method=gear reltol=1e-4
+* reltol 1e-4: at the default 1e-3 the kit flip-flop's output flipped at a rising clock edge
+* with its D input steady (one step across the edge, slow mode), a glitch of the simulation
+* time step, stop, largest step and the measured window (clocks 33 to 4128) for .control
+.param tstep={tclk/200} tstop={4128.3*tclk} tmax={tclk/40} tm0={32.5*tclk} tm1={4127.5*tclk}
+.csparam tstep={tstep} tstop={tstop} tmax={tmax} tm0={tm0} tm1={tm1} ftone={ftone}
+
+.control
+set num_threads=1
+* Operating point, last resort: where Newton, gmin and source stepping fail (the closed tuning
+* loop at the slow corners, docs/failures.md), ngspice's transient operating point starts every
+* capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
+* tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
+optran 1 1 1 100n 300u 0
+set wr_singlescale
+* The operating point with rst_n low, solved before the run: the tuning loop and the DAC
+* reference in lock (each error amplifier in its linear range: bridge output within 25 % of
+* its target; mismatch offsets moved it by up to 14 % in the fixed-seed samples, printed as
+* lock_err_pct and dref_err_pct),
+* the integrator outputs at vcm. A point that is not solved stops the run here: mod_tone.txt is
+* not written and the post script fails.
+op
+let lock_err_pct = 100*((v(xdut.xcore.m1)-v(xdut.xcore.m2))/(v(xdut.vtp)-v(xdut.vtn)) - 1)
+let dref_err_pct = 100*((v(xdut.xdref.m1c)-v(xdut.xdref.m2c))/(v(xdut.vdp)-v(xdut.vdn)) - 1)
+let vcm_op_v = v(xdut.vcm)
+let vtune_op_v = v(xdut.vtune)
+let o1_op_mv = 1000*(v(xdut.o1p)-v(xdut.o1n))
+let o1cm_op_v = (v(xdut.o1p)+v(xdut.o1n))/2
+let o2cm_op_v = (v(xdut.o2p)+v(xdut.o2n))/2
+let idd_op_ua = -1e6*i(vsup)
+print lock_err_pct dref_err_pct vcm_op_v vtune_op_v o1_op_mv o1cm_op_v o2cm_op_v idd_op_ua
+if abs(lock_err_pct) > 25 or abs(dref_err_pct) > 25 or abs(o1cm_op_v - vcm_op_v) > 0.05 or abs(o2cm_op_v - vcm_op_v) > 0.05
+  echo "mod_tone: the operating point is not solved (loops unlocked or outputs off their common mode)"
+  quit 1
+end
+save v(clk) v(bs) v(rst_n) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+tran $&tstep $&tstop 0 $&tmax
+wrdata mod_tone.txt v(clk) v(bs) v(rst_n)
+meas tran idd_avg avg i(vsup) from=$&tm0 to=$&tm1
+let o1d = v(xdut.o1p) - v(xdut.o1n)
+let o2d = v(xdut.o2p) - v(xdut.o2n)
+meas tran o1_max max o1d from=$&tm0 to=$&tm1
+meas tran o1_min min o1d from=$&tm0 to=$&tm1
+meas tran o2_max max o2d from=$&tm0 to=$&tm1
+meas tran o2_min min o2d from=$&tm0 to=$&tm1
+let idd_ua = -idd_avg*1e6
+* peak differential swing of each integrator over the measured clocks (DR-2): max(|max|, |min|)
+let int1_peak_v = (abs(o1_max) + abs(o1_min) + abs(abs(o1_max) - abs(o1_min)))/2
+let int2_peak_v = (abs(o2_max) + abs(o2_min) + abs(abs(o2_max) - abs(o2_min)))/2
+let ftone_hz = $&ftone
+print idd_ua int1_peak_v int2_peak_v ftone_hz
+.endc
+.end
