@@ -71,9 +71,10 @@ set num_threads=1
 optran 1 1 1 100n 300u 0
 set wr_singlescale
 * The operating point with rst_n low, solved before the run: the tuning loop and the DAC
-* reference in lock (each error amplifier in its linear range: bridge output within 25 % of
-* its target; mismatch offsets moved it by up to 14 % in the fixed-seed samples, printed as
-* lock_err_pct and dref_err_pct),
+* reference in lock: the bridge output within 5 % of its target (printed as lock_err_pct and
+* dref_err_pct; 0.5 % at most at the corners and crossings without mismatch, docs/runs/
+* crossings.txt, and 1.2 % and 0.9 % 1 sigma with mismatch, tune_loop and dacref_loop samples,
+* so 5 % is about four sigma: a point further off is a loop not in lock),
 * the integrator outputs at vcm. A point that is not solved stops the run here: mod_tone.txt is
 * not written and the post script fails.
 op
@@ -86,7 +87,7 @@ let o1cm_op_v = (v(xdut.o1p)+v(xdut.o1n))/2
 let o2cm_op_v = (v(xdut.o2p)+v(xdut.o2n))/2
 let idd_op_ua = -1e6*i(vsup)
 print lock_err_pct dref_err_pct vcm_op_v vtune_op_v o1_op_mv o1cm_op_v o2cm_op_v idd_op_ua
-if abs(lock_err_pct) > 25 or abs(dref_err_pct) > 25 or abs(o1cm_op_v - vcm_op_v) > 0.05 or abs(o2cm_op_v - vcm_op_v) > 0.05
+if abs(lock_err_pct) > 5 or abs(dref_err_pct) > 5 or abs(o1cm_op_v - vcm_op_v) > 0.05 or abs(o2cm_op_v - vcm_op_v) > 0.05
   echo "mod_tone: the operating point is not solved (loops unlocked or outputs off their common mode)"
   quit 1
 end
