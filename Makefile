@@ -13,6 +13,7 @@
 #   make reset-test                    the controller's reset test: unknown outputs after reset (Icarus)
 #   make flow                          the controller through the stock OpenROAD flow (sky130hd): figures
 #   make sndr MODE=fast|slow [CORNER=tt] the real-number model at a corner: SNDR and dynamic range
+#   make model-tone [CORNER=tt]        the model at the transistor tone record's tone, noise off (after make sndr)
 #   make model-bench                   the model bench's command (signoff sets SIGNOFF_*): block runs, model
 #   make test                          the project's own tests, then signoff run on each configuration
 SHELL   := bash
@@ -29,11 +30,11 @@ BUILD   := build
 LAYOUT_PNG := core
 
 .PHONY: layout layout-draw layout-png sim corners tune-temp review loop-seed crossings mismatch-record test unit-tests signoff check-args help \
-        logic logic-bench reset-test flow ctrl-spice power-up power-up-summary tone-record tone-summary plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary sndr model-bench plots-model \
+        logic logic-bench reset-test flow ctrl-spice power-up power-up-summary tone-record tone-summary plots-fu crossings-summary mc30-mod-dc mc30-tune-temp mismatch-summary sndr model-tone model-bench plots-model \
         extracted-record extracted-summary
 
 help:
-	@sed -n '2,16p' Makefile
+	@sed -n '2,17p' Makefile
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2;; esac
@@ -68,7 +69,26 @@ sndr: check-args
 	  [ -n "$$s" ] && [ -n "$$d" ] || { echo "no SNDR or DR from the bench (signoff sim status $$rc)" >&2; \
 	    tail -20 $(BUILD)/model_$(CORNER).log >&2; exit 1; }; \
 	  grep '^row ' $(BUILD)/model_$(CORNER).log; \
-	  echo "model $(CORNER) $(MODE): SNDR $$s dB at -3 dBFS, DR $$d dB (model, $$f)"
+	  grep -E '^$(MODE)_(sndr_bin|hd3_bin)' $$f; \
+	  echo "model $(CORNER) $(MODE): SNDR $$s dB at -3 dBFS (worst of five tones), DR $$d dB (model, $$f)"
+
+# The model at the transistor tone record's tone (bench mod_tone: -3 dBFS at bin 7 of 4096
+# clocks after 32 settling clocks, Hann window, OSR 64), every noise source off, both modes,
+# with the parameters of a model bench run at CORNER (MODEL_PARAMS; by default make sndr's run
+# at that corner): SNDR, HD3 and integrator 1's peak, to be set beside docs/runs/tone.txt.
+MODEL_OBJ    := $(BUILD)/model_obj
+MODEL_PARAMS ?= $(BUILD)/model_$(CORNER)/spec/model/$(CORNER)/model_params.txt
+$(MODEL_OBJ)/Vmodel_tb: model/modulator.sv model/model_tb.sv
+	@mkdir -p $(MODEL_OBJ)
+	$(VERILATOR) --binary -O2 --sched-zero-delay --build-jobs 1 --top-module model_tb -Mdir $(MODEL_OBJ) \
+	  -o Vmodel_tb model/modulator.sv model/model_tb.sv > $(MODEL_OBJ)/build.log
+model-tone: check-args $(MODEL_OBJ)/Vmodel_tb
+	@[ -f $(MODEL_PARAMS) ] || { echo "no $(MODEL_PARAMS): run make sndr CORNER=$(CORNER) first or give MODEL_PARAMS=FILE" >&2; exit 1; }
+	@for m in slow fast; do r=$(BUILD)/model_tone_$(CORNER)_$$m; \
+	  $(MODEL_OBJ)/Vmodel_tb +params=$(MODEL_PARAMS) +mode=$$m +amp_dbfs=-3 +bin=7 +nfft=4096 +nsettle=32 \
+	    +noise=0 +out=$$r.txt > $$r.log 2>&1 || { cat $$r.log >&2; exit 1; }; \
+	  echo "model $(CORNER) $$m, -3 dBFS at bin 7 of 4096, noise off ($(MODEL_PARAMS)):"; \
+	  tclsh benches/sndr.tcl $$r.txt -bin 7 -osr 64 || exit 1; grep '^model_v1_peak_v' $$r.log || exit 1; done
 
 # The command of bench model (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ...).
 model-bench:

@@ -6,26 +6,36 @@
 #                                      SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
 #                                      SIGNOFF_TEMP)
 # Decks (benches/model_*.sp, one ngspice thread each, through benches/model_run.tcl):
-#   model_gm     Gm, output conductance of both integrators, integrator 1's cubic term at
-#                each mode's tone (closed tuning loop, fast mode)
+#   model_gm     Gm, output conductance of both integrators; the first Gm's third-order term at
+#                each mode's tone, in phase and in quadrature against the input (closed tuning
+#                loop, fast mode)
 #   model_fu     transistor fu1, fu2 as tune_temp measures them, at the corner's temperature,
-#                slow and fast mode
+#                slow and fast mode; from the same ac sweep each integrator's excess phase at a
+#                quarter and half of its mode's clock
 #   model_pass   C1, C2 in both modes, Rz at the corner and over -40..105 C, gr
 #   model_noise  .noise of integrator 1 with its tuning loop, input-referred (fast mode; the
 #                input-referred noise does not depend on the bank)
 #   model_dacnoise  .noise of the DAC and its reference: the current into integrator 1's nodes
 #   model_quant  comparator offset and hysteresis, Idac1, Idac2, the DAC's edge charges
+# Fits: the memory term G3(s) = g3 + (d1 s + d2 s^2)/(1 + s tg)^2 (band 500 kHz) by least
+# squares to G3 at both tones' third harmonics; each integrator's excess phase as an all-pass
+# (1 - s td/2)/(1 + s td/2), td by least squares at fclk/4 and fclk/2 of each mode (the units'
+# magnitude stays within 1 % of an ideal integrator's there: no second pole).
 # Then writes $SIGNOFF_DIR/model_params.txt, builds the model with Verilator in
 # $SIGNOFF_DIR/obj (--binary, -O2, one build job) and runs it:
 #   +fu: the model's own integrator unity-gain frequencies, against the transistors':
 #        fu_err_pct = the worst 100 |fu_model / fu_transistor - 1| of both integrators and modes;
-#   each mode: a -3 dBFS coherent tone (bin 79 of 2^15 clocks, 1024 clocks settled, seed 1):
-#        sndr_<mode>_db by benches/sndr.tcl (Hann window, band fs/128, in-band noise and
-#        harmonics);
-#        tones at -40, -50, -60 and -70 dBFS (seeds 2 to 5): the in-band noise floor nd_dbfs
-#        of each (noise and distortion against a full-scale tone's power); dr_<mode>_db =
-#        -10 log10(mean of 10^(nd_dbfs/10)) over the four: full scale over the small-signal
-#        noise floor.
+#   each mode: -3 dBFS coherent tones at bins 13, 29, 47, 61 and 79 of 2^15 clocks (1/20 to
+#        1/3 of the band; 1024 clocks settled, seed 1), each tone's SNDR and HD3 by
+#        benches/sndr.tcl (Hann window, band fs/128, in-band noise and harmonics);
+#        sndr_<mode>_db = the worst of the five;
+#        tones at -40, -50, -60 and -70 dBFS at bin 79 (seeds 2 to 5): the in-band noise floor
+#        nd_dbfs of each (noise and distortion against a full-scale tone's power);
+#        dr_<mode>_db = -10 log10(mean of 10^(nd_dbfs/10)) over the four: full scale over the
+#        small-signal noise floor;
+#        the transistor tone record's tone (bench mod_tone: -3 dBFS at bin 7 of 4096 clocks after
+#        32 settling clocks), every noise source off: <mode>_rec_sndr_db, _hd3_dbc, _nd_dbfs,
+#        _v1_peak_v, to be set beside that record.
 # Prints every parameter and figure as "name = number". Exits 1, with the reason on stderr,
 # when a simulation fails, a value is missing or garbled, an integrator has left its
 # operating point (output common mode more than 50 mV off vcm), a poly resistor makes no
@@ -46,6 +56,14 @@ namespace eval model {
     variable bin 79
     variable fclk {slow 1.28e6 fast 5.12e6}
     variable dr_amps {-40 -50 -60 -70}
+    # the SNDR tones: coherent bins of 2^15 clocks from about 1/20 to 1/3 of the band (256 bins)
+    variable sndr_bins {13 29 47 61 79}
+    # the transistor tone record's tone: bin 7 of 4096 clocks after 32, noise off
+    variable rec_bin 7
+    variable rec_nfft 4096
+    variable rec_nsettle 32
+    # the memory term's band limit: above the fast band's third harmonics (up to 120 kHz)
+    variable g3_band_hz 500e3
 }
 
 # ---- fits -------------------------------------------------------------------------------------
@@ -80,16 +98,22 @@ proc model::fit_odd {pts} {
     list [expr {($b1 * $s33 - $b3 * $s13) / $det}] [expr {($s11 * $b3 - $s13 * $b1) / $det}]
 }
 
-# The first and third harmonics of a current trace i(t) (lists t, i) driven by a peak-a sine
-# at f0: the whole periods after the first, resampled at 2048 points a period (as
-# benches/hd3.tcl). Returns {g1 g3 hd3_dbc}: the memoryless cubic i = g1 v + g3 v^3 with the
-# same fundamental and third-harmonic magnitudes, g3's sign that of the third's component in
-# phase with a memoryless cubic's (referred to the fundamental's phase).
-proc model::cubic_of_tone {t i f0 a} {
+# The first and third harmonics of a current trace i(t) (lists t, i) driven from t0 by the
+# peak-a sine a sin(2 pi f0 (t - t0)): the whole periods after the first, resampled at 2048
+# points a period (as benches/hd3.tcl), each phase referred to the input sine's. Returns
+# {g1 g3_re g3_im hd3_dbc ph1_deg}: the cubic term as a linear response G3 on v^3 at the third
+# harmonic's frequency, G3(j 3 w) = g3_re + j g3_im, from the third's phasor P3 (a sine
+# phasor: B e^(j theta) for B sin(phi + theta)): v^3 holds -(a^3/4) sin(3 phi), so
+# G3 = -4 P3 / a^3 (a memoryless cubic i = g1 v + g3 v^3 gives G3 = g3, g3_im = 0); g1 the
+# fundamental's in-phase part less the cubic's share 3/4 g3_re a^2; hd3_dbc the third against
+# the fundamental; ph1_deg the fundamental's phase against the input's (the unit's delay).
+# Errors: no whole period after the first, no fundamental, or a fundamental more than 10 deg
+# off the input's phase (a sign or wiring error: the current must follow +gm v).
+proc model::g3_of_tone {t i f0 a t0} {
     set per [expr {1.0 / $f0}]
-    set tstart [expr {[lindex $t 0] + $per}]
+    set tstart [expr {$t0 + $per}]
     set nper [expr {int(floor(([lindex $t end] - $tstart) / $per * (1.0 + 1e-9)))}]
-    if {$nper < 1} { error "the tone run holds no whole period after the first" }
+    if {$nper < 1 || [lindex $t 0] > $tstart} { error "the tone run holds no whole period after the first" }
     set npts [expr {2048 * $nper}]
     set dt [expr {$nper * $per / $npts}]
     set pi [expr {acos(-1.0)}]
@@ -99,9 +123,10 @@ proc model::cubic_of_tone {t i f0 a} {
     for {set m 0} {$m < $npts} {incr m} {
         set x [expr {$tstart + ($m + 0.5) * $dt}]
         while {$k < $n - 2 && [lindex $t [expr {$k + 1}]] < $x} { incr k }
-        set t0 [lindex $t $k]; set t1 [lindex $t [expr {$k + 1}]]
-        set y0 [lindex $i $k]; set y1 [lindex $i [expr {$k + 1}]]
-        set v [expr {$y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}]
+        set ta [lindex $t $k]; set tb [lindex $t [expr {$k + 1}]]
+        set ya [lindex $i $k]; set yb [lindex $i [expr {$k + 1}]]
+        set v [expr {$ya + ($yb - $ya) * ($x - $ta) / ($tb - $ta)}]
+        # the input's phase: tstart is one whole period after t0
         set ph [expr {2.0 * $pi * $f0 * ($x - $tstart)}]
         set re1 [expr {$re1 + $v * cos($ph)}]; set im1 [expr {$im1 - $v * sin($ph)}]
         set re3 [expr {$re3 + $v * cos(3.0 * $ph)}]; set im3 [expr {$im3 - $v * sin(3.0 * $ph)}]
@@ -110,14 +135,151 @@ proc model::cubic_of_tone {t i f0 a} {
     set p1r [expr {-2.0 * $im1 / $npts}]; set p1i [expr {2.0 * $re1 / $npts}]
     set p3r [expr {-2.0 * $im3 / $npts}]; set p3i [expr {2.0 * $re3 / $npts}]
     set b1 [expr {hypot($p1r, $p1i)}]
-    set b3 [expr {hypot($p3r, $p3i)}]
     if {$b1 <= 0.0} { error "no fundamental in the current" }
-    set th1 [expr {atan2($p1i, $p1r)}]
-    # component of the third in phase with 3 theta1
-    set inph [expr {$p3r * cos(3.0 * $th1) + $p3i * sin(3.0 * $th1)}]
-    set g3 [expr {($inph > 0 ? -1.0 : 1.0) * 4.0 * $b3 / $a ** 3}]
-    set g1 [expr {$b1 / $a - 0.75 * $g3 * $a ** 2}]
-    list $g1 $g3 [expr {$b3 > 0 ? 20.0 * log10($b3 / $b1) : -999.0}]
+    set ph1 [expr {atan2($p1i, $p1r) * 180.0 / $pi}]
+    if {abs($ph1) > 10.0} {
+        error "the current's fundamental is [format %.1f $ph1] deg off the input's: not +gm v (sign or wiring)"
+    }
+    set g3r [expr {-4.0 * $p3r / $a ** 3}]
+    set g3i [expr {-4.0 * $p3i / $a ** 3}]
+    set g1 [expr {$p1r / $a - 0.75 * $g3r * $a ** 2}]
+    set b3 [expr {hypot($p3r, $p3i)}]
+    list $g1 $g3r $g3i [expr {$b3 > 0 ? 20.0 * log10($b3 / $b1) : -999.0}] $ph1
+}
+
+# The cubic term's memory: G3(s) = g3 + (d1 s + d2 s^2) / (1 + s tg)^2 (tg = 1/(2 pi band)),
+# fitted by least squares to measured points {f g3_re g3_im} (f: the third harmonic's
+# frequency, Hz; two points give four equations for the three unknowns). Returns {g3 d1 d2}.
+proc model::g3_fit {pts band} {
+    if {[llength $pts] < 2} { error "[llength $pts] tone(s): the memory term needs at least two" }
+    if {$band <= 0} { error "band $band Hz is not positive" }
+    set pi [expr {acos(-1.0)}]
+    set tg [expr {1.0 / (2.0 * $pi * $band)}]
+    set rows {}
+    foreach p $pts {
+        lassign $p f gr gi
+        if {$f <= 0} { error "tone frequency $f Hz is not positive" }
+        set w [expr {2.0 * $pi * $f}]
+        # h = 1/(1 + j w tg)^2 = 1/(1 - x^2 + 2 j x), x = w tg
+        set x [expr {$w * $tg}]
+        set dr [expr {1.0 - $x * $x}]; set di [expr {2.0 * $x}]
+        set dd [expr {$dr * $dr + $di * $di}]
+        set hr [expr {$dr / $dd}]; set hi [expr {-$di / $dd}]
+        # s h = j w h; s^2 h = -w^2 h
+        set c1r [expr {-$w * $hi}]; set c1i [expr {$w * $hr}]
+        set c2r [expr {-$w * $w * $hr}]; set c2i [expr {-$w * $w * $hi}]
+        # columns scaled to order one: g3, d1 w0, d2 w0^2 with w0 the first point's
+        if {![info exists w0]} { set w0 $w }
+        lappend rows [list 1.0 [expr {$c1r / $w0}] [expr {$c2r / $w0 ** 2}] $gr]
+        lappend rows [list 0.0 [expr {$c1i / $w0}] [expr {$c2i / $w0 ** 2}] $gi]
+    }
+    # normal equations, 3 x 3, Gauss-Jordan with partial pivoting
+    for {set r 0} {$r < 3} {incr r} {
+        for {set c 0} {$c < 4} {incr c} {
+            set acc 0.0
+            foreach row $rows { set acc [expr {$acc + [lindex $row $r] * [lindex $row $c]}] }
+            set N($r,$c) $acc
+        }
+    }
+    for {set c 0} {$c < 3} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < 3} {incr r} { if {abs($N($r,$c)) > abs($N($p,$c))} { set p $r } }
+        if {$N($p,$c) == 0.0} { error "singular memory fit (tones at one frequency?)" }
+        for {set k 0} {$k < 4} {incr k} { set tmp $N($c,$k); set N($c,$k) $N($p,$k); set N($p,$k) $tmp }
+        for {set r 0} {$r < 3} {incr r} {
+            if {$r == $c} continue
+            set q [expr {$N($r,$c) / $N($c,$c)}]
+            for {set k $c} {$k < 4} {incr k} { set N($r,$k) [expr {$N($r,$k) - $q * $N($c,$k)}] }
+        }
+    }
+    list [expr {$N(0,3) / $N(0,0)}] [expr {$N(1,3) / $N(1,1) / $w0}] [expr {$N(2,3) / $N(2,2) / $w0 ** 2}]
+}
+
+# {re im} of G3(j 2 pi f) = g3 + (d1 s + d2 s^2) / (1 + s tg)^2, tg = 1/(2 pi band).
+proc model::g3_at {g3 d1 d2 band f} {
+    set pi [expr {acos(-1.0)}]
+    set w [expr {2.0 * $pi * $f}]
+    set x [expr {$w / (2.0 * $pi * $band)}]
+    set dr [expr {1.0 - $x * $x}]; set di [expr {2.0 * $x}]
+    set dd [expr {$dr * $dr + $di * $di}]
+    # numerator d1 j w - d2 w^2
+    set nr [expr {-$d2 * $w * $w}]; set ni [expr {$d1 * $w}]
+    list [expr {$g3 + ($nr * $dr + $ni * $di) / $dd}] [expr {($ni * $dr - $nr * $di) / $dd}]
+}
+
+# HD3 in dBc of a unit gm with the cubic G3 = g3_re + j g3_im at a tone of peak a.
+proc model::hd3_of_g3 {gm g3r g3i a} {
+    set h3 [expr {hypot($g3r, $g3i) * $a ** 3 / 4.0}]
+    set h1 [expr {abs($gm * $a + 0.75 * $g3r * $a ** 3)}]
+    if {$h3 == 0} { return -999.0 }
+    expr {20.0 * log10($h3 / $h1)}
+}
+
+# ---- excess phase -------------------------------------------------------------------------------
+
+# The integrator's response at f from an ac sweep (rows: frequency, then re, im of each
+# response; the response in columns col, col + 1), interpolated linearly in log frequency:
+# {|h| phase_deg}, the phase unwrapped from the first row.
+proc model::response_at {rows col f} {
+    set pi [expr {acos(-1.0)}]
+    set prev ""
+    foreach r $rows {
+        set fr [lindex $r 0]
+        set mag [expr {hypot([lindex $r $col], [lindex $r [expr {$col + 1}]])}]
+        set ph [expr {atan2([lindex $r [expr {$col + 1}]], [lindex $r $col]) * 180.0 / $pi}]
+        if {$prev ne ""} {
+            lassign $prev pf pm pp
+            if {$fr <= $pf} { error "frequencies do not rise at $fr" }
+            while {$ph - $pp > 180.0} { set ph [expr {$ph - 360.0}] }
+            while {$ph - $pp < -180.0} { set ph [expr {$ph + 360.0}] }
+            if {$f >= $pf && $f <= $fr} {
+                set u [expr {log($f / $pf) / log($fr / $pf)}]
+                return [list [expr {$pm + $u * ($mag - $pm)}] [expr {$pp + $u * ($ph - $pp)}]]
+            }
+        }
+        set prev [list $fr $mag $ph]
+    }
+    error "$f Hz is outside the sweep"
+}
+
+# The delay td of the all-pass (1 - s td/2)/(1 + s td/2), whose phase is -2 atan(pi f td),
+# fitted by least squares (Newton) to measured excess phases: pts is a list of {f phase_deg}
+# (phase below 0: a lag). Returns {td_s rms_err_deg}. A lead (phase above 0 at every point)
+# gives td 0. Errors: no point, or a lag of 180 deg or more (beyond any all-pass).
+proc model::allpass_fit {pts} {
+    if {[llength $pts] == 0} { error "no phase point to fit" }
+    set pi [expr {acos(-1.0)}]
+    set td 0.0
+    set n 0
+    foreach p $pts {
+        lassign $p f ph
+        if {$f <= 0} { error "frequency $f is not positive" }
+        if {$ph <= -180.0} { error "an excess lag of [format %.1f $ph] deg is beyond an all-pass" }
+        if {$ph < 0} { set td [expr {$td + tan(-$ph * $pi / 360.0) / ($pi * $f)}]; incr n }
+    }
+    if {$n == 0} { return [list 0.0 0.0] }
+    set td [expr {$td / $n}]
+    for {set it 0} {$it < 50} {incr it} {
+        set g 0.0; set h 0.0
+        foreach p $pts {
+            lassign $p f ph
+            set x [expr {$pi * $f * $td}]
+            set m [expr {-2.0 * atan($x) * 180.0 / $pi}]
+            set dm [expr {-2.0 * $pi * $f / (1.0 + $x * $x) * 180.0 / $pi}]
+            set g [expr {$g + ($m - $ph) * $dm}]
+            set h [expr {$h + $dm * $dm}]
+        }
+        set step [expr {$g / $h}]
+        set td [expr {$td - $step}]
+        if {$td < 0} { set td 0.0 }
+        if {abs($step) < 1e-15} break
+    }
+    set e 0.0
+    foreach p $pts {
+        lassign $p f ph
+        set e [expr {$e + (-2.0 * atan($pi * $f * $td) * 180.0 / $pi - $ph) ** 2}]
+    }
+    list $td [expr {sqrt($e / [llength $pts])}]
 }
 
 # HD3 in dBc of i = g1 v + g3 v^3 for a tone of peak a.
@@ -332,9 +494,12 @@ proc model::run {} {
     model::figure gm1_hd3_static_dbc [model::hd3_dbc $gm1 $g3 $crest_v] %.2f
     model::figure gm2_g3_static_a_v3 $g3_2
 
-    # ---- the first Gm's cubic term at each mode's tone (-3 dBFS crest), from the same run
+    # ---- the first Gm's third-order term at each mode's tone (-3 dBFS crest), from the same
+    # run: G3 at each tone's third harmonic, in phase and in quadrature against the input, and
+    # the memory term G3(s) fitted to both tones
     set rows [wrdata::rows [file join $dir gm tone.txt] 3 model_gm]
     set tslow [expr {172e-6 + 3.0 / $ftf}]
+    set g3pts {}
     foreach m {fast slow} t0 [list 170e-6 $tslow] ft [list $ftf $fts] {
         set t1 [expr {$t0 + 3.0 / $ft}]
         set tt {}; set ii {}
@@ -345,9 +510,26 @@ proc model::run {} {
             lappend tt $a; lappend ii $c
         }
         if {[llength $tt] < 100} { error "model_gm: the $m tone holds [llength $tt] points" }
-        lassign [model::cubic_of_tone $tt $ii $ft $crest_v] g1t g3t h3
-        dict set P gm1_g3_${m}_a_v3 $g3t
+        lassign [model::g3_of_tone $tt $ii $ft $crest_v $t0] g1t g3r g3i h3 ph1
+        set G3($m) [list $g3r $g3i $h3]
+        lappend g3pts [list [expr {3.0 * $ft}] $g3r $g3i]
+        model::figure gm1_g3_${m}_re_a_v3 $g3r
+        model::figure gm1_g3_${m}_im_a_v3 $g3i
         model::figure gm1_hd3_${m}_dbc $h3 %.2f
+        model::figure gm1_ph1_${m}_deg $ph1 %.4f
+    }
+    variable g3_band_hz
+    lassign [model::g3_fit $g3pts $g3_band_hz] g3m d1 d2
+    dict set P gm1_g3_a_v3 $g3m
+    dict set P gm1_g3d1_a_s_v3 $d1
+    dict set P gm1_g3d2_a_s2_v3 $d2
+    dict set P g3_band_hz $g3_band_hz
+    model::figure gm1_g3_static_a_v3 $g3
+    foreach m {fast slow} ft [list $ftf $fts] {
+        lassign [model::g3_at $g3m $d1 $d2 $g3_band_hz [expr {3.0 * $ft}]] fr fi
+        model::figure gm1_hd3_${m}_fit_dbc [model::hd3_of_g3 $gm1 $fr $fi $crest_v] %.2f
+        lassign $G3($m) gr gi
+        model::figure gm1_g3_${m}_fit_err_pct [expr {100.0 * hypot($fr - $gr, $fi - $gi) / hypot($gr, $gi)}] %.2f
     }
 
     # ---- transistor fu, both modes
@@ -363,6 +545,25 @@ proc model::run {} {
             if {abs($ph + 90.0) > 45.0} { error "model_fu $m: phase at fu$i is [format %.1f $ph] deg, not an integrator's" }
             set FT($i,$m) $fu
             model::figure fu${i}_${m}_hz $fu
+            # the unit's excess phase at a quarter and half the clock: the response's phase
+            # less the lossy integrator's own, -90 deg + atan(g_out / (w C)), with the node's
+            # conductance from model_gm and C = gm / (2 pi fu) from this sweep
+            set gi [expr {$i == 1 ? $gm1 : $gm2}]
+            set go [expr {$i == 1 ? $g1out : $g2out}]
+            set ceff [expr {$gi / (2.0 * acos(-1.0) * $fu)}]
+            set pts {}
+            foreach d {4 2} {
+                set f [expr {[dict get $fclk $m] / $d}]
+                lassign [model::response_at $rows $col $f] mag phf
+                set own [expr {atan($go / (2.0 * acos(-1.0) * $f * $ceff)) * 180.0 / acos(-1.0)}]
+                set ex [expr {$phf + 90.0 - $own}]
+                lappend pts [list $f $ex]
+                model::figure int${i}_ph_fclk${d}_${m}_deg $ex %.3f
+                model::figure int${i}_mag_fclk${d}_${m} [expr {$mag * $f / $fu}] %.4f
+            }
+            lassign [model::allpass_fit $pts] td err
+            dict set P int${i}_td_${m}_s $td
+            model::figure int${i}_td_${m}_fit_err_deg $err %.3f
         }
     }
 
@@ -482,16 +683,36 @@ proc model::run {} {
         }
     }
     set err [model::fu_err_pct $pairs]
+    variable sndr_bins
+    variable rec_bin
+    variable rec_nfft
+    variable rec_nsettle
     foreach m {slow fast} {
-        set bits [file join $dir bits_${m}_m3.txt]
-        set log [exec $exe +params=$pf +mode=$m +amp_dbfs=-3 +bin=$bin +nfft=$nfft +seed=1 +out=$bits 2>@1]
-        foreach n {model_swing_warnings model_v1_peak_v model_y_peak_v} {
-            if {![regexp "$n = (\\S+)" $log -> x]} { error "the model printed no $n ($m mode)" }
-            model::figure [string map [list model_ "${m}_"] $n] $x
+        # the -3 dBFS tones (seed 1): every tone's SNDR and HD3; the row's figure is the worst
+        set tones {}
+        set peaks [dict create model_swing_warnings 0 model_v1_peak_v 0.0 model_y_peak_v 0.0]
+        foreach k $sndr_bins {
+            set bits [file join $dir [expr {$k == $bin ? "bits_${m}_m3.txt" : "bits_${m}_m3_bin$k.txt"}]]
+            set log [exec $exe +params=$pf +mode=$m +amp_dbfs=-3 +bin=$k +nfft=$nfft +seed=1 +out=$bits 2>@1]
+            foreach n {model_swing_warnings model_v1_peak_v model_y_peak_v} {
+                if {![regexp "$n = (\\S+)" $log -> x] || ![string is double -strict $x]} { error "the model printed no $n ($m mode, bin $k)" }
+                dict set peaks $n [expr {$n eq "model_swing_warnings" ? [dict get $peaks $n] + $x : max([dict get $peaks $n], $x)}]
+            }
+            set pw [sndr::power [sndr::read_samples $bits]]
+            lassign [sndr::measure_power $pw $k $osr] s sig nd
+            set h [sndr::hd3_power $pw $k]
+            model::figure ${m}_sndr_bin${k}_db $s %.3f
+            model::figure ${m}_hd3_bin${k}_dbc $h %.3f
+            if {$k == $bin} { model::figure ${m}_sig_dbfs $sig %.3f }
+            lappend tones [list $k $s]
         }
-        lassign [sndr::measure [sndr::read_samples $bits] $bin $osr] s sig nd
-        set SNDR($m) $s
-        model::figure ${m}_sig_dbfs $sig %.3f
+        lassign [sndr::worst $tones] kw sw
+        set SNDR($m) $sw
+        model::figure ${m}_sndr_worst_bin $kw %d
+        foreach n {model_swing_warnings model_v1_peak_v model_y_peak_v} {
+            model::figure [string map [list model_ "${m}_"] $n] [dict get $peaks $n]
+        }
+        # the small tones at bin 79 (seeds 2 to 5): the dynamic range
         set acc 0.0
         set seed 2
         foreach a $dr_amps {
@@ -503,6 +724,18 @@ proc model::run {} {
             incr seed
         }
         set DR($m) [expr {-10.0 * log10($acc / [llength $dr_amps])}]
+        # the transistor tone record's tone (bench mod_tone: bin 7 of 4096 clocks after 32),
+        # every noise source off, to be set beside that record
+        set bits [file join $dir bits_${m}_rec.txt]
+        set log [exec $exe +params=$pf +mode=$m +amp_dbfs=-3 +bin=$rec_bin +nfft=$rec_nfft +nsettle=$rec_nsettle \
+                     +noise=0 +out=$bits 2>@1]
+        if {![regexp {model_v1_peak_v = (\S+)} $log -> x]} { error "the model printed no model_v1_peak_v ($m mode, record tone)" }
+        set pw [sndr::power [sndr::read_samples $bits]]
+        lassign [sndr::measure_power $pw $rec_bin $osr] s sig nd
+        model::figure ${m}_rec_sndr_db $s %.3f
+        model::figure ${m}_rec_hd3_dbc [sndr::hd3_power $pw $rec_bin] %.3f
+        model::figure ${m}_rec_nd_dbfs $nd %.3f
+        model::figure ${m}_rec_v1_peak_v $x
     }
     dict for {k sec} $spicerun::seconds { model::figure run_s_$k $sec %.1f }
     model::figure fu_err_pct $err %.4f

@@ -1,4 +1,5 @@
 # In-band SNDR of a modulator's bitstream (the model bench, benches/model.tcl; make sndr).
+# sndr::worst picks the lowest SNDR of a sweep of tones (the model bench's SNDR rows).
 #
 # Usage: tclsh benches/sndr.tcl FILE -bin K -osr R
 #   FILE  one number a line (model/model_tb.sv writes +1 or -1 a clock), N lines, N a power
@@ -82,7 +83,6 @@ proc sndr::fft {reName imName} {
     }
 }
 
-# {sndr_db sig_dbfs nd_dbfs} of the samples x for tone bin k0 and oversampling ratio osr.
 # Power |X[k]|^2 of every bin of the Hann-windowed record x (a list, length a power of two).
 proc sndr::power {x} {
     set n [llength $x]
@@ -112,10 +112,15 @@ proc sndr::check_bin {n k0 osr} {
     return $nb
 }
 
+# {sndr_db sig_dbfs nd_dbfs} of the samples x for tone bin k0 and oversampling ratio osr.
 proc sndr::measure {x k0 osr} {
-    set n [llength $x]
+    sndr::measure_power [sndr::power $x] $k0 $osr
+}
+
+# {sndr_db sig_dbfs nd_dbfs} from the bins' power pw (sndr::power of the record).
+proc sndr::measure_power {pw k0 osr} {
+    set n [llength $pw]
     set nb [sndr::check_bin $n $k0 $osr]
-    set pw [sndr::power $x]
     set ps 0.0
     set pn 0.0
     for {set k 3} {$k <= $nb} {incr k} {
@@ -134,10 +139,14 @@ proc sndr::measure {x k0 osr} {
 # band (the tone then needs no band check here beyond its own bins). An empty harmonic (no
 # power at all there) fails: the ratio would be minus infinity.
 proc sndr::hd3 {x k0} {
-    set n [llength $x]
+    sndr::hd3_power [sndr::power $x] $k0
+}
+
+# The third harmonic against the tone, dBc, from the bins' power pw (sndr::power of the record).
+proc sndr::hd3_power {pw k0} {
+    set n [llength $pw]
     if {![string is integer -strict $k0] || $k0 < 5} { error "tone bin $k0 must be a whole number of at least 5" }
     if {3 * $k0 + 2 >= $n / 2} { error "the third harmonic of bin $k0 lies above N/2 = [expr {$n / 2}]" }
-    set pw [sndr::power $x]
     set ps 0.0
     set ph 0.0
     for {set d -2} {$d <= 2} {incr d} {
@@ -149,19 +158,39 @@ proc sndr::hd3 {x k0} {
     expr {10.0 * log10($ph / $ps)}
 }
 
+# The worst tone of a sweep: tones is a list of {bin sndr_db} (any order); returns the lowest
+# {bin sndr_db}, the first of equal ones. Errors: no tone, a bin given twice, or an SNDR that
+# is not a finite number.
+proc sndr::worst {tones} {
+    if {[llength $tones] == 0} { error "no tone to judge" }
+    set best ""
+    set seen {}
+    foreach tn $tones {
+        if {[llength $tn] != 2} { error "tone {$tn} is not {bin sndr_db}" }
+        lassign $tn k s
+        if {![string is integer -strict $k]} { error "tone bin $k is not a whole number" }
+        if {![string is double -strict $s] || [string match -nocase *nan* $s] || [string match -nocase *inf* $s]} {
+            error "the SNDR of bin $k, $s, is not a finite number"
+        }
+        if {[lsearch -exact $seen $k] >= 0} { error "bin $k given twice" }
+        lappend seen $k
+        if {$best eq "" || $s < [lindex $best 1]} { set best [list $k $s] }
+    }
+    return $best
+}
+
 proc sndr::main {argv} {
     set usage "usage: tclsh benches/sndr.tcl FILE -bin K -osr R"
     if {[llength $argv] != 5} { puts stderr $usage; return 1 }
     set path [lindex $argv 0]
     set opts [lrange $argv 1 end]
     if {![dict exists $opts -bin] || ![dict exists $opts -osr]} { puts stderr $usage; return 1 }
-    if {[catch {sndr::measure [sndr::read_samples $path] [dict get $opts -bin] [dict get $opts -osr]} res]} {
+    if {[catch {
+        set pw [sndr::power [sndr::read_samples $path]]
+        lassign [sndr::measure_power $pw [dict get $opts -bin] [dict get $opts -osr]] s sig nd
+        set h [sndr::hd3_power $pw [dict get $opts -bin]]
+    } res]} {
         puts stderr "sndr.tcl: $res"
-        return 1
-    }
-    lassign $res s sig nd
-    if {[catch {sndr::hd3 [sndr::read_samples $path] [dict get $opts -bin]} h]} {
-        puts stderr "sndr.tcl: $h"
         return 1
     }
     puts "sndr_db = [format %.3f $s]"

@@ -1,6 +1,6 @@
 # Tests of the SNDR measure (benches/sndr.tcl) and of the model bench's own measures
-# (benches/model.tcl: the cubic fit, the tone's cubic term, the noise integral, the comparator
-# thresholds, the Rz fit and the worst fu error).
+# (benches/model.tcl: the cubic fit, the tone's third-order term and its memory, the excess
+# phase, the noise integral, the comparator thresholds, the Rz fit and the worst fu error).
 # Run: tclsh tests/sndr.test   (exits non-zero on a failure)
 #
 # Synthetic records (written to a temporary folder), N = 4096 samples, osr 8 (band: bins 3 to
@@ -16,8 +16,11 @@
 #     bin is not counted, a bin read at half loses it, the inverted record gives the same, a
 #     third harmonic above N/2 fails.
 # Comparator ramps as model_quant prints them (thresholds between edges, a swapped flip fails),
-# the cubic fit and the tone's cubic (both signs, with a delay), the noise integral (flat and
-# 1/f), the Rz fit and the worst fu error (worst first and last) are checked on closed forms.
+# the cubic fit, the tone's third-order term in phase and in quadrature (both signs of each, a
+# delay, a current of the wrong sign), the memory term's fit (two tones in both orders), the
+# all-pass fit of an integrator's excess phase, the worst of a sweep of tones (worst first, in
+# the middle, last, in both orders), the noise integral (flat and 1/f), the Rz fit and the worst
+# fu error (worst first and last) are checked on closed forms.
 # Cases in tests/cases: sndr_garbled.txt (1024 lines, line 300 reads 0.5x), sndr_short.txt
 # (1000 lines: not a power of two); a missing file. Each must fail, also through the
 # script's exit status.
@@ -165,33 +168,156 @@ test hd3-of-cubic {HD3 of 2e-5 v - 4e-7 v^3 at 0.2121 V: 20 log10(g3 a^2/4 / (g1
     near [model::hd3_dbc 2e-5 -4e-7 $a] $want 1e-9
 } -result 1
 
-# A current trace of the memoryless cubic on a 12 kHz, 0.2121 V sine, three periods, 50 ns.
-proc cubic_trace {g1 g3 {delay 0.0}} {
+# A current trace on a 12 kHz, 0.2121 V sine started at t0 = 5 us, three periods after it, 50 ns
+# apart: g1 v (delayed by delay) plus a third-order term with the response G3 = g3r + j g3i at
+# 36 kHz on v^3: -(a^3/4) |G3| sin(3 phi + arg G3), and its share in the fundamental
+# (3/4) a^3 g3r sin(phi).
+proc g3_trace {g1 g3r g3i {delay 0.0}} {
     set t {}; set i {}
+    set a 0.2121
     set w [expr {2.0 * acos(-1.0) * 12e3}]
-    for {set k 0} {$k <= 5000} {incr k} {
+    set t0 5e-6
+    for {set k 0} {$k <= 5200} {incr k} {
         set x [expr {$k * 50e-9}]
-        set v [expr {0.2121 * sin($w * ($x - $delay))}]
+        set ph [expr {$w * ($x - $t0)}]
+        set v [expr {$a * sin($w * ($x - $t0 - $delay))}]
         lappend t $x
-        lappend i [expr {$g1 * $v + $g3 * $v ** 3}]
+        lappend i [expr {$g1 * $v + 0.75 * $a ** 3 * $g3r * sin($ph)
+                         - $a ** 3 / 4.0 * hypot($g3r, $g3i) * sin(3.0 * $ph + atan2($g3i, $g3r))}]
     }
     list $t $i
 }
 
-test tone-cubic {the tone's cubic term: g1, g3 of a memoryless cubic, either sign} -body {
-    lassign [cubic_trace 2e-5 -4e-7] t i
-    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1 g3 h
-    lassign [cubic_trace 2e-5 4e-7] t i
-    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1b g3b hb
-    list [near $g1 2e-5 2e-9] [near $g3 -4e-7 4e-10] [near $g3b 4e-7 4e-10] \
-        [near $h [model::hd3_dbc 2e-5 -4e-7 0.2121] 0.01]
+test tone-g3 {the tone's third-order term, in phase and in quadrature, both signs of each} -body {
+    set res {}
+    foreach {gr gi} {-4e-7 0 4e-7 0 -1e-7 3e-7 2e-7 -3e-7} {
+        lassign [g3_trace 2e-5 $gr $gi] t i
+        lassign [model::g3_of_tone $t $i 12e3 0.2121 5e-6] g1 g3r g3i h ph
+        lappend res [expr {[near $g1 2e-5 2e-9] && [near $g3r $gr 4e-10] && [near $g3i $gi 4e-10]}]
+    }
+    lassign [g3_trace 2e-5 -4e-7 0] t i
+    lassign [model::g3_of_tone $t $i 12e3 0.2121 5e-6] g1 g3r g3i h
+    lappend res [near $h [model::hd3_dbc 2e-5 -4e-7 0.2121] 0.01]
+} -result {1 1 1 1 1}
+
+test tone-g3-memoryless {a memoryless cubic i = g1 v + g3 v^3: G3 = g3, no quadrature} -body {
+    set t {}; set i {}
+    set w [expr {2.0 * acos(-1.0) * 12e3}]
+    for {set k 0} {$k <= 5200} {incr k} {
+        set x [expr {$k * 50e-9}]
+        set v [expr {0.2121 * sin($w * ($x - 5e-6))}]
+        lappend t $x; lappend i [expr {2e-5 * $v - 4e-7 * $v ** 3}]
+    }
+    lassign [model::g3_of_tone $t $i 12e3 0.2121 5e-6] g1 g3r g3i h ph
+    list [near $g1 2e-5 2e-9] [near $g3r -4e-7 4e-10] [near $g3i 0.0 4e-10] [near $ph 0.0 1e-3]
 } -result {1 1 1 1}
 
-test tone-cubic-delayed {a 1 us delay (4.3 deg at 12 kHz) keeps g3's sign and size} -body {
-    lassign [cubic_trace 2e-5 -4e-7 1e-6] t i
-    lassign [model::cubic_of_tone $t $i 12e3 0.2121] g1 g3
-    near $g3 -4e-7 4e-10
+test tone-g3-delay {a 100 ns delay of the fundamental reads as its phase, -0.432 deg at 12 kHz} -body {
+    lassign [g3_trace 2e-5 -4e-7 0 100e-9] t i
+    lassign [model::g3_of_tone $t $i 12e3 0.2121 5e-6] g1 g3r g3i h ph
+    near $ph [expr {-360.0 * 12e3 * 100e-9}] 0.01
 } -result 1
+
+test tone-g3-inverted {a current of the wrong sign (the fundamental at 180 deg) fails} -body {
+    lassign [g3_trace -2e-5 -4e-7 0] t i
+    model::g3_of_tone $t $i 12e3 0.2121 5e-6
+} -returnCodes error -match glob -result {*off the input's*}
+
+test tone-g3-short {a run of less than two periods after t0 fails} -body {
+    lassign [g3_trace 2e-5 -4e-7 0] t i
+    model::g3_of_tone [lrange $t 0 2000] [lrange $i 0 2000] 12e3 0.2121 5e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
+test g3-fit-known {G3(s) = -4e-7 + (1e-12 s - 5e-18 s^2)/(1 + s tg)^2 (500 kHz) back from 9.3 and 37 kHz} -body {
+    set pts {}
+    foreach f {9257.8 37031.25} {
+        lassign [model::g3_at -4e-7 1e-12 -5e-18 500e3 $f] gr gi
+        lappend pts [list $f $gr $gi]
+    }
+    lassign [model::g3_fit $pts 500e3] g3 d1 d2
+    # the same two points in the other order
+    lassign [model::g3_fit [lreverse $pts] 500e3] g3b d1b d2b
+    list [near $g3 -4e-7 1e-12] [near $d1 1e-12 1e-17] [near $d2 -5e-18 1e-22] \
+         [near $g3b -4e-7 1e-12] [near $d1b 1e-12 1e-17] [near $d2b -5e-18 1e-22]
+} -result {1 1 1 1 1 1}
+
+test g3-at-closed-form {G3 at 37 kHz of a pure first-derivative term: j w d1 / (1 + j w tg)^2} -body {
+    set w [expr {2.0 * acos(-1.0) * 37e3}]
+    set x [expr {37e3 / 500e3}]
+    lassign [model::g3_at 0.0 1e-12 0.0 500e3 37e3] gr gi
+    # j w d1 (1 - x^2 - 2 j x) / ((1 - x^2)^2 + 4 x^2)
+    set dd [expr {(1 - $x ** 2) ** 2 + 4 * $x ** 2}]
+    list [near $gr [expr {2 * $x * $w * 1e-12 / $dd}] 1e-15] [near $gi [expr {(1 - $x ** 2) * $w * 1e-12 / $dd}] 1e-15]
+} -result {1 1}
+
+test g3-fit-one-tone {one tone is not enough for the memory term} -body {
+    model::g3_fit {{9257.8 -4e-7 1e-8}} 500e3
+} -returnCodes error -match glob -result {*at least two*}
+
+test g3-hd3 {HD3 of G3 = 3e-7 + 4e-7 j on gm 2e-5 at 0.2121 V: |G3| a^2/4 over gm + 3/4 g3_re a^2} -body {
+    set a 0.2121
+    set want [expr {20 * log10(5e-7 * $a ** 2 / 4 / (2e-5 + 0.75 * 3e-7 * $a ** 2))}]
+    near [model::hd3_of_g3 2e-5 3e-7 4e-7 $a] $want 1e-9
+} -result 1
+
+# An ac sweep of gm / (g + j w C) times the all-pass (1 - s td/2)/(1 + s td/2), 5 kHz to 5 MHz at
+# 50 points a decade, in the columns of model_fu's fu.txt (h1 and h2 the same).
+proc ap_rows {td {g 0.0}} {
+    set rows {}
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k <= 150} {incr k} {
+        set f [expr {5e3 * pow(10.0, $k / 50.0)}]
+        set w [expr {2 * $pi * $f}]
+        # gm / (g + j w C), gm 20 uS, C 12.4 pF
+        set dr $g; set di [expr {$w * 12.4e-12}]
+        set dd [expr {$dr * $dr + $di * $di}]
+        set hr [expr {20e-6 * $dr / $dd}]; set hi [expr {-20e-6 * $di / $dd}]
+        set ph [expr {-2.0 * atan($w * $td / 2.0)}]
+        set ar [expr {$hr * cos($ph) - $hi * sin($ph)}]; set ai [expr {$hr * sin($ph) + $hi * cos($ph)}]
+        lappend rows [list $f $ar $ai $ar $ai]
+    }
+    return $rows
+}
+
+test allpass-known {an integrator with a 30 ns all-pass: its phase at 1.28 and 2.56 MHz, td back} -body {
+    set rows [ap_rows 30e-9]
+    set pts {}
+    foreach f {1.28e6 2.56e6} {
+        lassign [model::response_at $rows 1 $f] mag ph
+        lappend pts [list $f [expr {$ph + 90.0}]]
+    }
+    lassign [model::allpass_fit $pts] td err
+    list [near [lindex $pts 0 1] [expr {-2 * atan(acos(-1.0) * 1.28e6 * 30e-9) * 180 / acos(-1.0)}] 0.02] \
+         [near $td 30e-9 0.1e-9] [expr {$err < 0.02}]
+} -result {1 1 1}
+
+test allpass-order {the fit is the same with the points in the other order; a lead gives 0} -body {
+    set pts {{1.28e6 -14.4} {2.56e6 -29.1}}
+    lassign [model::allpass_fit $pts] a
+    lassign [model::allpass_fit [lreverse $pts]] b
+    lassign [model::allpass_fit {{1.28e6 2.0} {2.56e6 4.0}}] c
+    list [near $a $b 1e-15] [expr {$a > 30e-9 && $a < 33e-9}] $c
+} -result {1 1 0.0}
+
+test allpass-beyond {a lag of 180 deg or more fails} -body {
+    model::allpass_fit {{1.28e6 -14.4} {2.56e6 -185.0}}
+} -returnCodes error -match glob -result {*beyond an all-pass*}
+
+test response-outside {a frequency outside the sweep fails} -body {
+    model::response_at [ap_rows 30e-9] 1 6e6
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test worst-tone {the worst tone of five, first, in the middle or last, in either order} -body {
+    set sweep {{13 63.7} {29 64.2} {47 65.3} {61 66.7} {79 69.7}}
+    list [sndr::worst $sweep] [sndr::worst [lreverse $sweep]] \
+         [sndr::worst {{13 66.0} {29 64.2} {47 63.1} {61 66.7} {79 69.7}}] \
+         [sndr::worst {{79 69.7} {61 66.7} {47 65.3} {29 64.2} {13 70.1}}]
+} -result {{13 63.7} {13 63.7} {47 63.1} {29 64.2}}
+
+test worst-tone-bad {no tone, a bin twice or a garbled SNDR fails} -body {
+    list [catch {sndr::worst {}}] [catch {sndr::worst {{13 63.7} {13 64.0}}}] \
+         [catch {sndr::worst {{13 63.7} {29 nan}}}] [catch {sndr::worst {{13 6x.7}}}]
+} -result {1 1 1 1}
 
 test integrate-flat-and-flicker {a flat 1e-14 V^2/Hz and a 1e-10/f density over 100 Hz .. 40 kHz} -body {
     set f {}; set sw {}; set sf {}
