@@ -7,8 +7,8 @@
 #                                      SIGNOFF_TEMP)
 # Decks (benches/model_*.sp, one ngspice thread each, through benches/model_run.tcl):
 #   model_gm     Gm, output conductance of both integrators; the first Gm's third-order term at
-#                each mode's tone, in phase and in quadrature against the input (closed tuning
-#                loop, fast mode)
+#                three tones (each mode's bin 79, the fast mode's bin 29), in phase and in
+#                quadrature against the input (closed tuning loop, fast mode)
 #   model_fu     transistor fu1, fu2 as tune_temp measures them, at the corner's temperature,
 #                slow and fast mode; from the same ac sweep each integrator's excess phase at a
 #                quarter and half of its mode's clock
@@ -18,9 +18,10 @@
 #   model_dacnoise  .noise of the DAC and its reference: the current into integrator 1's nodes
 #   model_quant  comparator offset and hysteresis, Idac1, Idac2, the DAC's edge charges
 # Fits: the memory term G3(s) = g3 + (d1 s + d2 s^2)/(1 + s tg)^2 (band 500 kHz) by least
-# squares to G3 at both tones' third harmonics; each integrator's excess phase as an all-pass
-# (1 - s td/2)/(1 + s td/2), td by least squares at fclk/4 and fclk/2 of each mode (the units'
-# magnitude stays within 1 % of an ideal integrator's there: no second pole).
+# squares to G3 at the three tones' third harmonics (9.26, 13.6 and 37.0 kHz); each
+# integrator's excess phase as an all-pass (1 - s td/2)/(1 + s td/2), td by least squares at
+# fclk/4 and fclk/2 of each mode (the units' magnitude stays within 1.3 % of an ideal
+# integrator's there: no second pole).
 # Then writes $SIGNOFF_DIR/model_params.txt, builds the model with Verilator in
 # $SIGNOFF_DIR/obj (--binary, -O2, one build job) and runs it:
 #   +fu: the model's own integrator unity-gain frequencies, against the transistors':
@@ -64,6 +65,8 @@ namespace eval model {
     variable rec_nsettle 32
     # the memory term's band limit: above the fast band's third harmonics (up to 120 kHz)
     variable g3_band_hz 500e3
+    # the third tone of the memory fit: bin 29 of 2^15 fast clocks (4.531 kHz)
+    variable mid_bin 29
 }
 
 # ---- fits -------------------------------------------------------------------------------------
@@ -470,9 +473,11 @@ proc model::run {} {
     set P [dict create temp_c $temp vfs_v 0.3]
 
     # ---- Gm, output conductance, cubic term
+    variable mid_bin
     set ftf [expr {$bin * [dict get $fclk fast] / $nfft}]
     set fts [expr {$bin * [dict get $fclk slow] / $nfft}]
-    set g [spicerun::deck $dir gm [file join $b model_gm.sp] [list fclk_mhz 5.12 ftone_fast $ftf ftone_slow $fts]]
+    set ftm [expr {$mid_bin * [dict get $fclk fast] / $nfft}]
+    set g [spicerun::deck $dir gm [file join $b model_gm.sp] [list fclk_mhz 5.12 ftone_fast $ftf ftone_slow $fts ftone_mid $ftm]]
     set p1 {}; set p2 {}
     for {set l 0} {$l <= 16} {incr l} {
         lassign [spicerun::need $g [list vin1_$l vin2_$l i1_$l i2_$l cm1_mv_$l cm2_mv_$l]] v1 v2 i1 i2 c1 c2
@@ -494,13 +499,14 @@ proc model::run {} {
     model::figure gm1_hd3_static_dbc [model::hd3_dbc $gm1 $g3 $crest_v] %.2f
     model::figure gm2_g3_static_a_v3 $g3_2
 
-    # ---- the first Gm's third-order term at each mode's tone (-3 dBFS crest), from the same
-    # run: G3 at each tone's third harmonic, in phase and in quadrature against the input, and
-    # the memory term G3(s) fitted to both tones
+    # ---- the first Gm's third-order term at three tones (-3 dBFS crest: each mode's bin 79
+    # and the fast mode's bin 29), from the same run: G3 at each tone's third harmonic, in
+    # phase and in quadrature against the input, and the memory term G3(s) fitted to the three
     set rows [wrdata::rows [file join $dir gm tone.txt] 3 model_gm]
     set tslow [expr {172e-6 + 3.0 / $ftf}]
+    set tmid [expr {$tslow + 3.0 / $fts + 2e-6}]
     set g3pts {}
-    foreach m {fast slow} t0 [list 170e-6 $tslow] ft [list $ftf $fts] {
+    foreach m {fast slow mid} t0 [list 170e-6 $tslow $tmid] ft [list $ftf $fts $ftm] {
         set t1 [expr {$t0 + 3.0 / $ft}]
         set tt {}; set ii {}
         foreach r $rows {
@@ -525,7 +531,7 @@ proc model::run {} {
     dict set P gm1_g3d2_a_s2_v3 $d2
     dict set P g3_band_hz $g3_band_hz
     model::figure gm1_g3_static_a_v3 $g3
-    foreach m {fast slow} ft [list $ftf $fts] {
+    foreach m {fast slow mid} ft [list $ftf $fts $ftm] {
         lassign [model::g3_at $g3m $d1 $d2 $g3_band_hz [expr {3.0 * $ft}]] fr fi
         model::figure gm1_hd3_${m}_fit_dbc [model::hd3_of_g3 $gm1 $fr $fi $crest_v] %.2f
         lassign $G3($m) gr gi

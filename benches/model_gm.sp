@@ -1,4 +1,4 @@
-model_gm: Gm, output conductance and cubic term of the integrators, tuning loop closed (model bench)
+model_gm: Gm, output conductance of the integrators, the first Gm's third-order term at three tones, tuning loop closed (model bench)
 * For the real-number model (model/modulator.sv); run by benches/model.tcl through signoff's
 * header and netlist at the corner, one mode a run (fclk_mhz 1.28: slow, 5.12: fast).
 * Set-up as benches/tune_temp.sp (same bias, ladder, closed tuning loop in ip/core.spice,
@@ -21,18 +21,20 @@ model_gm: Gm, output conductance and cubic term of the integrators, tuning loop 
 *    Prints, per level L, vin1_L, vin2_L (the inputs at the integrators' own pins), i1_L,
 *    i2_L, cm1_mv_L, cm2_mv_L (the output common modes less vcm, mV), and vtune's average.
 * 2. tones, outputs joined: vd = 0.2121 V peak at ftone_fast for three periods from 170 us,
-*    then at ftone_slow for three periods from tslow (the tones of the model bench: 79 cycles
-*    in 2^15 clocks, 12.344 kHz fast and 3.0859 kHz slow; benches/model.tcl sets them). Each
-*    tone is a sine source started at its time and a second, inverted one started three
-*    periods later, in series with the levels' source. tone.txt (wrdata): time, i1 and
-*    integrator 1's output common mode less vcm (mV). The first Gm's HD3 moves with frequency
-*    (on this schematic at tt: -73.7 dBc at 3.09 kHz, -82.8 dBc at 12.3 kHz, -72.8 dBc from the
-*    levels' static curve), so the model's cubic term is taken at the tone it plays; the
-*    bank does not enter with the outputs joined, so one run serves both modes.
+*    then at ftone_slow for three periods from tslow, then at ftone_mid for three periods from
+*    tmid (bins 79 and 29 of 2^15 clocks: 12.344 kHz and 4.531 kHz of the fast clock, 3.0859 kHz
+*    of the slow; benches/model.tcl sets them). Each tone is a sine source started at its time
+*    and a second, inverted one started three periods later, in series with the levels'
+*    source. tone.txt (wrdata): time, i1 and integrator 1's output common mode less vcm (mV).
+*    The first Gm's HD3 moves with frequency (on this schematic at tt: -73.7 dBc at 3.09 kHz,
+*    -83.0 dBc at 12.3 kHz, -72.7 dBc from the levels' static curve), so the model carries its
+*    third-order term as a response with memory, fitted to the three tones in phase and in
+*    quadrature; the bank does not enter with the outputs joined, so one run serves both
+*    modes.
 * benches/model.tcl fits the odd part of the levels, (i(v) - i(-v))/2 = gm v + g3 v^3, of each
 * integrator, takes g_out = -(i(+20 mV) - i(-20 mV))/40 mV, the first and third harmonics of
-* each tone's last two periods, and requires both common modes within 50 mV of vcm (else the
-* integrator has lost its operating point).
+* each tone's last two periods against the input sine's phase, and requires both common modes
+* within 50 mV of vcm (else the integrator has lost its operating point).
 .include ../ip/core.spice
 .include ../ip/integrator2.spice
 
@@ -40,8 +42,10 @@ model_gm: Gm, output conductance and cubic term of the integrators, tuning loop 
 .param fclk_mhz=5.12
 .param ftone_fast=12343.75
 .param ftone_slow=3085.9375
+.param ftone_mid=4531.25
 .param tslow={172u + 3/ftone_fast}
-.csparam tstop={tslow + 3/ftone_slow + 2u}
+.param tmid={tslow + 3/ftone_slow + 2u}
+.csparam tstop={tmid + 3/ftone_mid + 2u}
 .param mode_v={fclk_mhz < 2 ? vdd : 0}
 
 * Supply through 1 Ohm with decoupling
@@ -85,7 +89,9 @@ vd da dt1 pwl(0u 0 10u 0 10.5u 0.03535 20u 0.03535 20.5u -0.03535 30u -0.03535 3
 vt1 dt1 dt2 sin(0 0.2121 {ftone_fast} 170u)
 vt2 dt2 dt3 sin(0 -0.2121 {ftone_fast} {170u + 3/ftone_fast})
 vt3 dt3 dt4 sin(0 0.2121 {ftone_slow} {tslow})
-vt4 dt4 db sin(0 -0.2121 {ftone_slow} {tslow + 3/ftone_slow})
+vt4 dt4 dt5 sin(0 -0.2121 {ftone_slow} {tslow + 3/ftone_slow})
+vt5 dt5 dt6 sin(0 0.2121 {ftone_mid} {tmid})
+vt6 dt6 db sin(0 -0.2121 {ftone_mid} {tmid + 3/ftone_mid})
 
 * ---- integrator 1 ----
 rs1p da i1p 1k

@@ -17,10 +17,10 @@
 #     third harmonic above N/2 fails.
 # Comparator ramps as model_quant prints them (thresholds between edges, a swapped flip fails),
 # the cubic fit, the tone's third-order term in phase and in quadrature (both signs of each, a
-# delay, a current of the wrong sign), the memory term's fit (two tones in both orders), the
-# all-pass fit of an integrator's excess phase, the worst of a sweep of tones (worst first, in
-# the middle, last, in both orders), the noise integral (flat and 1/f), the Rz fit and the worst
-# fu error (worst first and last) are checked on closed forms.
+# delay, a current of the wrong sign), the memory term's fit (two tones in both orders, three),
+# the all-pass fit of an integrator's excess phase, the worst of a sweep of tones (worst first,
+# in the middle, last, in both orders), the noise integral (flat and 1/f), the Rz fit and the
+# worst fu error (worst first and last) are checked on closed forms.
 # Cases in tests/cases: sndr_garbled.txt (1024 lines, line 300 reads 0.5x), sndr_short.txt
 # (1000 lines: not a power of two); a missing file. Each must fail, also through the
 # script's exit status.
@@ -228,7 +228,7 @@ test tone-g3-short {a run of less than two periods after t0 fails} -body {
     model::g3_of_tone [lrange $t 0 2000] [lrange $i 0 2000] 12e3 0.2121 5e-6
 } -returnCodes error -match glob -result {*no whole period*}
 
-test g3-fit-known {G3(s) = -4e-7 + (1e-12 s - 5e-18 s^2)/(1 + s tg)^2 (500 kHz) back from 9.3 and 37 kHz} -body {
+test g3-fit-known {G3(s) = -4e-7 + (1e-12 s - 5e-18 s^2)/(1 + s tg)^2 (500 kHz) back from 9.3 and 37 kHz, and 13.6 kHz} -body {
     set pts {}
     foreach f {9257.8 37031.25} {
         lassign [model::g3_at -4e-7 1e-12 -5e-18 500e3 $f] gr gi
@@ -237,9 +237,13 @@ test g3-fit-known {G3(s) = -4e-7 + (1e-12 s - 5e-18 s^2)/(1 + s tg)^2 (500 kHz) 
     lassign [model::g3_fit $pts 500e3] g3 d1 d2
     # the same two points in the other order
     lassign [model::g3_fit [lreverse $pts] 500e3] g3b d1b d2b
+    # three points (13.6 kHz added), the middle one first
+    lassign [model::g3_at -4e-7 1e-12 -5e-18 500e3 13593.75] gr gi
+    lassign [model::g3_fit [linsert $pts 0 [list 13593.75 $gr $gi]] 500e3] g3c d1c d2c
     list [near $g3 -4e-7 1e-12] [near $d1 1e-12 1e-17] [near $d2 -5e-18 1e-22] \
-         [near $g3b -4e-7 1e-12] [near $d1b 1e-12 1e-17] [near $d2b -5e-18 1e-22]
-} -result {1 1 1 1 1 1}
+         [near $g3b -4e-7 1e-12] [near $d1b 1e-12 1e-17] [near $d2b -5e-18 1e-22] \
+         [near $g3c -4e-7 1e-12] [near $d1c 1e-12 1e-17] [near $d2c -5e-18 1e-22]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test g3-at-closed-form {G3 at 37 kHz of a pure first-derivative term: j w d1 / (1 + j w tg)^2} -body {
     set w [expr {2.0 * acos(-1.0) * 37e3}]
