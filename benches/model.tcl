@@ -36,7 +36,8 @@
 #        small-signal noise floor;
 #        the transistor tone record's tone (bench mod_tone: -3 dBFS at bin 7 of 4096 clocks after
 #        32 settling clocks), every noise source off: <mode>_rec_sndr_db, _hd3_dbc, _nd_dbfs,
-#        _v1_peak_v, to be set beside that record.
+#        _v1_peak_v, to be set beside that record; and _rec_sndr_min_db, _max_db over the same
+#        tone after 32 to 39 settling clocks (the spread of one noiseless tone's SNDR).
 # Prints every parameter and figure as "name = number". Exits 1, with the reason on stderr,
 # when a simulation fails, a value is missing or garbled, an integrator has left its
 # operating point (output common mode more than 50 mV off vcm), a poly resistor makes no
@@ -742,6 +743,17 @@ proc model::run {} {
         model::figure ${m}_rec_hd3_dbc [sndr::hd3_power $pw $rec_bin] %.3f
         model::figure ${m}_rec_nd_dbfs $nd %.3f
         model::figure ${m}_rec_v1_peak_v $x
+        # the same tone started 1 to 7 clocks later: the spread of one noiseless tone's SNDR
+        # (the 1-bit loop's pattern follows its start; the record's start is not the model's)
+        set lo $s; set hi $s
+        for {set k 1} {$k <= 7} {incr k} {
+            exec $exe +params=$pf +mode=$m +amp_dbfs=-3 +bin=$rec_bin +nfft=$rec_nfft \
+                +nsettle=[expr {$rec_nsettle + $k}] +noise=0 +out=$bits
+            lassign [sndr::measure [sndr::read_samples $bits] $rec_bin $osr] sk
+            set lo [expr {min($lo, $sk)}]; set hi [expr {max($hi, $sk)}]
+        }
+        model::figure ${m}_rec_sndr_min_db $lo %.3f
+        model::figure ${m}_rec_sndr_max_db $hi %.3f
     }
     dict for {k sec} $spicerun::seconds { model::figure run_s_$k $sec %.1f }
     model::figure fu_err_pct $err %.4f
