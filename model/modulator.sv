@@ -40,8 +40,9 @@
 // The all-pass (1 - s td/2)/(1 + s td/2) has unit magnitude and the phase -2 atan(w td/2): the
 // units' excess phase, measured with a flat magnitude up to the clock (benches/model.tcl). With
 // td = 0 it is left out (w_d = w). The memory term is one set for both modes: the first Gm's
-// third harmonic does not depend on the bank; benches/model.tcl fits it to G3 measured at both
-// modes' tones (in phase and in quadrature against the input). Names in the parameter file:
+// third harmonic does not depend on the bank; benches/model.tcl fits it to G3 measured at three
+// tones (each mode's bin 79 and the fast mode's bin 29; in phase and in quadrature against the
+// input). Names in the parameter file:
 // g3 gm1_g3_a_v3, g3d1 gm1_g3d1_a_s_v3, g3d2 gm1_g3d2_a_s2_v3, g3_band g3_band_hz, td1
 // int1_td_slow_s / int1_td_fast_s, td2 int2_td_slow_s / int2_td_fast_s.
 //
