@@ -678,6 +678,18 @@ vdd in a scratch copy of the run (the mend noted above).
   **Cause:** Tcl's integer division in the ratio (103 / 100 = 1). **Fix:** double() in
   model::fu_err_pct.
 
+- **Symptom:** with the first Gm's cubic fitted at one tone a mode, the model's SNDR at
+  ff_1v98_105 read 69.7 dB (slow) at bin 79 of 2^15, where the cubic alone gives HD3
+  -67.0 dBc; the same parameters gave 63.7 dB at bin 13, and 63.2 dB at bin 79 with the
+  cubic's sign flipped. **Cause:** the cubic's third harmonic fell in antiphase with the 1-bit
+  loop's own at the one judged tone; a memoryless cubic with its sign fitted at that tone
+  cannot represent a unit whose third harmonic turns with frequency. **Fix:** the model
+  carries the first Gm's third-order term with memory (in phase and in quadrature, fitted to
+  three tones) and each integrator's excess phase; the rows take the worst of five tones
+  (docs/model.md). With it the rows miss at ff_1v98_105 (63.57 / 63.07 dB, bin 13 in both
+  modes; `signoff sim ... model`, 2026-12-24, model): the first Gm's linearity itself is what
+  they need (DR-20).
+
 ## DAC reference noise (schematic, hand runs of the model_dacnoise, dacref_loop and tune_startup decks, then `signoff sim`, 2026-12-23)
 
 - **Symptom:** erramp_p with four times its pair currents (undegenerated pairs, 9 uA fold
