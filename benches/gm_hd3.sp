@@ -1,21 +1,26 @@
 gm_hd3: HD3 of the first Gm (integrator 1's two gm_units with its cmfb and capbank_c1)
-* Row hd3 (every corner). Integrator 1 (in ip/core.spice: two gm_unit, cmfb,
-* capbank_c1) takes a -3 dBFS tone: 0.2121 V peak differential, 12 kHz, through 1 kOhm per
+* Rows hd3 (12 kHz), hd3_3k and hd3_0k5 (every corner). Integrator 1 (in ip/core.spice: two
+* gm_unit, cmfb, capbank_c1) takes a -3 dBFS tone: 0.2121 V peak differential at ftone_khz
+* (a condition: 12 kHz by default, the locked row's tone), through 1 kOhm per
 * side around 0.75*vref = 0.9 V. A 0 V source between outp and outn (vsh) carries the
 * differential output current; the cmfb sets the output common mode (DR-9). The outputs are
 * loaded by capbank_c1 (inside the level) and by integrator 2 (its gm_unit's inputs; its
 * own outputs are held together by a second 0 V source, so its cmfb sets its CM too).
 * vtune: the tuning loop closed (in ip/core.spice: replica, buffer, bridge, erramp_n), fed by
 * the reference ladder (refladder) from vref; it locks Gm1 = 20 uS at every corner.
-* The run: one tone period to settle, two measured; hd3.txt holds time, i(vsh) and the
-* output CM; benches/hd3.tcl (the post script) prints hd3_dbc and cm_off_mv.
+* The run: one tone period to settle, two measured, at most 1.2e-3 of a period a step (833
+* points a period: 100 ns at 12 kHz); hd3.txt holds time, i(vsh) and the output CM, and
+* hd3_tone.txt the tone's frequency; benches/hd3.tcl (the post script) prints hd3_dbc and
+* cm_off_mv.
 .include ../ip/core.spice
 .include ../ip/integrator2.spice
 
 * Conditions (signoff sets them; this default serves a hand run)
 .param fclk_mhz=5.12
 .param mode_v={fclk_mhz < 2 ? vdd : 0}
-.param ftone=12k vpk=0.2121
+.param ftone_khz=12
+.param vpk=0.2121
+.csparam ftone_khz={ftone_khz}
 
 * Supply through 1 Ohm with decoupling
 vsup vdd_s 0 {vdd}
@@ -48,8 +53,8 @@ vrst rst_s 0 {vdd}
 rrst rst_s rst_n 1k
 
 * Tone: 0.2121 V peak differential (0.10605 V a side), 1 kOhm per side
-vinp inp_s 0 sin({0.75*vref} {vpk/2} {ftone})
-vinn inn_s 0 sin({0.75*vref} {-vpk/2} {ftone})
+vinp inp_s 0 sin({0.75*vref} {vpk/2} {ftone_khz*1k})
+vinn inn_s 0 sin({0.75*vref} {-vpk/2} {ftone_khz*1k})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
@@ -76,13 +81,18 @@ set num_threads=1
 * tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
 optran 1 1 1 100n 300u 0
 save i(vsh) v(o1p) v(o1n)
-let tper = 1/12e3
+let ftone = ftone_khz*1e3
+let tper = 1/ftone
 let tstop = 3*tper
-tran 50n $&tstop 0 100n
+let tmax = 1.2e-3*tper
+let tstep = 0.6e-3*tper
+tran $&tstep $&tstop 0 $&tmax
 linearize
 let cm = (v(o1p)+v(o1n))/2
 set wr_singlescale
 set wr_vecnames
 wrdata hd3.txt i(vsh) cm
+* the tone for the post script: one line, time 0 and the frequency in Hz
+echo "ftone_hz $&ftone" > hd3_tone.txt
 .endc
 .end

@@ -8,6 +8,10 @@
 #   CM 10 mV off vcm passes, CM 30 mV off fails (exit 1, no hd3_dbc printed: DR-9);
 #   a missing file, an empty file, a garbled line (tests/cases/hd3_garbled.txt) and a run
 #   shorter than two periods fail.
+# The tone (gm_hd3's condition ftone_khz, written to hd3_tone.txt beside the trace): 3 kHz and
+# 0.5 kHz traces read from their tone files (-70 dBc within 0.5 dB, -64 not read as -70); a
+# 3 kHz trace judged at 12 kHz, and a 12 kHz trace judged at 3 kHz, fail (not a tone there);
+# a missing, garbled or zero tone file fails.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -36,6 +40,30 @@ proc synth {name h3 {sgn 1} {ph3 0.3} {cmoff 0.0} {nper 3} {a2 0.0} {dc 0.0}} {
                              + $a2 * sin(2.0 * $w * $t) + $dc)}]
         set cm [expr {0.9 + $cmoff + 1e-4 * sin($w * $t)}]
         puts $fh [format "%.10e %.10e %.10e" $t $i $cm]
+    }
+    close $fh
+    return $path
+}
+# The 12 kHz traces above sit beside a tone file of 12 kHz, as gm_hd3 writes it.
+proc tone_file {dir text} {
+    set fh [open [file join $dir hd3_tone.txt] w]; puts $fh $text; close $fh
+}
+tone_file $tmp "ftone_hz 12000"
+# A trace at f0 Hz in its own folder DIR (with a tone file TONE unless empty):
+# i = a1 sin(wt) + a1 10^(h3/20) sin(3wt + 0.7), nper periods of 2000 points.
+proc synth_f {dir f0 h3 tone {nper 3}} {
+    file mkdir $dir
+    if {$tone ne ""} { tone_file $dir $tone }
+    set path [file join $dir hd3.txt]
+    set fh [open $path w]
+    puts $fh "time i(vsh) cm"
+    set a1 3.7e-6; set w [expr {2.0 * acos(-1.0) * $f0}]
+    set a3 [expr {$a1 * pow(10.0, $h3 / 20.0)}]
+    set n [expr {2000 * $nper}]; set dt [expr {double($nper) / $f0 / $n}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$k * $dt}]
+        set i [expr {$a1 * sin($w * $t) + $a3 * sin(3.0 * $w * $t + 0.7)}]
+        puts $fh [format "%.10e %.10e %.10e" $t $i 0.9]
     }
     close $fh
     return $path
@@ -134,6 +162,47 @@ test short {a run with no whole period after the first fails} -body {
     lassign [run_script [synth short.txt -70 1 0.3 0.0 1.5]] code out
     list $code [regexp {no whole tone period} $out]
 } -result {1 1}
+
+test tone-3k {a 3 kHz trace is judged at the tone of its tone file} -body {
+    lassign [run_script [synth_f [file join $tmp t3k] 3000 -70 "ftone_hz 3000"]] code out
+    list $code [regexp {hd3_dbc = -(69\.[5-9]|70\.[0-4])\d*} $out]
+} -result {0 1}
+
+test tone-0k5 {a 0.5 kHz trace at -64 dBc is not read as -70} -body {
+    lassign [run_script [synth_f [file join $tmp t0k5] 500 -64 "ftone_hz 500"]] code out
+    list $code [regexp {hd3_dbc = -(63\.[5-9]|64\.[0-4])\d*} $out] [regexp {hd3_dbc = -(69|70)\.} $out]
+} -result {0 1 0}
+
+test tone-wrong-12k {a 3 kHz trace judged at 12 kHz fails (not a tone there)} -body {
+    lassign [run_script [synth_f [file join $tmp tw12] 3000 -70 "ftone_hz 12000"]] code out
+    list $code [regexp {hd3_dbc} $out] [regexp {not a tone} $out]
+} -result {1 0 1}
+
+test tone-wrong-3k {a 12 kHz trace (15 periods) judged at 3 kHz fails too} -body {
+    lassign [run_script [synth_f [file join $tmp tw3] 12000 -70 "ftone_hz 3000" 15]] code out
+    list $code [regexp {hd3_dbc} $out] [regexp {not a tone} $out]
+} -result {1 0 1}
+
+test tone-f-option {-f overrides the tone file} -body {
+    set p [synth_f [file join $tmp tf] 3000 -70 "ftone_hz 12000"]
+    set code [catch {exec tclsh $::script $p -f 3000 2>@1} out]
+    list $code [regexp {hd3_dbc = -(69|70)\.} $out]
+} -result {0 1}
+
+test tone-missing {a trace without its tone file fails} -body {
+    lassign [run_script [synth_f [file join $tmp tm] 12000 -70 ""]] code out
+    list $code [regexp {hd3_dbc} $out] [regexp {hd3_tone.txt} $out]
+} -result {1 0 1}
+
+test tone-garbled {a garbled tone file fails} -body {
+    lassign [run_script [synth_f [file join $tmp tg] 12000 -70 "ftone_hz 12k0"]] code out
+    list $code [regexp {hd3_dbc} $out] [regexp {ftone_hz NUMBER} $out]
+} -result {1 0 1}
+
+test tone-zero {a zero tone fails} -body {
+    lassign [run_script [synth_f [file join $tmp tz] 12000 -70 "ftone_hz 0"]] code out
+    list $code [regexp {hd3_dbc} $out]
+} -result {1 0}
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
