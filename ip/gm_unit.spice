@@ -19,7 +19,7 @@
 *        alpha x I(M3p) to outp, Mdp (gate vb) the rest to the other output, outn, each through
 *        an nMOS cascode Mz; alpha = 1/(1+exp((vb-vtune)/(n*UT))) does not depend on the
 *        current, so the division is linear and sits off the input swing. Each output sinks
-*        Ib + Ip DC whatever vtune, and Gm = (2 alpha - 1)/Rdeg (10 uS near alpha = 0.85);
+*        Ib + Ip DC whatever vtune, and Gm = (2 alpha - 1)/Rdeg (10 uS near alpha = 0.90);
 *        Gm rises monotonically with vtune, from -1/Rdeg at vtune = 0.
 *   Mop  pMOS main output source (gate pa, a V/R copy): 1.1 x (Ib + Ip);
 *   Mtp  the trim sink under cmc (the cmfb's control) takes the remaining 10 %.
@@ -41,8 +41,9 @@
 *   M3, Ma, Mz: yp = 0.33 V >= 0.11 + 0.15; zp = 0.50 V >= yp + 0.15; outp >= zp + 0.15 V.
 *   Mp:   xp crest 0.80 V <= vdd - 0.30 V - Vdsat - 0.05 V = 1.17 V.
 *   Mo:   outp <= vdd - 0.30 V - Vdsat 0.12 V - 0.05 V = 1.15 V.
-* Measured (schematic, headroom bench): +70.4 mV at ff_1v62_105 (worst: the divider, outputs
-* at +-0.3 V); ss_1v62_m40 not judged (no operating point: see design failures).
+* Measured (schematic, headroom bench, 2026-12-24): +65.5 mV at ff_1v62_105 (worst: the
+* divider, outputs at +-0.3 V; the dump device at 0.5 uA against the generator's 0.75 uA
+* replica puts yp about 15 mV above 0.33 V), +106.8 mV at ss_1v62_m40.
 * Supply current at tt: 2 x (2 Msf + 4 Mp + 5.5 Mo) = 23 uA.
 *
 * Ports: vdd vss inp inn outp outn vtune cmc pb nb vb vz vf pa
@@ -89,33 +90,53 @@ xrpnb rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.35 l=23.9
 xrpnc rpn2 spn vss sky130_fd_pr__res_high_po w=0.35 l=23.9
 xmpn xn pb spn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 
-* ---- degeneration: Rdeg = 2 x 35 kOhm (w=0.7, two 37 um units a half: 0.3 % a half) ----
-* Gm = (2 alpha - 1)/Rdeg: 10 uS near alpha = 0.85
-xrdp1 xp rdp vss sky130_fd_pr__res_high_po w=0.7 l=37.1
-xrdp2 rdp xm vss sky130_fd_pr__res_high_po w=0.7 l=37.1
-xrdn1 xm rdn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
-xrdn2 rdn xn vss sky130_fd_pr__res_high_po w=0.7 l=37.1
+* ---- degeneration: Rdeg = 2 x 36.75 kOhm (w=0.7, two 39 um units a half: 0.3 % a half) ----
+* Gm = (2 alpha - 1)/Rdeg: 10 uS near alpha = 0.90 (0.885 to 0.905 over the -3 dBFS swing at
+* ss_1v62_m40 and ff_1v98_105). 73.5 kOhm, not 70: the divider's split moves with the current
+* (at fixed gates alpha falls 0.02 from 2 to 7 uA at ss, -40 C: the static HD3 of the split
+* alone -69.5 dBc there at alpha 0.875), and its share of the output scales as
+* alpha (1 - alpha)/(2 alpha - 1), 0.146 at 0.875 and 0.112 at 0.90; the signal current falls
+* 5 %. Larger Rdeg is better still for HD3 (80 kOhm, L=2: static -84.2 dBc at ss_1v62_m40)
+* but leaves less than +20 % of Gm above the lock (the architecture's tuning range): 73.5 kOhm
+* reaches +20 % at alpha 0.98 and -20 % at alpha 0.82 (from the equation, not measured).
+xrdp1 xp rdp vss sky130_fd_pr__res_high_po w=0.7 l=38.96
+xrdp2 rdp xm vss sky130_fd_pr__res_high_po w=0.7 l=38.96
+xrdn1 xm rdn vss sky130_fd_pr__res_high_po w=0.7 l=38.96
+xrdn2 rdn xn vss sky130_fd_pr__res_high_po w=0.7 l=38.96
 
-* ---- shunts M2 and copies M3: nfet_01v8 W=40 L=2, 14 kOhm (70 mV at 5 uA) ----
+* ---- shunts M2 and copies M3: nfet_01v8 W=40 L=3, 14 kOhm (70 mV at 5 uA) ----
 * weak inversion (2 to 8 uA): low Vgs keeps d1 under fp; 70 mV of degeneration is what xp's
-* trough at ss, -40 C allows; M3's drain yp sits near M2's (xp) so the copy's Vds differ
-* little and xp's swing enters only as an even-order term
-xm2p xp d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+* trough at ss, -40 C allows (more, 21 kOhm, put M3 at the weak-inversion knee at ff, 105 C:
+* static HD3 -61 dBc). The copy's error: M2's drain is xp (+-0.105 V with the input), M3's is
+* yp (near 0.33 V), and at ff, 105 C M3 at the current's crest (8.5 uA) keeps 0.19 V of Vds,
+* near the knee (4 UT = 0.13 V): I3 - I2 turns cubic (static HD3 of I3p - I3n -65.8 dBc at
+* L=2). L=3 lowers the drain's hold (-67.3 dBc; L=4 no better, -67.4, and 1.3 dB worse at
+* 12 kHz, ss_1v62_m40: the gate on d1, the follower loop's node). A cascode on M2 to equal
+* the Vds (gates vtune and vb, a copy of the divider) gave -89.7 dBc at ff but has no room
+* under xp's trough at ss_1v62_m40 (0.34 V against yp 0.31 V; design failures).
+xm2p xp d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xrs2p s2p vss vss sky130_fd_pr__res_high_po w=1 l=41.9
-xm3p yp d1p s3p vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xm3p yp d1p s3p vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xrs3p s3p vss vss sky130_fd_pr__res_high_po w=1 l=41.9
-xm2n xn d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xm2n xn d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xrs2n s2n vss vss sky130_fd_pr__res_high_po w=1 l=41.9
-xm3n yn d1n s3n vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
+xm3n yn d1n s3n vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xrs3n s3n vss vss sky130_fd_pr__res_high_po w=1 l=41.9
 
 * ---- current divider (tuning): nfet_01v8 W=40 L=2, weak inversion at 0.3 to 7 uA ----
 * Map (gate vtune) passes alpha x I(M3p) to outp; Mdp (gate vb) passes the rest to the OTHER
 * output, outn (and Man/Mdn the mirror image). Each output then sinks alpha I3 + (1 - alpha) I3'
 * DC = Ib + Ip whatever vtune (so its DC source is a plain V/R copy and tuning does not move
-* the output common mode), and Gm = (2 alpha - 1)/Rdeg: 10 uS at alpha = 0.85 (+-20 % at
-* alpha 0.78 to 0.92). Gm rises monotonically with vtune (from -1/Rdeg at vtune = 0).
-* 80 um2 a device: 0.38 mV a device, 0.15 % of Gm a unit at alpha 0.85.
+* the output common mode), and Gm = (2 alpha - 1)/Rdeg: 10 uS at alpha = 0.90 (+-20 % at
+* alpha 0.82 to 0.98 with Rdeg 73.5 kOhm). Gm rises monotonically with vtune (from -1/Rdeg at
+* vtune = 0). 80 um2 a device: 0.38 mV a device, 0.09 % of Gm a unit at alpha 0.90 (0.15 % at
+* 0.85: the share scales as alpha (1 - alpha)/(2 alpha - 1)). W=40 L=2 and no more: the
+* divider's gates carry the even-order ripple of yp into vtune, vb and vz, which moves alpha at
+* twice the tone (the HD3 at 12 kHz, ss_1v62_m40: -63.0 dBc at W=80 L=4); at L=1 the split
+* moves more with the current (its static term -63.7 dBc at W=80 L=1, ss_1v62_m40, against
+* -69.5 at W=40 L=2). Body at vss: tied to yp it cut the split's static term by 4.4 dB but
+* raised yp 70 mV (the pass device out of saturation at ff_1v62_105) and the 2f ripple on
+* vtune 1.7 times.
 xmap zap vtune yp vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xmdp zdp vb yp vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 xman zan vtune yn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}

@@ -139,8 +139,9 @@ xrd25 rd2_4 rd2_5 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xrd26 rd2_5 sp2 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xmp2 vb pb sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xmbr vb vb br vss sky130_fd_pr__nfet_01v8 w=53.3 l=2 nf=4 ad={53.3*0.29} as={53.3*0.29} pd={2*(53.3+0.29)} ps={2*(53.3+0.29)}
-* W=53.3 L=2 at 1 uA: the unit's dump device Md (W=40) at (1 - alpha) x 5 uA = 0.75 uA;
-* body at vss as Md's
+* W=53.3 L=2 at 1 uA: the unit's dump device Md (W=40) at (1 - alpha) x 5 uA = 0.75 uA for
+* alpha 0.85; with Rdeg 73.5 kOhm the units lock near alpha 0.90 (0.5 uA in Md), so yp sits
+* n UT ln 1.5 (about 15 mV) above 0.33 V, which M3's Vds takes; body at vss as Md's
 xrbr1 br rbr_1 vss sky130_fd_pr__res_high_po w=0.35 l=46
 xrbr2 rbr_1 rbr_2 vss sky130_fd_pr__res_high_po w=0.35 l=46
 xrbr3 rbr_2 rbr_3 vss sky130_fd_pr__res_high_po w=0.35 l=46

@@ -725,10 +725,10 @@ proc tieoff {rows} {
 # and width, a resistor's units chained in series (the schematic's units, in order).
 proc gm_unit_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
-    # the shunts M2 and their copies M3 (2p 3p 3n 2n)
-    set r0 [list [mos xdn0 $n 40 2 4 vss vss vss vss] [mos xm2p $n 40 2 4 xp d1p s2p vss] \
-        [mos xm3p $n 40 2 4 yp d1p s3p vss] [mos xm3n $n 40 2 4 yn d1n s3n vss] \
-        [mos xm2n $n 40 2 4 xn d1n s2n vss] [mos xdn1 $n 40 2 4 vss vss vss vss]]
+    # the shunts M2 and their copies M3 (2p 3p 3n 2n), L=3 as the schematic's; end dummies alike
+    set r0 [list [mos xdn0 $n 40 3 4 vss vss vss vss] [mos xm2p $n 40 3 4 xp d1p s2p vss] \
+        [mos xm3p $n 40 3 4 yp d1p s3p vss] [mos xm3n $n 40 3 4 yn d1n s3n vss] \
+        [mos xm2n $n 40 3 4 xn d1n s2n vss] [mos xdn1 $n 40 3 4 vss vss vss vss]]
     # the tuning pairs on yp, yn (ap dp | dn an)
     set r1 [list [mos xdn2 $n 40 2 4 vss vss vss vss] [mos xmap $n 40 2 4 zap vtune yp vss] \
         [mos xmdp $n 40 2 4 zdp vb yp vss] [mos xmdn $n 40 2 4 zdn vb yn vss] \
@@ -753,7 +753,7 @@ proc gm_unit_rows {} {
     set r7 [list [rgroup xra 49.3 {xrsfp 3 vdd ssfp xrn1p 2 sn1p vss xrtp 2 stp vss \
                                     xrtn 2 stn vss xrn1n 2 sn1n vss xrsfn 3 vdd ssfn}] \
         [rgroup xrb 23.9 {xrpp 3 vdd spp xrpn 3 vdd spn}]]
-    set r8 [list [rgroup xrc 37.1 {xrdp 2 xp xm xrdn 2 xm xn} 0.7] \
+    set r8 [list [rgroup xrc 38.96 {xrdp 2 xp xm xrdn 2 xm xn} 0.7] \
         [rgroup xrd 38.6 {xrop 3 vdd sop xron 3 vdd son} 0.7] \
         [rgroup xre 41.9 {xrs2p 1 s2p vss xrs3p 1 s3p vss xrs3n 1 s3n vss xrs2n 1 s2n vss} 1]]
     return [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7 $r8]

@@ -733,3 +733,53 @@ vdd in a scratch copy of the run (the mend noted above).
   0.88 to 1.31 % over the five samples again; tune_startup 45.6 us at ss_1v98_m40); the span
   figures of attempt 2 stay in the bridge notes, and bridge-span stays pending.
 
+
+## First Gm's third harmonic at 0.5, 3 and 12 kHz (schematic, `signoff sim` gm_hd3 with ftone_khz; hand runs of its deck at 500 Hz and 12 kHz with the unit's device currents saved, 2026-12-24)
+
+Split used below: from the device currents of one unit, the output's HD3 into the copy's
+term ((2 alpha - 1)(I3p - I3n), alpha at its mean) and the divider's split term (alpha as
+Map/(Map + Mdp) at each instant on a pure-tone I3); "static" is the 500 Hz run (quasi-static).
+The unit before this section: static -66.8 dBc at ff_1v98_105 (copy -65.8, split -81.7), -79.0
+at ss_1v62_m40 (copy -74.4 at 0 deg, split -69.6 at 180 deg: they cancel there).
+
+- **Attempt 1, a copy of the divider as M2's cascode (gates vtune and vb, drains on xp):**
+  M2's drain then sits at yp as M3's does. gm_hd3 at 3 kHz: -84.86 dBc ff_1v98_105, -75.81
+  tt, but -66.93 at ss_1v62_m40 (12 kHz there: -72.71). **Cause:** at ss_1v62_m40 xp's trough
+  is 0.344 V and yp at the current's crest 0.313 V: the cascode runs in triode over the
+  trough, its copy term turns to 180 deg and adds to the split's. Any cascode under xp needs
+  xp's trough above M2's source (0.112 V at 8 uA) plus two saturation margins (0.26 V): 0.232
+  V is there. A copy of the divider at a quarter of its W/L (d2p lower by n UT ln 4) put M2
+  itself at the knee at ff, 105 C (copy term -66.3 dBc, 180 deg). **Fix:** taken out.
+- **Attempt 2, the divider's body tied to yp (isolated p-well), with and without the output
+  cascodes' body on their sources, M2/M3 at L=2 or 3:** the split's static term fell from
+  -69.6 to -74.0 dBc at ss_1v62_m40, and yp rose 70 mV (no body effect), which lifted M3's Vds
+  and the copy term at ff_1v98_105 (-69.5 dBc). Static -79.9 / -68.5 dBc (ss_1v62_m40 /
+  ff_1v98_105) at L=2, -75.1 / -71.3 at L=3; 12 kHz -70.1 / -73.2 and -68.55 / -78.7.
+  **Cause of the miss:** headroom at ff_1v62_105 (crossings): -3.6 mV with the cascodes' body
+  tied (their Vds), +0.5 mV without (the divider's pass device: zap - yp lost the 70 mV);
+  the dump cascode keeps only 80 mV, so vz cannot follow yp up. The tied body also couples
+  the gate to yp's even-order ripple (2f ripple on vtune 0.36 against 0.22 mV), so 12 kHz at
+  ss_1v62_m40 got worse. **Fix:** taken out.
+- **Tried on the way (hand runs of the deck):** the divider at four times W/L (W=80 L=1 or
+  W=160 L=2, vb's diode to match): the split's static term worse (-63.7, -66.1 dBc at
+  ss_1v62_m40); W=80 L=4: the same static term, -63.0 dBc at 12 kHz; the output cascodes at
+  four times W: no change; yp and zp raised 47 and 50 mV in the generator: the copy term at
+  ff_1v98_105 -68.3 dBc, the dump cascode's headroom spent; M2/M3's degeneration at 21 kOhm
+  (L=3): -61.0 dBc at ff_1v98_105 (M3 at the weak-inversion knee). The copy error at ff is
+  M3's Vds at the current's crest (0.19 V against 4 UT = 0.13 V), not M2's.
+- **Attempt 3 (kept): M2/M3 at L=3 and Rdeg 73.5 kOhm (alpha 0.90 at lock):** the split's
+  share of the output goes as alpha (1 - alpha)/(2 alpha - 1) (0.146 at 0.875, 0.112 at 0.90)
+  and the signal current falls 5 %. gm_hd3 (`signoff sim signoff/modulator.toml gm_hd3
+  --corner C --samples 0 --at ftone_khz=F`): 0.5 / 3 / 12 kHz -80.33 / -80.79 / -83.91 dBc tt,
+  -75.22 / -74.89 / -70.90 ss_1v62_m40, -70.48 / -70.61 / -72.33 ff_1v98_105; crossings
+  (signoff/crossings.toml): -70.51 / -70.68 / -73.25 ff_1v62_105, -74.14 / -74.00 / -72.13
+  ss_1v62_m40_rlow, -71.66 / -71.99 / -74.54 ff_1v98_105_rhigh, -75.50 / -75.17 / -71.20
+  ss_1v98_m40. Rows (-68 dBc) met everywhere; the design aim (-76) is missed at ff (the copy
+  term, -69.0 dBc static) and at 12 kHz at the slow corners (the split's 2f term through
+  vtune, vb and vz). With it: headroom +106.8 mV ss_1v62_m40, +65.5 ff_1v62_105 (was 73.2);
+  tune_startup 40.54 us ss_1v62_m40, 29.65 tt, 20.46 ff_1v98_105, 45.55 ss_1v98_m40, 31.81
+  ss_1v62_m40_rlow, 22.94 ff_1v62_105, 28.17 ff_1v98_105_rhigh (1 us ramp; limit 50).
+  **Open:** Rdeg 80 kOhm gives static -84.2 / -70.8 dBc (ss_1v62_m40 / ff_1v98_105, L=2) and
+  87 kOhm -89.5 / -73.3, but they leave less than +20 % of Gm above the lock (the tuning
+  range the architecture asks of the unit); the copy term at ff needs M3's Vds matched to
+  M2's without a cascode under xp (no room at ss_1v62_m40).
