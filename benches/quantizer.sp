@@ -5,9 +5,9 @@ Quantizer: comparator, kit flip-flop on the falling clock, two kit inverters, da
 * flip-flop sky130_fd_sc_hd__dfrtn_1 retimes q at clk falling; two sky130_fd_sc_hd__inv_2
 * make db = not Q and d = Q, driving the dac. The dac's outputs feed 0 V ammeters into
 * MIM loads (12 pF at o1p/o1n, 5 pF at o2p/o2n) held at 0.9 V by 10 kOhm res_high_po.
-* pg/pc/ng/nc come from diode-connected unit devices fed 1.0 uA by bench currents through
-* resistors (pc, nc: the cascode diode over 400 kOhm leaves the unit device 0.4 V of Vds), so
-* this bench holds the quantizer apart from dacref; dacref_loop and mod_dc run the DAC with it.
+* pg/pc/ng/nc come from the DAC reference itself (ip/dacloop.spice, as in the modulator), so the
+* units run at the reference's Vds (0.31 V); before, unit diodes fed by bench currents stood in,
+* the cascode diodes over 400 kOhm (0.4 V of Vds).
 * Figures: comp_res_ns (clk rise to the latch's differential output at vdd/2, 1 mV settled
 * input, worst of both signs), comp_q_ns (clk rise to q at vdd/2 at the cycles where q
 * changes, worst; the input there is printed as vin_flip_mv, the smallest), kick_diff_mv and
@@ -17,6 +17,7 @@ Quantizer: comparator, kit flip-flop on the falling clock, two kit inverters, da
 * (the signal-dependent part) and the skew it equals.
 .include ../ip/comparator.spice
 .include ../ip/dac.spice
+.include ../ip/dacloop.spice
 .param fclk_mhz=5.12
 .param tper={1e-6/fclk_mhz}
 .csparam tper={1e-6/fclk_mhz}
@@ -56,25 +57,25 @@ cw_q q 0 3f
 cw_qb qb 0 3f
 cw_bs bs 0 5f
 
-* dac bias (stands in for dacref): unit devices as diodes at 1.0 uA
-ipg pgi 0 1u
-rpg pg pgi 10k
-xbpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ipc pci 0 1u
-rpc pc pci 10k
-rpcs vdd pcs 400k
-xbpc pc pc pcs vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ing 0 ngi 1u
-rng ngi ng 10k
-xbng ng ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ign 0 nci 1u
-rnc nci nc 10k
-rncs ncs 0 400k
-xbnc nc nc ncs 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cpg pg 0 1p
-cpc pc 0 1p
-cng ng 0 1p
-cnc nc 0 1p
+* dac bias: the DAC reference as in the modulator (ip/dacloop.spice: erramp_p, dacref and the
+* bridge copy), fed by the ladder's vd (vref 1.2 V through 100 Ohm) and the bias cell's ib10;
+* the bias cell's other outputs parked at vdd through 1 Ohm
+vvref vref_s 0 {vref}
+rvref vref_s vref 100
+xlad vref 0 vcm v1p v1n vtp vtn vdp vdn refladder
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+rpk0 ib0 vdd 1
+rpk1 ib1 vdd 1
+rpk2 ib2 vdd 1
+rpk3 ib3 vdd 1
+rpk4 ib4 vdd 1
+rpk5 ib5 vdd 1
+rpk6 ib6 vdd 1
+rpk7 ib7 vdd 1
+rpk8 ib8 vdd 1
+rpk9 ib9 vdd 1
+rpk11 ib11 vdd 1
+xdref vdd 0 vdp vdn pg pc ng nc ib10 dacloop
 
 xdac vdd 0 pg pc ng nc d db o1p o1n o2p o2n dac
 * ammeters: i(vmXX) is the current the dac sources into each load

@@ -4,7 +4,7 @@
 * into integrator 2's nodes o2p/o2n. d = 1 (db = 0): sinks Idac from o1p and o2p, sources
 * Idac into o1n and o2n; d = 0: the reverse. d/db swing rail to rail (kit inverters).
 * THE UNIT (as dacref biases it): pfet_01v8 W=2 L=4 (gate pg, source vdd) under a
-* pfet_01v8 W=2 L=1 cascode (gate pc) sources 1.0 uA; nfet_01v8 W=4 L=16 (gate ng) under an
+* pfet_01v8_lvt W=2 L=1 cascode (gate pc) sources 1.0 uA; nfet_01v8 W=4 L=16 (gate ng) under an
 * nfet_01v8 W=1 L=1 cascode (gate nc) sinks 1.0 uA. Idac1 repeats the unit six times as
 * separate devices (each its own mismatch draw, as drawn); Idac2 scales the unit's widths
 * (w2p, w2n below, the unit's L) to 0.807 unit.
@@ -13,13 +13,13 @@
 * ~ W*L); an on switch drops 0.06 to 0.08 V at 6 uA (tt).
 * pMOS switches are pfet_01v8_lvt: a pfet_01v8 (|Vth| ~ 1 V at ss) would not turn on with
 * its source at 0.9 to 1.05 V and its gate at 0 V.
-* Headroom, with the unit given 0.4 V of Vds (bench bias; quantizer bench and a DC run):
-*   pMOS side, ss_1v62_m40: unit drain 1.22 V, switch drop 0.08 V at 6 uA, so the cascode
-*   keeps 0.09 V at an output of 1.05 V; Rout 236 MOhm there. The unit's pfet_01v8 W=2 L=1
-*   cascode needs Vsg ~1.3 V at 1 uA cold, so pc falls to about -0.06 V at 1.62 V:
-*   so dacref (ip/dacref.spice) gives every unit 0.25 V of Vds instead, keeping pc >= 0.
-*   nMOS side: unit drain 0.40 V, switch drop 0.06 V; integrator 2's 0.65 V trough leaves
-*   the cascode 0.19 V.
+* Headroom: dacref (ip/dacref.spice) gives every unit 0.31 V of Vds. The pMOS cascodes are
+*   pfet_01v8_lvt: as pfet_01v8 (Vsg ~1.3 V at 1 uA cold) pc fell toward 0 V at 1.62 V and
+*   dacref's translator copy could not drive it. The units' margin over Vdsat (headroom bench,
+*   reset state): 118 mV (pMOS) and 172 mV (nMOS) at ss_1v62_m40, 75 and 100 mV at
+*   ff_1v62_105, where the pMOS unit's Vdsat is 0.26 V (Idac2's 65 mV). At the top of the
+*   swing (1.05 V at o1n, ss_1v62_m40) a pMOS cascode keeps about 0.15 V after its switch's
+*   0.08 V; at integrator 2's 0.65 V trough an nMOS cascode about 0.2 V.
 
 .subckt dac vdd vss pg pc ng nc d db o1p o1n o2p o2n
 * Idac2's device widths: the unit's widths scaled for 0.807 unit (model/runs/loop_seed.txt).
@@ -39,12 +39,12 @@ xps2 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 xps3 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xps4 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xps5 a1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc0 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc3 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc4 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc5 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc0 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc1 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc3 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc5 sp1 pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- Idac1: six units, sinking side (nfet W=4 L=16 under a W=1 L=1 cascode, as the unit)
 xns0 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns1 b1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,7 +68,7 @@ xsn1n o1n db sn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * ---- Idac2: one unit with widths w2p / w2n, same L as the unit
 xp2s a2 pg vdd vdd sky130_fd_pr__pfet_01v8 w={w2p} l=4 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
-xp2c sp2 pc a2 vdd sky130_fd_pr__pfet_01v8 w={w2p} l=1 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
+xp2c sp2 pc a2 vdd sky130_fd_pr__pfet_01v8_lvt w={w2p} l=1 ad={w2p*0.29} as={w2p*0.29} pd={2*(w2p+0.29)} ps={2*(w2p+0.29)}
 xn2s b2 ng vss vss sky130_fd_pr__nfet_01v8 w={w2n} l=16 ad={w2n*0.29} as={w2n*0.29} pd={2*(w2n+0.29)} ps={2*(w2n+0.29)}
 xn2c sn2 nc b2 vss sky130_fd_pr__nfet_01v8 w=0.81 l=1 ad={0.81*0.29} as={0.81*0.29} pd={2*(0.81+0.29)} ps={2*(0.81+0.29)}
 * Idac2 steering: minimum switches (0.807 uA drops a few mV)

@@ -53,12 +53,12 @@
 * 150 kOhm x 2 uA = 0.30 V of degeneration (bias-source matching, DR-6)
 xrbd vdd sbd vss sky130_fd_pr__res_high_po w=0.35 l=150
 * diode W=2 L=4 at 2 uA, as every ib receiver
-xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xmbd ib ib sbd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * half copies (W=1, 300 kOhm: same 0.3 V): 1 uA into nb, 1 uA into the cascode-gate diode
 xrbn vdd sbn vss sky130_fd_pr__res_high_po w=0.35 l=300
-xmbn nb ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmbn nb ib sbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xrbv vdd sbv vss sky130_fd_pr__res_high_po w=0.35 l=300
-xmbv vbn ib sbv vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xmbv vbn ib sbv vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * nMOS reference diode W=8 L=8 at 1 uA (sinks: W=72, 9 uA; tail-diode pull: W=8, 1 uA)
 xmnd nb nb snd vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xrnd snd vss vss sky130_fd_pr__res_high_po w=0.35 l=107
@@ -68,10 +68,11 @@ xmnt pt nb snt vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2
 xrnt snt vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 * tail diode: pfet_01v8_lvt W=4 L=4 at 1 uA, no degeneration (tail headroom at ss cold)
 xmpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* cascode-gate diode: the cascodes' device at their current (lvt W=4 L=2, 1 uA) on 250 kOhm:
-* vbn = 0.25 V + Vgs(cascode), so fa = fb = 0.25 V at every corner
+* cascode-gate diode: the cascodes' device at their current (lvt W=4 L=2, 1 uA) on 278 kOhm:
+* vbn = 0.28 V + Vgs(cascode), so fa = fb = 0.28 V at every corner (250 kOhm before: the
+* sinks had 39 mV of margin at ss_1v62_m40, headroom bench)
 xmvb vbn vbn svb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrvb svb vss vss sky130_fd_pr__res_high_po w=0.35 l=265
+xrvb svb vss vss sky130_fd_pr__res_high_po w=0.35 l=295
 
 * ---- tails: pair 1 8.8 uA (two W=17.6 L=4 copies of pt into s1), pair 2 8.0 uA (two W=16
 * L=4 into s2): the 10 % start-up imbalance (see above), four times the first circuit's
@@ -113,14 +114,18 @@ xmcb out vbn fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} 
 * (dacref_loop vd error -0.95 %; -0.43 % with 160 kOhm). lvt W=4 L=8 main devices, each
 * over 100 kOhm (0.1 V) from vdd for their match (DR-15; 0.2 V with the first circuit's 11 uS
 * pairs; their error current now meets 73 uS, and 0.2 V left xmca in triode at ss_1v62_m40);
-* (matching, ro), W=8 L=2 cascodes.
+* (matching, ro), W=8 L=2 cascodes. Now W=8 L=8 main devices, W=32 L=2 cascodes and 120 kOhm:
+* mpa's Vsd is Vsg(mpa) - I rsb and mla's Vsg(mla) - Vsg(mpa) + I rsb, while the bias cell's
+* current moves I by 1.8 times between ss_1v62_m40 and ff_1v62_105; with W=4 / W=8 and 160 kOhm
+* xmca sat 17 mV under Vdsat at ff_1v62_105 (ya 0.42 V, fold node 0.32 V; headroom bench): the
+* wide cascode's low overdrive lets a smaller I rsb serve both ends.
 xrla vdd sla vss sky130_fd_pr__res_high_po w=0.35 l=107.5
-xmla da pa sla vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmpa pa ya da vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrsb pa ya vss sky130_fd_pr__res_high_po w=0.35 l=170
+xmla da pa sla vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xmpa pa ya da vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+xrsb pa ya vss sky130_fd_pr__res_high_po w=0.35 l=125
 xrlb vdd slb vss sky130_fd_pr__res_high_po w=0.35 l=107.5
-xmlb db pa slb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xmpb out ya db vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xmlb db pa slb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xmpb out ya db vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 
 * estimated wire loads
 cw_fa fa vss 3f

@@ -25,29 +25,26 @@
 *   Mcn, Mcp carry 2 uA at tt (1.0 uA at ss with res low: Is falls to ~5.7 uA with the bias
 *   cell's PTAT current while Io = vt/Rt rises to 4.7 uA). Input resistance at rp, rn:
 *   1/gm ~ 17 kOhm against the replica's ~20 MOhm output resistance (0.1 % of its current).
-* Gate bias: a chain from vdd, Mgt (2 uA) - diode Mdn (copy of Mcn, drain = gate = gn) - node z -
-*   diode Mdp (copy of Mcp, gate = drain = gp) - Mgb (2 uA) to vss. An nMOS follower (OTA, vcm
-*   in, z out) holds z = vcm and takes the chain's mismatch; at 2 uA in Mcn, Mcp,
-*   rp = gn - Vgs(Mcn) = z and rn = gp + Vsg(Mcp) = z. The common gates' current moves with
-*   Io over the res corners (1 to 3 uA): rp, rn move by n UT ln(I/2 uA), within +-20 mV of vcm.
+* Gate bias: a chain from vdd, Mgt (1 uA) - diode Mdn (Mcn's device at its density, drain = gate
+*   = gn) - node z - diode Mdp (likewise of Mcp, gate = drain = gp) - Mgb (1 uA) to vss. An nMOS
+*   follower (OTA, vcm in, z out) holds z = vcm and takes the difference of Mgt's and Mgb's
+*   currents (up to its 1 uA tail). At 2 uA in Mcn, Mcp, rp = gn - Vgs(Mcn) = z and
+*   rn = gp + Vsg(Mcp) = z. The common gates' current moves with Io over the res corners (1 to
+*   3 uA): rp, rn move by n UT ln(I/2 uA), within +-20 mV of vcm.
 *   Mcn, Mdn, Mcp, Mdp have body tied to source (isolated wells: no body effect, so gn stays
-*   low enough for the 2 uA source Mgt at 1.62 V).
+*   low enough for the source Mgt at 1.62 V).
 * Current at tt: 2 (ib) + 2 (nMOS reference) + 2 (ibo, the cmfb's) + 1 (ibs, the start-up's)
-*   + 2 (chain) + 1 (follower) + 6 (side p) + 6 (side n) = 22 uA (the cmfb's 2 uA was the bias
-*   cell's before).
+*   + 1 (chain) + 0.5 + 0.5 (the chain ends' gate references) + 1 (follower) + 6 (side p)
+*   + 6 (side n) = 22 uA.
 * Headroom (ss_1v62_m40, 1.62 V; ff at 1.62 V, 105 C with the bias cell's current x1.45):
 *   a = vcm + 0.18 = 1.08 V: Mbp Vsd = 1.62 - 1.08 - 0.2 (x1.45: 0.29) = 0.34 (0.25) V
 *     >= Vdsat 0.12 V + 50 mV;
 *   b = vcm - 0.18 = 0.72 V: Msn Vds = 0.72 - 0.2 (0.29) = 0.52 (0.43) V >= 0.15 + 0.05 V;
 *   Mcn Vds = a - rp, Mcp Vsd = rn - b: 0.18 V with rp = rn = vcm (the drop is 3.5 vt / 2 at
-*     every res corner); at ss_1v62_m40, with rp 20 mV high and rn 44 mV low (below), 0.16
-*     and 0.13 V against Vdsat (weak inversion, ~0.1 V) + 50 mV: 10 to 20 mV short at Mcp;
-*   gn = 1.41 V, gp = 0.23 V at ss_1v62_m40 (operating point of tune_startup, schematic): the
-*     chain's sources Mgt (Vsd 0.07 V) and Mgb (Vds 0.09 V) are below Vdsat + 50 mV there.
-*     They only set the chain's current, and the follower supplies their difference at z
-*     (up to its 1 uA tail): rp, rn sit 20 mV above and 44 mV below vcm at lock (tune_loop,
-*     ss_1v62_m40: rep_cm_v 0.888 V, rep_diff_v 0.065 V); no row depends on them. Open: less
-*     degeneration under Mgt and Mgb (not needed for matching) would restore the margin.
+*     every res corner);
+*   gn ~1.35 V, gp ~0.29 V at ss_1v62_m40: the chain's ends Mgt and Mgb drop 50 mV on their
+*     resistors (0.2 V as copies of ib's diode and nr left them 31 mV under and 3 mV over
+*     Vdsat + 50 mV there); their margins are the headroom bench's.
 .subckt repbuf vdd vss rp rn a b vcm ib ibo ibs
 
 * ---- bias: receiver of ib (2.0 uA); 0.2 V of res_high_po under every pMOS and nMOS source
@@ -100,28 +97,58 @@ xmcp b gp rn rn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad={20*0.29} as={20*0.
 xmsn b nr ssn vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 xrsn ssn vss vss sky130_fd_pr__res_high_po w=0.35 l=33.3
 
-* ---- gate chain, 2 uA: Mgt - Mdn (gn) - z - Mdp (gp) - Mgb
-* xrgt: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
-xrgt0 vdd rgt_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgt1 rgt_1 sgt vss sky130_fd_pr__res_high_po w=0.35 l=50
-xmgt gn ib sgt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-* Mdn, Mdp: the common gates' devices at their lock current (2 uA at tt)
-xmdn gn gn z z sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-xmdp gp gp z z sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
-xmgb gp nr sgb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* xrgb: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
-xrgb0 sgb rgb_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgb1 rgb_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+* ---- gate chain, 1 uA: Mgt - Mdn (gn) - z - Mdp (gp) - Mgb. The chain's ends have their own
+* gate references with 50 mV of degeneration (the chain only sets gn - z and z - gp; any
+* difference between Mgt's and Mgb's currents is the follower's, up to its 1 uA tail): as
+* copies of ib's diode and of nr (0.2 V) they had Vsd 0.07 V and Vds 0.09 V at ss_1v62_m40,
+* under Vdsat + 50 mV (headroom bench, reset state)
+* Mgt's gate gt: diode W=16 L=4 at 0.5 uA over 100 kOhm (50 mV), fed by a copy of nr (W=1,
+* 400 kOhm: 0.5 uA); Mgt W=32 L=4 at 1 uA over 50 kOhm (50 mV): low density, Vdsat ~65 mV
+xmgs gt nr sgs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* xrgs: 400 um as 8 series units of 50 um (the layout draws straight units of at most 50 um)
+xrgs0 sgs rgs_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs1 rgs_1 rgs_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs2 rgs_2 rgs_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs3 rgs_3 rgs_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs4 rgs_4 rgs_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs5 rgs_5 rgs_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs6 rgs_6 rgs_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs7 rgs_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+* xrgd: 100 um as 2 series units of 50 um
+xrgd0 vdd rgd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgd1 rgd_1 sgd vss sky130_fd_pr__res_high_po w=0.35 l=50
+xmgd gt gt sgd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+xrgt vdd sgt vss sky130_fd_pr__res_high_po w=0.35 l=50
+xmgt gn gt sgt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+* Mdn, Mdp: the common gates' devices at their density (half of Mcn, Mcp at half their 2 uA)
+xmdn gn gn z z sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xmdp gp gp z z sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+* Mgb's gate gb: diode W=2 L=4 at 0.5 uA over 100 kOhm (50 mV), fed by a copy of ib's diode (W=4,
+* 400 kOhm: 0.5 uA); Mgb W=4 L=4 at 1 uA over 50 kOhm (50 mV)
+* xrgq: 400 um as 8 series units of 50 um
+xrgq0 vdd rgq_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq1 rgq_1 rgq_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq2 rgq_2 rgq_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq3 rgq_3 rgq_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq4 rgq_4 rgq_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq5 rgq_5 rgq_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq6 rgq_6 rgq_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgq7 rgq_7 sgq vss sky130_fd_pr__res_high_po w=0.35 l=50
+xmgq gb ib sgq vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xmgbd gb gb sgbd vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* xrgbd: 100 um as 2 series units of 50 um
+xrgbd0 sgbd rgbd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgbd1 rgbd_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xmgb gp gb sgb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrgb sgb vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ---- follower: holds z at vcm. nfet_01v8_lvt pair W=4 L=2 (weak inversion at 0.5 uA a side;
 * its offset moves rp and rn together, a common-mode shift the replica tolerates), pMOS
-* mirror, 1 uA tail (half the reference: W=2 L=4 over 200 kOhm)
-xmft ft nr sft vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* xrft: 200 um as 4 series units of 50 um (the layout draws straight units of at most 50 um)
-xrft0 sft rft_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrft1 rft_1 rft_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrft2 rft_2 rft_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrft3 rft_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+* mirror, 1 uA tail: a copy of Mgb's gate reference gb (W=4 L=4 over 50 kOhm, 50 mV), as Mgb;
+* as half of nr (W=2 L=4 over 200 kOhm, 0.2 V) it had Vds 0.17 V against Vdsat 0.19 V at
+* ff_1v62_105 (headroom bench): the tail current only sets the follower's range
+xmft ft gb sft vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrft sft vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmf1 fd vcm ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmf2 z z ft vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xmfd fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

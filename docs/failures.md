@@ -733,3 +733,51 @@ vdd in a scratch copy of the run (the mend noted above).
   0.88 to 1.31 % over the five samples again; tune_startup 45.6 us at ss_1v98_m40); the span
   figures of attempt 2 stay in the bridge notes, and bridge-span stays pending.
 
+
+## Headroom outside integrator 1 (DR-23; schematic, `signoff sim ... headroom`, 2026-12-24)
+
+- **Symptom:** with every transistor of the modulator judged in its reset state (the headroom
+  bench's second fixture), devices sat under Vdsat + 50 mV where no bench had looked: at
+  ss_1v62_m40 dacref's translator copy mnp (Vds 20 mV, Vdsat 53 mV), erramp_n's mbm (-25 mV of
+  margin), repbuf's chain ends Mgt (-31 mV) and Mgb (+3 mV), erramp_p's fold sinks (+39 mV);
+  at the crossing ff_1v62_105 erramp_n's mbm (-207 mV: Vsd 0.11 V, Vdsat 0.32 V), its mirror
+  cascode mpa (-47 mV) and input pair (+31 mV), repbuf's follower tail mft (-18 mV) and
+  erramp_p's diode-side cascode xmca (-17 mV). **Cause:** current sources gated from a
+  degenerated bias diode keep about Vgate + |Vth| - Vdrain of margin in strong inversion,
+  whatever their width and resistor; the bias cell's PTAT current (x1.4 hot, x0.8 cold) moves
+  every I.R drop, so a stack sized at tt lost its margin at one end: 0.43 V across erramp_n's
+  0.3 V degeneration at ff_1v62_105, the self-biased mirrors' I rsb split between their main
+  device and cascode. dacref's pc came from a pfet_01v8 cascode diode needing 1.32 V of Vsg at
+  ss_1v62_m40, which pulled mnp into triode. **Fix:** dacref's cascodes and pc's diode as
+  pfet_01v8_lvt, the units at 0.31 V of Vsd (290 kOhm); erramp_n's bias at 0.1 V of
+  degeneration with a W=32 diode, mcb W=1, the mirror's cascodes W=64 and rsb 68 kOhm; repbuf's
+  chain ends and follower tail from their own 50 mV-degenerated gate references (chain at 1 uA);
+  erramp_p's fold nodes at 0.28 V, its mirror W=8 / W=32 with 118 kOhm.
+- **Symptom:** the headroom bench with both fixtures powered took 12 minutes a run at
+  ss_1v62_m40: at every operating point Newton, gmin and source stepping failed and ngspice
+  fell back to its transient operating point. **Cause:** the two circuits solved as one
+  matrix: the whole modulator's and the crest fixture's closed tuning loop each converge by a
+  different method. **Fix:** each fixture is solved with the other's supply, reference and
+  input at 0 V (about 1 min at ff_1v62_105, 4 to 5 min at ss_1v62_m40).
+
+## The comparator's SR latch at the operating point (DR-24; schematic, `signoff sim ... idd_blocks --corner tt`, 2026-12-24)
+
+- **Symptom:** with rst_n low and clk low the comparator drew 29.1 uA and the kit flip-flop
+  2.0 uA at tt (idd_blocks), q = qb = 0.87 V: the NAND SR latch at its metastable midpoint; a
+  nodeset q = 0, qb = 1.5 V in the comparator's cell did not change it. **Cause:** the signoff
+  runs' ngspice (compatibility mode hsa) reaches the operating point by dynamic gmin stepping,
+  which starts from the large-gmin solution (every node near 0 V, q = qb) and follows the
+  symmetric branch to the end; the nodeset only seeds Newton. **Fix:** xb2 (qb's pull-up from
+  q) W=1.2 against xq2's 1: the imperfect latch's continued branch is the stored state q = 0,
+  qb high (comparator 3.4 nA, flip-flop 3.7 nA at tt); the nodeset stays for Newton.
+
+## DAC noise against the units' Vsd (schematic, benches/model_dacnoise.sp by hand at tt, 2026-12-24)
+
+- **Symptom:** raising the DAC's and the reference's units from 0.25 to 0.33 V of Vsd (the
+  headroom fix's first value) raised the DAC's output noise current, integrated 1 Hz to 40 kHz,
+  from 558.4 to 581.2 pA rms (+4.1 %), and to 10 kHz from 403.9 to 427.0 pA (+5.7 %). **Cause:**
+  the kit's pfet_01v8 flicker grows with Vds: the eight reference units and six DAC units
+  (about 35 % of the DAC's in-band noise power) rose 8 % each in rms. **Fix:** the least Vsd
+  that keeps 50 mV at ff_1v62_105, where the units' Vdsat is 0.26 V (0.31 V, 290 kOhm: 576.4 /
+  422.1 pA), and pg's filter at 75 kOhm with 29 pF (100 kOhm, 22 pF before: 10 % of the fast
+  band's noise power): 569.9 / 419.4 pA, still 2.1 % and 3.8 % over the circuit before.
