@@ -100,7 +100,10 @@ cw_bsm bsm 0 20f
 
 .nodeset v(vtune)=1.0 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .nodeset v(xm.vtune)=0.9 v(xm.vcm)=0.9 v(xm.o1p)=0.9 v(xm.o1n)=0.9 v(xm.o2p)=0.9 v(xm.o2n)=0.9
-* the comparator's SR latch: its own nodeset (ip/comparator.spice) starts it in a stored state
+* the comparator's SR latch held in its stored state q = 0, qb high while fixture B's point is
+* solved (.ic, no uic), then released for 5 ns: with op alone gmin stepping ended on the latch's
+* metastable midpoint (docs/failures.md)
+.ic v(xm.q)=0 v(xm.qb)={vdd}
 * Convergence of the closed tuning loop (docs/failures.md, tuning loop): the operating point of
 * the loop (erramp_n's cascoded output on vtune, the gm_units' divider) is found by source
 * stepping only with gmin 1e-10 S (100 pA/V across each junction, against uA currents); at
@@ -114,7 +117,7 @@ set num_threads=1
 * capacitor at 0 V with the supplies on and runs 300 us in 100 ns steps: a power-up, which
 * tune_startup settles within 90 us at every corner; its default 10 us stopped mid-start-up.
 optran 1 1 1 100n 300u 0
-save v(o1p) v(o1n) v(vddm_s) v(vrefm_s) v(cmm_s)
+save v(o1p) v(o1n) v(vddm_s) v(vrefm_s) v(cmm_s) v(xm.q) v(xm.qb)
 echo "point vin_v vout_v device vds_v vdsat_v" > headroom.txt
 * ---- fixture B: the reset state. Each fixture is solved with the other's supply, reference and
 * input sources at 0 V (its nets then sit at 0 V: nothing to solve there): with both powered,
@@ -123,10 +126,20 @@ echo "point vin_v vout_v device vds_v vdsat_v" > headroom.txt
 alter vsup dc = 0
 alter vvref dc = 0
 alter vcmi dc = 0
-op
-let vdd_v = v(vddm_s)
-let vref_v = v(vrefm_s)
-let vcm_v = v(cmm_s)
+tran 0.1n 5n
+let n = length(time) - 1
+let vdd_v = v(vddm_s)[n]
+let vref_v = v(vrefm_s)[n]
+let vcm_v = v(cmm_s)[n]
+let q_v = v(xm.q)[n]
+let qb_v = v(xm.qb)[n]
+print q_v qb_v
+* either stored state (the transient operating point, the last resort, does not keep the
+* .ic): the latch must not sit at its midpoint
+if abs(q_v - qb_v) < vdd_v - 0.4
+  echo "headroom: the comparator's latch is at its midpoint, in neither stored state"
+  quit 1
+end
 * ngspice's own listing of every transistor (names cut to 21 characters), for the check
 show m : id > mos.txt
 * bias (20 devices): xm.xbias

@@ -9,7 +9,7 @@ idd_blocks: supply current of each block of the modulator in its reset state (DR
 *    H's by more than 0.5 % (the written-out copy has drifted from the hierarchy) or when a
 *    block's probe sums with the others to other than F's supply current.
 * The reset state, as mod_dc solves it before its clocks: rst_n low (integrators shorted,
-* flip-flop cleared), clk low (comparator precharged, its SR latch started from its nodeset),
+* flip-flop cleared), clk low (comparator precharged, its SR latch held at q = 0 while solved),
 * inputs at 0.75*vref through 1 kOhm a side, fast mode, bias, tuning loop and DAC reference in
 * lock; bs drives a kit inverter and 20 fF of wire (its supply outside the figures). Each fixture
 * is supplied through 1 Ohm with 100 nF, the reference through 100 Ohm.
@@ -25,7 +25,9 @@ idd_blocks: supply current of each block of the modulator in its reset state (DR
 * ==== fixture H: the modulator as it stands ====
 vsuph vddh_s 0 {vdd}
 rsuph vddh_s vddh 1
-cdech vddh 0 100n
+* the decoupling behind its own probe: its charging current in the 5 ns run is not the supply's
+vp_cdech vddh cdh 0
+cdech cdh 0 100n
 vvrefh vrefh_s 0 {vref}
 rvrefh vrefh_s vrefh 100
 vcmih cmh_s 0 {0.75*vref}
@@ -44,7 +46,8 @@ cw_bsh bsh 0 20f
 * ==== fixture F: the same blocks, a probe a block ====
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
-cdec vdd 0 100n
+vp_cdec vdd cd 0
+cdec cd 0 100n
 vvref vref_s 0 {vref}
 rvref vref_s vref 100
 vcmi cm_s 0 {0.75*vref}
@@ -140,33 +143,49 @@ cwd_m2c m2c 0 12f
 
 .nodeset v(xh.vtune)=0.9 v(xh.vcm)=0.9 v(xh.o1p)=0.9 v(xh.o1n)=0.9 v(xh.o2p)=0.9 v(xh.o2n)=0.9
 .nodeset v(vtune)=0.9 v(vcm)=0.9 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+* The comparator's SR latch in its stored state q = 0, qb high (the state the cleared flip-flop
+* holds too): the operating point is solved with the latch held there (.ic, no uic) and then
+* released for 5 ns; the figures are the last time point's. With op alone the signoff runs'
+* gmin stepping ended on the latch's metastable midpoint whatever its nodeset (comparator
+* 30.4 uA, flip-flop 1.8 uA at tt; docs/failures.md).
+.ic v(q)=0 v(qb)={vdd} v(xh.q)=0 v(xh.qb)={vdd}
 * gmin 1e-10 S, as mod_dc (docs/failures.md, tuning loop)
 .options gmin=1e-10
 .control
 set num_threads=1
 * last resort, as mod_dc: the transient operating point (300 us from every capacitor at 0 V)
 optran 1 1 1 100n 300u 0
-op
-let idd_ua = -1e6*i(vsuph)
-let idd_flat_ua = -1e6*i(vsup)
-let iref_ua = -1e6*i(vvref)
-let lock_err_pct = 100*((v(m1)-v(m2))/(v(vtp)-v(vtn)) - 1)
-let dref_err_pct = 100*((v(m1c)-v(m2c))/(v(vdp)-v(vdn)) - 1)
-let lockh_err_pct = 100*((v(xh.xcore.m1)-v(xh.xcore.m2))/(v(xh.vtp)-v(xh.vtn)) - 1)
-let drefh_err_pct = 100*((v(xh.xdref.m1c)-v(xh.xdref.m2c))/(v(xh.vdp)-v(xh.vdn)) - 1)
+tran 0.1n 5n
+let n = length(time) - 1
+let idd_ua = -1e6*(i(vsuph)[n] + i(vp_cdech)[n])
+let idd_flat_ua = -1e6*(i(vsup)[n] + i(vp_cdec)[n])
+let iref_ua = -1e6*i(vvref)[n]
+let lock_err_pct = 100*((v(m1)[n]-v(m2)[n])/(v(vtp)[n]-v(vtn)[n]) - 1)
+let dref_err_pct = 100*((v(m1c)[n]-v(m2c)[n])/(v(vdp)[n]-v(vdn)[n]) - 1)
+let lockh_err_pct = 100*((v(xh.xcore.m1)[n]-v(xh.xcore.m2)[n])/(v(xh.vtp)[n]-v(xh.vtn)[n]) - 1)
+let drefh_err_pct = 100*((v(xh.xdref.m1c)[n]-v(xh.xdref.m2c)[n])/(v(xh.vdp)[n]-v(xh.vdn)[n]) - 1)
+* the latch's state at the end: checked below
+let q_v = v(q)[n]
+let qb_v = v(qb)[n]
 let isum = 0
 foreach b bias vbgen gm1a gm1b rep1 rep2 cmfb1 c1 rcm repbuf erramp_n tunestart erramp_p dacref resonator gm2 cmfb2 c2 comparator logic dac load
-  let idd_{$b}_ua = 1e6*i(vp_{$b})
+  let idd_{$b}_ua = 1e6*i(vp_{$b})[n]
   let isum = isum + idd_{$b}_ua
   print idd_{$b}_ua
 end
-print idd_ua idd_flat_ua iref_ua lock_err_pct dref_err_pct lockh_err_pct drefh_err_pct
-* the supply current also feeds cdec and rsup: none at DC, so the probes sum to it
+print idd_ua idd_flat_ua iref_ua lock_err_pct dref_err_pct lockh_err_pct drefh_err_pct q_v qb_v
+* every current from vdd but the decoupling's passes a probe: the probes sum to the supply's
 let sum_err_ua = isum - idd_flat_ua
 let flat_err_pct = 100*(idd_flat_ua/idd_ua - 1)
 print sum_err_ua flat_err_pct
 if abs(lock_err_pct) > 25 or abs(dref_err_pct) > 25 or abs(lockh_err_pct) > 25 or abs(drefh_err_pct) > 25
   echo "idd_blocks: the operating point is not solved (a loop unlocked)"
+  quit 1
+end
+* either stored state (the transient operating point, the last resort, does not keep the
+* .ic): the latch must not sit at its midpoint
+if abs(q_v - qb_v) < v(vdd)[n] - 0.4
+  echo "idd_blocks: the comparator's latch is at its midpoint, in neither stored state"
   quit 1
 end
 if abs(sum_err_ua) > 0.01

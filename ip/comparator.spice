@@ -47,18 +47,17 @@ xq2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xq3 q sn mq vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xq4 mq qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb1 qb sp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* xb2 W=1.2 (xq2's is 1): with equal gates the DC solver's gmin stepping (the benches' first
-* method) tracks the latch's symmetric midpoint whatever the nodeset below; a 20 % stronger
-* pull-up of qb from q makes the solution it reaches q = 0, qb high (reset state of
-* idd_blocks: the comparator's 29 uA of crowbar at tt gone, 3.4 nA left)
-xb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb3 qb sp mb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb4 mb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * Operating point: with clk low (precharge) both latch inputs are high and the latch holds, so a
 * solver started from q = qb settles on its metastable midpoint (both gates half on: 47.9 uA of
 * crowbar a gate at tt, 399 uA at ff_1v98_105, mod_dc's op with rst_n low). The stored state
 * q = 0, qb high is Newton's starting guess (1.5 V: near the rail at every supply); a guess,
-* not a constraint. Gmin stepping does not keep it: xb2's width (above) does.
+* not a constraint. Gmin stepping (the signoff runs' first method, ngspice's hsa mode) starts
+* from its own large-gmin point and does not keep it, nor did xb2 at W=1.2 (the midpoint moved,
+* 30 uA at tt): benches that judge the reset state hold the latch with .ic while solving it
+* (headroom, idd_blocks; docs/failures.md).
 .nodeset v(q)=0 v(qb)=1.5
 
 * estimated wire load

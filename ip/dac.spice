@@ -18,8 +18,8 @@
 *   dacref's translator copy could not drive it. The units' margin over Vdsat (headroom bench,
 *   reset state): 118 mV (pMOS) and 172 mV (nMOS) at ss_1v62_m40, 75 and 100 mV at
 *   ff_1v62_105, where the pMOS unit's Vdsat is 0.26 V (Idac2's 65 mV). At the top of the
-*   swing (1.05 V at o1n, ss_1v62_m40) a pMOS cascode keeps about 0.15 V after its switch's
-*   0.08 V; at integrator 2's 0.65 V trough an nMOS cascode about 0.2 V.
+*   swing (1.05 V at o1n, ss_1v62_m40) a pMOS cascode keeps about 0.18 V after its switch's
+*   0.08 V (estimated from those drops, not simulated at the swing).
 
 .subckt dac vdd vss pg pc ng nc d db o1p o1n o2p o2n
 * Idac2's device widths: the unit's widths scaled for 0.807 unit (model/runs/loop_seed.txt).

@@ -102,18 +102,15 @@ xrsn ssn vss vss sky130_fd_pr__res_high_po w=0.35 l=33.3
 * difference between Mgt's and Mgb's currents is the follower's, up to its 1 uA tail): as
 * copies of ib's diode and of nr (0.2 V) they had Vsd 0.07 V and Vds 0.09 V at ss_1v62_m40,
 * under Vdsat + 50 mV (headroom bench, reset state)
-* Mgt's gate gt: diode W=16 L=4 at 0.5 uA over 100 kOhm (50 mV), fed by a copy of nr (W=1,
-* 400 kOhm: 0.5 uA); Mgt W=32 L=4 at 1 uA over 50 kOhm (50 mV): low density, Vdsat ~65 mV
-xmgs gt nr sgs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* xrgs: 400 um as 8 series units of 50 um (the layout draws straight units of at most 50 um)
+* Mgt's gate gt: diode W=16 L=4 at 0.5 uA over 100 kOhm (50 mV), fed by xmgs, a copy of Mgb's
+* gate diode (below: W=2, 100 kOhm, 0.5 uA), so Mgt's and Mgb's currents come from one source
+* and the follower corrects only their mismatch (fed from nr apart, their difference moved z
+* and the replica's outputs 13 mV at tt: the follower's output current needs gm x offset);
+* Mgt W=32 L=4 at 1 uA over 50 kOhm (50 mV): low density, Vdsat ~65 mV
+xmgs gt gb sgs vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* xrgs: 100 um as 2 series units of 50 um (the layout draws straight units of at most 50 um)
 xrgs0 sgs rgs_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs1 rgs_1 rgs_2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs2 rgs_2 rgs_3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs3 rgs_3 rgs_4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs4 rgs_4 rgs_5 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs5 rgs_5 rgs_6 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs6 rgs_6 rgs_7 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrgs7 rgs_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrgs1 rgs_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * xrgd: 100 um as 2 series units of 50 um
 xrgd0 vdd rgd_1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrgd1 rgd_1 sgd vss sky130_fd_pr__res_high_po w=0.35 l=50

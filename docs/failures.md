@@ -765,11 +765,16 @@ vdd in a scratch copy of the run (the mend noted above).
 - **Symptom:** with rst_n low and clk low the comparator drew 29.1 uA and the kit flip-flop
   2.0 uA at tt (idd_blocks), q = qb = 0.87 V: the NAND SR latch at its metastable midpoint; a
   nodeset q = 0, qb = 1.5 V in the comparator's cell did not change it. **Cause:** the signoff
-  runs' ngspice (compatibility mode hsa) reaches the operating point by dynamic gmin stepping,
-  which starts from the large-gmin solution (every node near 0 V, q = qb) and follows the
-  symmetric branch to the end; the nodeset only seeds Newton. **Fix:** xb2 (qb's pull-up from
-  q) W=1.2 against xq2's 1: the imperfect latch's continued branch is the stored state q = 0,
-  qb high (comparator 3.4 nA, flip-flop 3.7 nA at tt); the nodeset stays for Newton.
+  runs' ngspice (compatibility mode hsa) reaches the operating point by gmin stepping, which
+  starts from its own large-gmin point (every node near 0 V, q = qb) and tracks the symmetric
+  solution; the nodeset only seeds Newton. Attempt: xb2 (qb's pull-up from q) at W=1.2 against
+  xq2's 1 reached q = 0 by dynamic gmin stepping in one circuit state and the midpoint again
+  (30.4 uA) by true gmin stepping after other blocks changed, so it was taken out. **Fix:** the
+  benches that judge the reset state (headroom, idd_blocks) solve it with the latch held at
+  q = 0, qb = vdd (.ic, no uic) and release it for 5 ns, reading the last time point, and fail
+  when the latch is not there; the comparator keeps its nodeset for Newton. mod_dc's idd_op_ua
+  (its op before the clocks) still reads the midpoint; its idd_ua row averages clocks 33 to 160,
+  where the latch has resolved.
 
 ## DAC noise against the units' Vsd (schematic, benches/model_dacnoise.sp by hand at tt, 2026-12-24)
 
@@ -780,4 +785,12 @@ vdd in a scratch copy of the run (the mend noted above).
   (about 35 % of the DAC's in-band noise power) rose 8 % each in rms. **Fix:** the least Vsd
   that keeps 50 mV at ff_1v62_105, where the units' Vdsat is 0.26 V (0.31 V, 290 kOhm: 576.4 /
   422.1 pA), and pg's filter at 75 kOhm with 29 pF (100 kOhm, 22 pF before: 10 % of the fast
-  band's noise power): 569.9 / 419.4 pA, still 2.1 % and 3.8 % over the circuit before.
+  band's noise power): 570.0 / 419.5 pA, still 2.1 % and 3.9 % over the circuit before (with
+  the final erramp_p; noise integrated by ngspice's noise summary on the deck's circuit, tt).
+- **Symptom (DR-24, the DAC reference's budget):** dacref draws 22.9 uA at tt (idd_blocks)
+  against the plan's 5 uA. **Cause:** Iref = vd/Rt = 8 uA into the bridge copy alone exceeds
+  it; ng's twelve unit pairs (12 uA) set the ng generation's share of the DAC's noise (6/N of
+  one pair's); pc, nc and the servo's diode take 1 uA each. Attempt: ng from eight pairs
+  (-4 uA): the DAC's noise 582.0 / 431.8 pA (1 Hz to 40 kHz / 10 kHz, tt) against 570.0 /
+  419.5 with twelve, so not kept. **Fix:** none within the noise: the budget stays open
+  (docs/power.md).
