@@ -50,6 +50,15 @@ xb1 qb sp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb3 qb sp mb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb4 mb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* Operating point: with clk low (precharge) both latch inputs are high and the latch holds, so a
+* solver started from q = qb settles on its metastable midpoint (both gates half on: 47.9 uA of
+* crowbar a gate at tt, 399 uA at ff_1v98_105, mod_dc's op with rst_n low). The stored state
+* q = 0, qb high is Newton's starting guess (1.5 V: near the rail at every supply); a guess,
+* not a constraint. Gmin stepping (the signoff runs' first method, ngspice's hsa mode) starts
+* from its own large-gmin point and does not keep it, nor did xb2 at W=1.2 (the midpoint moved,
+* 30 uA at tt): benches that judge the reset state hold the latch with .ic while solving it
+* (headroom, idd_blocks; docs/failures.md).
+.nodeset v(q)=0 v(qb)=1.5
 
 * estimated wire load
 cw_tail tail vss 1f
