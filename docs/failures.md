@@ -795,6 +795,7 @@ at ss_1v62_m40 (copy -74.4 at 0 deg, split -69.6 at 180 deg: they cancel there).
   87 kOhm -89.5 / -73.3, but they leave less than +20 % of Gm above the lock (the tuning
   range the architecture asks of the unit); the copy term at ff needs M3's Vds matched to
   M2's without a cascode under xp (no room at ss_1v62_m40).
+
 ## Headroom outside integrator 1 (DR-23; schematic, `signoff sim ... headroom`, 2026-12-24)
 
 - **Symptom:** with every transistor of the modulator judged in its reset state (the headroom
