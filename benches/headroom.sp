@@ -12,8 +12,9 @@ headroom: saturation margin of every device that must be saturated (DR-4, DR-13,
 *    "crest vin vout device vds vdsat".
 * B. The whole modulator (ip/modulator.spice, instance xm) in its reset state, as mod_dc
 *    solves it before its clocks: rst_n low (integrators shorted, flip-flop cleared), clk low
-*    (comparator precharged), inputs at 0.9 V through 1 kOhm, fast mode; bias, tuning loop
-*    and DAC reference in lock. Every MOSFET of every block and of the kit cells in it:
+*    (comparator precharged, its latch in a stored state), inputs at 0.9 V through 1 kOhm,
+*    fast mode; bias, tuning loop and DAC reference in lock; the values are the last point of
+*    a 5 ns run from that operating point. Every MOSFET of every block and of the kit cells in it:
 *    rows "reset 0 0 device vds vdsat" (device: its path from xm). The lists below name every
 *    transistor of each cell file; the post script checks them against ngspice's own listing
 *    of the fixture's transistors (mos.txt, `show m`), so a device added to a cell and not

@@ -46,7 +46,7 @@ Figures in uA. The bias cell's PTAT current moves every block's share from about
 ss_1v62_m40 to x1.4 at ff_1v98_105; the gm_units' and dacref's currents hold better (their
 own V/R references). Before, the comparator's 29 uA and the flip-flop's 2 uA were the latch's
 crowbar at its midpoint, not a current the circuit draws: mod_dc's idd_op_ua (its op before the
-clocks) still reads that state (264.75 uA at tt, build/fin_moddc_tt).
+clocks) still reads that state (264.79 uA at tt, build/fin2_moddc_tt).
 
 The DAC reference (erramp_p and dacref) draws 46.6 uA at tt against the plan's 5 uA for dacref:
 Iref = vd/Rt = 8 uA into the bridge copy, twelve unit pairs for ng (12 uA; eight pairs raised
@@ -57,15 +57,14 @@ diode; erramp_p's 24 uA buy the servo's low noise (Noise estimates, The DAC refe
 
 Row idd: supply current in the fast mode at +0.4 FS, averaged over clocks 33 to 160 (mod_dc,
 `signoff sim signoff/modulator.toml mod_dc --corner C --samples 0 --at fclk_mhz=5.12 --at
-vin_fs=0.4`, build/fin_moddc_C).
+vin_fs=0.4`; build/fin2_moddc_tt, build/fin_moddc_ss_1v62_m40, build/fin_moddc_ff_1v98_105).
 
 | corner | idd_ua (row: <= 250 at tt) | idd_op_ua (op before the clocks) |
 |---|---|---|
-| tt | 234.39 (met, 6.2 % under) | 264.75 |
-| ss_1v62_m40 | SS_IDD | SS_OP |
-| ff_1v98_105 | FF_IDD | FF_OP |
+| tt | 234.44 (met, 6.2 % under) | 264.79 (the latch at its midpoint) |
+| ss_1v62_m40 | 197.80 | 197.20 |
+| ff_1v98_105 | 290.06 | 399.20 (the latch at its midpoint) |
 
-The tt run was made before repbuf's last change (the chain ends' references fed from one
-source; the same 0.5 uA branch, idd_blocks: repbuf 19.18 uA). The crossings
+The crossings
 were not rerun for this table: the crossings record (make crossings) holds mod_dc's
 figures of the earlier circuit (184 to 255 uA).
