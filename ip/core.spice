@@ -46,8 +46,10 @@ xvbg vdd vss vcm vtune ibg pb nb vb vz vf pa vbgen
 * ---- integrator 1 (units A) and the replica (units R), row A R R A ----
 xgm1a vdd vss inp inn o1p o1n vtune cmc1 pb nb vb vz vf pa gm_unit
 xrep1 vdd vss v1p v1n rp rn vtune cmcr pb nb vb vz vf pa gm_unit
-xrep2 vdd vss v1p v1n rp rn vtune cmcr pb nb vb vz vf pa gm_unit
-xgm1b vdd vss inp inn o1p o1n vtune cmc1 pb nb vb vz vf pa gm_unit
+* xrep2 and xgm1b face the other way, inputs and outputs both swapped (the same transfer):
+* a linear gradient along the row then cancels within each pair instead of adding
+xrep2 vdd vss v1n v1p rn rp vtune cmcr pb nb vb vz vf pa gm_unit
+xgm1b vdd vss inn inp o1n o1p vtune cmc1 pb nb vb vz vf pa gm_unit
 xcmfb1 vdd vss o1p o1n vcm cmc1 ibc cmfb
 xc1 vdd vss o1p o1n mode rst_n capbank_c1
 

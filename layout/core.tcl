@@ -575,7 +575,7 @@ proc erramp_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
     set r0 [list [mos xmnd $n 4 4 1 nb nb vss vss] [mos xmt1 $n 4 4 1 s1 nb vss vss] \
                 [mos xmt2 $n 4 4 1 s2 nb vss vss] [mos xmtc $n 4 4 1 sc nb vss vss] \
-                [mos xmcb $n 2 2 1 vbn vbn sc vss]]
+                [mos xmcb $n 1 2 1 vbn vbn sc vss]]
     lassign [mosf xmfc $nl 32 8 4 vdd inp1 sc vss] f0 f1 f2 f3
     array set pin {1a {xa inp1 s1} 1b {xb inn1 s1} 2a {xb inp2 s2} 2b {xa inn2 s2}}
     set r1 [list [mos xdl $nl 8 8 1 vss vss vss vss] $f0 $f1]
@@ -587,13 +587,14 @@ proc erramp_rows {} {
     }
     lappend r1 $f2 $f3 [mos xdr $nl 8 8 1 vss vss vss vss]
     set r2 [list [mos xmca $nl 8 4 1 ya vbn xa vss] [mos xmcb2 $nl 8 4 1 out vbn xb vss]]
-    set r3 [list [mos xmbd $pl 2 4 1 ib ib sbd vdd] [mos xmbm $pl 1 4 1 vbn ib sbm vdd] \
-                [mos xmbr $pl 2 4 1 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
-                [mos xmpa $pl 32 4 4 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
-                [mos xmpb $pl 32 4 4 out ya db vdd]]
-    # bias degenerations in 50 um units (one array, end dummies), xrsb in three units
-    set r4 [list [rgroup xra 50 {xrbd 3 vdd sbd xrbm 6 vdd sbm xrbr 3 vdd sbr}] \
-        [rgroup xrb 43.335 {xrsb 3 pa ya}]]
+    # the ib mirror: the copy mbm (half) between the diode mbd and the copy mbr
+    set r3 [list [mos xmbd $pl 32 4 4 ib ib sbd vdd] [mos xmbm $pl 16 4 2 vbn ib sbm vdd] \
+                [mos xmbr $pl 32 4 4 nb ib sbr vdd] [mos xmla $pl 32 8 4 da pa vdd vdd] \
+                [mos xmpa $pl 64 4 8 pa ya da vdd] [mos xmlb $pl 32 8 4 db pa vdd vdd] \
+                [mos xmpb $pl 64 4 8 out ya db vdd]]
+    # bias degenerations in 50 um units (one array, end dummies), xrsb in two units
+    set r4 [list [rgroup xra 50 {xrbd 1 vdd sbd xrbm 2 vdd sbm xrbr 1 vdd sbr}] \
+        [rgroup xrb 36 {xrsb 2 pa ya}]]
     return [list $r0 $r1 $r2 $r3 $r4]
 }
 
@@ -795,22 +796,28 @@ proc repbuf_rows {} {
     set n nfet_01v8; set nl nfet_01v8_lvt; set pl pfet_01v8_lvt
     set r0 [list [mos xdp0 $pl 48 4 6 vdd vdd vdd vdd] [mos xmbp $pl 48 4 6 a ib sbp vdd] \
         [mos xmbd $pl 16 4 2 ib ib sbd vdd] [mos xmbr $pl 16 4 2 nr ib sbr vdd] \
-        [mos xmgt $pl 16 4 2 gn ib sgt vdd] [mos xmbn $pl 48 4 6 rn ib sbn vdd] \
+        [mos xmgq $pl 4 4 1 gb ib sgq vdd] [mos xmbn $pl 48 4 6 rn ib sbn vdd] \
         [mos xdp1 $pl 48 4 6 vdd vdd vdd vdd]]
-    set r1 [list [mos xmcp $pl 20 1 4 b gp rn rn] [mos xmdp $pl 20 1 4 gp gp z z] \
+    # Mgt's gate diode mgd beside Mgt; the follower's mirror
+    set r1 [list [mos xmcp $pl 20 1 4 b gp rn rn] [mos xmdp $pl 10 1 2 gp gp z z] \
+        [mos xmgd $pl 16 4 2 gt gt sgd vdd] [mos xmgt $pl 32 4 4 gn gt sgt vdd] \
         [mos xmfd $pl 2 2 1 fd fd vdd vdd] [mos xmfo $pl 2 2 1 z fd vdd vdd]]
+    # the nr copies, then gb's diode mgbd among its copies (mgs, Mgb, the follower's tail)
     set r2 [list [mos xdn0 $n 12 4 3 vss vss vss vss] [mos xmsp $n 12 4 3 rp nr ssp vss] \
         [mos xmnr $n 4 4 1 nr nr snr vss] [mos xmno $n 4 4 1 ibo nr sno vss] \
-        [mos xmns $n 2 4 1 ibs nr sns vss] [mos xmgb $n 4 4 1 gp nr sgb vss] \
-        [mos xmft $n 2 4 1 ft nr sft vss] [mos xmsn $n 12 4 3 b nr ssn vss] \
+        [mos xmns $n 2 4 1 ibs nr sns vss] [mos xmgs $n 2 4 1 gt gb sgs vss] \
+        [mos xmgbd $n 2 4 1 gb gb sgbd vss] [mos xmgb $n 4 4 1 gp gb sgb vss] \
+        [mos xmft $n 4 4 1 ft gb sft vss] [mos xmsn $n 12 4 3 b nr ssn vss] \
         [mos xdn1 $n 12 4 3 vss vss vss vss]]
-    set r3 [list dnw:vdd [mos xmcn $nl 10 1 2 a gn rp rp] [mos xmdn $nl 10 1 2 gn gn z z]]
+    set r3 [list dnw:vdd [mos xmcn $nl 10 1 2 a gn rp rp] [mos xmdn $nl 5 1 1 gn gn z z]]
     set r5 [list [mos xdl0 $nl 4 2 1 vss vss vss vss] [mos xmf1 $nl 4 2 1 fd vcm ft vss] \
         [mos xmf2 $nl 4 2 1 z z ft vss] [mos xdl1 $nl 4 2 1 vss vss vss vss]]
-    set r4 [list [rgroup xra 50 {xrbd 2 vdd sbd xrbr 2 vdd sbr xrgt 2 vdd sgt xrnr 2 snr vss \
-                                  xrno 2 sno vss xrns 4 sns vss xrgb 2 sgb vss xrft 4 sft vss}] \
+    set r4 [list [rgroup xra 50 {xrbd 2 vdd sbd xrbr 2 vdd sbr xrgq 8 vdd sgq xrnr 2 snr vss \
+                                  xrno 2 sno vss xrns 4 sns vss}] \
         [rgroup xrb 33.3 {xrbp 1 vdd sbp xrsp 1 ssp vss xrsn 1 ssn vss xrbn 1 vdd sbn}]]
-    return [list $r0 $r1 $r5 $r2 $r3 $r4]
+    set r6 [list [rgroup xrc 50 {xrgd 2 vdd sgd xrgt 1 vdd sgt xrgs 2 sgs vss xrgbd 2 sgbd vss \
+                                  xrgb 1 sgb vss xrft 1 sft vss}]]
+    return [list $r0 $r1 $r5 $r2 $r3 $r4 $r6]
 }
 
 # ---------------------------------------------------------------- tunestart
@@ -889,6 +896,10 @@ proc core_tiers {} {
     set top [list [list xgd0 gm_dummy {vdd vdd vss vss}] \
         [list xgm1a gm_unit $a] [list xrep1 gm_unit $r] [list xrep2 gm_unit $r] [list xgm1b gm_unit $a] \
         [list xgd1 gm_dummy {vdd vdd vss vss}]]
+    # xrep2 and xgm1b face the other way (inputs and outputs both swapped: the same transfer),
+    # so that a linear gradient along the row cancels within each pair instead of adding
+    lset top 3 2 [concat $g {inp v1n inn v1p outp rn outn rp cmc cmcr}]
+    lset top 4 2 [concat $g {inp inn inn inp outp o1n outn o1p cmc cmc1}]
     return [list $bottom $top]
 }
 
