@@ -31,7 +31,10 @@ alternating above and below the row.
 
 Core: the blocks stand as cells in two tiers, tops aligned (where each block's port risers
 end), 10 um apart. Top tier: dummy unit, A, R, R, A, dummy unit (xgm1a xrep1 xrep2 xgm1b;
-A = integrator 1's gm_units, R = the replica's); bottom tier: integrator 1's cmfb, capbank_c1,
+A = integrator 1's gm_units, R = the replica's). xrep2 and xgm1b face the other way: their
+inputs and outputs both swapped in the port map (the same transfer; ip/core.spice likewise),
+so a linear gradient along the row cancels within each pair (A: positions 1 and 4, R: 2 and 3)
+where, all four facing one way, it added; bottom tier: integrator 1's cmfb, capbank_c1,
 vbgen, the replica's cmfb, repbuf, the bridge, erramp_n, tunestart. Above each tier runs a
 channel of metal3 tracks; each block port's metal4 riser rises on to its net's track (via3);
 nets in both channels and the core's ports get metal4 risers left of the tiers. The dummy unit
@@ -96,8 +99,10 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   two fingers at each end of that row, inside a dummy at each end (all terminals vss): fc fc
   [the 16 pair fingers] fc fc. The tails t1, t2 and mtc (nfet_01v8 W = 4 L = 4, one
   orientation) side by side in one row after the reference diode nd, then the cascode-gate
-  diode mcb (source sc). Bias degenerations in one array of 50 um units; the output MIM six
-  28.87 um units to vdd.
+  diode mcb (source sc). The ib mirror (pfet_01v8_lvt L = 4: the diode mbd W = 32, the copies
+  mbm W = 16 and mbr W = 32) side by side, mbm between the two, in the row of the pMOS load
+  and its W = 64 cascodes. Bias degenerations (1, 2 and 1 units of 50 um) in one array, rsb
+  in two units of 36 um; the output MIM six 28.87 um units to vdd.
 - capbank_c1: 32 units of 27.46 um in eight columns of four (two columns a bank) inside a
   ring of dummy units.
 - gm_unit: side p left, side n right in every row, dummies at both ends: the shunts and copies
@@ -110,9 +115,12 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
 - vbgen: the mirror copies p0 p1 p2 p3 pa in one row between dummies, their degenerations in
   one array of 49.3 um units; the amplifier pair i1 i2 (deep n-well) between dummies; the
   reference resistor r0 and the sinks' degenerations in a second array; Cc one 50 um MIM.
-- repbuf: the sources bp, bn as a pair with the bias copies between them, between dummies; the
-  sinks sp, sn likewise with the mirror between them; mcn, mdn in a deep n-well row; the
-  replica pair f1 f2 between dummies.
+- repbuf: the sources bp, bn as a pair with the bias copies of ib (bd, br, gq) between them,
+  between dummies; Mgt beside its gate diode gd; the sinks sp, sn likewise with the copies of
+  nr (nr, no, ns) and of gb (gs, gbd, Mgb, the follower's tail ft) between them; mcn, mdn in
+  a deep n-well row; the follower pair f1 f2 between dummies. The 50 um degenerations in two
+  arrays: the copies of ib and nr (bd, br, gq, nr, no, ns) and the chain ends' references
+  (gd, gt, gs, gbd, gb, ft).
 - tunestart: the copies of nb (reference nd, tails ta and tb, the inverter's sink in, the
   servo tail tt) in one row with Mcv and the switch Mts; the sensing pairs a1 a2 b1 b2 in one
   row between dummies; the pMOS bias devices, the comparator's mirror and the inverter's Mip in
@@ -126,23 +134,30 @@ schematic device with the same nets; a new netlist is a new list. A schematic ke
   Cc five 28.37 um MIM units in one column.
 
 ## Checked
-Leaves, `make layout` (signoff run layout/blocks.toml --only drc,lvs,pex, 2026-12-23) against
-the ip/ files as they stand (present script):
+Leaves, `make layout` (signoff run layout/blocks.toml --only drc,lvs,pex, 2026-12-24, run
+folder build/signoff/blocks) against the ip/ files as they stand (present script); devices as
+LVS counts them (fingers and series units merged):
 | block | DRC | LVS | area (um2) | wiring (fF, extracted c) |
 |---|---|---|---|---|
-| bridge | pass | match (36 devices) | 31,804 | 339 |
-| erramp_n | pass | match (40 devices) | 70,022 | 1,577 |
-| capbank_c1 | pass | match | 101,677 | 3,748 |
-| gm_unit | pass | match (86 devices) | 76,188 | 2,613 |
-| cmfb | pass | match | 28,257 | 933 |
-| vbgen | pass | match | 44,005 | 1,506 |
-| repbuf | pass | match | 39,689 | 1,123 |
+| bridge | pass | match (30 devices) | 28,478 | 272 |
+| erramp_n | pass | match (31 devices) | 67,957 | 1,747 |
+| capbank_c1 | pass | match (50 devices) | 101,677 | 3,748 |
+| gm_unit | pass | match (60 devices) | 65,471 | 2,184 |
+| cmfb | pass | match (72 devices) | 28,257 | 933 |
+| vbgen | pass | match (111 devices) | 44,005 | 1,506 |
+| repbuf | pass | match (58 devices) | 56,215 | 1,493 |
 | tunestart | pass | match (28 devices) | 12,771 | 486 |
+repbuf grew from 39,689 um2 (196.9 x 285.5 um now): its chain ends' gate references add a
+third resistor row (gd, gt, gs, gbd, gb, ft) and four transistors (gq, gd, gs, gbd). erramp_n shrank from 70,022 um2
+(fewer resistor units).
 
-Core (`make layout`: signoff run signoff/core.toml --only drc,lvs,pex against ip/core.spice,
-2026-12-24, with the start-up of attempt 2 drawn; `make layout` on the sources of the last
-whole run): DRC pass; LVS match; 1,144,765 um2 (1366.4 x 837.8 um); wiring 24,561 fF
-(extracted c). Drawn on the way and taken out again with their circuits (design failures,
+Core (`signoff run signoff/core.toml`, the whole configuration, 2026-12-24, run folder
+build/signoff/core, SIGNOFF PASS): DRC pass; LVS match (692 devices, 24 ports); 1,148,711 um2
+(1371.1 x 837.8 um); wiring 25,196 fF (extracted c); the planted fault layout_bridge_swap
+caught by LVS ("nets wired differently in the schematic: m1, m2", 31 s). Before erramp_n's
+and repbuf's re-bias and the facing of xrep2 and xgm1b (`make layout`, 2026-12-24, the
+start-up of attempt 2 drawn): 1,144,765 um2 (1366.4 x 837.8 um), 24,561 fF.
+Earlier, drawn on the way and taken out again with their circuits (design failures,
 integration of the three block changes): the bridge of bridge-span attempt 2, 1,096,753 um2
 (1379.5 x 795.1 um), 24,642 fF; with the third gm_unit as well, 1,170,624 um2 (1379.5 x
 848.6 um), 26,976 fF; both LVS match. With the start-up of attempt 1: 1345.5 x 837.8 um (its
@@ -152,14 +167,26 @@ signoff run signoff/core.toml --only faults, 2026-12-23, 53 s wall; again with t
 bridge of bridge-span attempt 2: caught, 189 s).
 
 Wiring capacitance of the core's nets (extracted c, all coupling summed; the netlist of the
-tune_temp run below): o1p 1,230 fF, o1n 1,357 (776 between them), vtune 1,293, pb 1,180,
-pa 797, vb 873, vz 724, vf 642, nb 621, rp 582, rn 526, cmcr 583, cmc1 400, vcm 407, vtp 433,
-vtn 337, m1 351, m2 334 (119 between them), inp 294, inn 293 (inn to o1p 30), a 146, b 172;
-erramp_n's sc 74; tunestart's own nets 8 to 50 fF each.
+tune_temp run below): o1p 1,236 fF, o1n 1,351 (776 between them), vtune 1,307, pb 1,180,
+pa 797, vb 873, vz 724, vf 642, nb 621, rp 601, rn 535 (233 between them), cmcr 584, cmc1
+400, vcm 418, vtp 433, vtn 336, m1 350, m2 334 (120 between them), inp 293, inn 294 (inn to
+o1p 15, inp to o1n 15), v1p 248, v1n 249, a 157, b 186.
 
 tune_temp on the extracted core (schematic bias, ladder, integrator 2, comparator, resonator),
-`signoff sim signoff/core.toml tune_temp --corner C` (2026-12-23, the start-up of attempt 2
-and the bridge of bridge-span attempt 2 drawn, taken out again), slow / fast: 0.892 / 0.871 % at tt (fu1 60.0
+row fu1_drift_core of `signoff run signoff/core.toml` (2026-12-24, run folder
+build/signoff/core/spec/tune_temp, the schematics of erramp_n, repbuf and gm_unit as they
+stand, xrep2 and xgm1b facing the other way), fu1_drift slow (fclk 1.28 MHz) / fast
+(5.12 MHz): 0.952 / 0.961 % at tt (fu1 59.9 to 60.5 kHz slow, 234.5 to 236.7 kHz fast),
+0.975 / 1.123 % at ss_1v62_m40 (50.5 to 51.0, 197.8 to 200.1 kHz), 0.942 / 0.973 % at
+ff_1v98_105 (77.4 to 78.2, 302.7 to 305.6 kHz); worst 1.123 % against the limit of 2 %.
+Output common mode +1.45 mV (tt), +0.8 to +0.9 (ss), +2.0 (ff). The tool notes that an
+operating point converged only by ngspice's transient fallback (the run logs: dynamic gmin
+stepping failed in tt slow and both ss runs). Mismatch not simulated.
+
+Earlier runs of the same row (`signoff sim signoff/core.toml tune_temp --corner C`,
+2026-12-23, before the re-bias of erramp_n and repbuf and before gm_unit's M2/M3 at L = 3; the
+start-up of attempt 2 and the bridge of bridge-span attempt 2 drawn, taken out again), slow /
+fast: 0.892 / 0.871 % at tt (fu1 60.0
 to 60.5 kHz slow, 235.1 to 237.2 kHz fast), 0.934 / 0.886 % at ss_1v62_m40, 0.965 / 0.999 % at
 ff_1v98_105. With the first bridge (the start-up of attempt 2 drawn): fu1_drift 0.903 % fast, 0.923 % slow (fu1 234.7 to 236.8 kHz fast, 59.9 to
 60.5 kHz slow; output common mode +1.5 mV). With the start-up of attempt 1 drawn (same
@@ -171,11 +198,11 @@ down to -800 mV at 80 C; ff: +571 to +721 mV at -40 C), with vtune 1.31 to 1.51 
 holds 0.90 to 1.01 V. Not traced yet against the schematic core at those corners, and not
 rerun with the start-up of attempt 2.
 
-CPU seconds (user + system, this machine, `make layout` 2026-12-23, build/layout/times.txt):
-drawing all cells and writing each GDS 6.2 s; signoff drc,lvs,pex on the eight leaves 58.5 s;
-on the core 135.7 s (wall: drc 68 s, lvs 25 s, pex 23 s; the whole make layout 105 s wall).
-Earlier: signoff extract core 22.5 s. tune_temp at tt on the extracted core, both modes: 3.4 min
-wall (the earlier run, with the start-up of attempt 1 drawn: 9.0 min).
+CPU seconds (user + system, this machine, `make layout` 2026-12-24, build/layout/times.txt):
+drawing all cells and writing each GDS 6.5 s; signoff drc,lvs,pex on the eight leaves 57.2 s;
+on the core 132.8 s (the whole make layout 103 s wall). The whole signoff/core.toml run: drc
+139 s, lvs 26 s, pex 24 s, tune_temp at three corners and two clocks 719 s wall (three
+ngspice processes at a time), faults 31 s. Earlier: signoff extract core 22.5 s.
 
 Not extracted: the isolated p-wells' junctions to the deep n-well. The contacts of the bridge's
 R1 (2 licon cuts an end as drawn) are wiring in the "c" extraction.
