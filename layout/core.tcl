@@ -897,7 +897,8 @@ proc core_tiers {} {
         [list xgm1a gm_unit $a] [list xrep1 gm_unit $r] [list xrep2 gm_unit $r] [list xgm1b gm_unit $a] \
         [list xgd1 gm_dummy {vdd vdd vss vss}]]
     # xrep2 and xgm1b face the other way (inputs and outputs both swapped: the same transfer),
-    # so that a linear gradient along the row cancels within each pair instead of adding
+    # so that a linear gradient along the row cancels within each pair instead of adding (set
+    # here: the list above stays as the planted layout fault's patch quotes it)
     lset top 3 2 [concat $g {inp v1n inn v1p outp rn outn rp cmc cmcr}]
     lset top 4 2 [concat $g {inp inn inn inp outp o1n outn o1p cmc cmc1}]
     return [list $bottom $top]
