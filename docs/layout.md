@@ -182,6 +182,13 @@ ff_1v98_105 (77.4 to 78.2, 302.7 to 305.6 kHz); worst 1.123 % against the limit 
 Output common mode +1.45 mV (tt), +0.8 to +0.9 (ss), +2.0 (ff). The tool notes that an
 operating point converged only by ngspice's transient fallback (the run logs: dynamic gmin
 stepping failed in tt slow and both ss runs). Mismatch not simulated.
+The facing of xrep2 and xgm1b does not move the row without a gradient: with all four units
+facing one way (`signoff sim signoff/core.toml tune_temp --corner C --at fclk_mhz=5.12
+--samples 0`, 2026-12-24, run folders build/l_noswap_tt and build/l_noswap_ss_1v62_m40, the
+same sources but for the two port maps, extracted) 0.9615 % at tt and 1.1231 % at ss_1v62_m40
+against 0.9612 and 1.1233 %. The rise from the earlier runs below (0.87 to 1.00 %) comes with
+the schematics' changes (gm_unit's M2/M3 at L = 3 and Rdeg 73.5 kOhm, erramp_n's and repbuf's
+re-bias), not traced further.
 
 Earlier runs of the same row (`signoff sim signoff/core.toml tune_temp --corner C`,
 2026-12-23, before the re-bias of erramp_n and repbuf and before gm_unit's M2/M3 at L = 3; the
