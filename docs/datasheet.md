@@ -24,7 +24,7 @@ Analog macro (ip/modulator.spice):
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | analog in | differential input around vcm = 0.9 V (3/4 vref); full scale 0.6 Vpp differential (0.3 V peak) |
 | vref | analog in | 1.2 V reference from the microcontroller (gates only: divided by the ladder) |
-| clk | digital in | 1.28 MHz (slow mode) or 5.12 MHz (fast mode), 50 % duty |
+| clk | digital in | 1.28 MHz (slow mode) or 5.12 MHz (fast mode), 45 to 55 % duty, edge jitter as under Operating conditions |
 | mode | digital in | 1 slow (every integrating capacitor four times larger), 0 fast; from the controller |
 | rst_n | digital in | low: integrators shorted, bitstream flip-flop cleared; from the controller |
 | bs | digital out | bitstream, 1 = +full scale, changes on clk falling (half a clock of loop delay) |
@@ -42,6 +42,24 @@ then raises valid 32 clocks after the release.
 | temperature | -40 C | 27 C | 105 C |
 | vref | | 1.2 V | |
 | input common mode | | 0.9 V (set by the driver; the bench drives through 1 kOhm a side) | |
+| clock duty cycle (high time) | 45 % | 50 % | 55 % |
+| clock edge jitter, rms, at clk falling | | | 0.1 ns (fast mode), 0.2 ns (slow mode) |
+
+The clock's high time is the loop's half clock of delay (the comparator decides at clk rising,
+the DAC's flip-flop switches at clk falling), and the DAC's edges carry the clock's jitter into
+integrator 1. Model runs at ff_1v98_105, -3 dBFS at bin 79 of 2^15 (the model bench's
+parameters on commit d32d956, a copy of its bench with moved edges, 2026-12-24; docs/review.md,
+RV-1 and RV-2): duty 40 / 45 / 50 / 55 / 60 % gives 68.72 / 69.43 / 69.70 / 68.48 / 67.10 dB
+in the slow mode and 69.76 / 70.44 / 70.07 / 69.84 / 68.97 dB in the fast mode; white jitter
+of 0.2 / 1 / 3 ns rms on the falling edges gives 66.70 / 54.84 / 45.66 dB (fast) and
+68.54 / 64.27 / 56.98 dB (slow) against 70.07 and 69.70 dB without. The limits in the table
+keep each loss near 1 dB.
+
+The input common mode must sit at 3/4 vref: the macro has no vcm pin for its driver, and the
+first Gm's HD3 at ss_1v62_m40 reads -67.38 dBc with the input common mode 50 mV low
+(-60.37 dBc at -100 mV, -83.69 dBc at +100 mV; gm_hd3 on a copy with an offset, commit
+d32d956, schematic). The range in between is not characterised (signoff/pending,
+input-cm-range); supply rejection is not characterised either (psrr).
 
 Corners judged: tt (1.8 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high),
 ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low); the crossings ff_1v62_105,
@@ -103,36 +121,42 @@ noise change).
 
 Planted faults: the bridge's arm-1 R1 in res_high_po (caught by fu1_drift: 3.75 % at tt), the
 bridge taps swapped at erramp_n in layout/core.tcl (caught by LVS), valid one clock early in
-rtl/ctrl.sv (caught by logic_bench: 68 failures); FAULT_MODEL.
+rtl/ctrl.sv (caught by logic_bench: 68 failures), Idac2's devices sized for twice the design's
+current (caught by sndr_fast on the model).
 
 
 ## Power
 
-Supply current from vdd, fast mode, +0.4 FS input (mod_dc, schematic, whole run of
-2026-12-24): 234.4 uA at tt (422 uW at 1.8 V). Before the DAC reference's noise change
-(which added about 21 uA): 181.1 uA at ss_1v62_m40, 184 to 255 uA at the crossings
-(docs/runs/crossings.txt), 209.7 to 217.5 uA over 30 mismatch samples at tt
-(docs/runs/mismatch30.txt). The row idd (at most 250 uA) binds tt alone. vref supplies the
-reference ladder's 7.9 uA besides.
+Supply current from vdd, fast mode, +0.4 FS input, averaged over the clocks (mod_dc, row idd,
+at most 250 uA at tt; schematic, `signoff sim`, 2026-12-24, the circuit with the headroom
+changes): 234.44 uA at tt (422 uW at 1.8 V, 6.2 % under the row), 197.80 uA at ss_1v62_m40,
+290.06 uA at ff_1v98_105. The crossings were not measured this round. vref supplies the
+reference ladder's 7.6 uA besides.
 
-By block, the design currents at tt that each block's file states (not measured one by one;
-their sum, 235 uA, agrees with the measured 234.4 uA):
+Each block's current, measured in the reset state by a supply probe a block (bench
+idd_blocks, docs/power.md, same day): at tt / ss_1v62_m40 / ff_1v98_105
 
-| block | instances | uA each | uA |
+| block | tt | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| gm_unit (integrator 1, replica, integrator 2) | 5 | 23 | 115 |
-| repbuf (the replica's cascode buffer) | 1 | 22 | 22 |
-| dacref (reference of the DAC) | 1 | 23 | 23 |
-| cmfb | 3 | 4.5 | 13.5 |
-| erramp_p (DAC reference loop) | 1 | 23.8 | 23.8 |
-| erramp_n (tuning loop) | 1 | 10 | 10 |
-| vbgen (the gm_units' shared generator) | 1 | 9 | 9 |
-| dac (Idac1 + Idac2 and their cascodes) | 1 | 6.8 | 6.8 |
-| bias core (beta multiplier; its sinks are counted in their receivers) | 1 | 6 | 6 |
-| tunestart (at lock) | 1 | 3 | 3 |
-| resonator | 1 | 2.8 | 2.8 |
-| comparator, flip-flop, inverters | 1 | dynamic | |
-| controller (kit cells) | 1 | not measured | |
+| gm_unit, integrator 1 (two units) | 45.82 | 42.34 | 50.22 |
+| gm_unit, replica (two units) | 45.82 | 42.34 | 50.22 |
+| gm_unit, integrator 2 | 22.91 | 21.17 | 25.11 |
+| erramp_p (DAC reference servo) | 23.69 | 16.41 | 35.04 |
+| dacref | 22.91 | 21.24 | 26.04 |
+| repbuf | 19.18 | 13.56 | 27.82 |
+| cmfb (three) | 12.99 | 8.83 | 19.64 |
+| erramp_n | 10.03 | 7.03 | 14.64 |
+| vbgen | 9.99 | 8.40 | 12.33 |
+| bias | 8.05 | 5.71 | 11.67 |
+| dac | 6.77 | 6.28 | 7.69 |
+| tunestart | 2.80 | 1.90 | 4.25 |
+| resonator | 2.75 | 1.93 | 4.03 |
+| comparator, flip-flop, inverters, capacitor banks | 0.00 | 0.06 | 0.24 |
+| total | 233.73 | 197.20 | 288.94 |
+
+Figures in uA. The DAC reference (dacref and erramp_p, 46.6 uA at tt) is over the plan's
+5 uA budget for dacref (signoff/pending, dacref-budget). The controller's kit cells are not
+measured.
 
 ## Area
 
