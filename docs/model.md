@@ -235,25 +235,28 @@ prints it from a run's parameters; and the spread of the same tone started after
 settling clocks (`_rec_sndr_min_db`, `_max_db`): with no noise the 1-bit loop's pattern
 follows its start, which is not the transistor record's (its tone starts with the supply,
 the model's with the record). Transistor figures: the review's tone runs (whole modulator,
-schematic, no device noise; the design review, DR-20), not rerun here; the record of `make
-tone-record` (docs/runs/tone.txt) is to be set beside these when it is written.
+schematic, no device noise; the design review, DR-20), not rerun here; "record": `make
+tone-record` (docs/runs/tone.txt, commit d32d956: the same circuit as these model runs, before
+the first Gm's attempt 3 and the headroom changes), 4128 clocks from the supply's start.
 
-| corner | mode | model SNDR, HD3, v1 peak (32 clocks) | model over 32..39 clocks | transistors (DR-20) | the model before the two terms (DR-20) |
+| corner | mode | model SNDR, HD3, v1 peak (32 clocks) | model over 32..39 clocks | transistors | the model before the two terms (DR-20) |
 |---|---|---|---|---|---|
-| tt | slow | 71.14 dB, -74.9 dBc, 0.189 V | 69.70 to 73.05 dB | not given | |
-| tt | fast | 75.51 dB, -83.7 dBc, 0.184 V | 73.50 to 77.05 dB | 73.3 dB | 77.4 dB |
+| tt | slow | 71.14 dB, -74.9 dBc, 0.189 V | 69.70 to 73.05 dB | 73.64 dB, -76.2 dBc, 0.178 V (record) | |
+| tt | fast | 75.51 dB, -83.7 dBc, 0.184 V | 73.50 to 77.05 dB | 72.97 dB, -90.6 dBc, 0.177 V (record; 73.3 dB in DR-20) | 77.4 dB |
 | ss_1v62_m40 | slow | 70.77 dB, -79.8 dBc, 0.156 V | 69.70 to 72.40 dB | 72.0 dB | 71.0 dB |
 | ss_1v62_m40 | fast | 68.07 dB, -71.7 dBc, 0.150 V | 68.07 to 70.93 dB | 70.4 dB | 66.6 dB |
-| ff_1v98_105 | slow | 66.04 dB, -66.8 dBc, 0.284 V | 66.04 to 66.66 dB | 67.0 dB | 66.6 dB |
-| ff_1v98_105 | fast | 66.91 dB, -68.5 dBc, 0.281 V | 64.08 to 66.91 dB | 65.2 dB, v1 peak 0.297 V | 69.6 dB, v1 peak 0.255 V |
+| ff_1v98_105 | slow | 66.04 dB, -66.8 dBc, 0.284 V | 66.04 to 66.66 dB | 66.66 dB, -67.5 dBc, 0.248 V (record; 67.0 dB in DR-20) | 66.6 dB |
+| ff_1v98_105 | fast | 66.91 dB, -68.5 dBc, 0.281 V | 64.08 to 66.91 dB | 65.62 dB, -68.8 dBc, 0.295 V (record; 65.2 dB in DR-20) | 69.6 dB, v1 peak 0.255 V |
 
-At the record's own start (32 clocks) the model is within 2 dB of the transistors at ss_1v62_m40
-slow (-1.2), ff_1v98_105 slow (-1.0) and fast (+1.7), outside at tt fast (+2.2) and
-ss_1v62_m40 fast (-2.3); the transistor figure lies inside the model's spread over the start at
-ss_1v62_m40 (both modes) and ff_1v98_105 fast, 0.2 dB under it at tt fast and 0.3 dB over it
-at ff_1v98_105 slow. One noiseless tone of 4096 clocks is judged to within that spread (2 to
-4 dB at tt and ss_1v62_m40) only. Integrator 1's peak at ff fast is now 0.281 V against the
-transistors' 0.297 V (0.255 V before). Left out of the model and measured above: the Rz-C2
+At the record's own start (32 clocks) the model against the record (docs/runs/tone.txt): tt
+slow -2.5 dB, tt fast +2.5 dB, ff_1v98_105 slow -0.6 dB, ff_1v98_105 fast +1.3 dB; HD3 within
+1.3 dB at tt slow and 0.7 / 0.3 dB at ff (at tt fast both sit near the noise floor). At ff, the
+worst corner, both modes are within 2 dB; at tt the record lies 0.6 dB over the model's spread
+over the start (slow) and 0.5 dB under it (fast): one noiseless tone of 4096 clocks moves 3.4 to
+3.6 dB with its start there, so tt is not settled to 2 dB by one tone (signoff/pending,
+tone-model-agreement). Against the review's runs (DR-20 column) ss_1v62_m40 is within 1.2 dB
+slow and 2.3 dB fast. Integrator 1's peak at ff fast: model 0.281 V, record 0.295 V (0.255 V
+before the excess phase). Left out of the model and measured above: the Rz-C2
 network's own lag in Idac2's path and at y (about 4 ns), and the static cubic's gap to the fit
 at low tones (6 % at tt).
 
