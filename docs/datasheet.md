@@ -217,14 +217,14 @@ for +0.4 FS. On the final circuit tune_startup (the loops alone) settles in 25.6
 ## What is not covered
 
 Open, each a row of signoff/pending with its figure: the power-up runs on the final circuit
-(the record is of the circuit before the DAC reference's noise change) and in slow mode at
-ff_1v98_105; the first Gm's HD3 at the slow mode's 3.09 kHz tone at ff_1v98_105 (-67.0 dBc
-in the whole run's model bench, a frequency the hd3 row does not judge); the replica's match
-to the integrator units (1.40 % sigma over 30 samples against 0.7 %); the bridge's span at the
-res corners (1.13 % and 1.05 % against 1.0 %); the whole modulator on the extracted core
-(only the core's own row is judged extracted; make extracted-record gives mod_dc means 0.4005,
-0.4024 and 0.4019 FS at tt, ss_1v62_m40 and ff_1v98_105 on the same core with the DAC
-reference before its noise change, docs/runs/extracted.txt); the stretch rows (hd3 -76 dBc at
-ss and ff, dynamic range 78 dB).
-Not estimated: the comparator's and integrator 2's noise, clock jitter, the DAC switches'
-charge noise. The undrawn blocks (integrator 2, resonator, DAC, comparator) have no area.
+(the record is of earlier circuits); the SNDR rows at two crossings with both passives at one
+end (62.69 dB slow at ff_1v98_105_rhigh, 61.71 dB fast at ss_1v62_m40_rlow: Gm/C x0.8 and x1.5,
+beyond the loop's x0.75 to x1.45 design spread); the transistor tone record against the model
+at tt (2.5 dB apart; within 2 dB at ff_1v98_105); the DAC reference's current budget and the
+DAC's noise after the headroom fix; the reset-state operating point of mod_dc (its idd_op_ua);
+the input common-mode range and supply rejection (the review's RV-3 and RV-5); the replica's
+match to the integrator units (1.41 % sigma over five samples against 0.7 %); the bridge's span
+at the res corners; the whole modulator on the extracted core; the stretch rows (hd3 -76 dBc,
+dynamic range 78 dB).
+Not estimated: the comparator's and integrator 2's noise, the DAC switches' charge noise. The
+undrawn blocks (integrator 2, resonator, DAC, comparator) have no area.
