@@ -32,46 +32,43 @@ a hand-written SPICE subcircuit on the kit's devices (ip/), judged by `signoff` 
 
 ## Results
 
-The verdict of `make test` on a fresh clone (`bash .ci/run`, 2026-12-24, 21 min 2 s of wall
-time, 146 CPU-minutes) is SIGNOFF PASS for each configuration (signoff/modulator.toml,
-signoff/crossings.toml, signoff/core.toml): every locked row is met and the four planted faults
-are caught. That run's notes say that gm_hd3 and cmfb_loop took an operating point at some
-corner from ngspice's transient fallback (a node may be unsettled there; traced at
-ss_1v62_m40, docs/failures.md). signoff/pending lists the project's own open items (the
-power-up runs on the final circuit, the first Gm's HD3 at the slow tone, the replica's
-matching, the bridge's span, the modulator on the extracted core, and finds in files this
-project cannot edit), each with its figure, reason and recorded attempts.
+The last whole run (`bash .ci/run` on a fresh clone of commit 460cd70, 2026-12-24, about 46
+minutes of wall time on a machine shared with three other simulations) did not sign off:
+signoff/modulator.toml and signoff/core.toml ended SIGNOFF FAIL because two mod_dc runs (tt,
+slow mode, +0.4 FS) and the extracted core's tune_temp runs gave no value within signoff's
+30-minute time-out; every row that gave a value met its limit; signoff/crossings.toml ended
+SIGNOFF OPEN (its two SNDR rows at the crossings are pending). The configurations now set
+patience = 2 (longer time-outs, no limit changed); no whole run has been made since. Only
+SIGNOFF PASS is signed off. signoff/pending lists the open items, each with its figure,
+reason and recorded attempts.
 
-Figures in the table are from that whole run (report.json and spec/values.csv of each
-configuration): schematic unless marked extracted (signoff/core.toml, the drawn core) or model
-(the real-number model, its parameters from schematic block runs at the same corner). Records
-outside CI are named where quoted.
+Figures in the table are from that run (spec/values.csv of each configuration): schematic
+unless marked extracted or model (the real-number model, its parameters from schematic block
+runs at the same corner). Rows the run did not measure are marked; records outside CI are
+named where quoted.
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
-| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.14 | -72.48 | -68.76 | met |
-| hd3_stretch | <= -76 dBc | -79.14 | -72.48 | -68.76 | stretch, missed at ss and ff |
-| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4010 / 0.4000 | 0.4029 / 0.4024 | 0.4024 / 0.4019 | met |
+| hd3 (gm_hd3.hd3_dbc, 12 kHz) | <= -68 dBc | -83.65 | -70.97 | -72.16 | met |
+| hd3_3k / hd3_0k5 (own rows) | <= -68 dBc | -80.78 / -80.33 | -74.90 / -75.22 | -70.59 / -70.47 | met |
+| hd3_stretch | <= -76 dBc | -83.65 | -70.97 | -72.16 | stretch, missed at ss and ff |
+| mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | | | | not judged in that run: 2 of its 6 runs (tt slow among them) timed out, and the row's other values were not kept |
 | mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7000 / -0.7000 | | | met |
-| idd (fast) | <= 250 uA | 234.4 | | | met (the row binds tt; 184 to 255 uA at the crossings before the DAC reference's noise change, about 20 uA more now; make crossings not rerun) |
-| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.392 to 0.405 | | | met; 30 samples 0.378 to 0.416 before the DAC reference's noise change (make mismatch-record, docs/runs/mismatch30.txt) |
-| fu1_drift_mc (5 samples, fast, tt) | <= 2 % | 0.877 to 1.306 | | | met; 30 samples 0.77 to 1.44 % |
-| fu1_drift, slow / fast | <= 2 % | 0.941 / 0.940 | 0.944 / 1.093 | 0.826 / 0.841 | met |
-| fu2_drift, slow / fast | <= 2 % | 0.932 / 0.930 | 0.955 / 1.096 | 0.816 / 0.829 | met |
-| fu1_drift_core (extracted), slow / fast | <= 2 % | 0.923 / 0.903 | 0.967 / 1.133 | 0.808 / 0.798 | met |
-| loop_pm | >= 55 deg | 59.93 | 58.62 | 61.27 | met |
-| cmfb_pm, worst of three loops, slow / fast | >= 55 deg | 67.17 / 73.28 | 69.66 / 70.78 | 65.89 / 73.02 | met (double injection) |
-| dacref_pm | >= 55 deg | 64.15 | 66.21 | 63.34 | met |
-| bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
-| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (crossings: at most 45.6 us, ss_1v98_m40) |
-| headroom (own row) | >= 50 mV | | +111.4 | +73.2 at ff_1v62_105 (crossings) | met (the row binds ss_1v62_m40 here, ff_1v62_105 in crossings) |
-| logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
-| flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow / sndr_fast (model) | >= 64 dB | 71.55 / 70.59 | 69.71 / 68.63 | 69.70 / 70.07 | met |
-| fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
-| dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.91 / 68.30 | 63.53 / 64.76 | 75.48 / 74.45 | stretch, missed (noise estimate and small-signal tones) |
-| core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
-| core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
+| idd (fast) | <= 250 uA | 234.44 | | | met (each block's current in docs/power.md) |
+| mod_mean_mc (5 samples, fast, tt) | 0.37 to 0.43 FS | 0.392 to 0.412 | | | met |
+| loop_pm | >= 55 deg | 60.06 | 58.94 | 61.73 | met |
+| dacref_pm | >= 55 deg | 63.21 | 65.41 | 63.48 | met |
+| tune_startup (own row), ramp 1 / 100 us | <= 50 us | 29.78 / 10.12 | 47.15 / 34.59 | 20.12 / 10.40 | met (crossings: at most 45.51 us) |
+| headroom (own row, every block) | >= 50 mV | | +60.9 | +59.7 at ff_1v62_105 (crossings) | met |
+| sndr_slow / sndr_fast (model, worst of five tones) | >= 64 dB | 70.60 / 66.95 | 66.85 / 65.00 | 66.12 / 64.33 | met |
+| sndr at the crossings (model, own rows) | >= 64 dB | | | | missed at ff_1v98_105_rhigh slow (62.69) and ss_1v62_m40_rlow fast (61.72); pending |
+| fu_agree (model against transistors) | <= 3 % | 1.07 | 0.98 | 1.23 | met |
+| fu1_drift_core (extracted) | <= 2 % | no value (time-out) | | | open in that run; 0.95 to 1.12 % in `signoff run signoff/core.toml` alone (same layout, 2026-12-24) |
+| core DRC / LVS | zero / match | DRC clean; LVS match (692 devices, 24 ports) | | | met; planted layout fault caught by LVS |
+| core area | reported | 1,148,711 um2, wiring 25.2 pF (extracted) | | | |
+
+The other rows of that run (fu1/fu2 drift, cmfb_pm, bias_start, fu1_drift_mc, the logic and
+flow rows; 26 of the modulator configuration's 27 spec items) met their limits; their figures are in the run's values.csv, not copied here.
 
 Crossings (signoff/crossings.toml and `make crossings`, docs/runs/crossings.txt, schematic):
 at ff_1v62_105, ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 every bench meets its
