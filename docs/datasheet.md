@@ -83,12 +83,14 @@ Every locked row (signoff/modulator.limits.toml, signoff/core.limits.toml) with 
 the three corners, from the whole run of `bash .ci/run` on a fresh clone (2026-12-23,
 signoff 1.6c): "model" rows from the real-number model (bench model, parameters from schematic
 block runs at that corner), "extracted" from the drawn core (signoff/core.toml), the rest
-schematic. Both modes are listed side by side as slow / fast where the row has both.
+schematic. Both modes are listed side by side as slow / fast where the row has both. Rows marked "whole run of 460cd70" are from the later
+clean-clone run of 2026-12-24 (not signed off: two time-outs, README), on the final circuit;
+the others are of the earlier circuit.
 
 | row | limit | tt | ss_1v62_m40 | ff_1v98_105 | status |
 |---|---|---|---|---|---|
-| hd3 (gm_hd3.hd3_dbc) | <= -68 dBc | -79.14 | -72.48 | -68.76 | met |
-| hd3_stretch | <= -76 dBc | -79.14 | -72.48 | -68.76 | stretch, missed at ss and ff |
+| hd3 (gm_hd3.hd3_dbc, 12 kHz; whole run of 460cd70) | <= -68 dBc | -83.65 | -70.97 | -72.16 | met (0.5 and 3 kHz: -70.47 dBc at worst, ff_1v98_105) |
+| hd3_stretch (whole run of 460cd70) | <= -76 dBc | -83.65 | -70.97 | -72.16 | stretch, missed at ss and ff |
 | mod_mean (+0.4 FS), slow / fast | 0.37 to 0.43 FS | 0.4010 / 0.4000 | 0.4029 / 0.4024 | 0.4024 / 0.4019 | met |
 | mod_mean_tt (-0.7 FS), slow / fast | -0.73 to -0.67 FS | -0.7000 / -0.7000 | | | met |
 | idd (fast) | <= 250 uA | 234.4 | | | met (the row binds tt; 184 to 255 uA at the crossings before the DAC reference's noise change, about 20 uA more now; make crossings not rerun) |
@@ -102,10 +104,10 @@ schematic. Both modes are listed side by side as slow / fast where the row has b
 | dacref_pm | >= 55 deg | 64.15 | 66.21 | 63.34 | met |
 | bias_start, ramp 1 / 100 us | <= 20 us | 1.35 / 0 | 1.70 / 0 | 1.04 / 0 | met |
 | tune_startup (own row), ramp 1 / 100 us | <= 50 us | 25.6 / 7.4 | 38.5 / 25.9 | 22.3 / 10.3 | met (crossings: at most 45.6 us, ss_1v98_m40) |
-| headroom (own row) | >= 50 mV | | +111.4 | +73.2 at ff_1v62_105 (crossings) | met (the row binds ss_1v62_m40 here, ff_1v62_105 in crossings) |
+| headroom (own row, every block; whole run of 460cd70) | >= 50 mV | | +60.9 | +59.7 at ff_1v62_105 (crossings) | met |
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
-| sndr_slow / sndr_fast (model) | >= 64 dB | 71.55 / 70.59 | 69.71 / 68.63 | 69.70 / 70.07 | met |
+| sndr_slow / sndr_fast (model, worst of five tones; whole run of 460cd70) | >= 64 dB | 70.60 / 66.95 | 66.85 / 65.00 | 66.12 / 64.33 | met; at the crossings 62.69 (slow, ff_1v98_105_rhigh) and 61.72 dB (fast, ss_1v62_m40_rlow) missed |
 | fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
 | dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.91 / 68.30 | 63.53 / 64.76 | 75.48 / 74.45 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
