@@ -62,7 +62,7 @@ named where quoted.
 | headroom (own row, every block) | >= 50 mV | | +60.9 | +59.7 at ff_1v62_105 (crossings) | met |
 | sndr_slow / sndr_fast (model, worst of five tones) | >= 64 dB | 70.60 / 66.95 | 66.85 / 65.00 | 66.12 / 64.33 | met |
 | sndr at the crossings (model, own rows) | >= 64 dB | | | | missed at ff_1v98_105_rhigh slow (62.69) and ss_1v62_m40_rlow fast (61.72); pending |
-| fu_agree (model against transistors) | <= 3 % | 1.07 | 0.98 | 1.23 | met |
+| fu_agree (model against the schematic core) | <= 3 % | 1.07 | 0.98 | 1.23 | met against the schematic core; failing against the drawn core, whose fu1 is about 8 % lower (pending, drawn-core-modulator) |
 | fu1_drift_core (extracted) | <= 2 % | no value (time-out) | | | open in that run; 0.95 to 1.12 % in `signoff run signoff/core.toml` alone (same layout, 2026-12-24) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (692 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,148,711 um2, wiring 25.2 pF (extracted) | | | |

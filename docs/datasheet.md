@@ -11,9 +11,12 @@ reset, mode and the bitstream's valid flag. The decimator is not part of the IP.
 Every figure below names where it comes from: **model** (the real-number SystemVerilog model,
 model/modulator.sv, its parameters from block runs at the same corner), **schematic** (ngspice
 on the hand-written netlists with junction areas and estimated wire loads), or **extracted**
-(the drawn core, capacitance extraction by Magic). Runs are `signoff sim` (one bench at one
-corner) or `signoff run` (a whole configuration), signoff 1.6c, 2026-12-23 and 24, unless named
-otherwise. Rows not met stand in signoff/pending.
+(the drawn core, capacitance extraction by Magic). The drawn core's schematic carries no
+wiring. Its layout adds 1.2 to 1.4 pF on each of o1p and o1n, so integrator 1's fu on the
+drawn core is about 8 % below the schematic and model figures (about 6 % in the slow mode).
+Every figure marked schematic runs the core without that wiring. Runs are `signoff sim` (one
+bench at one corner) or `signoff run` (a whole configuration), signoff 1.6c, 2026-12-23 and
+24, unless named otherwise. Rows not met stand in signoff/pending.
 
 ## Pins
 
@@ -73,7 +76,7 @@ ss_1v62_m40_rlow, ff_1v98_105_rhigh and ss_1v98_m40 in signoff/crossings.toml.
 | signal band | 10 kHz | 40 kHz |
 | oversampling ratio | 64 | 64 |
 | C1 / C2 | 48.8 pF / 26.0 pF | 12.2 pF / 6.51 pF |
-| integrator 1 fu (tt, schematic, tune_temp at 27 C) | about 60 kHz | about 236 kHz |
+| integrator 1 fu at tt, 27 C: extracted (tune_temp on the drawn core, `signoff run signoff/core.toml`, 2026-12-24); schematic core (the model bench's transistor figure, `signoff sim signoff/modulator.toml model --corner tt`, 2026-12-24, commit 8cd1277) | about 60 kHz extracted; 64.16 kHz schematic | about 236 kHz extracted; 255.9 kHz schematic |
 | Gm1 / Gm2, Idac1 / Idac2 (both modes) | 20 uS / 10 uS, 6 uA / 0.81 uA | same |
 | controller hold (HOLD_CLKS = 768) | 600 us | 150 us |
 
@@ -108,7 +111,7 @@ the others are of the earlier circuit.
 | logic_bench, logic_checks, logic_reset | 0, >= 100, 0 | 0, 248, 0 | | | met (RTL around the real-number model) |
 | flow_route, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | 0, 56.92 ns, 0.12 ns, 5 % | | | met (slow and fast Liberty in one run) |
 | sndr_slow / sndr_fast (model, worst of five tones; whole run of 460cd70) | >= 64 dB | 70.60 / 66.95 | 66.85 / 65.00 | 66.12 / 64.33 | met; at the crossings 62.69 (slow, ff_1v98_105_rhigh) and 61.72 dB (fast, ss_1v62_m40_rlow) missed |
-| fu_agree (model against transistors) | <= 3 % | 1.03 | 0.96 | 1.13 | met |
+| fu_agree (model against the schematic core) | <= 3 % | 1.03 | 0.96 | 1.13 | met against the schematic core; failing against the drawn core, whose fu1 is about 8 % lower (pending, drawn-core-modulator) |
 | dr_slow / dr_fast (model, stretch) | >= 78 dB | 68.91 / 68.30 | 63.53 / 64.76 | 75.48 / 74.45 | stretch, missed (noise estimate and small-signal tones) |
 | core DRC / LVS | zero / match | DRC clean; LVS match (688 devices, 24 ports) | | | met; planted layout fault caught by LVS |
 | core area | reported | 1,144,765 um2 (1366.4 x 837.8 um), wiring 24.6 pF (extracted) | | | |
@@ -224,7 +227,8 @@ end (62.69 dB slow at ff_1v98_105_rhigh, 61.71 dB fast at ss_1v62_m40_rlow: Gm/C
 beyond the loop's x0.75 to x1.45 design spread); the transistor tone record against the model
 at tt (2.5 dB apart; within 2 dB at ff_1v98_105); the DAC reference's current budget and the
 DAC's noise after the headroom fix; the reset-state operating point of mod_dc (its idd_op_ua);
-the input common-mode range and supply rejection (the review's RV-3 and RV-5); the replica's
+the input common-mode range and supply rejection (the review's RV-3 and RV-5); the model's
+agreement with the drawn core (fu1 about 8 % apart, failing the 3 % row); the replica's
 match to the integrator units (1.41 % sigma over five samples against 0.7 %); the bridge's span
 at the res corners; the whole modulator on the extracted core; the stretch rows (hd3 -76 dBc,
 dynamic range 78 dB).

@@ -207,7 +207,9 @@ over the five -3 dBFS tones.
 | ss_1v62_m40 | 64.04 dB | 66.33 dB | 0.96 % | 0 / 0 | 0.156 / 0.188 V | 0.156 / 0.162 V |
 | ff_1v98_105 | 76.08 dB | 73.76 dB | 1.13 % | 0 / 16 | 0.261 / 0.301 V | 0.309 / 0.399 V |
 
-Rows: fu_agree (at most 3 %) is met at the three corners; sndr_slow and sndr_fast (at least
+Rows: fu_agree (at most 3 %) is met at the three corners against the schematic core, which
+carries no drawn wiring; the drawn core's fu1 is about 8 % lower, so the row fails against
+what is drawn (pending drawn-core-modulator); sndr_slow and sndr_fast (at least
 64 dB) are met at tt and ss_1v62_m40 and **missed at ff_1v98_105** (63.57 dB slow, 63.07 dB
 fast), where the lowest tone is the worst: the first Gm's third harmonic is -66.6 dBc static
 and -67.0 dBc at 9.26 kHz there, and at the low tones nothing in the loop cancels it (bin 13:

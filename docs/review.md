@@ -29,7 +29,7 @@ sim` runs are of one bench at one corner; "open" items stand in signoff/pending.
 | DR-18 | bridge re-centred (R1/R2 = 0.556) with the res_high_po heads and the res_generic_po contacts (three long R1 units; eight contacts an end were estimated at 0.17 % of R1, the kit's generator draws two, about 0.7 %); bench bridge_temp, record docs/bridge.md; contacts drawn in the layout and, since signoff's LVS refuses the contact model as an element, no longer in the schematic | bridge_temp: Rt span 0.99 % (res typical), 1.18 % (high), 1.04 % (low); 1.04 to 1.29 % at the crossings; tune_temp | open: span over the 1.0 % budget at res high and low; resistance extraction of the bridge nets works (layout notes) but is not used in signoff/core.toml yet; bridge-span attempt 2 (R1 with a res_generic_nd share, R1/R2 0.482: Rt span 0.93 to 0.95 % at the three corners) was built and taken out again, as fu1_drift_mc missed with it (design failures, integration of the three block changes) |
 | DR-19 | erramp_n's output capacitor to vdd (six MIM units); the reference's m=8 devices repeated; dacref_loop checks the DAC's nMOS half (nMOS units now W=4 L=16, the reference's nMOS gate from four units); Rz's temperature coefficient and the noise estimates in the model; integrator 2's common-mode bounce not reworked | dacref_loop: nMOS half Idac/Iref 0.8 % 1 sigma, pMOS half 0.52 %; Idac/Iref within 0.06 % from 1.62 to 1.98 V; bench model: Rz tc1 4.94e-4 /C, tc2 1.19e-6 /C^2 (7.35 % over -40..105 C) in the model's Rz(T); in-band noise estimates 26.9 to 29.7 uV rms (slow band) and 37.6 to 39.4 uV (fast band) with the DAC (docs/noise.md) | met for the DAC reference, the Rz term and the noise estimates (within 40 uV, thinly in the fast band); the DAC's noise rose 2 to 4 % with the headroom fix (pending dac-noise-headroom) |
 | DR-20 | The model's integrators carry their excess phase (an all-pass per integrator and mode, fitted to ac runs at fclk/4 and fclk/2) and the first Gm's third-order term with memory (in phase and quadrature, fitted to three tones); the SNDR rows are the worst of five tones (bins 13 to 79 of 2^15); the first Gm's attempt 3 (DR-14); the model bench and the SNDR rows at the crossings (RV-4) | bench model at the three corners (DR-1's figures) and at the crossings (62.69 dB slow at ff_1v98_105_rhigh, 61.71 dB fast at ss_1v62_m40_rlow); transistor tone records (make tone-record, docs/runs/tone.txt, commit d32d956) against the model at the same tone (docs/model.md) | rows met at the three corners; two crossings missed (pending crossings:spec:sndr_*); model within 2 dB of the transistors at ff_1v98_105, 2.5 dB apart at tt (pending tone-model-agreement); no tone record of the final circuit |
-| DR-21 | not taken up this round | drawn-core-modulator (pending) | open |
+| DR-21 | not taken up: the modulator rows and the model run the schematic core, without wiring | fu1, tt, fast: about 236 kHz extracted, 255.9 kHz schematic (model bench, 2026-12-24) | open (drawn-core-modulator): fu_agree fails against the drawn core |
 | DR-22 | not taken up this round | core area 1,148,711 um2, wiring 25.2 pF (signoff run signoff/core.toml, 2026-12-24) | open |
 | DR-23 | dacref: lvt cascodes and an lvt pc diode (mnp), units at 0.31 V of Vds; erramp_n's bias degeneration 0.1 V with a W=32 diode (mbm); repbuf's chain ends on their own degenerated references (mgt, mgb); erramp_p's fold nodes at 0.28 V; the headroom bench judges every transistor of the modulator in its reset state (a device not in its list, or an exclusion that matches nothing, fails) | headroom: mnp +291 mV, mbm +255 / +92 mV, DAC pMOS units +118 / +75 mV, reference pMOS +123 / +81 mV at ss_1v62_m40 / ff_1v62_105; smallest +60.9 and +59.7 mV (signoff sim, 2026-12-24) | met |
 | DR-24 | the comparator's SR latch held by .ic in the reset-state benches, which fail at its midpoint; bench idd_blocks (a supply probe a block, docs/power.md) | idd_blocks: 233.73 / 197.20 / 288.94 uA at tt / ss_1v62_m40 / ff_1v98_105; mod_dc idd 234.44 uA at tt (6.2 % under 250) | block currents measured; the DAC reference not re-budgeted (46.6 uA against 5 uA; pending dacref-budget); mod_dc's idd_op_ua still reads the latch's midpoint (pending idd-op-latch); idd at the crossings not measured this round |
